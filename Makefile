@@ -1,0 +1,43 @@
+# ------------------------------------------------------------------------
+# Makefile : builds, tests and signs off anklet-rfcells
+# ------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+MAGIC     = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+CONFIGS   = signoff/rfcells.toml signoff/lna.toml
+
+LIBRARY   = layout/rules.tcl layout/rfcells.tcl
+TESTCELLS = layout/cells/testcells.tcl
+
+.PHONY: all build layout netlist test signoff check clean
+
+all: build signoff
+
+build: layout netlist
+
+# ---------------------------------------------------------------- views
+layout: build/gds/.stamp
+
+build/gds/.stamp: $(LIBRARY) $(TESTCELLS) layout/cells/build.tcl
+	rm -rf build/gds
+	$(MAGIC) layout/cells/build.tcl </dev/null
+	touch $@
+
+netlist:
+	tclsh netlist/testcells.tcl
+
+# ---------------------------------------------------------------- checks
+test: build
+	$(PYTHON) -m pytest -q -p no:cacheprovider --junitxml=build/tests.xml tests
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+check: build test signoff
+
+clean:
+	rm -rf build

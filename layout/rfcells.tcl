@@ -1,0 +1,541 @@
+# ------------------------------------------------------------------------
+# rfcells.tcl : Magic generators of the rfcells RF layout library
+# ------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] rules.tcl]
+
+namespace eval rfcells {
+    namespace export nfet nfet_pair guard_ring
+}
+
+# ========================================================================
+# Drawing helpers
+# ========================================================================
+# Coordinates are Magic internal units (0.005 um) from here on.
+
+proc rfcells::u {um} {
+    return [rules::units $um]
+}
+
+proc rfcells::r {name} {
+    return [rules::du $name]
+}
+
+proc rfcells::rect {layer x0 y0 x1 y1} {
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        error "rfcells: empty $layer rectangle $x0 $y0 $x1 $y1"
+    }
+    box values $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc rfcells::pin {name layer x0 y0 x1 y1 index} {
+    box values $x0 $y0 $x1 $y1
+    label $name c $layer
+    select clear
+    select area label
+    magic::port make $index
+    select clear
+}
+
+# half of a length, kept on the grid
+proc rfcells::half {length} {
+    return [expr {$length / 2}]
+}
+
+# ========================================================================
+# Parameter checks
+# ========================================================================
+# Every check runs before a cell is made, so a bad call leaves nothing.
+
+proc rfcells::need {generator params keys} {
+    foreach key $keys {
+        if {![dict exists $params $key]} {
+            error "$generator: parameter $key is missing"
+        }
+    }
+    foreach key [dict keys $params] {
+        if {$key ni $keys} {
+            error "$generator: parameter $key is not known"
+        }
+    }
+}
+
+proc rfcells::check_number {generator key value lo hi} {
+    if {![string is double -strict $value]} {
+        error "$generator: parameter $key = '$value' is not a number"
+    }
+    if {$value < $lo} {
+        error "$generator: parameter $key = $value is below the minimum $lo um"
+    }
+    if {$value > $hi} {
+        error "$generator: parameter $key = $value is above the maximum $hi um"
+    }
+    set grid [rules::get grid]
+    if {abs($value / $grid - round($value / $grid)) > 1e-6} {
+        error "$generator: parameter $key = $value is off the $grid um grid"
+    }
+}
+
+proc rfcells::check_count {generator key value lo} {
+    if {![string is integer -strict $value]} {
+        error "$generator: parameter $key = '$value' is not an integer"
+    }
+    if {$value < $lo} {
+        error "$generator: parameter $key = $value is below the minimum $lo"
+    }
+}
+
+proc rfcells::check_device {generator key value kind} {
+    if {![info exists rules::device($value)] ||
+        [dict get $rules::device($value) kind] ne $kind} {
+        error "$generator: parameter $key = '$value' is not a known ${kind}-channel device"
+    }
+    return $rules::device($value)
+}
+
+proc rfcells::check_fet {generator params kind} {
+    set limits [check_device $generator device [dict get $params device] $kind]
+    check_number $generator w [dict get $params w] \
+        [dict get $limits wmin] [dict get $limits wmax]
+    check_number $generator l [dict get $params l] \
+        [dict get $limits lmin] [dict get $limits lmax]
+    return $limits
+}
+
+proc rfcells::check_net {generator key value} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
+        error "$generator: parameter $key = '$value' is not a net name"
+    }
+}
+
+proc rfcells::new_cell {name} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        error "rfcells: '$name' is not a cell name"
+    }
+    if {[lsearch -exact [cellname list allcells] $name] >= 0} {
+        error "rfcells: cell $name exists already"
+    }
+    load $name -silent
+    select top cell
+    edit
+    snap internal
+}
+
+# ========================================================================
+# Finger row
+# ========================================================================
+# A row is one diffusion strip with poly fingers across it. Each finger
+# names its gate net, or is a dummy; each source or drain region names
+# its net. Gate nets are strapped in poly and li below the strip, above
+# it, or on both sides, and brought to a metal 1 pad on a li spine at the
+# left or right end. Sources go down to one metal 2 bar and each drain
+# net up to a metal 2 bar of its own. Dummy gates are strapped below the
+# gate straps and joined to the source bar.
+
+proc rfcells::draw_row {spec} {
+    set device   [dict get $spec device]
+    set w        [u [dict get $spec w]]
+    set l        [u [dict get $spec l]]
+    set fingers  [dict get $spec fingers]
+    set regions  [dict get $spec regions]
+    set gates    [dict get $spec gates]
+    set source   [dict get $spec source]
+    set drains   [dict get $spec drains]
+    set layer    [dict get $rules::device($device) layer]
+
+    set count [llength $fingers]
+    if {[llength $regions] != $count + 1} {
+        error "rfcells: a row of $count fingers needs [expr {$count + 1}] regions"
+    }
+
+    # ---------------------------------------------------------- x plan
+    set contact  [r licon.size]
+    set gap      [r licon.gate.space]
+    set sd       [expr {$contact + 2 * $gap}]
+    set outer    [expr {max([r diff.gate.ext], $gap + $contact + [r licon.diff.encl])}]
+    set pitch    [expr {$l + $sd}]
+    set length   [expr {2 * $outer + $count * $pitch - $sd}]
+    set column   [expr {[r via.size] + 2 * [r met1.via.encl]}]
+
+    set finger_x {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend finger_x [expr {$outer + $i * $pitch}]
+    }
+    set center_x {}
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend center_x [expr {$outer + $k * $pitch - $gap - $contact / 2}]
+    }
+
+    # ---------------------------------------------------------- y plan
+    set encl1     [r licon.diff.encl1]
+    set pc_low    [expr {-[r licon.poly.diff] - $contact}]
+    set pc_high   [expr {$w + [r licon.poly.diff]}]
+    set polyencl1 [r licon.poly.encl1]
+    set strap_bottom [expr {$pc_low - $polyencl1}]
+    set strap_top    [expr {$pc_high + $contact + $polyencl1}]
+    set dummy_top    [expr {$strap_bottom - [r poly.space]}]
+    set dummy_pc     [expr {$dummy_top - $polyencl1 - $contact}]
+    set dummy_bottom [expr {$dummy_pc - $polyencl1}]
+    set bar_height   [expr {$column + 2 * ([r met1.via.encl1] - [r met1.via.encl])}]
+    set via_inset    [expr {[r met1.via.encl1] - [r met1.via.encl]}]
+    set source_bar_top [expr {$dummy_pc + $contact + [r met1.mcon.encl1]}]
+    set source_bar_bottom [expr {$source_bar_top - $bar_height}]
+    set drain_bar_bottom [expr {$w - $source_bar_top}]
+
+    # ---------------------------------------------------------- diffusion and gates
+    rect ndiff 0 0 $length $w
+    foreach x $finger_x {
+        rect $layer $x 0 [expr {$x + $l}] $w
+    }
+
+    # ---------------------------------------------------------- source and drain contacts
+    set half_column [half $column]
+    for {set k 0} {$k <= $count} {incr k} {
+        set cx [lindex $center_x $k]
+        set x0 [expr {$cx - $contact / 2}]
+        set x1 [expr {$x0 + $contact}]
+        rect ndc  $x0 $encl1 $x1 [expr {$w - $encl1}]
+        rect li   $x0 [expr {$encl1 - [r li.licon.encl1]}] $x1 [expr {$w - $encl1 + [r li.licon.encl1]}]
+        rect mcon $x0 $encl1 $x1 [expr {$w - $encl1}]
+        set net [lindex $regions $k]
+        set cx0 [expr {$cx - $half_column}]
+        set cx1 [expr {$cx0 + $column}]
+        if {$net eq $source} {
+            rect m1 $cx0 $source_bar_bottom $cx1 $w
+            rect via1 $cx0 [expr {$source_bar_bottom + $via_inset}] $cx1 [expr {$source_bar_top - $via_inset}]
+        } else {
+            set level [lsearch -exact $drains $net]
+            if {$level < 0} {
+                error "rfcells: region net $net is neither the source nor a drain"
+            }
+            set bar0 [expr {$drain_bar_bottom + $level * ($bar_height + [r met2.space])}]
+            set bar1 [expr {$bar0 + $bar_height}]
+            rect m1 $cx0 0 $cx1 $bar1
+            rect via1 $cx0 [expr {$bar0 + $via_inset}] $cx1 [expr {$bar1 - $via_inset}]
+        }
+    }
+
+    # ---------------------------------------------------------- metal 2 bars
+    set ports [dict create]
+    set mx0 [expr {[lindex $center_x 0] - $half_column}]
+    set mx1 [expr {[lindex $center_x end] + $half_column}]
+    rect m2 $mx0 $source_bar_bottom $mx1 $source_bar_top
+    dict set ports $source [list metal2 $mx0 $source_bar_bottom $mx1 $source_bar_top]
+    set level 0
+    foreach net $drains {
+        set bar0 [expr {$drain_bar_bottom + $level * ($bar_height + [r met2.space])}]
+        set bar1 [expr {$bar0 + $bar_height}]
+        rect m2 $mx0 $bar0 $mx1 $bar1
+        dict set ports $net [list metal2 $mx0 $bar0 $mx1 $bar1]
+        incr level
+    }
+    set top $bar1
+
+    # ---------------------------------------------------------- finger groups
+    # A group is a run of neighbouring fingers on one gate net.
+    set groups {}
+    set start 0
+    for {set i 1} {$i <= $count} {incr i} {
+        if {$i == $count || [lindex $fingers $i] ne [lindex $fingers $start]} {
+            lappend groups [list [lindex $fingers $start] $start [expr {$i - 1}]]
+            set start $i
+        }
+    }
+
+    # ---------------------------------------------------------- poly
+    set bar_min [expr {$contact + 2 * [r licon.poly.encl]}]
+    set endcap  [r poly.endcap]
+    set straps  [dict create]
+    foreach group $groups {
+        lassign $group net first last
+        set x0 [lindex $finger_x $first]
+        set x1 [expr {[lindex $finger_x $last] + $l}]
+        set ext [expr {max(0, ($bar_min - ($x1 - $x0) + 1) / 2)}]
+        set bx0 [expr {$x0 - $ext}]
+        set bx1 [expr {$x1 + $ext}]
+        if {$net eq "dummy"} {
+            set sides bottom_dummy
+        } else {
+            set sides [dict get $gates $net side]
+        }
+        set y0 [expr {-$endcap}]
+        set y1 [expr {$w + $endcap}]
+        if {$sides in {bottom both}} { set y0 $strap_bottom }
+        if {$sides in {top both}}    { set y1 $strap_top }
+        if {$sides eq "bottom_dummy"} { set y0 $dummy_bottom }
+        for {set i $first} {$i <= $last} {incr i} {
+            set fx [lindex $finger_x $i]
+            rect poly $fx $y0 [expr {$fx + $l}] 0
+            rect poly $fx $w [expr {$fx + $l}] $y1
+        }
+        set px0 [expr {$bx0 + [r licon.poly.encl]}]
+        set px1 [expr {$bx1 - [r licon.poly.encl]}]
+        if {$sides eq "bottom_dummy"} {
+            rect poly $bx0 $dummy_bottom $bx1 $dummy_top
+            rect pc   $px0 $dummy_pc $px1 [expr {$dummy_pc + $contact}]
+            rect li   [expr {$px0 - [r li.licon.encl1]}] $dummy_pc [expr {$px1 + [r li.licon.encl1]}] [expr {$dummy_pc + $contact}]
+            rect mcon $px0 $dummy_pc $px1 [expr {$dummy_pc + $contact}]
+            set mx0 [expr {$px0 - [r met1.mcon.encl1]}]
+            set mx1 [expr {$px1 + [r met1.mcon.encl1]}]
+            rect m1 $mx0 $source_bar_bottom $mx1 $source_bar_top
+            set vx0 [expr {($mx0 + $mx1) / 2 - $half_column}]
+            rect via1 $vx0 [expr {$source_bar_bottom + $via_inset}] [expr {$vx0 + $column}] [expr {$source_bar_top - $via_inset}]
+            continue
+        }
+        foreach side {bottom top} {
+            if {$sides ni [list $side both]} { continue }
+            if {$side eq "bottom"} {
+                set py $pc_low
+                rect poly $bx0 $strap_bottom $bx1 [expr {$pc_low + $contact + $polyencl1}]
+            } else {
+                set py $pc_high
+                rect poly $bx0 [expr {$pc_high - $polyencl1}] $bx1 $strap_top
+            }
+            rect pc $px0 $py $px1 [expr {$py + $contact}]
+            dict lappend straps $net [list $side [expr {$px0 - [r li.licon.encl1]}] [expr {$px1 + [r li.licon.encl1]}] $py]
+        }
+    }
+
+    # ---------------------------------------------------------- gate spines and pads
+    set pad     [expr {$contact + 2 * [r met1.mcon.encl1]}]
+    set spine_gap [expr {[r met1.space] + [r met1.mcon.encl1]}]
+    set left_spine  [expr {[lindex $center_x 0] - $half_column - $spine_gap - $contact}]
+    set right_spine [expr {[lindex $center_x end] + $half_column + $spine_gap}]
+    set xmin [expr {min(0, $mx0)}]
+    set xmax [expr {max($length, $mx1)}]
+    dict for {net gate} $gates {
+        set end [dict get $gate end]
+        set sx0 [expr {$end eq "left" ? $left_spine : $right_spine}]
+        set sx1 [expr {$sx0 + $contact}]
+        set ylo [expr {$w / 2}]
+        set yhi [expr {$w / 2}]
+        foreach strap [dict get $straps $net] {
+            lassign $strap side lx0 lx1 py
+            set lx0 [expr {min($lx0, $sx0)}]
+            set lx1 [expr {max($lx1, $sx1)}]
+            rect li $lx0 $py $lx1 [expr {$py + $contact}]
+            set ylo [expr {min($ylo, $py)}]
+            set yhi [expr {max($yhi, $py + $contact)}]
+        }
+        rect li $sx0 $ylo $sx1 $yhi
+        set my0 [expr {$w / 2 - $contact / 2}]
+        rect mcon $sx0 $my0 $sx1 [expr {$my0 + $contact}]
+        set px0 [expr {$sx0 - [r met1.mcon.encl1]}]
+        set py0 [expr {$my0 - [r met1.mcon.encl1]}]
+        rect m1 $px0 $py0 [expr {$px0 + $pad}] [expr {$py0 + $pad}]
+        dict set ports $net [list metal1 $px0 $py0 [expr {$px0 + $pad}] [expr {$py0 + $pad}]]
+        set xmin [expr {min($xmin, $px0)}]
+        set xmax [expr {max($xmax, $px0 + $pad)}]
+    }
+
+    return [dict create bbox [list $xmin $source_bar_bottom $xmax $top] ports $ports]
+}
+
+# ========================================================================
+# Generators
+# ========================================================================
+
+proc rfcells::label_ports {result order} {
+    set index 1
+    foreach net $order {
+        lassign [dict get $result ports $net] layer x0 y0 x1 y1
+        pin $net $layer $x0 $y0 $x1 $y1 $index
+        incr index
+    }
+}
+
+# result in um, for callers that place and route
+proc rfcells::to_um {result} {
+    set out [dict create bbox [lmap v [dict get $result bbox] {rules::um $v}]]
+    dict for {net shape} [dict get $result ports] {
+        set layer [lindex $shape 0]
+        dict set out ports $net [concat $layer [lmap v [lrange $shape 1 end] {rules::um $v}]]
+    }
+    return $out
+}
+
+proc rfcells::dummy_ends {dummies} {
+    return [lrepeat $dummies dummy]
+}
+
+# ------------------------------------------------------------------------
+# nfet: one multi-finger device with dummies
+# ------------------------------------------------------------------------
+proc rfcells::nfet {name params} {
+    need nfet $params {device w l nf dummies}
+    check_fet nfet $params n
+    check_count nfet nf [dict get $params nf] 1
+    check_count nfet dummies [dict get $params dummies] 0
+
+    set nf      [dict get $params nf]
+    set dummies [dict get $params dummies]
+
+    # A dummy beside a drain would be a live device between drain and
+    # source, so dummies need sources at both ends.
+    if {$dummies > 0 && $nf % 2} {
+        error "nfet: parameter nf = $nf must be even when dummies are drawn"
+    }
+    set fingers [concat [dummy_ends $dummies] [lrepeat $nf G] [dummy_ends $dummies]]
+    set regions [lrepeat [expr {$dummies + 1}] S]
+    for {set i 1} {$i <= $nf} {incr i} {
+        lappend regions [expr {$i % 2 ? "D" : "S"}]
+    }
+    lappend regions {*}[lrepeat $dummies [lindex $regions end]]
+
+    new_cell $name
+    set result [draw_row [dict create \
+        device  [dict get $params device] \
+        w       [dict get $params w] \
+        l       [dict get $params l] \
+        fingers $fingers \
+        regions $regions \
+        gates   {G {side both end left}} \
+        source  S \
+        drains  {D}]]
+    label_ports $result {D G S}
+    return [to_um $result]
+}
+
+# ------------------------------------------------------------------------
+# nfet_pair: two matched devices on one strip with a shared source
+# ------------------------------------------------------------------------
+# A unit is two fingers of one device around its drain. Units follow
+# the pattern AB (interdigitated) or ABBA (common centroid).
+proc rfcells::nfet_pair {name params} {
+    need nfet_pair $params {device w l nf dummies pattern}
+    check_fet nfet_pair $params n
+    check_count nfet_pair nf [dict get $params nf] 2
+    check_count nfet_pair dummies [dict get $params dummies] 0
+
+    set nf      [dict get $params nf]
+    set dummies [dict get $params dummies]
+    set pattern [dict get $params pattern]
+    switch -- $pattern {
+        interdigitated {
+            if {$nf % 2} {
+                error "nfet_pair: parameter nf = $nf must be even for the interdigitated pattern"
+            }
+            set order [lrepeat [expr {$nf / 2}] A B]
+        }
+        common_centroid {
+            if {$nf % 4} {
+                error "nfet_pair: parameter nf = $nf must be a multiple of 4 for the common-centroid pattern"
+            }
+            set order [lrepeat [expr {$nf / 4}] A B B A]
+        }
+        default {
+            error "nfet_pair: parameter pattern = '$pattern' is not interdigitated or common_centroid"
+        }
+    }
+
+    set fingers [dummy_ends $dummies]
+    set regions [lrepeat [expr {$dummies + 1}] S]
+    foreach unit $order {
+        lappend fingers G$unit G$unit
+        lappend regions D$unit S
+    }
+    lappend fingers {*}[dummy_ends $dummies]
+    lappend regions {*}[lrepeat $dummies S]
+
+    new_cell $name
+    set result [draw_row [dict create \
+        device  [dict get $params device] \
+        w       [dict get $params w] \
+        l       [dict get $params l] \
+        fingers $fingers \
+        regions $regions \
+        gates   {GA {side bottom end left} GB {side top end right}} \
+        source  S \
+        drains  {DA DB}]]
+    label_ports $result {DA GA DB GB S}
+    return [to_um $result]
+}
+
+# ------------------------------------------------------------------------
+# guard_ring: closed tap ring around an inner box, tied to one net
+# ------------------------------------------------------------------------
+# type p is a p+ tap on the substrate; type n is an n+ tap inside an
+# n-well that also covers the inner box. The box is in um.
+proc rfcells::guard_ring {name params} {
+    need guard_ring $params {type net box}
+    set type [dict get $params type]
+    if {$type ni {p n}} {
+        error "guard_ring: parameter type = '$type' is not p or n"
+    }
+    check_net guard_ring net [dict get $params net]
+    set box [dict get $params box]
+    if {[llength $box] != 4} {
+        error "guard_ring: parameter box = '$box' is not four numbers"
+    }
+    foreach v $box {
+        if {![string is double -strict $v]} {
+            error "guard_ring: parameter box = '$box' is not four numbers"
+        }
+    }
+    lassign [lmap v $box {u $v}] ix0 iy0 ix1 iy1
+    if {$ix1 <= $ix0 || $iy1 <= $iy0} {
+        error "guard_ring: parameter box = '$box' is empty"
+    }
+
+    if {$type eq "p"} {
+        set tap psd
+        set cut psc
+    } else {
+        set tap nsd
+        set cut nsc
+    }
+    set contact [r licon.size]
+    set side    [r licon.diff.encl1]
+    set along   [r licon.tap.encl1]
+    set width   [expr {$contact + 2 * $side}]
+    set ox0 [expr {$ix0 - $width}]
+    set oy0 [expr {$iy0 - $width}]
+    set ox1 [expr {$ix1 + $width}]
+    set oy1 [expr {$iy1 + $width}]
+
+    new_cell $name
+
+    # ---------------------------------------------------------- tap, li and metal 1
+    foreach layer [list $tap m1] {
+        rect $layer $ox0 $oy0 $ox1 $iy0
+        rect $layer $ox0 $iy1 $ox1 $oy1
+        rect $layer $ox0 $iy0 $ix0 $iy1
+        rect $layer $ix1 $iy0 $ox1 $iy1
+    }
+    set lx0 [expr {$ox0 + $side}]
+    set ly0 [expr {$oy0 + $side}]
+    set lx1 [expr {$ox1 - $side}]
+    set ly1 [expr {$oy1 - $side}]
+    rect li $lx0 $ly0 $lx1 [expr {$ly0 + $contact}]
+    rect li $lx0 [expr {$ly1 - $contact}] $lx1 $ly1
+    rect li $lx0 $ly0 [expr {$lx0 + $contact}] $ly1
+    rect li [expr {$lx1 - $contact}] $ly0 $lx1 $ly1
+
+    # ---------------------------------------------------------- contacts
+    # Bottom and top strips run the full length; side strips stop one
+    # contact space short of them, so no two strips touch.
+    set space [r licon.space]
+    foreach layer [list $cut mcon] {
+        rect $layer [expr {$ox0 + $along}] $ly0 [expr {$ox1 - $along}] [expr {$ly0 + $contact}]
+        rect $layer [expr {$ox0 + $along}] [expr {$ly1 - $contact}] [expr {$ox1 - $along}] $ly1
+        set sy0 [expr {$ly0 + $contact + max($space, [r mcon.space])}]
+        set sy1 [expr {$ly1 - $contact - max($space, [r mcon.space])}]
+        if {$sy1 - $sy0 >= $contact} {
+            rect $layer $lx0 $sy0 [expr {$lx0 + $contact}] $sy1
+            rect $layer [expr {$lx1 - $contact}] $sy0 $lx1 $sy1
+        }
+    }
+
+    # ---------------------------------------------------------- well
+    if {$type eq "n"} {
+        set encl [r nwell.tap.encl]
+        rect nwell [expr {$ox0 - $encl}] [expr {$oy0 - $encl}] [expr {$ox1 + $encl}] [expr {$oy1 + $encl}]
+    }
+
+    set net [dict get $params net]
+    set result [dict create bbox [list $ox0 $oy0 $ox1 $oy1] \
+        ports [dict create $net [list metal1 $ox0 $oy0 $ox1 $iy0]]]
+    label_ports $result [list $net]
+    return [to_um $result]
+}

@@ -1,0 +1,128 @@
+# ------------------------------------------------------------------------
+# rules.tcl : SKY130 rule values for the rfcells generators
+# ------------------------------------------------------------------------
+# Every value is in um and carries the name of the kit's rule it comes
+# from. The generators read nothing else, so a rule changes here only.
+
+namespace eval rules {
+    variable value
+    variable device
+
+    # ------------------------------------------------------------ grid
+    array set value {
+        grid               0.005
+    }
+
+    # ------------------------------------------------------------ diffusion and tap
+    array set value {
+        diff.width         0.15
+        diff.space         0.27
+        tap.width          0.15
+        tap.space          0.27
+        tap.diff.space     0.27
+        diff.gate.ext      0.25
+    }
+
+    # ------------------------------------------------------------ poly
+    array set value {
+        poly.width         0.15
+        poly.space         0.21
+        poly.diff.space    0.075
+        poly.tap.space     0.055
+        poly.endcap        0.13
+    }
+
+    # ------------------------------------------------------------ licon
+    array set value {
+        licon.size         0.17
+        licon.space        0.17
+        licon.diff.encl    0.04
+        licon.diff.encl1   0.06
+        licon.tap.encl1    0.12
+        licon.poly.encl    0.05
+        licon.poly.encl1   0.08
+        licon.gate.space   0.055
+        licon.poly.diff    0.19
+    }
+
+    # ------------------------------------------------------------ li
+    array set value {
+        li.width           0.17
+        li.space           0.17
+        li.licon.encl1     0.08
+        li.area            0.0561
+    }
+
+    # ------------------------------------------------------------ mcon and met1
+    array set value {
+        mcon.size          0.17
+        mcon.space         0.19
+        met1.mcon.encl     0.03
+        met1.mcon.encl1    0.06
+        met1.width         0.14
+        met1.space         0.14
+        met1.area          0.083
+    }
+
+    # ------------------------------------------------------------ via and met2
+    array set value {
+        via.size           0.15
+        via.space          0.17
+        met1.via.encl      0.055
+        met1.via.encl1     0.085
+        met2.via.encl      0.055
+        met2.via.encl1     0.085
+        met2.width         0.14
+        met2.space         0.14
+        met2.area          0.0676
+    }
+
+    # ------------------------------------------------------------ implants
+    # nsdm, psdm, lvtn and npc are derived by Magic from the device layers.
+    # Their values set the spacing that the generators leave around them.
+    array set value {
+        nsdm.diff.encl     0.125
+        psdm.tap.encl      0.125
+        nsdm.width         0.38
+        psdm.width         0.38
+        lvtn.gate.encl     0.18
+        lvtn.width         0.38
+        npc.licon.encl     0.10
+        nwell.tap.encl     0.18
+        nwell.pdiff.encl   0.18
+        nwell.width        0.84
+        nwell.space        1.27
+    }
+
+    # ------------------------------------------------------------ devices
+    # Finger limits of each device, in um, from the bins of the kit's models.
+    # layer is Magic's transistor type.
+    array set device {
+        nfet_01v8_lvt      {layer nfetlvt wmin 0.42 wmax 100 lmin 0.15 lmax 100 kind n}
+        nfet_01v8          {layer nfet    wmin 0.42 wmax 100 lmin 0.15 lmax 100 kind n}
+    }
+}
+
+# ------------------------------------------------------------------------
+# rule lookup
+# ------------------------------------------------------------------------
+proc rules::get {name} {
+    variable value
+    if {![info exists value($name)]} {
+        error "rules: no rule named $name"
+    }
+    return $value($name)
+}
+
+# internal units of Magic, 0.005 um each
+proc rules::du {name} {
+    return [rules::units [rules::get $name]]
+}
+
+proc rules::units {um} {
+    return [expr {int(round($um / [rules::get grid]))}]
+}
+
+proc rules::um {units} {
+    return [expr {$units * [rules::get grid]}]
+}

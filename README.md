@@ -1,0 +1,44 @@
+# anklet-rfcells
+
+anklet-rfcells is a layout library for RF front ends on SKY130, written as
+Magic Tcl generators, and the blocks built from it. The first block is a
+duty-cycled sub-GHz wake-up low-noise amplifier: an inductorless cascode
+with resistive shunt feedback and an active load, running from 1.2 V
+through its own power switch, with a fast pre-charge of its bias filter.
+A passive mixer and an RF switch follow in a later release.
+
+Every shape is drawn by the project's own procedures in
+`layout/rfcells.tcl` from the rule values in `layout/rules.tcl`. No device
+generator or cell of the kit is called or copied.
+
+## 1. Set-up
+
+The machine needs the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`),
+Magic, Netgen, ngspice, KLayout, tclsh, Python 3 and the sign-off command
+`signoff`. `signoff` is a tool the project needs but does not contain. It
+judges the built views, and only a run whose last line is `SIGNOFF PASS`
+is signed off. `SIGNOFF OPEN` means that every failing item is on
+`signoff/pending`.
+
+The two set-up commands are listed below.
+
+| Command | Action |
+|---|---|
+| `make` | builds every view and signs off both configurations |
+| `make check` | builds, runs the unit tests (pytest) and then the same sign-off |
+
+`make build` (with `make layout` and `make netlist`) only builds. Built
+files go to `build/`. CI runs `.ci/run`, which installs the packages,
+runs `make check` with an empty HOME and prints the open items.
+
+## 2. Layout
+
+| Folder | Contents |
+|---|---|
+| `layout/` | the library, its rule values and the test-cell scripts |
+| `netlist/` | schematic netlists and the script that types them out |
+| `signoff/` | sign-off configurations, the locked limits and `pending` |
+| `tests/` | unit tests, their inputs (`cases/`) and fault patches |
+| `doc/` | library manual and design review |
+
+The library manual is `doc/library.rst`.
