@@ -1,0 +1,150 @@
+===================================
+Design review of the wake-up LNA
+===================================
+
+1. Findings
+===========
+
+The plan of the wake-up LNA was reviewed once before any design work, by
+three reviewers who each hunted one kind of failure (ordinary operation,
+limits and mode changes, budgets). Their findings and the fixes made to
+the plan are kept in the table below, most serious first. The last column
+names the test or run that covers each finding, or the build step that
+will add it where it does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A constant-gm reference makes every current follow T/R, so the
+       supply current at ff_hot lies well above tt while ss_hot stays
+       near tt.
+     - high
+     - ff_hot is taken as the likely highest-current corner. The sizing
+       study holds the supply current there, with 2 sigma of mismatch,
+       together with NF at ss_hot, and chooses the kind of reference.
+     - Not built yet (step 3): supply and noise benches on the schematic
+       at all four corners, against the study's prediction.
+   * - R2
+     - A schematic sized for 3.8 dB at tt lands near 5.4 dB at ss_hot.
+     - high
+     - The NF target is set at ss_hot, 4.5 dB on the schematic, leaving
+       0.5 dB for extraction.
+     - Not built yet: noise bench at ss_hot on the schematic (step 3) and
+       on the extracted block (step 5).
+   * - R3
+     - With the header's driver and n-well on VDDI, the header gate only
+       reaches VDDI, and the block draws microamperes when off.
+     - high
+     - A VDD domain holds the header, its n-well with a ring on VDD, and
+       the inverter chain.
+     - Not built yet (step 4): supply bench at tt and ff_hot printing
+       vddi_off_v and idd_off_ua after 1 us off from VDDI at 0 V.
+   * - R4
+     - The library had no pfet_01v8_hvt for the header and no
+       standard-threshold devices for its driver.
+     - medium
+     - A pfet generator (hvt, standard, lvt, own n-well) and a
+       standard-threshold option of the nfet generator.
+     - The nfet_01v8 option is signed off in tc_nfet_std_min (library
+       sign-off, step 1). The pfet test cells follow in step 2.
+   * - R5
+     - With EN just before a clock edge at ss_hot, the pre-charge was too
+       short for the reference branch to slew the filter capacitor, and
+       the gain settled after 1.5 to 3.4 us.
+     - medium
+     - PRE ends on the fifth clock edge after the first edge that sees EN,
+       and a replica diode at ten times the reference current drives the
+       filter node during PRE.
+     - Not built yet (step 4): enable bench at every corner with EN just
+       before and just after a clock edge.
+   * - R6
+     - With PRE stuck low the envelope settles only after 5 to 8 us, so a
+       bench that fails its measure voids the run and the fault is not
+       counted as caught.
+     - medium
+     - The enable bench runs a fixed 1 us window, takes the settled
+       amplitude from the AC gain, and prints the window's length when
+       the envelope never settles.
+     - Not built yet (step 4): stuck_precharge caught with t_on_ns above
+       300 ns, and one 10 us transient at tt outside CI.
+   * - R7
+     - A planted fault's copy keeps the clean views in build/, so no fault
+       would be caught.
+     - medium
+     - Build-only make targets (layout, netlist, later cosim and build),
+       make check depending on build, and a build line in every fault
+       entry.
+     - The make targets exist (step 1). The faults follow in steps 4 and
+       5, each shown caught by its named check in a whole sign-off run.
+   * - R8
+     - Halving M1 lowers gm by only 7 to 29 %, so a design with margin may
+       pass both rows with M1 halved.
+     - medium
+     - The sizing study prints S21 and NF with M1 halved at every corner,
+       and the fault entry names the row that breaks, or the miss is
+       listed.
+     - Not built yet (step 3 and 5): the study's prediction against the
+       sparam and noise benches on the patched schematic at ss_hot.
+   * - R9
+     - READY after 12 clock cycles rises before the gain is within 1 dB
+       where t_on lies between 240 and 300 ns.
+     - low
+     - N_READY is 16, and the enable bench prints t_ready_ns.
+     - Not built yet (step 4): enable bench showing t_on_ns no later than
+       t_ready_ns.
+   * - R10
+     - A 38:1 mirror from a small reference device has 5 to 6.5 % current
+       sigma, against a 5 % allowance.
+     - medium
+     - The reference device is sized for 2 % or less one-sigma mismatch.
+     - Not built yet (step 7): idd_on_mismatch row and the study's
+       Pelgrom estimate against the 20 samples.
+   * - R11
+     - The extracted header in narrow fingers has hundreds of devices, and
+       the enable benches could take over an hour on one core.
+     - medium
+     - The header uses the widest fingers the rules allow, the enable
+       window is 1 us, and CI is budgeted at 30 minutes on 8 cores.
+     - Not built yet: the header-class pfet test cell (step 2) and a whole
+       sign-off of the block on 2 cores with its wall time (step 5).
+
+2. Second review
+================
+
+A second reading of the plan raised the two cases below. Both hold for
+the plan, and neither part is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - No.
+     - Failing case
+     - Rule taken up
+     - Test or run
+   * - S1
+     - Sign-off never runs the enable transient at the slow cold corner.
+       A constant-gm reference there gives about three quarters of its
+       ss_hot current, so the filter node slews longer than the 100 ns
+       pre-charge and the gain settles after READY.
+     - The enable time holds at -20 C as well, at every corner (own row
+       t_enable_cold of ``signoff/lna.toml``, which includes ss at 1.14 V
+       with high resistors and capacitors). The crossings study runs the
+       enable bench at every crossing besides the shortest bench.
+     - Row t_enable_cold, pending until the enable bench exists (step 4).
+   * - S2
+     - If a trim is added, a search at each corner gives a hot die a code
+       of its own, which hides the over-current that the code chosen at
+       27 C would give at 70 C.
+     - The trim code is searched once per process corner or mismatch
+       sample at 27 C and 1.20 V, and held in every bench at every
+       temperature and supply, the 85 C rows included.
+     - Written into the pending row of the reference. It applies only if
+       the sizing study adds the trim (step 3).
