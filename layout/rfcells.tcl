@@ -5,7 +5,7 @@
 source [file join [file dirname [info script]] rules.tcl]
 
 namespace eval rfcells {
-    namespace export nfet nfet_pair guard_ring
+    namespace export nfet nfet_pair guard_ring pfet pfet_mirror via_stack
 }
 
 # ========================================================================
@@ -65,15 +65,17 @@ proc rfcells::check_number {generator key value lo hi} {
     if {![string is double -strict $value]} {
         error "$generator: parameter $key = '$value' is not a number"
     }
-    if {$value < $lo} {
-        error "$generator: parameter $key = $value is below the minimum $lo um"
-    }
-    if {$value > $hi} {
-        error "$generator: parameter $key = $value is above the maximum $hi um"
-    }
     set grid [rules::get grid]
     if {abs($value / $grid - round($value / $grid)) > 1e-6} {
         error "$generator: parameter $key = $value is off the $grid um grid"
+    }
+
+    # compared on the grid, so sums of rule values carry no rounding
+    if {[rules::units $value] < [rules::units $lo]} {
+        error "$generator: parameter $key = $value is below the minimum [format %g $lo] um"
+    }
+    if {[rules::units $value] > [rules::units $hi]} {
+        error "$generator: parameter $key = $value is above the maximum [format %g $hi] um"
     }
 }
 
@@ -143,6 +145,9 @@ proc rfcells::draw_row {spec} {
     set source   [dict get $spec source]
     set drains   [dict get $spec drains]
     set layer    [dict get $rules::device($device) layer]
+    set kind     [dict get $rules::device($device) kind]
+    set diff     [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set diffc    [expr {$kind eq "n" ? "ndc" : "pdc"}]
 
     set count [llength $fingers]
     if {[llength $regions] != $count + 1} {
@@ -169,8 +174,9 @@ proc rfcells::draw_row {spec} {
 
     # ---------------------------------------------------------- y plan
     set encl1     [r licon.diff.encl1]
-    set pc_low    [expr {-[r licon.poly.diff] - $contact}]
-    set pc_high   [expr {$w + [r licon.poly.diff]}]
+    set pc_space  [r [expr {$kind eq "n" ? "licon.poly.diff" : "licon.poly.pdiff"}]]
+    set pc_low    [expr {-$pc_space - $contact}]
+    set pc_high   [expr {$w + $pc_space}]
     set polyencl1 [r licon.poly.encl1]
     set strap_bottom [expr {$pc_low - $polyencl1}]
     set strap_top    [expr {$pc_high + $contact + $polyencl1}]
@@ -184,7 +190,7 @@ proc rfcells::draw_row {spec} {
     set drain_bar_bottom [expr {$w - $source_bar_top}]
 
     # ---------------------------------------------------------- diffusion and gates
-    rect ndiff 0 0 $length $w
+    rect $diff 0 0 $length $w
     foreach x $finger_x {
         rect $layer $x 0 [expr {$x + $l}] $w
     }
@@ -195,7 +201,7 @@ proc rfcells::draw_row {spec} {
         set cx [lindex $center_x $k]
         set x0 [expr {$cx - $contact / 2}]
         set x1 [expr {$x0 + $contact}]
-        rect ndc  $x0 $encl1 $x1 [expr {$w - $encl1}]
+        rect $diffc $x0 $encl1 $x1 [expr {$w - $encl1}]
         rect li   $x0 [expr {$encl1 - [r li.licon.encl1]}] $x1 [expr {$w - $encl1 + [r li.licon.encl1]}]
         rect mcon $x0 $encl1 $x1 [expr {$w - $encl1}]
         set net [lindex $regions $k]
@@ -278,9 +284,8 @@ proc rfcells::draw_row {spec} {
             rect mcon $px0 $dummy_pc $px1 [expr {$dummy_pc + $contact}]
             set mx0 [expr {$px0 - [r met1.mcon.encl1]}]
             set mx1 [expr {$px1 + [r met1.mcon.encl1]}]
+            # the pad reaches the source columns on both sides of the group
             rect m1 $mx0 $source_bar_bottom $mx1 $source_bar_top
-            set vx0 [expr {($mx0 + $mx1) / 2 - $half_column}]
-            rect via1 $vx0 [expr {$source_bar_bottom + $via_inset}] [expr {$vx0 + $column}] [expr {$source_bar_top - $via_inset}]
             continue
         }
         foreach side {bottom top} {
@@ -359,6 +364,17 @@ proc rfcells::dummy_ends {dummies} {
     return [lrepeat $dummies dummy]
 }
 
+# fingers and regions of one device, sources outermost
+proc rfcells::single_row {nf dummies} {
+    set fingers [concat [dummy_ends $dummies] [lrepeat $nf G] [dummy_ends $dummies]]
+    set regions [lrepeat [expr {$dummies + 1}] S]
+    for {set i 1} {$i <= $nf} {incr i} {
+        lappend regions [expr {$i % 2 ? "D" : "S"}]
+    }
+    lappend regions {*}[lrepeat $dummies [lindex $regions end]]
+    return [list $fingers $regions]
+}
+
 # ------------------------------------------------------------------------
 # nfet: one multi-finger device with dummies
 # ------------------------------------------------------------------------
@@ -376,12 +392,7 @@ proc rfcells::nfet {name params} {
     if {$dummies > 0 && $nf % 2} {
         error "nfet: parameter nf = $nf must be even when dummies are drawn"
     }
-    set fingers [concat [dummy_ends $dummies] [lrepeat $nf G] [dummy_ends $dummies]]
-    set regions [lrepeat [expr {$dummies + 1}] S]
-    for {set i 1} {$i <= $nf} {incr i} {
-        lappend regions [expr {$i % 2 ? "D" : "S"}]
-    }
-    lappend regions {*}[lrepeat $dummies [lindex $regions end]]
+    lassign [single_row $nf $dummies] fingers regions
 
     new_cell $name
     set result [draw_row [dict create \
@@ -452,32 +463,14 @@ proc rfcells::nfet_pair {name params} {
     return [to_um $result]
 }
 
-# ------------------------------------------------------------------------
-# guard_ring: closed tap ring around an inner box, tied to one net
-# ------------------------------------------------------------------------
-# type p is a p+ tap on the substrate; type n is an n+ tap inside an
-# n-well that also covers the inner box. The box is in um.
-proc rfcells::guard_ring {name params} {
-    need guard_ring $params {type net box}
-    set type [dict get $params type]
-    if {$type ni {p n}} {
-        error "guard_ring: parameter type = '$type' is not p or n"
-    }
-    check_net guard_ring net [dict get $params net]
-    set box [dict get $params box]
-    if {[llength $box] != 4} {
-        error "guard_ring: parameter box = '$box' is not four numbers"
-    }
-    foreach v $box {
-        if {![string is double -strict $v]} {
-            error "guard_ring: parameter box = '$box' is not four numbers"
-        }
-    }
-    lassign [lmap v $box {u $v}] ix0 iy0 ix1 iy1
-    if {$ix1 <= $ix0 || $iy1 <= $iy0} {
-        error "guard_ring: parameter box = '$box' is empty"
-    }
+# ========================================================================
+# Guard ring
+# ========================================================================
+# A closed tap ring around an inner box (internal units), drawn into the
+# cell being edited. Type p is a p+ tap on the substrate; type n is an n+
+# tap in an n-well that also covers the box.
 
+proc rfcells::draw_ring {type net ix0 iy0 ix1 iy1} {
     if {$type eq "p"} {
         set tap psd
         set cut psc
@@ -487,14 +480,12 @@ proc rfcells::guard_ring {name params} {
     }
     set contact [r licon.size]
     set side    [r licon.diff.encl1]
-    set along   [r licon.tap.encl1]
+    set along   [expr {max([r licon.tap.encl1], $side + [r li.licon.encl1])}]
     set width   [expr {$contact + 2 * $side}]
     set ox0 [expr {$ix0 - $width}]
     set oy0 [expr {$iy0 - $width}]
     set ox1 [expr {$ix1 + $width}]
     set oy1 [expr {$iy1 + $width}]
-
-    new_cell $name
 
     # ---------------------------------------------------------- tap, li and metal 1
     foreach layer [list $tap m1] {
@@ -515,12 +506,12 @@ proc rfcells::guard_ring {name params} {
     # ---------------------------------------------------------- contacts
     # Bottom and top strips run the full length; side strips stop one
     # contact space short of them, so no two strips touch.
-    set space [r licon.space]
+    set space [expr {max([r licon.space], [r mcon.space])}]
     foreach layer [list $cut mcon] {
         rect $layer [expr {$ox0 + $along}] $ly0 [expr {$ox1 - $along}] [expr {$ly0 + $contact}]
         rect $layer [expr {$ox0 + $along}] [expr {$ly1 - $contact}] [expr {$ox1 - $along}] $ly1
-        set sy0 [expr {$ly0 + $contact + max($space, [r mcon.space])}]
-        set sy1 [expr {$ly1 - $contact - max($space, [r mcon.space])}]
+        set sy0 [expr {$ly0 + $contact + $space}]
+        set sy1 [expr {$ly1 - $contact - $space}]
         if {$sy1 - $sy0 >= $contact} {
             rect $layer $lx0 $sy0 [expr {$lx0 + $contact}] $sy1
             rect $layer [expr {$lx1 - $contact}] $sy0 $lx1 $sy1
@@ -531,11 +522,214 @@ proc rfcells::guard_ring {name params} {
     if {$type eq "n"} {
         set encl [r nwell.tap.encl]
         rect nwell [expr {$ox0 - $encl}] [expr {$oy0 - $encl}] [expr {$ox1 + $encl}] [expr {$oy1 + $encl}]
+        set ox0 [expr {$ox0 - $encl}]
+        set oy0 [expr {$oy0 - $encl}]
+        set ox1 [expr {$ox1 + $encl}]
+        set oy1 [expr {$oy1 + $encl}]
     }
 
+    return [dict create bbox [list $ox0 $oy0 $ox1 $oy1] \
+        ports [dict create $net [list metal1 [expr {$ix0 - $width}] [expr {$iy0 - $width}] [expr {$ix1 + $width}] $iy0]]]
+}
+
+# ring around a drawn result, clear of every layer in its bounding box
+proc rfcells::ring_around {result type net} {
+    set clear [r tap.diff.space]
+    lassign [dict get $result bbox] x0 y0 x1 y1
+    set ring [draw_ring $type $net [expr {$x0 - $clear}] [expr {$y0 - $clear}] \
+        [expr {$x1 + $clear}] [expr {$y1 + $clear}]]
+    dict set result bbox [dict get $ring bbox]
+    dict set result ports $net [dict get $ring ports $net]
+    return $result
+}
+
+proc rfcells::check_box {generator key box} {
+    if {[llength $box] != 4} {
+        error "$generator: parameter $key = '$box' is not four numbers"
+    }
+    foreach v $box {
+        if {![string is double -strict $v]} {
+            error "$generator: parameter $key = '$box' is not four numbers"
+        }
+    }
+    lassign $box x0 y0 x1 y1
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        error "$generator: parameter $key = '$box' is empty"
+    }
+}
+
+# ------------------------------------------------------------------------
+# guard_ring: closed tap ring around an inner box, tied to one net
+# ------------------------------------------------------------------------
+proc rfcells::guard_ring {name params} {
+    need guard_ring $params {type net box}
+    set type [dict get $params type]
+    if {$type ni {p n}} {
+        error "guard_ring: parameter type = '$type' is not p or n"
+    }
     set net [dict get $params net]
-    set result [dict create bbox [list $ox0 $oy0 $ox1 $oy1] \
-        ports [dict create $net [list metal1 $ox0 $oy0 $ox1 $iy0]]]
+    check_net guard_ring net $net
+    check_box guard_ring box [dict get $params box]
+
+    new_cell $name
+    set result [draw_ring $type $net {*}[lmap v [dict get $params box] {u $v}]]
+    label_ports $result [list $net]
+    return [to_um $result]
+}
+
+# ------------------------------------------------------------------------
+# pfet: one multi-finger device in its own n-well inside an n+ ring
+# ------------------------------------------------------------------------
+proc rfcells::pfet {name params} {
+    need pfet $params {device w l nf dummies well}
+    check_fet pfet $params p
+    check_count pfet nf [dict get $params nf] 1
+    check_count pfet dummies [dict get $params dummies] 0
+    set well [dict get $params well]
+    check_net pfet well $well
+    if {$well in {D G S}} {
+        error "pfet: parameter well = '$well' names a device terminal"
+    }
+
+    set nf      [dict get $params nf]
+    set dummies [dict get $params dummies]
+    if {$dummies > 0 && $nf % 2} {
+        error "pfet: parameter nf = $nf must be even when dummies are drawn"
+    }
+    lassign [single_row $nf $dummies] fingers regions
+
+    new_cell $name
+    set result [draw_row [dict create \
+        device  [dict get $params device] \
+        w       [dict get $params w] \
+        l       [dict get $params l] \
+        fingers $fingers \
+        regions $regions \
+        gates   {G {side both end left}} \
+        source  S \
+        drains  {D}]]
+    set result [ring_around $result n $well]
+    label_ports $result [list D G S $well]
+    return [to_um $result]
+}
+
+# ------------------------------------------------------------------------
+# pfet_mirror: reference and output of a current mirror, interdigitated
+# ------------------------------------------------------------------------
+# nf counts the reference fingers and the output has ratio times as many.
+# Reference units are spread evenly among the output units. The gates
+# are left apart, so a filter can sit between them.
+proc rfcells::pfet_mirror {name params} {
+    need pfet_mirror $params {device w l nf ratio dummies well}
+    set limits [check_fet pfet_mirror $params p]
+    if {[dict get $params device] ne "pfet_01v8_lvt"} {
+        error "pfet_mirror: parameter device = '[dict get $params device]' is not pfet_01v8_lvt"
+    }
+    check_count pfet_mirror nf [dict get $params nf] 2
+    check_count pfet_mirror ratio [dict get $params ratio] 1
+    check_count pfet_mirror dummies [dict get $params dummies] 0
+    set well [dict get $params well]
+    check_net pfet_mirror well $well
+    if {$well in {DR GR DO GO S}} {
+        error "pfet_mirror: parameter well = '$well' names a device terminal"
+    }
+    set nf [dict get $params nf]
+    if {$nf % 2} {
+        error "pfet_mirror: parameter nf = $nf must be even"
+    }
+
+    set reference [expr {$nf / 2}]
+    set units [expr {$reference * (1 + [dict get $params ratio])}]
+    set order [lrepeat $units O]
+    for {set j 0} {$j < $reference} {incr j} {
+        lset order [expr {int(($j + 0.5) * $units / $reference)}] R
+    }
+
+    set dummies [dict get $params dummies]
+    set fingers [dummy_ends $dummies]
+    set regions [lrepeat [expr {$dummies + 1}] S]
+    foreach unit $order {
+        lappend fingers G$unit G$unit
+        lappend regions D$unit S
+    }
+    lappend fingers {*}[dummy_ends $dummies]
+    lappend regions {*}[lrepeat $dummies S]
+
+    new_cell $name
+    set result [draw_row [dict create \
+        device  [dict get $params device] \
+        w       [dict get $params w] \
+        l       [dict get $params l] \
+        fingers $fingers \
+        regions $regions \
+        gates   {GR {side bottom end left} GO {side top end right}} \
+        source  S \
+        drains  {DR DO}]]
+    set result [ring_around $result n $well]
+    label_ports $result [list DR GR DO GO S $well]
+    return [to_um $result]
+}
+
+# ------------------------------------------------------------------------
+# via_stack: one rectangle on every layer from bottom to top, joined
+# ------------------------------------------------------------------------
+proc rfcells::via_stack {name params} {
+    need via_stack $params {bottom top w h net}
+    set layers {li met1 met2 met3 met4 met5}
+    set paint  {li m1 m2 m3 m4 m5}
+    set vias   {mcon via1 via2 via3 via4}
+    set drawn  {mcon.size via.drawn via2.drawn via3.drawn via4.drawn}
+    set encl   {mcon.stack.encl via.stack.encl via2.stack.encl via3.stack.encl via4.stack.encl}
+    set bottom [lsearch -exact $layers [dict get $params bottom]]
+    set top    [lsearch -exact $layers [dict get $params top]]
+    if {$bottom < 0 || $bottom == 5} {
+        error "via_stack: parameter bottom = '[dict get $params bottom]' is not li, met1, met2, met3 or met4"
+    }
+    if {$top < 1} {
+        error "via_stack: parameter top = '[dict get $params top]' is not met1 to met5"
+    }
+    if {$top <= $bottom} {
+        error "via_stack: parameter top = '[dict get $params top]' is not above bottom = '[dict get $params bottom]'"
+    }
+    set net [dict get $params net]
+    check_net via_stack net $net
+
+    # the least side that every layer and via of the stack allows
+    set least 0
+    for {set k $bottom} {$k <= $top} {incr k} {
+        set metal [lindex $layers $k]
+        set rule [expr {$metal eq "li" ? "li.min.width" : "$metal.width"}]
+        set least [expr {max($least, [rules::get $rule])}]
+        if {$k < $top} {
+            set least [expr {max($least, [rules::get [lindex $drawn $k]] + 2 * [rules::get [lindex $encl $k]])}]
+        }
+    }
+    foreach key {w h} {
+        check_number via_stack $key [dict get $params $key] $least 1000
+    }
+    set w [dict get $params w]
+    set h [dict get $params h]
+    for {set k $bottom} {$k <= $top} {incr k} {
+        set metal [lindex $layers $k]
+        if {$metal eq "li"} { continue }
+        set area [rules::get $metal.area]
+        if {$w * $h < $area - 1e-9} {
+            error "via_stack: parameters w = $w and h = $h give [expr {$w * $h}] um2 of $metal, below the minimum $area um2"
+        }
+    }
+
+    new_cell $name
+    set x1 [u $w]
+    set y1 [u $h]
+    for {set k $bottom} {$k <= $top} {incr k} {
+        rect [lindex $paint $k] 0 0 $x1 $y1
+    }
+    for {set k $bottom} {$k < $top} {incr k} {
+        set inset [r [lindex $encl $k]]
+        rect [lindex $vias $k] $inset $inset [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+    }
+    set result [dict create bbox [list 0 0 $x1 $y1] \
+        ports [dict create $net [list [string map {met metal} [lindex $layers $top]] 0 0 $x1 $y1]]]
     label_ports $result [list $net]
     return [to_um $result]
 }

@@ -43,6 +43,7 @@ namespace eval rules {
         licon.poly.encl1   0.08
         licon.gate.space   0.055
         licon.poly.diff    0.19
+        licon.poly.pdiff   0.235
     }
 
     # ------------------------------------------------------------ li
@@ -62,6 +63,7 @@ namespace eval rules {
         met1.width         0.14
         met1.space         0.14
         met1.area          0.083
+        met1.wide.space    0.28
     }
 
     # ------------------------------------------------------------ via and met2
@@ -100,6 +102,32 @@ namespace eval rules {
     array set device {
         nfet_01v8_lvt      {layer nfetlvt wmin 0.42 wmax 100 lmin 0.15 lmax 100 kind n}
         nfet_01v8          {layer nfet    wmin 0.42 wmax 100 lmin 0.15 lmax 100 kind n}
+        pfet_01v8_hvt      {layer pfethvt wmin 0.42 wmax 100 lmin 0.15 lmax 100 kind p}
+        pfet_01v8          {layer pfet    wmin 0.42 wmax 100 lmin 0.15 lmax 100 kind p}
+        pfet_01v8_lvt      {layer pfetlvt wmin 0.42 wmax 100 lmin 0.35 lmax 100 kind p}
+    }
+
+    # ------------------------------------------------------------ upper vias and metals
+    # Magic draws a via as its cut with the metal overlap included, so
+    # via*.size below is that drawn square, and encl the extra metal that
+    # the stack keeps on every side of it.
+    array set value {
+        mcon.stack.encl    0.06
+        via.drawn          0.26
+        via.stack.encl     0.03
+        via2.drawn         0.28
+        via2.stack.encl    0.045
+        via3.drawn         0.32
+        via3.stack.encl    0.03
+        via4.drawn         1.18
+        via4.stack.encl    0.12
+        met3.width         0.30
+        met3.area          0.24
+        met4.width         0.30
+        met4.area          0.24
+        met5.width         1.60
+        met5.area          4.00
+        li.min.width       0.17
     }
 }
 

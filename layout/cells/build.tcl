@@ -13,19 +13,58 @@ set only [expr {[info exists ::env(CELLS)] ? $::env(CELLS) : [dict keys $testcel
 
 proc build_cell {name spec out} {
     set generator [dict get $spec generator]
+
+    # a generator that draws its own ring, or needs none, makes the cell
+    if {![dict exists $spec ring]} {
+        rfcells::$generator $name [dict get $spec params]
+        gds write [file join $out $name.gds]
+        return
+    }
     set device [rfcells::$generator ${name}_dev [dict get $spec params]]
+    set parts [list ${name}_dev]
+    lassign [dict get $device bbox] x0 y0 x1 y1
+
+    # A via stack left of the gate pad, joined to it by a metal 1 bridge.
+    # It stays clear of the pad's own contact, and of the device by the
+    # spacing that metal wider than 3 um needs.
+    set clear [rules::get tap.diff.space]
+    set bridge {}
+    if {[dict exists $spec gate_stack]} {
+        set stack [rfcells::via_stack ${name}_via [dict merge [dict get $spec gate_stack] {net G}]]
+        lassign [dict get $device ports G] layer px0 py0 px1 py1
+        lassign [dict get $stack bbox] sx0 sy0 sx1 sy1
+        set gap [expr {[rules::get met1.wide.space] + [rules::get met1.space]}]
+        set dx [expr {$px0 - $gap - $sx1}]
+        set bridge [list [expr {$sx1 + $dx}] $py0 $px0 $py1]
+        set clear [expr {max($clear, [rules::get met1.wide.space])}]
+        set dy [expr {($py0 + $py1) / 2.0 - ($sy0 + $sy1) / 2.0}]
+        set dy [expr {round($dy / [rules::get grid]) * [rules::get grid]}]
+        lappend parts [list ${name}_via $dx $dy]
+        dict set device ports G [concat [lindex [dict get $stack ports G] 0] \
+            [expr {$sx0 + $dx}] [expr {$sy0 + $dy}] [expr {$sx1 + $dx}] [expr {$sy1 + $dy}]]
+        set x0 [expr {min($x0, $sx0 + $dx)}]
+        set y0 [expr {min($y0, $sy0 + $dy)}]
+        set y1 [expr {max($y1, $sy1 + $dy)}]
+    }
 
     # ring around the device, clear of every layer it draws
-    set clear [rules::get tap.diff.space]
-    lassign [dict get $device bbox] x0 y0 x1 y1
     set box [list [expr {$x0 - $clear}] [expr {$y0 - $clear}] [expr {$x1 + $clear}] [expr {$y1 + $clear}]]
     set ring [rfcells::guard_ring ${name}_ring [dict merge [dict get $spec ring] [list box $box]]]
 
     # top cell with both instances and its own port labels
     rfcells::new_cell $name
-    foreach child [list ${name}_dev ${name}_ring] {
+    if {$bridge ne ""} {
+        rfcells::rect m1 {*}[lmap v $bridge {rules::units $v}]
+    }
+    lappend parts ${name}_ring
+    foreach part $parts {
+        lassign $part child dx dy
+        if {$dx eq ""} {
+            set dx 0
+            set dy 0
+        }
         box values 0 0 0 0
-        getcell $child child 0 0 parent 0 0
+        getcell $child child 0 0 parent [rules::units $dx] [rules::units $dy]
     }
     set index 1
     foreach part [list $device $ring] {

@@ -2,7 +2,10 @@
 # testcells.tcl : test cells of the rfcells library
 # ------------------------------------------------------------------------
 # Read by the layout build and by the netlist writer, so both views come
-# from this one list. Each test cell sits inside a guard ring on net ring.
+# from this one list. An nfet cell gets a p+ guard ring on the net that
+# ring names; the pfet generators draw their own n+ ring on net well.
+# A via stack is tested on the gate pad of a small nfet, because a cell
+# without a device has nothing for LVS to compare.
 
 set testcells {
     tc_nfet_min {
@@ -29,5 +32,47 @@ set testcells {
         generator nfet_pair
         params    {device nfet_01v8_lvt w 2 l 1 nf 8 dummies 2 pattern common_centroid}
         ring      {type p net VSS}
+    }
+    tc_pfet_hvt_min {
+        generator pfet
+        params    {device pfet_01v8_hvt w 0.42 l 0.15 nf 1 dummies 0 well VDD}
+    }
+    tc_pfet_header {
+        generator pfet
+        params    {device pfet_01v8_hvt w 100 l 0.15 nf 10 dummies 1 well VDD}
+    }
+    tc_pfet_std_min {
+        generator pfet
+        params    {device pfet_01v8 w 0.42 l 0.15 nf 1 dummies 0 well VDD}
+    }
+    tc_pfet_lvt_min {
+        generator pfet
+        params    {device pfet_01v8_lvt w 0.42 l 0.35 nf 2 dummies 1 well VDDI}
+    }
+    tc_mirror_min {
+        generator pfet_mirror
+        params    {device pfet_01v8_lvt w 0.42 l 0.35 nf 2 ratio 1 dummies 0 well VDDI}
+    }
+    tc_mirror_load {
+        generator pfet_mirror
+        params    {device pfet_01v8_lvt w 2 l 0.5 nf 2 ratio 20 dummies 1 well VDDI}
+    }
+    tc_via_met2_min {
+        generator  nfet
+        params     {device nfet_01v8 w 0.42 l 0.15 nf 1 dummies 0}
+        ring       {type p net VSS}
+        gate_stack {bottom li top met2 w 0.37 h 0.37}
+    }
+    tc_via_met5_min {
+        generator  nfet
+        params     {device nfet_01v8 w 0.42 l 0.15 nf 1 dummies 0}
+        ring       {type p net VSS}
+        gate_stack {bottom li top met5 w 2 h 2}
+    }
+    tc_via_met5_large {
+        generator  nfet
+        params     {device nfet_01v8 w 0.42 l 0.15 nf 1 dummies 0}
+        ring       {type p net VSS}
+        gate_stack {bottom met1 top met5 w 10 h 6}
     }
 }

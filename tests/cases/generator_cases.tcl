@@ -8,6 +8,9 @@
 set nfet_ok {device nfet_01v8_lvt w 0.42 l 0.15 nf 1 dummies 0}
 set pair_ok {device nfet_01v8_lvt w 0.42 l 0.15 nf 2 dummies 0 pattern interdigitated}
 set ring_ok {type p net VSS box {0 0 1 1}}
+set pfet_ok {device pfet_01v8_hvt w 0.42 l 0.15 nf 1 dummies 0 well VDD}
+set mirror_ok {device pfet_01v8_lvt w 0.42 l 0.35 nf 2 ratio 1 dummies 0 well VDDI}
+set via_ok {bottom li top met1 w 0.29 h 0.29 net A}
 
 set generator_cases [list \
     nfet_at_minimum         nfet      $nfet_ok                                        draws \
@@ -42,4 +45,41 @@ set generator_cases [list \
     ring_box_garbled        guard_ring [dict replace $ring_ok box {0 0 one 1}]       {parameter box = '0 0 one 1' is not four numbers} \
     ring_box_short          guard_ring [dict replace $ring_ok box {0 0 1}]           {parameter box = '0 0 1' is not four numbers} \
     ring_net_garbled        guard_ring [dict replace $ring_ok net {V SS}]            {parameter net = 'V SS' is not a net name} \
+    pfet_at_minimum         pfet      $pfet_ok                                        draws \
+    pfet_std_at_minimum     pfet      [dict replace $pfet_ok device pfet_01v8]       draws \
+    pfet_lvt_at_minimum     pfet      [dict replace $pfet_ok device pfet_01v8_lvt l 0.35] draws \
+    pfet_at_width_maximum   pfet      [dict replace $pfet_ok w 100 nf 2 dummies 1]   draws \
+    pfet_width_below        pfet      [dict replace $pfet_ok w 0.415]                {parameter w = 0.415 is below the minimum 0.42} \
+    pfet_width_above        pfet      [dict replace $pfet_ok w 100.005]              {parameter w = 100.005 is above the maximum 100} \
+    pfet_length_below       pfet      [dict replace $pfet_ok l 0.145]                {parameter l = 0.145 is below the minimum 0.15} \
+    pfet_lvt_length_below   pfet      [dict replace $pfet_ok device pfet_01v8_lvt l 0.345] {parameter l = 0.345 is below the minimum 0.35} \
+    pfet_zero_fingers       pfet      [dict replace $pfet_ok nf 0]                   {parameter nf = 0 is below the minimum 1} \
+    pfet_dummies_odd        pfet      [dict replace $pfet_ok dummies 1]              {parameter nf = 1 must be even when dummies are drawn} \
+    pfet_wrong_kit          pfet      [dict replace $pfet_ok device nokit_pfet]      {parameter device = 'nokit_pfet' is not a known p-channel device} \
+    pfet_nfet_device        pfet      [dict replace $pfet_ok device nfet_01v8]       {parameter device = 'nfet_01v8' is not a known p-channel device} \
+    pfet_well_terminal      pfet      [dict replace $pfet_ok well S]                 {parameter well = 'S' names a device terminal} \
+    pfet_well_missing       pfet      [dict remove $pfet_ok well]                    {parameter well is missing} \
+    nfet_pfet_device        nfet      [dict replace $nfet_ok device pfet_01v8]       {parameter device = 'pfet_01v8' is not a known n-channel device} \
+    mirror_at_minimum       pfet_mirror $mirror_ok                                    draws \
+    mirror_length_below     pfet_mirror [dict replace $mirror_ok l 0.34]             {parameter l = 0.34 is below the minimum 0.35} \
+    mirror_ratio_zero       pfet_mirror [dict replace $mirror_ok ratio 0]            {parameter ratio = 0 is below the minimum 1} \
+    mirror_ratio_garbled    pfet_mirror [dict replace $mirror_ok ratio x]            {parameter ratio = 'x' is not an integer} \
+    mirror_width_below      pfet_mirror [dict replace $mirror_ok w 0.415]            {parameter w = 0.415 is below the minimum 0.42} \
+    mirror_fingers_odd      pfet_mirror [dict replace $mirror_ok nf 3]               {parameter nf = 3 must be even} \
+    mirror_fingers_below    pfet_mirror [dict replace $mirror_ok nf 1]               {parameter nf = 1 is below the minimum 2} \
+    mirror_wrong_kit        pfet_mirror [dict replace $mirror_ok device nokit_pfet]  {parameter device = 'nokit_pfet' is not a known p-channel device} \
+    mirror_not_lvt          pfet_mirror [dict replace $mirror_ok device pfet_01v8]   {parameter device = 'pfet_01v8' is not pfet_01v8_lvt} \
+    via_li_met1_minimum     via_stack $via_ok                                         draws \
+    via_li_met1_below       via_stack [dict replace $via_ok w 0.285]                 {parameter w = 0.285 is below the minimum 0.29} \
+    via_li_met2_minimum     via_stack [dict replace $via_ok top met2 w 0.32 h 0.32]  draws \
+    via_li_met2_below       via_stack [dict replace $via_ok top met2 w 0.32 h 0.315] {parameter h = 0.315 is below the minimum 0.32} \
+    via_met2_met3_minimum   via_stack [dict replace $via_ok bottom met2 top met3 w 0.37 h 0.65] draws \
+    via_met3_area_below     via_stack [dict replace $via_ok bottom met2 top met3 w 0.37 h 0.645] {below the minimum 0.24 um2} \
+    via_li_met5_minimum     via_stack [dict replace $via_ok top met5 w 2 h 2]        draws \
+    via_met5_width_below    via_stack [dict replace $via_ok top met5 w 1.595 h 3]    {parameter w = 1.595 is below the minimum 1.6} \
+    via_met5_area_below     via_stack [dict replace $via_ok top met5 w 2 h 1.995]    {below the minimum 4.00 um2} \
+    via_top_not_above       via_stack [dict replace $via_ok bottom met2 top met1]    {parameter top = 'met1' is not above bottom = 'met2'} \
+    via_bottom_unknown      via_stack [dict replace $via_ok bottom met6]             {parameter bottom = 'met6' is not li, met1, met2, met3 or met4} \
+    via_top_unknown         via_stack [dict replace $via_ok top poly]                {parameter top = 'poly' is not met1 to met5} \
+    via_width_garbled       via_stack [dict replace $via_ok w wide]                  {parameter w = 'wide' is not a number} \
 ]
