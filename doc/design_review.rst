@@ -52,8 +52,10 @@ will add it where it does not exist yet.
      - medium
      - A pfet generator (hvt, standard, lvt, own n-well) and a
        standard-threshold option of the nfet generator.
-     - The nfet_01v8 option is signed off in tc_nfet_std_min (library
-       sign-off, step 1). The pfet test cells follow in step 2.
+     - Library sign-off (commit 3dca426): tc_nfet_std_min for the
+       nfet_01v8 option, tc_pfet_header (pfet_01v8_hvt, 1 mm) and
+       tc_pfet_std_min for the header's driver. Block LVS with the header
+       drawn by the generator follows in step 5.
    * - R5
      - With EN just before a clock edge at ss_hot, the pre-charge was too
        short for the reference branch to slew the filter capacitor, and
@@ -112,8 +114,10 @@ will add it where it does not exist yet.
      - medium
      - The header uses the widest fingers the rules allow, the enable
        window is 1 us, and CI is budgeted at 30 minutes on 8 cores.
-     - Not built yet: the header-class pfet test cell (step 2) and a whole
-       sign-off of the block on 2 cores with its wall time (step 5).
+     - tc_pfet_header in the library sign-off of commit 3dca426: 1 mm of
+       pfet_01v8_hvt in 100 um fingers extracts to 12 devices (10 fingers
+       and 2 dummies). The whole sign-off of the block on 2 cores with its
+       wall time follows in step 5.
 
 2. Second review
 ================
