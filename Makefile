@@ -11,7 +11,7 @@ CONFIGS   = signoff/rfcells.toml signoff/lna.toml
 LIBRARY   = layout/rules.tcl layout/rfcells.tcl
 TESTCELLS = layout/cells/testcells.tcl
 
-.PHONY: all build layout netlist test signoff check clean
+.PHONY: all build layout netlist test ringrule signoff check clean
 
 all: build signoff
 
@@ -32,12 +32,15 @@ netlist:
 test: build
 	$(PYTHON) -m pytest -q -p no:cacheprovider --junitxml=build/tests.xml tests
 
+ringrule: layout
+	$(PYTHON) rules/guard_ring.py $(patsubst %,build/gds/%.gds,$(shell tclsh layout/cells/list.tcl transistors))
+
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-check: build test signoff
+check: build test ringrule signoff
 
 clean:
 	rm -rf build

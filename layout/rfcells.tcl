@@ -5,7 +5,7 @@
 source [file join [file dirname [info script]] rules.tcl]
 
 namespace eval rfcells {
-    namespace export nfet nfet_pair guard_ring pfet pfet_mirror via_stack
+    namespace export nfet nfet_pair guard_ring pfet pfet_mirror via_stack res_array mim_cap
 }
 
 # ========================================================================
@@ -533,8 +533,10 @@ proc rfcells::draw_ring {type net ix0 iy0 ix1 iy1} {
 }
 
 # ring around a drawn result, clear of every layer in its bounding box
-proc rfcells::ring_around {result type net} {
-    set clear [r tap.diff.space]
+proc rfcells::ring_around {result type net {clear ""}} {
+    if {$clear eq ""} {
+        set clear [r tap.diff.space]
+    }
     lassign [dict get $result bbox] x0 y0 x1 y1
     set ring [draw_ring $type $net [expr {$x0 - $clear}] [expr {$y0 - $clear}] \
         [expr {$x1 + $clear}] [expr {$y1 + $clear}]]
@@ -731,5 +733,166 @@ proc rfcells::via_stack {name params} {
     set result [dict create bbox [list 0 0 $x1 $y1] \
         ports [dict create $net [list [string map {met metal} [lindex $layers $top]] 0 0 $x1 $y1]]]
     label_ports $result [list $net]
+    return [to_um $result]
+}
+
+# metal 1 from unit from to unit to, over the heads of one band
+proc rfcells::strap {from to band pitch uw} {
+    lassign $band y0 y1
+    rect m1 [expr {$from * $pitch}] $y0 [expr {$to * $pitch + $uw}] $y1
+}
+
+# ------------------------------------------------------------------------
+# res_array: res_high_po units in a row, in series or in parallel
+# ------------------------------------------------------------------------
+# Units stand side by side with a contact head at each end. Metal 1
+# straps join them: head to head in turn for series, all bottom heads
+# and all top heads for parallel. Dummy units at both ends have both
+# heads tied to the p+ ring, which is the body net.
+proc rfcells::res_array {name params} {
+    need res_array $params {w l units connect dummies body}
+    set w [dict get $params w]
+    set widths [rules::get rpo.widths]
+    if {![string is double -strict $w]} {
+        error "res_array: parameter w = '$w' is not a number"
+    }
+    if {[lsearch -real $widths $w] < 0} {
+        error "res_array: parameter w = $w is not a res_high_po width ([join $widths {, }] um)"
+    }
+    check_number res_array l [dict get $params l] [rules::get rpo.lmin] [rules::get rpo.lmax]
+    check_count res_array units [dict get $params units] 1
+    check_count res_array dummies [dict get $params dummies] 0
+    set connect [dict get $params connect]
+    if {$connect ni {series parallel}} {
+        error "res_array: parameter connect = '$connect' is not series or parallel"
+    }
+    set body [dict get $params body]
+    check_net res_array body $body
+    if {$body in {A B}} {
+        error "res_array: parameter body = '$body' names a resistor terminal"
+    }
+
+    set units   [dict get $params units]
+    set dummies [dict get $params dummies]
+    set uw      [u $w]
+    set body_l  [expr {[u [dict get $params l]] - 2 * [r rpo.l.delta]}]
+    set head    [r rpo.head]
+    set pitch   [expr {$uw + [r rpo.space]}]
+    set inset   [r met1.mcon.encl1]
+    set top     [expr {2 * $head + $body_l}]
+    set count   [expr {$units + 2 * $dummies}]
+
+    new_cell $name
+
+    # ---------------------------------------------------------- units
+    for {set i 0} {$i < $count} {incr i} {
+        set x0 [expr {$i * $pitch}]
+        set x1 [expr {$x0 + $uw}]
+        rect xpc     $x0 0 $x1 $head
+        rect xhrpoly $x0 $head $x1 [expr {$head + $body_l}]
+        rect xpc     $x0 [expr {$head + $body_l}] $x1 $top
+        foreach y0 [list 0 [expr {$head + $body_l}]] {
+            set y1 [expr {$y0 + $head}]
+            rect m1   $x0 $y0 $x1 $y1
+            rect mcon [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+        }
+    }
+
+    # ---------------------------------------------------------- straps
+    set first $dummies
+    set last  [expr {$dummies + $units - 1}]
+    set low   [list 0 $head]
+    set high  [list [expr {$head + $body_l}] $top]
+    if {$connect eq "parallel"} {
+        strap $first $last $low $pitch $uw
+        strap $first $last $high $pitch $uw
+        set a_band $low
+        set b_band $high
+        set a_unit $first
+        set b_unit $first
+        set a_to $last
+        set b_to $last
+    } else {
+        for {set i $first} {$i < $last} {incr i} {
+            strap $i [expr {$i + 1}] [expr {($i - $first) % 2 ? $low : $high}] $pitch $uw
+        }
+        set a_band $low
+        set a_unit $first
+        set a_to $first
+        set b_band [expr {($units % 2) ? $high : $low}]
+        set b_unit $last
+        set b_to $last
+    }
+    set ports [dict create]
+    dict set ports A [list metal1 [expr {$a_unit * $pitch}] [lindex $a_band 0] [expr {$a_to * $pitch + $uw}] [lindex $a_band 1]]
+    dict set ports B [list metal1 [expr {$b_unit * $pitch}] [lindex $b_band 0] [expr {$b_to * $pitch + $uw}] [lindex $b_band 1]]
+
+    # ---------------------------------------------------------- dummies
+    set dummy_units {}
+    for {set i 0} {$i < $dummies} {incr i} {
+        lappend dummy_units $i [expr {$count - 1 - $i}]
+    }
+    foreach i $dummy_units {
+        rect m1 [expr {$i * $pitch}] 0 [expr {$i * $pitch + $uw}] $top
+    }
+
+    # ---------------------------------------------------------- ring
+    set width [expr {$count * $pitch - [r rpo.space]}]
+    set result [dict create bbox [list 0 0 $width $top] ports $ports]
+    set clear [r rpo.diff.space]
+    set result [ring_around $result p $body $clear]
+    if {$dummies > 0} {
+        rect m1 [expr {-$clear}] 0 [expr {($dummies - 1) * $pitch + $uw}] $head
+        rect m1 [expr {$width - ($dummies - 1) * $pitch - $uw}] 0 [expr {$width + $clear}] $head
+    }
+    label_ports $result [list A B $body]
+    return [to_um $result]
+}
+
+# ------------------------------------------------------------------------
+# mim_cap: cap_mim_m3_1 units in rows and columns, plates joined
+# ------------------------------------------------------------------------
+# One metal 3 sheet is the bottom plate of every unit, with a tab below
+# the array for the BOT port. One metal 4 sheet joins the top plates.
+proc rfcells::mim_cap {name params} {
+    need mim_cap $params {w l rows columns}
+    foreach key {w l} {
+        check_number mim_cap $key [dict get $params $key] \
+            [rules::get capm.unit.min] [rules::get capm.unit.max]
+    }
+    check_count mim_cap rows [dict get $params rows] 1
+    check_count mim_cap columns [dict get $params columns] 1
+
+    set uw      [u [dict get $params w]]
+    set ul      [u [dict get $params l]]
+    set rows    [dict get $params rows]
+    set columns [dict get $params columns]
+    set space   [r capm.space]
+    set encl    [r met3.capm.encl]
+    set inset   [r capm.mimcc.encl]
+    set width   [expr {$columns * ($uw + $space) - $space}]
+    set height  [expr {$rows * ($ul + $space) - $space}]
+    set tab     [expr {$encl + [r capm.tab]}]
+
+    new_cell $name
+
+    # ---------------------------------------------------------- plates
+    rect m3 [expr {-$encl}] [expr {-$tab}] [expr {$width + $encl}] [expr {$height + $encl}]
+    rect m4 0 0 $width $height
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set x0 [expr {$column * ($uw + $space)}]
+            set y0 [expr {$row * ($ul + $space)}]
+            rect mimcap $x0 $y0 [expr {$x0 + $uw}] [expr {$y0 + $ul}]
+            rect mimcc [expr {$x0 + $inset}] [expr {$y0 + $inset}] \
+                [expr {$x0 + $uw - $inset}] [expr {$y0 + $ul - $inset}]
+        }
+    }
+
+    set result [dict create bbox [list [expr {-$encl}] [expr {-$tab}] [expr {$width + $encl}] [expr {$height + $encl}]] \
+        ports [dict create \
+            TOP [list metal4 0 0 $width $height] \
+            BOT [list metal3 [expr {-$encl}] [expr {-$tab}] [expr {$width + $encl}] [expr {-$encl}]]]]
+    label_ports $result {TOP BOT}
     return [to_um $result]
 }

@@ -107,6 +107,32 @@ namespace eval rules {
         pfet_01v8_lvt      {layer pfetlvt wmin 0.42 wmax 100 lmin 0.35 lmax 100 kind p}
     }
 
+    # ------------------------------------------------------------ res_high_po
+    # The contact head is Magic's xpc, a p+ poly head of fixed length that
+    # holds the 0.19 by 2 um licon slot. The model's length counts
+    # rpo.l.delta of each head, so the drawn body is that much shorter.
+    # The least length leaves a body of 0.35 um, which P+ poly.1a needs in
+    # both directions.
+    array set value {
+        rpo.widths         {0.35 0.69 1.41 2.85 5.73}
+        rpo.lmin           0.51
+        rpo.lmax           1000
+        rpo.head           2.16
+        rpo.l.delta        0.08
+        rpo.space          0.48
+        rpo.diff.space     0.48
+    }
+
+    # ------------------------------------------------------------ cap_mim_m3_1
+    array set value {
+        capm.unit.min      2.00
+        capm.unit.max      30.00
+        capm.space         0.84
+        met3.capm.encl     0.14
+        capm.mimcc.encl    0.08
+        capm.tab           1.00
+    }
+
     # ------------------------------------------------------------ upper vias and metals
     # Magic draws a via as its cut with the metal overlap included, so
     # via*.size below is that drawn square, and encl the extra metal that

@@ -63,14 +63,45 @@ proc via_stack_lines {params bulk} {
     return [list {} {}]
 }
 
+# units in a chain A, n1, n2, ... B for series, or all from A to B
+proc res_array_lines {params bulk} {
+    set model sky130_fd_pr__res_high_po_[string map {. p} [format %.2f [dict get $params w]]]
+    set units [dict get $params units]
+    set lines {}
+    for {set i 0} {$i < $units} {incr i} {
+        if {[dict get $params connect] eq "parallel"} {
+            set ends {A B}
+        } else {
+            set ends [list [expr {$i == 0 ? "A" : "n$i"}] [expr {$i == $units - 1 ? "B" : "n[expr {$i + 1}]"}]]
+        }
+        lappend lines [format "XR%d %s %s %s l=%s" $i [join $ends] $bulk $model [dict get $params l]]
+    }
+    return [list {A B} $lines]
+}
+
+# the top plate comes first
+proc mim_cap_lines {params bulk} {
+    set lines {}
+    set count [expr {[dict get $params rows] * [dict get $params columns]}]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend lines [format "XC%d TOP BOT sky130_fd_pr__cap_mim_m3_1 w=%s l=%s" $i \
+            [dict get $params w] [dict get $params l]]
+    }
+    return [list {TOP BOT} $lines]
+}
+
 foreach {name spec} $testcells {
     set params [dict get $spec params]
     if {[dict exists $spec ring]} {
         set bulk [dict get $spec ring net]
-    } elseif {[dict exists $params well]} {
-        set bulk [dict get $params well]
     } else {
-        set bulk [dict get $params net]
+        set bulk {}
+        foreach key {well body net} {
+            if {[dict exists $params $key]} {
+                set bulk [dict get $params $key]
+                break
+            }
+        }
     }
     lassign [[dict get $spec generator]_lines $params $bulk] ports lines
     set file [open [file join $here $name.spice] w]

@@ -75,4 +75,24 @@ set testcells {
         ring       {type p net VSS}
         gate_stack {bottom met1 top met5 w 10 h 6}
     }
+    tc_res_min {
+        generator res_array
+        params    {w 0.35 l 0.51 units 1 connect series dummies 0 body VSS}
+    }
+    tc_res_bias {
+        generator res_array
+        params    {w 0.35 l 9.2 units 20 connect series dummies 1 body VSS}
+    }
+    tc_res_feedback {
+        generator res_array
+        params    {w 1.41 l 3.3 units 2 connect parallel dummies 1 body VSS}
+    }
+    tc_mim_min {
+        generator mim_cap
+        params    {w 2 l 2 rows 1 columns 1}
+    }
+    tc_mim_coupling {
+        generator mim_cap
+        params    {w 29 l 29 rows 3 columns 4}
+    }
 }

@@ -11,6 +11,8 @@ set ring_ok {type p net VSS box {0 0 1 1}}
 set pfet_ok {device pfet_01v8_hvt w 0.42 l 0.15 nf 1 dummies 0 well VDD}
 set mirror_ok {device pfet_01v8_lvt w 0.42 l 0.35 nf 2 ratio 1 dummies 0 well VDDI}
 set via_ok {bottom li top met1 w 0.29 h 0.29 net A}
+set res_ok {w 0.35 l 0.51 units 1 connect series dummies 0 body VSS}
+set mim_ok {w 2 l 2 rows 1 columns 1}
 
 set generator_cases [list \
     nfet_at_minimum         nfet      $nfet_ok                                        draws \
@@ -82,4 +84,21 @@ set generator_cases [list \
     via_bottom_unknown      via_stack [dict replace $via_ok bottom met6]             {parameter bottom = 'met6' is not li, met1, met2, met3 or met4} \
     via_top_unknown         via_stack [dict replace $via_ok top poly]                {parameter top = 'poly' is not met1 to met5} \
     via_width_garbled       via_stack [dict replace $via_ok w wide]                  {parameter w = 'wide' is not a number} \
+    res_at_minimum          res_array $res_ok                                         draws \
+    res_widest_parallel     res_array [dict replace $res_ok w 5.73 units 2 connect parallel dummies 1] draws \
+    res_series_even         res_array [dict replace $res_ok units 4 dummies 2]       draws \
+    res_width_not_kit       res_array [dict replace $res_ok w 0.5]                   {parameter w = 0.5 is not a res_high_po width} \
+    res_width_near_kit      res_array [dict replace $res_ok w 0.355]                 {parameter w = 0.355 is not a res_high_po width} \
+    res_width_garbled       res_array [dict replace $res_ok w narrow]                {parameter w = 'narrow' is not a number} \
+    res_length_below        res_array [dict replace $res_ok l 0.505]                 {parameter l = 0.505 is below the minimum 0.51} \
+    res_zero_units          res_array [dict replace $res_ok units 0]                 {parameter units = 0 is below the minimum 1} \
+    res_connect_unknown     res_array [dict replace $res_ok connect ladder]          {parameter connect = 'ladder' is not series or parallel} \
+    res_body_terminal       res_array [dict replace $res_ok body A]                  {parameter body = 'A' names a resistor terminal} \
+    mim_at_minimum          mim_cap   $mim_ok                                         draws \
+    mim_at_maximum          mim_cap   [dict replace $mim_ok w 30 l 30]               draws \
+    mim_unit_below          mim_cap   [dict replace $mim_ok w 1.995]                 {parameter w = 1.995 is below the minimum 2} \
+    mim_unit_above          mim_cap   [dict replace $mim_ok l 30.005]                {parameter l = 30.005 is above the maximum 30} \
+    mim_zero_rows           mim_cap   [dict replace $mim_ok rows 0]                  {parameter rows = 0 is below the minimum 1} \
+    mim_zero_columns        mim_cap   [dict replace $mim_ok columns 0]               {parameter columns = 0 is below the minimum 1} \
+    mim_unit_garbled        mim_cap   [dict replace $mim_ok w {}]                    {parameter w = '' is not a number} \
 ]
