@@ -221,17 +221,109 @@ net        label of the stack                      a net name
 
 The only port is the net, labelled on the top metal.
 
-5. Test cells
+5. Resistor array
+=================
+
+``rfcells::res_array`` draws res_high_po units side by side in a p+ guard
+ring on the body net. Each unit is a body of p+ poly resistor with a
+contact head at each end, and the heads carry li, contacts and metal 1.
+Metal 1 straps join the heads, one after the other for series connection
+(a serpentine through the straps), or all bottom heads and all top heads
+for parallel connection. Dummy units at both ends have both heads tied to
+the ring. The ring keeps 0.48 um from the resistors (``rpo.diff.space``).
+
+The length is the model's length, which counts 0.08 um of each head, so
+the drawn body is 0.16 um shorter. The least length, 0.51 um, leaves a
+body of 0.35 um, because P+ poly.1a holds in both directions.
+
+=========  ==========================================  ========================
+Parameter  Meaning                                     Range
+=========  ==========================================  ========================
+w          unit width, um                              0.35, 0.69, 1.41, 2.85
+                                                       or 5.73
+l          unit length (model), um                     0.51 to 1000
+units      active units                                1 or more
+connect    series or parallel                          series, parallel
+dummies    dummy units at each end                     0 or more
+body       net of the ring and the resistor bodies     a net name other than
+                                                       A or B
+=========  ==========================================  ========================
+
+The ports are listed in the next table.
+
+=====  ======  ================================================
+Port   Layer   Position
+=====  ======  ================================================
+A      met1    bottom head of the first unit (bottom strap in
+               parallel)
+B      met1    free head of the last unit (top strap in
+               parallel)
+body   met1    ring, bottom side
+=====  ======  ================================================
+
+6. MIM capacitor
+================
+
+``rfcells::mim_cap`` draws an array of cap_mim_m3_1 units in rows and
+columns, 0.84 um apart (capm.2a). One metal 3 sheet is the bottom plate
+of every unit and reaches 0.14 um past them (capm.3), with a 1 um tab
+below the array for the bottom-plate port. Each unit's top plate is
+contacted over its whole area, 0.08 um inside its edge, and one metal 4
+sheet joins the top plates. A unit is 2 to 30 um on each side, the range
+of the kit's own device.
+
+=========  ======================================  ===================
+Parameter  Meaning                                 Range
+=========  ======================================  ===================
+w, l       unit size, um                           2 to 30
+rows       rows of units                           1 or more
+columns    columns of units                        1 or more
+=========  ======================================  ===================
+
+The ports are TOP on metal 4, over the array, and BOT on metal 3, on the
+tab.
+
+7. Guard-ring rule
+==================
+
+The project's own layout rule (``rules/guard_ring.py``, KLayout's Python
+module) checks that every nfet diffusion lies inside a closed p+ tap ring
+and every pfet diffusion inside a closed n+ tap ring in its own n-well.
+It flattens the single top cell of a GDS file and forms the regions in
+the table below from the kit's layers.
+
+==================  ==================================================
+Region              Formed from
+==================  ==================================================
+transistor          diffusion that touches a gate (diffusion and poly)
+nfet diffusion      transistor outside the n-well, under nsdm
+pfet diffusion      transistor inside an n-well, under psdm
+p+ tap              tap under psdm, outside the n-well
+n+ tap              tap under nsdm, inside an n-well
+closed ring         merged tap with a hole, the device wholly in it
+==================  ==================================================
+
+A gap in a ring opens it, however narrow, since a legal gap is at least
+the tap spacing of 0.27 um. A transistor that fits neither kind is
+reported too. The net that a ring is tied to is left to LVS, through the
+bulk terminals of the devices inside it. The rule prints each offending
+cell and diffusion centre and exits 1 on any finding. A missing,
+unreadable or empty file, or one with no single top cell or no
+transistor, exits 2 and counts as a failure. ``make ringrule`` runs it on
+every test cell that holds a transistor, and ``make check`` includes it.
+
+8. Test cells
 =============
 
 The nfet test cells sit inside a p+ guard ring on VSS, and the pfet and
-mirror cells inside their own n+ ring. A via stack is tested on the gate
+mirror cells inside their own n+ ring. The resistor arrays draw their own
+p+ ring, and the capacitors need none. A via stack is tested on the gate
 pad of a small nfet, joined to it by a metal 1 bridge, because a cell
 without a device leaves nothing for LVS to compare. The cells are listed
 in ``layout/cells/testcells.tcl``, drawn by ``layout/cells/build.tcl``,
 and their schematic netlists are typed out by ``netlist/testcells.tcl``
 from the same list. The areas and wiring capacitances below come from
-the sign-off run of commit 3dca426 on 2026-12-23
+the sign-off run of commit adf90d8 on 2026-12-23
 (``signoff run signoff/rfcells.toml``, signoff 1.6c), which passed drc,
 lvs and pex on every cell.
 
@@ -255,9 +347,16 @@ tc_mirror_load      mirror 1:20, 2/0.5, 2 and 40 fingers, 1 dummy   221.89     7
 tc_via_met2_min     li to metal 2, 0.37 um square, on an nfet       12.51      1.41
 tc_via_met5_min     li to metal 5, 2 um square, on an nfet          18.69      3.49
 tc_via_met5_large   metal 1 to metal 5, 10 by 6 um, on an nfet      95.55      11.36
+tc_res_min          res_high_po 0.35/0.51, 1 unit                   13.82      1.51
+tc_res_bias         res_high_po 0.35/9.2, 20 units in series,       296.49     15.74
+                    1 dummy
+tc_res_feedback     res_high_po 1.41/3.3, 2 units in parallel,      82.05      3.06
+                    1 dummy
+tc_mim_min          cap_mim_m3_1, one 2 by 2 um unit                7.48       1.33
+tc_mim_coupling     cap_mim_m3_1, 3 by 4 units of 29 by 29 um       10687.25   1055.87
 ==================  ==============================================  =========  ==========
 
-6. Library rows
+9. Library rows
 ===============
 
 The library's own rows are listed in the table below, from the same run.
@@ -270,6 +369,11 @@ nfet_large_ft            fT of the extracted tc_nfet_large at 2 mA         20 GH
 mirror_load_ratio_low    current ratio of the extracted tc_mirror_load     19 or more   20.0 at every corner
 mirror_load_ratio_high   the same ratio                                    21 or less   20.0 at every corner
 mirror_load_sigma        sigma over mean of that ratio, 20 samples at tt   0.02         0.032, stretch
+res_bias_low             resistance of the extracted tc_res_bias           170 kohm     175.2 kohm, ff_cold
+res_bias_high            the same resistance                               235 kohm     227.8 kohm, ss_hot
+res_feedback_low         resistance of the extracted tc_res_feedback       430 ohm      440.8 ohm, ff_cold
+res_feedback_high        the same resistance                               610 ohm      596.0 ohm, ss_hot
+mim_coupling_nominal     capacitance of the extracted tc_mim_coupling      19.5 pF      21.29 pF, tt only
 =======================  ================================================  ===========  ==================
 
 The fT bench (``benches/nfet_ft.sp``) gave 29.5 GHz on the schematic at
@@ -279,3 +383,13 @@ mirror bench holds both drains at one voltage, so its nominal ratio is
 exactly 20 and shows that every unit is wired. The mismatch row is a
 stretch row because the test cell's reference (2 um2 of gate) is smaller
 than the block's load mirror will need for its 2 % budget.
+
+The passives bench (``benches/passives.sp``) reads each value from a
+current. For the coupling capacitor, the kit's area and fringe
+coefficients (2 fF/um2 and 0.19 fF/um) give 12 x (2 x 841 + 0.19 x 116) =
+20.45 pF by hand, against 20.39 pF simulated on the schematic at tt
+(``signoff sim signoff/rfcells.toml passives --schematic``). The
+extracted 21.29 pF adds the fringe of the metal 4 sheet and the tab. The
+capacitor row is held at tt only, because the block's budget for it is a
+nominal value and the low MIM corner (18.9 pF extracted) is counted in
+the S11 budget.
