@@ -111,6 +111,25 @@ proc rfcells::check_net {generator key value} {
     }
 }
 
+# A spacing that the drawing plan derives must meet its rule; a rule
+# value changed in rules.tcl then stops the generator instead of drawing
+# an illegal layout.
+proc rfcells::assure {what units rule} {
+    if {$units < [r $rule]} {
+        error "rfcells: $what is [rules::um $units] um, below $rule of [rules::get $rule] um"
+    }
+}
+
+# Draws script into a new cell, which is deleted again if drawing fails,
+# so a failed call leaves nothing behind.
+proc rfcells::guarded {name script} {
+    new_cell $name
+    if {[catch {uplevel 1 $script} message options]} {
+        cellname delete $name -noprompt
+        return -options $options $message
+    }
+}
+
 proc rfcells::new_cell {name} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         error "rfcells: '$name' is not a cell name"
@@ -183,11 +202,21 @@ proc rfcells::draw_row {spec} {
     set dummy_top    [expr {$strap_bottom - [r poly.space]}]
     set dummy_pc     [expr {$dummy_top - $polyencl1 - $contact}]
     set dummy_bottom [expr {$dummy_pc - $polyencl1}]
-    set bar_height   [expr {$column + 2 * ([r met1.via.encl1] - [r met1.via.encl])}]
-    set via_inset    [expr {[r met1.via.encl1] - [r met1.via.encl]}]
+    set via_inset    [expr {max([r met1.via.encl1] - [r met1.via.encl], [r met2.via.encl1] - [r met2.via.encl])}]
+    set bar_height   [expr {$column + 2 * $via_inset}]
     set source_bar_top [expr {$dummy_pc + $contact + [r met1.mcon.encl1]}]
     set source_bar_bottom [expr {$source_bar_top - $bar_height}]
     set drain_bar_bottom [expr {$w - $source_bar_top}]
+
+    # ---------------------------------------------------------- plan checks
+    assure "finger width" $w diff.width
+    assure "gate length" $l poly.width
+    assure "column spacing" [expr {$pitch - $column}] met1.space
+    assure "strap to diffusion" [expr {$pc_space - $polyencl1}] poly.diff.space
+    assure "li strap to li column" [expr {$pc_space + $encl1 - [r li.licon.encl1]}] li.space
+    assure "li strap width" $contact li.width
+    assure "source bar height" $bar_height met2.width
+    assure "drain bar spacing" [r met2.space] met2.space
 
     # ---------------------------------------------------------- diffusion and gates
     rect $diff 0 0 $length $w
@@ -258,6 +287,7 @@ proc rfcells::draw_row {spec} {
         set x0 [lindex $finger_x $first]
         set x1 [expr {[lindex $finger_x $last] + $l}]
         set ext [expr {max(0, ($bar_min - ($x1 - $x0) + 1) / 2)}]
+        assure "gate strap to next finger" [expr {$sd - $ext}] poly.space
         set bx0 [expr {$x0 - $ext}]
         set bx1 [expr {$x1 + $ext}]
         if {$net eq "dummy"} {
@@ -394,17 +424,18 @@ proc rfcells::nfet {name params} {
     }
     lassign [single_row $nf $dummies] fingers regions
 
-    new_cell $name
-    set result [draw_row [dict create \
-        device  [dict get $params device] \
-        w       [dict get $params w] \
-        l       [dict get $params l] \
-        fingers $fingers \
-        regions $regions \
-        gates   {G {side both end left}} \
-        source  S \
-        drains  {D}]]
-    label_ports $result {D G S}
+    guarded $name {
+        set result [draw_row [dict create \
+            device  [dict get $params device] \
+            w       [dict get $params w] \
+            l       [dict get $params l] \
+            fingers $fingers \
+            regions $regions \
+            gates   {G {side both end left}} \
+            source  S \
+            drains  {D}]]
+        label_ports $result {D G S}
+    }
     return [to_um $result]
 }
 
@@ -449,17 +480,18 @@ proc rfcells::nfet_pair {name params} {
     lappend fingers {*}[dummy_ends $dummies]
     lappend regions {*}[lrepeat $dummies S]
 
-    new_cell $name
-    set result [draw_row [dict create \
-        device  [dict get $params device] \
-        w       [dict get $params w] \
-        l       [dict get $params l] \
-        fingers $fingers \
-        regions $regions \
-        gates   {GA {side bottom end left} GB {side top end right}} \
-        source  S \
-        drains  {DA DB}]]
-    label_ports $result {DA GA DB GB S}
+    guarded $name {
+        set result [draw_row [dict create \
+            device  [dict get $params device] \
+            w       [dict get $params w] \
+            l       [dict get $params l] \
+            fingers $fingers \
+            regions $regions \
+            gates   {GA {side bottom end left} GB {side top end right}} \
+            source  S \
+            drains  {DA DB}]]
+        label_ports $result {DA GA DB GB S}
+    }
     return [to_um $result]
 }
 
@@ -482,6 +514,7 @@ proc rfcells::draw_ring {type net ix0 iy0 ix1 iy1} {
     set side    [r licon.diff.encl1]
     set along   [expr {max([r licon.tap.encl1], $side + [r li.licon.encl1])}]
     set width   [expr {$contact + 2 * $side}]
+    assure "ring width" $width tap.width
     set ox0 [expr {$ix0 - $width}]
     set oy0 [expr {$iy0 - $width}]
     set ox1 [expr {$ix1 + $width}]
@@ -537,6 +570,15 @@ proc rfcells::ring_around {result type net {clear ""}} {
     if {$clear eq ""} {
         set clear [r tap.diff.space]
     }
+    assure "ring clearance" $clear tap.diff.space
+    if {$clear < [r nsdm.diff.encl] + [r psdm.tap.encl]} {
+        error "rfcells: ring clearance leaves no room for the nsdm and psdm edges"
+    }
+    assure "ring clearance to poly" $clear poly.tap.space
+    assure "ring clearance to li" [expr {$clear + [r licon.diff.encl1]}] li.space
+    if {$type eq "n"} {
+        assure "n-well past p-diffusion" $clear nwell.pdiff.encl
+    }
     lassign [dict get $result bbox] x0 y0 x1 y1
     set ring [draw_ring $type $net [expr {$x0 - $clear}] [expr {$y0 - $clear}] \
         [expr {$x1 + $clear}] [expr {$y1 + $clear}]]
@@ -573,9 +615,10 @@ proc rfcells::guard_ring {name params} {
     check_net guard_ring net $net
     check_box guard_ring box [dict get $params box]
 
-    new_cell $name
-    set result [draw_ring $type $net {*}[lmap v [dict get $params box] {u $v}]]
-    label_ports $result [list $net]
+    guarded $name {
+        set result [draw_ring $type $net {*}[lmap v [dict get $params box] {u $v}]]
+        label_ports $result [list $net]
+    }
     return [to_um $result]
 }
 
@@ -600,18 +643,19 @@ proc rfcells::pfet {name params} {
     }
     lassign [single_row $nf $dummies] fingers regions
 
-    new_cell $name
-    set result [draw_row [dict create \
-        device  [dict get $params device] \
-        w       [dict get $params w] \
-        l       [dict get $params l] \
-        fingers $fingers \
-        regions $regions \
-        gates   {G {side both end left}} \
-        source  S \
-        drains  {D}]]
-    set result [ring_around $result n $well]
-    label_ports $result [list D G S $well]
+    guarded $name {
+        set result [draw_row [dict create \
+            device  [dict get $params device] \
+            w       [dict get $params w] \
+            l       [dict get $params l] \
+            fingers $fingers \
+            regions $regions \
+            gates   {G {side both end left}} \
+            source  S \
+            drains  {D}]]
+        set result [ring_around $result n $well]
+        label_ports $result [list D G S $well]
+    }
     return [to_um $result]
 }
 
@@ -657,18 +701,19 @@ proc rfcells::pfet_mirror {name params} {
     lappend fingers {*}[dummy_ends $dummies]
     lappend regions {*}[lrepeat $dummies S]
 
-    new_cell $name
-    set result [draw_row [dict create \
-        device  [dict get $params device] \
-        w       [dict get $params w] \
-        l       [dict get $params l] \
-        fingers $fingers \
-        regions $regions \
-        gates   {GR {side bottom end left} GO {side top end right}} \
-        source  S \
-        drains  {DR DO}]]
-    set result [ring_around $result n $well]
-    label_ports $result [list DR GR DO GO S $well]
+    guarded $name {
+        set result [draw_row [dict create \
+            device  [dict get $params device] \
+            w       [dict get $params w] \
+            l       [dict get $params l] \
+            fingers $fingers \
+            regions $regions \
+            gates   {GR {side bottom end left} GO {side top end right}} \
+            source  S \
+            drains  {DR DO}]]
+        set result [ring_around $result n $well]
+        label_ports $result [list DR GR DO GO S $well]
+    }
     return [to_um $result]
 }
 
@@ -720,19 +765,20 @@ proc rfcells::via_stack {name params} {
         }
     }
 
-    new_cell $name
-    set x1 [u $w]
-    set y1 [u $h]
-    for {set k $bottom} {$k <= $top} {incr k} {
-        rect [lindex $paint $k] 0 0 $x1 $y1
+    guarded $name {
+        set x1 [u $w]
+        set y1 [u $h]
+        for {set k $bottom} {$k <= $top} {incr k} {
+            rect [lindex $paint $k] 0 0 $x1 $y1
+        }
+        for {set k $bottom} {$k < $top} {incr k} {
+            set inset [r [lindex $encl $k]]
+            rect [lindex $vias $k] $inset $inset [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+        }
+        set result [dict create bbox [list 0 0 $x1 $y1] \
+            ports [dict create $net [list [string map {met metal} [lindex $layers $top]] 0 0 $x1 $y1]]]
+        label_ports $result [list $net]
     }
-    for {set k $bottom} {$k < $top} {incr k} {
-        set inset [r [lindex $encl $k]]
-        rect [lindex $vias $k] $inset $inset [expr {$x1 - $inset}] [expr {$y1 - $inset}]
-    }
-    set result [dict create bbox [list 0 0 $x1 $y1] \
-        ports [dict create $net [list [string map {met metal} [lindex $layers $top]] 0 0 $x1 $y1]]]
-    label_ports $result [list $net]
     return [to_um $result]
 }
 
@@ -782,70 +828,71 @@ proc rfcells::res_array {name params} {
     set top     [expr {2 * $head + $body_l}]
     set count   [expr {$units + 2 * $dummies}]
 
-    new_cell $name
+    guarded $name {
 
-    # ---------------------------------------------------------- units
-    for {set i 0} {$i < $count} {incr i} {
-        set x0 [expr {$i * $pitch}]
-        set x1 [expr {$x0 + $uw}]
-        rect xpc     $x0 0 $x1 $head
-        rect xhrpoly $x0 $head $x1 [expr {$head + $body_l}]
-        rect xpc     $x0 [expr {$head + $body_l}] $x1 $top
-        foreach y0 [list 0 [expr {$head + $body_l}]] {
-            set y1 [expr {$y0 + $head}]
-            rect m1   $x0 $y0 $x1 $y1
-            rect mcon [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+        # ---------------------------------------------------------- units
+        for {set i 0} {$i < $count} {incr i} {
+            set x0 [expr {$i * $pitch}]
+            set x1 [expr {$x0 + $uw}]
+            rect xpc     $x0 0 $x1 $head
+            rect xhrpoly $x0 $head $x1 [expr {$head + $body_l}]
+            rect xpc     $x0 [expr {$head + $body_l}] $x1 $top
+            foreach y0 [list 0 [expr {$head + $body_l}]] {
+                set y1 [expr {$y0 + $head}]
+                rect m1   $x0 $y0 $x1 $y1
+                rect mcon [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+            }
         }
-    }
 
-    # ---------------------------------------------------------- straps
-    set first $dummies
-    set last  [expr {$dummies + $units - 1}]
-    set low   [list 0 $head]
-    set high  [list [expr {$head + $body_l}] $top]
-    if {$connect eq "parallel"} {
-        strap $first $last $low $pitch $uw
-        strap $first $last $high $pitch $uw
-        set a_band $low
-        set b_band $high
-        set a_unit $first
-        set b_unit $first
-        set a_to $last
-        set b_to $last
-    } else {
-        for {set i $first} {$i < $last} {incr i} {
-            strap $i [expr {$i + 1}] [expr {($i - $first) % 2 ? $low : $high}] $pitch $uw
+        # ---------------------------------------------------------- straps
+        set first $dummies
+        set last  [expr {$dummies + $units - 1}]
+        set low   [list 0 $head]
+        set high  [list [expr {$head + $body_l}] $top]
+        if {$connect eq "parallel"} {
+            strap $first $last $low $pitch $uw
+            strap $first $last $high $pitch $uw
+            set a_band $low
+            set b_band $high
+            set a_unit $first
+            set b_unit $first
+            set a_to $last
+            set b_to $last
+        } else {
+            for {set i $first} {$i < $last} {incr i} {
+                strap $i [expr {$i + 1}] [expr {($i - $first) % 2 ? $low : $high}] $pitch $uw
+            }
+            set a_band $low
+            set a_unit $first
+            set a_to $first
+            set b_band [expr {($units % 2) ? $high : $low}]
+            set b_unit $last
+            set b_to $last
         }
-        set a_band $low
-        set a_unit $first
-        set a_to $first
-        set b_band [expr {($units % 2) ? $high : $low}]
-        set b_unit $last
-        set b_to $last
-    }
-    set ports [dict create]
-    dict set ports A [list metal1 [expr {$a_unit * $pitch}] [lindex $a_band 0] [expr {$a_to * $pitch + $uw}] [lindex $a_band 1]]
-    dict set ports B [list metal1 [expr {$b_unit * $pitch}] [lindex $b_band 0] [expr {$b_to * $pitch + $uw}] [lindex $b_band 1]]
+        set ports [dict create]
+        dict set ports A [list metal1 [expr {$a_unit * $pitch}] [lindex $a_band 0] [expr {$a_to * $pitch + $uw}] [lindex $a_band 1]]
+        dict set ports B [list metal1 [expr {$b_unit * $pitch}] [lindex $b_band 0] [expr {$b_to * $pitch + $uw}] [lindex $b_band 1]]
 
-    # ---------------------------------------------------------- dummies
-    set dummy_units {}
-    for {set i 0} {$i < $dummies} {incr i} {
-        lappend dummy_units $i [expr {$count - 1 - $i}]
-    }
-    foreach i $dummy_units {
-        rect m1 [expr {$i * $pitch}] 0 [expr {$i * $pitch + $uw}] $top
-    }
+        # ---------------------------------------------------------- dummies
+        set dummy_units {}
+        for {set i 0} {$i < $dummies} {incr i} {
+            lappend dummy_units $i [expr {$count - 1 - $i}]
+        }
+        foreach i $dummy_units {
+            rect m1 [expr {$i * $pitch}] 0 [expr {$i * $pitch + $uw}] $top
+        }
 
-    # ---------------------------------------------------------- ring
-    set width [expr {$count * $pitch - [r rpo.space]}]
-    set result [dict create bbox [list 0 0 $width $top] ports $ports]
-    set clear [r rpo.diff.space]
-    set result [ring_around $result p $body $clear]
-    if {$dummies > 0} {
-        rect m1 [expr {-$clear}] 0 [expr {($dummies - 1) * $pitch + $uw}] $head
-        rect m1 [expr {$width - ($dummies - 1) * $pitch - $uw}] 0 [expr {$width + $clear}] $head
+        # ---------------------------------------------------------- ring
+        set width [expr {$count * $pitch - [r rpo.space]}]
+        set result [dict create bbox [list 0 0 $width $top] ports $ports]
+        set clear [r rpo.diff.space]
+        set result [ring_around $result p $body $clear]
+        if {$dummies > 0} {
+            rect m1 [expr {-$clear}] 0 [expr {($dummies - 1) * $pitch + $uw}] $head
+            rect m1 [expr {$width - ($dummies - 1) * $pitch - $uw}] 0 [expr {$width + $clear}] $head
+        }
+        label_ports $result [list A B $body]
     }
-    label_ports $result [list A B $body]
     return [to_um $result]
 }
 
@@ -874,25 +921,26 @@ proc rfcells::mim_cap {name params} {
     set height  [expr {$rows * ($ul + $space) - $space}]
     set tab     [expr {$encl + [r capm.tab]}]
 
-    new_cell $name
+    guarded $name {
 
-    # ---------------------------------------------------------- plates
-    rect m3 [expr {-$encl}] [expr {-$tab}] [expr {$width + $encl}] [expr {$height + $encl}]
-    rect m4 0 0 $width $height
-    for {set row 0} {$row < $rows} {incr row} {
-        for {set column 0} {$column < $columns} {incr column} {
-            set x0 [expr {$column * ($uw + $space)}]
-            set y0 [expr {$row * ($ul + $space)}]
-            rect mimcap $x0 $y0 [expr {$x0 + $uw}] [expr {$y0 + $ul}]
-            rect mimcc [expr {$x0 + $inset}] [expr {$y0 + $inset}] \
-                [expr {$x0 + $uw - $inset}] [expr {$y0 + $ul - $inset}]
+        # ---------------------------------------------------------- plates
+        rect m3 [expr {-$encl}] [expr {-$tab}] [expr {$width + $encl}] [expr {$height + $encl}]
+        rect m4 0 0 $width $height
+        for {set row 0} {$row < $rows} {incr row} {
+            for {set column 0} {$column < $columns} {incr column} {
+                set x0 [expr {$column * ($uw + $space)}]
+                set y0 [expr {$row * ($ul + $space)}]
+                rect mimcap $x0 $y0 [expr {$x0 + $uw}] [expr {$y0 + $ul}]
+                rect mimcc [expr {$x0 + $inset}] [expr {$y0 + $inset}] \
+                    [expr {$x0 + $uw - $inset}] [expr {$y0 + $ul - $inset}]
+            }
         }
-    }
 
-    set result [dict create bbox [list [expr {-$encl}] [expr {-$tab}] [expr {$width + $encl}] [expr {$height + $encl}]] \
-        ports [dict create \
-            TOP [list metal4 0 0 $width $height] \
-            BOT [list metal3 [expr {-$encl}] [expr {-$tab}] [expr {$width + $encl}] [expr {-$encl}]]]]
-    label_ports $result {TOP BOT}
+        set result [dict create bbox [list [expr {-$encl}] [expr {-$tab}] [expr {$width + $encl}] [expr {$height + $encl}]] \
+            ports [dict create \
+                TOP [list metal4 0 0 $width $height] \
+                BOT [list metal3 [expr {-$encl}] [expr {-$tab}] [expr {$width + $encl}] [expr {-$encl}]]]]
+        label_ports $result {TOP BOT}
+    }
     return [to_um $result]
 }

@@ -51,7 +51,6 @@ namespace eval rules {
         li.width           0.17
         li.space           0.17
         li.licon.encl1     0.08
-        li.area            0.0561
     }
 
     # ------------------------------------------------------------ mcon and met1
@@ -69,7 +68,6 @@ namespace eval rules {
     # ------------------------------------------------------------ via and met2
     array set value {
         via.size           0.15
-        via.space          0.17
         met1.via.encl      0.055
         met1.via.encl1     0.085
         met2.via.encl      0.055
@@ -80,20 +78,14 @@ namespace eval rules {
     }
 
     # ------------------------------------------------------------ implants
-    # nsdm, psdm, lvtn and npc are derived by Magic from the device layers.
-    # Their values set the spacing that the generators leave around them.
+    # Magic derives nsdm, psdm, lvtn and npc from the device layers. The
+    # implant enclosures set the least clearance between a device and its
+    # ring, where the two implants meet.
     array set value {
         nsdm.diff.encl     0.125
         psdm.tap.encl      0.125
-        nsdm.width         0.38
-        psdm.width         0.38
-        lvtn.gate.encl     0.18
-        lvtn.width         0.38
-        npc.licon.encl     0.10
         nwell.tap.encl     0.18
         nwell.pdiff.encl   0.18
-        nwell.width        0.84
-        nwell.space        1.27
     }
 
     # ------------------------------------------------------------ devices

@@ -10,9 +10,19 @@ if {[catch {
     source [file join $root layout rfcells.tcl]
     source [file join $root tests cases generator_cases.tcl]
     set out [open $::env(CASES_OUT) w]
+    set cases {}
     foreach {name generator params expect} $generator_cases {
+        lappend cases $name {} $generator $params
+    }
+    foreach {name overrides generator params expect} $rule_cases {
+        lappend cases $name $overrides $generator $params
+    }
+    foreach {name overrides generator params} $cases {
+        array set saved [array get rules::value]
+        array set rules::value $overrides
         set cell case_$name
         set failed [catch {rfcells::$generator $cell $params} message]
+        array set rules::value [array get saved]
         set left [expr {[lsearch -exact [cellname list allcells] $cell] >= 0}]
         puts $out [join [list $name [expr {$failed ? "error" : "drew"}] $left \
             [string map {"\n" " " "\t" " "} $message]] "\t"]

@@ -18,6 +18,7 @@ def read_cases():
     script = (
         "source tests/cases/generator_cases.tcl\n"
         "foreach {n g p e} $generator_cases { puts [join [list $n $e] \\t] }\n"
+        "foreach {n r g p e} $rule_cases { puts [join [list $n $e] \\t] }\n"
     )
     text = subprocess.run(["tclsh"], input=script, text=True, cwd=ROOT,
                           capture_output=True, check=True).stdout

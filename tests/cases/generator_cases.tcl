@@ -102,3 +102,15 @@ set generator_cases [list \
     mim_zero_columns        mim_cap   [dict replace $mim_ok columns 0]               {parameter columns = 0 is below the minimum 1} \
     mim_unit_garbled        mim_cap   [dict replace $mim_ok w {}]                    {parameter w = '' is not a number} \
 ]
+
+# name, rule overrides, generator, params, expect: a rule value raised
+# just past what the drawing plan gives must stop the generator, and one
+# raised exactly to it must still draw.
+set rule_cases [list \
+    column_space_at       {met1.space 0.17}      nfet $nfet_ok draws \
+    column_space_past     {met1.space 0.175}     nfet $nfet_ok {column spacing is 0.17 um, below met1.space of 0.175 um} \
+    strap_space_at        {poly.space 0.22}      nfet $nfet_ok draws \
+    strap_space_past      {poly.space 0.225}     nfet $nfet_ok {gate strap to next finger is 0.22 um, below poly.space of 0.225 um} \
+    ring_implant_at       {psdm.tap.encl 0.145}  pfet $pfet_ok draws \
+    ring_implant_past     {psdm.tap.encl 0.15}   pfet $pfet_ok {ring clearance leaves no room for the nsdm and psdm edges} \
+]
