@@ -394,6 +394,20 @@ proc rfcells::dummy_ends {dummies} {
     return [lrepeat $dummies dummy]
 }
 
+# fingers and regions of two-finger units around their drains, each unit
+# named by a letter in order, with a shared source between units
+proc rfcells::unit_row {order dummies} {
+    set fingers [dummy_ends $dummies]
+    set regions [lrepeat [expr {$dummies + 1}] S]
+    foreach unit $order {
+        lappend fingers G$unit G$unit
+        lappend regions D$unit S
+    }
+    lappend fingers {*}[dummy_ends $dummies]
+    lappend regions {*}[lrepeat $dummies S]
+    return [list $fingers $regions]
+}
+
 # fingers and regions of one device, sources outermost
 proc rfcells::single_row {nf dummies} {
     set fingers [concat [dummy_ends $dummies] [lrepeat $nf G] [dummy_ends $dummies]]
@@ -471,14 +485,7 @@ proc rfcells::nfet_pair {name params} {
         }
     }
 
-    set fingers [dummy_ends $dummies]
-    set regions [lrepeat [expr {$dummies + 1}] S]
-    foreach unit $order {
-        lappend fingers G$unit G$unit
-        lappend regions D$unit S
-    }
-    lappend fingers {*}[dummy_ends $dummies]
-    lappend regions {*}[lrepeat $dummies S]
+    lassign [unit_row $order $dummies] fingers regions
 
     guarded $name {
         set result [draw_row [dict create \
@@ -692,14 +699,7 @@ proc rfcells::pfet_mirror {name params} {
     }
 
     set dummies [dict get $params dummies]
-    set fingers [dummy_ends $dummies]
-    set regions [lrepeat [expr {$dummies + 1}] S]
-    foreach unit $order {
-        lappend fingers G$unit G$unit
-        lappend regions D$unit S
-    }
-    lappend fingers {*}[dummy_ends $dummies]
-    lappend regions {*}[lrepeat $dummies S]
+    lassign [unit_row $order $dummies] fingers regions
 
     guarded $name {
         set result [draw_row [dict create \
