@@ -424,33 +424,42 @@ proc rfcells::single_row {nf dummies} {
 # ------------------------------------------------------------------------
 proc rfcells::nfet {name params} {
     need nfet $params {device w l nf dummies}
-    check_fet nfet $params n
-    check_count nfet nf [dict get $params nf] 1
-    check_count nfet dummies [dict get $params dummies] 0
+    set plan [single_plan nfet $params n]
 
+    guarded $name {
+        set result [draw_single $params $plan]
+        label_ports $result {D G S}
+    }
+    return [to_um $result]
+}
+
+# checks of a one-device row, and its fingers and regions
+proc rfcells::single_plan {generator params kind} {
+    check_fet $generator $params $kind
+    check_count $generator nf [dict get $params nf] 1
+    check_count $generator dummies [dict get $params dummies] 0
     set nf      [dict get $params nf]
     set dummies [dict get $params dummies]
 
     # A dummy beside a drain would be a live device between drain and
     # source, so dummies need sources at both ends.
     if {$dummies > 0 && $nf % 2} {
-        error "nfet: parameter nf = $nf must be even when dummies are drawn"
+        error "$generator: parameter nf = $nf must be even when dummies are drawn"
     }
-    lassign [single_row $nf $dummies] fingers regions
+    return [single_row $nf $dummies]
+}
 
-    guarded $name {
-        set result [draw_row [dict create \
-            device  [dict get $params device] \
-            w       [dict get $params w] \
-            l       [dict get $params l] \
-            fingers $fingers \
-            regions $regions \
-            gates   {G {side both end left}} \
-            source  S \
-            drains  {D}]]
-        label_ports $result {D G S}
-    }
-    return [to_um $result]
+proc rfcells::draw_single {params plan} {
+    lassign $plan fingers regions
+    return [draw_row [dict create \
+        device  [dict get $params device] \
+        w       [dict get $params w] \
+        l       [dict get $params l] \
+        fingers $fingers \
+        regions $regions \
+        gates   {G {side both end left}} \
+        source  S \
+        drains  {D}]]
 }
 
 # ------------------------------------------------------------------------
@@ -634,32 +643,15 @@ proc rfcells::guard_ring {name params} {
 # ------------------------------------------------------------------------
 proc rfcells::pfet {name params} {
     need pfet $params {device w l nf dummies well}
-    check_fet pfet $params p
-    check_count pfet nf [dict get $params nf] 1
-    check_count pfet dummies [dict get $params dummies] 0
+    set plan [single_plan pfet $params p]
     set well [dict get $params well]
     check_net pfet well $well
     if {$well in {D G S}} {
         error "pfet: parameter well = '$well' names a device terminal"
     }
 
-    set nf      [dict get $params nf]
-    set dummies [dict get $params dummies]
-    if {$dummies > 0 && $nf % 2} {
-        error "pfet: parameter nf = $nf must be even when dummies are drawn"
-    }
-    lassign [single_row $nf $dummies] fingers regions
-
     guarded $name {
-        set result [draw_row [dict create \
-            device  [dict get $params device] \
-            w       [dict get $params w] \
-            l       [dict get $params l] \
-            fingers $fingers \
-            regions $regions \
-            gates   {G {side both end left}} \
-            source  S \
-            drains  {D}]]
+        set result [draw_single $params $plan]
         set result [ring_around $result n $well]
         label_ports $result [list D G S $well]
     }
