@@ -666,7 +666,7 @@ proc rfcells::pfet {name params} {
 # are left apart, so a filter can sit between them.
 proc rfcells::pfet_mirror {name params} {
     need pfet_mirror $params {device w l nf ratio dummies well}
-    set limits [check_fet pfet_mirror $params p]
+    check_fet pfet_mirror $params p
     if {[dict get $params device] ne "pfet_01v8_lvt"} {
         error "pfet_mirror: parameter device = '[dict get $params device]' is not pfet_01v8_lvt"
     }
