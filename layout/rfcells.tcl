@@ -180,7 +180,7 @@ proc rfcells::draw_row {spec} {
     set outer    [expr {max([r diff.gate.ext], $gap + $contact + [r licon.diff.encl])}]
     set pitch    [expr {$l + $sd}]
     set length   [expr {2 * $outer + $count * $pitch - $sd}]
-    set column   [expr {[r via.size] + 2 * [r met1.via.encl]}]
+    set column   [r via.drawn]
 
     set finger_x {}
     for {set i 0} {$i < $count} {incr i} {
@@ -581,11 +581,9 @@ proc rfcells::draw_ring {type net ix0 iy0 ix1 iy1} {
         ports [dict create $net [list metal1 [expr {$ix0 - $width}] [expr {$iy0 - $width}] [expr {$ix1 + $width}] $iy0]]]
 }
 
-# ring around a drawn result, clear of every layer in its bounding box
-proc rfcells::ring_around {result type net {clear ""}} {
-    if {$clear eq ""} {
-        set clear [r tap.diff.space]
-    }
+# Inner box of a ring around a bounding box, all in internal units, with
+# the clearance checked against every rule it must clear.
+proc rfcells::ring_box {bbox type clear} {
     assure "ring clearance" $clear tap.diff.space
     if {$clear < [r nsdm.diff.encl] + [r psdm.tap.encl]} {
         error "rfcells: ring clearance leaves no room for the nsdm and psdm edges"
@@ -595,9 +593,16 @@ proc rfcells::ring_around {result type net {clear ""}} {
     if {$type eq "n"} {
         assure "n-well past p-diffusion" $clear nwell.pdiff.encl
     }
-    lassign [dict get $result bbox] x0 y0 x1 y1
-    set ring [draw_ring $type $net [expr {$x0 - $clear}] [expr {$y0 - $clear}] \
-        [expr {$x1 + $clear}] [expr {$y1 + $clear}]]
+    lassign $bbox x0 y0 x1 y1
+    return [list [expr {$x0 - $clear}] [expr {$y0 - $clear}] [expr {$x1 + $clear}] [expr {$y1 + $clear}]]
+}
+
+# ring around a drawn result, clear of every layer in its bounding box
+proc rfcells::ring_around {result type net {clear ""}} {
+    if {$clear eq ""} {
+        set clear [r tap.diff.space]
+    }
+    set ring [draw_ring $type $net {*}[ring_box [dict get $result bbox] $type $clear]]
     dict set result bbox [dict get $ring bbox]
     dict set result ports $net [dict get $ring ports $net]
     return $result
@@ -737,8 +742,7 @@ proc rfcells::via_stack {name params} {
     set least 0
     for {set k $bottom} {$k <= $top} {incr k} {
         set metal [lindex $layers $k]
-        set rule [expr {$metal eq "li" ? "li.min.width" : "$metal.width"}]
-        set least [expr {max($least, [rules::get $rule])}]
+        set least [expr {max($least, [rules::get $metal.width])}]
         if {$k < $top} {
             set least [expr {max($least, [rules::get [lindex $drawn $k]] + 2 * [rules::get [lindex $encl $k]])}]
         }

@@ -67,7 +67,6 @@ namespace eval rules {
 
     # ------------------------------------------------------------ via and met2
     array set value {
-        via.size           0.15
         met1.via.encl      0.055
         met1.via.encl1     0.085
         met2.via.encl      0.055
@@ -145,7 +144,6 @@ namespace eval rules {
         met4.area          0.24
         met5.width         1.60
         met5.area          4.00
-        li.min.width       0.17
     }
 }
 

@@ -60,11 +60,6 @@ proc pfet_mirror_lines {params bulk} {
     return [list {DR GR DO GO S} $lines]
 }
 
-# a via stack is one net and no device
-proc via_stack_lines {params bulk} {
-    return [list {} {}]
-}
-
 # units in a chain A, n1, n2, ... B for series, or all from A to B
 proc res_array_lines {params bulk} {
     set model sky130_fd_pr__res_high_po_[string map {. p} [format %.2f [dict get $params w]]]
@@ -98,7 +93,7 @@ foreach {name spec} $testcells {
         set bulk [dict get $spec ring net]
     } else {
         set bulk {}
-        foreach key {well body net} {
+        foreach key {well body} {
             if {[dict exists $params $key]} {
                 set bulk [dict get $params $key]
                 break

@@ -48,7 +48,9 @@ proc build_cell {name spec out} {
     }
 
     # ring around the device, clear of every layer it draws
-    set box [list [expr {$x0 - $clear}] [expr {$y0 - $clear}] [expr {$x1 + $clear}] [expr {$y1 + $clear}]]
+    set inner [rfcells::ring_box [lmap v [list $x0 $y0 $x1 $y1] {rules::units $v}] \
+        [dict get $spec ring type] [rules::units $clear]]
+    set box [lmap v $inner {rules::um $v}]
     set ring [rfcells::guard_ring ${name}_ring [dict merge [dict get $spec ring] [list box $box]]]
 
     # top cell with both instances and its own port labels
