@@ -159,7 +159,9 @@ l          gate length, um                             0.35 to 100
 nf         reference fingers                           2 or more, even
 ratio      output fingers over reference fingers       1 or more
 dummies    dummy fingers at each end                   0 or more
-well       net of the n-well and its ring              a net name
+well       net of the n-well and its ring              a net name other
+                                                       than DR, GR, DO,
+                                                       GO or S
 =========  ==========================================  ===================
 
 The ports are listed in the next table.
@@ -319,13 +321,18 @@ The nfet test cells sit inside a p+ guard ring on VSS, and the pfet and
 mirror cells inside their own n+ ring. The resistor arrays draw their own
 p+ ring, and the capacitors need none. A via stack is tested on the gate
 pad of a small nfet, joined to it by a metal 1 bridge, because a cell
-without a device leaves nothing for LVS to compare. The cells are listed
-in ``layout/cells/testcells.tcl``, drawn by ``layout/cells/build.tcl``,
-and their schematic netlists are typed out by ``netlist/testcells.tcl``
-from the same list. The areas and wiring capacitances below come from
+without a device leaves nothing for LVS to compare. A stack whose bottom
+layer lies above metal 1 is placed on a second via stack of the same
+size, drawn by ``via_stack`` from metal 1 up to that bottom layer, so the
+bridge reaches it. The cells are listed in ``layout/cells/testcells.tcl``,
+drawn by ``layout/cells/build.tcl``, and their schematic netlists are
+typed out by ``netlist/testcells.tcl`` from the same list. The areas and wiring capacitances below come from
 the sign-off run of commit adf90d8 on 2026-12-23
 (``signoff run signoff/rfcells.toml``, signoff 1.6c), which passed drc,
-lvs and pex on every cell.
+lvs and pex on every cell. The row of tc_via_met2_met4 comes from a later
+run of the same command on the tree after commit 219768d, with that cell
+added, which passed the same checks and gave the same figures for every
+other cell.
 
 ==================  ==============================================  =========  ==========
 Cell                Device                                          Area, um2  Wiring, fF
@@ -347,6 +354,7 @@ tc_mirror_load      mirror 1:20, 2/0.5, 2 and 40 fingers, 1 dummy   221.89     7
 tc_via_met2_min     li to metal 2, 0.37 um square, on an nfet       12.51      1.41
 tc_via_met5_min     li to metal 5, 2 um square, on an nfet          18.69      3.49
 tc_via_met5_large   metal 1 to metal 5, 10 by 6 um, on an nfet      95.55      11.36
+tc_via_met2_met4    metal 2 to metal 4, 0.49 um square, on an nfet  12.96      1.57
 tc_res_min          res_high_po 0.35/0.51, 1 unit                   13.82      1.51
 tc_res_bias         res_high_po 0.35/9.2, 20 units in series,       296.49     15.74
                     1 dummy

@@ -30,7 +30,8 @@ proc build_cell {name spec out} {
     set clear [rules::get tap.diff.space]
     set bridge {}
     if {[dict exists $spec gate_stack]} {
-        set stack [rfcells::via_stack ${name}_via [dict merge [dict get $spec gate_stack] {net G}]]
+        set gate_stack [dict get $spec gate_stack]
+        set stack [rfcells::via_stack ${name}_via [dict merge $gate_stack {net G}]]
         lassign [dict get $device ports G] layer px0 py0 px1 py1
         lassign [dict get $stack bbox] sx0 sy0 sx1 sy1
         set gap [expr {[rules::get met1.wide.space] + [rules::get met1.space]}]
@@ -40,6 +41,16 @@ proc build_cell {name spec out} {
         set dy [expr {($py0 + $py1) / 2.0 - ($sy0 + $sy1) / 2.0}]
         set dy [expr {round($dy / [rules::get grid]) * [rules::get grid]}]
         lappend parts [list ${name}_via $dx $dy]
+
+        # A stack that starts above metal 1 gets a second stack of the same
+        # size under it, from metal 1 up to its bottom layer, so the bridge
+        # reaches it.
+        set bottom [dict get $gate_stack bottom]
+        if {$bottom ni {li met1}} {
+            rfcells::via_stack ${name}_join [dict merge $gate_stack \
+                [list bottom met1 top $bottom net G]]
+            lappend parts [list ${name}_join $dx $dy]
+        }
         dict set device ports G [concat [lindex [dict get $stack ports G] 0] \
             [expr {$sx0 + $dx}] [expr {$sy0 + $dy}] [expr {$sx1 + $dx}] [expr {$sy1 + $dy}]]
         set x0 [expr {min($x0, $sx0 + $dx)}]

@@ -75,6 +75,12 @@ set testcells {
         ring       {type p net VSS}
         gate_stack {bottom met1 top met5 w 10 h 6}
     }
+    tc_via_met2_met4 {
+        generator  nfet
+        params     {device nfet_01v8 w 0.42 l 0.15 nf 1 dummies 0}
+        ring       {type p net VSS}
+        gate_stack {bottom met2 top met4 w 0.49 h 0.49}
+    }
     tc_res_min {
         generator res_array
         params    {w 0.35 l 0.51 units 1 connect series dummies 0 body VSS}

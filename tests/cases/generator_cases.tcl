@@ -71,6 +71,8 @@ set generator_cases [list \
     mirror_fingers_below    pfet_mirror [dict replace $mirror_ok nf 1]               {parameter nf = 1 is below the minimum 2} \
     mirror_wrong_kit        pfet_mirror [dict replace $mirror_ok device nokit_pfet]  {parameter device = 'nokit_pfet' is not a known p-channel device} \
     mirror_not_lvt          pfet_mirror [dict replace $mirror_ok device pfet_01v8]   {parameter device = 'pfet_01v8' is not pfet_01v8_lvt} \
+    mirror_well_terminal    pfet_mirror [dict replace $mirror_ok well GO]            {parameter well = 'GO' names a device terminal} \
+    mirror_well_other       pfet_mirror [dict replace $mirror_ok well D]             draws \
     via_li_met1_minimum     via_stack $via_ok                                         draws \
     via_li_met1_below       via_stack [dict replace $via_ok w 0.285]                 {parameter w = 0.285 is below the minimum 0.29} \
     via_li_met2_minimum     via_stack [dict replace $via_ok top met2 w 0.32 h 0.32]  draws \
