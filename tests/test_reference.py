@@ -1,0 +1,141 @@
+# ------------------------------------------------------------------------
+# test_reference.py : measurements of the bias reference study
+# ------------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "sizing"))
+import reference  # noqa: E402
+from reference import StudyError, code_bits, parse_prints, settle_time  # noqa: E402
+
+TIMES = np.arange(0.0, 10.0, 1.0)
+
+
+# ---------------------------------------------------------------- settling
+def test_settle_just_past_band_counts_as_outside():
+    wave = [0, 0, 0, 102.1, 100.0, 100.0, 100.0, 100.0, 100.0, 100.0]
+    assert settle_time(TIMES, wave, 100.0) == 4.0
+
+
+def test_settle_just_inside_band_counts_as_settled():
+    wave = [0, 0, 0, 101.9, 100.0, 100.0, 100.0, 100.0, 100.0, 100.0]
+    assert settle_time(TIMES, wave, 100.0) == 3.0
+
+
+def test_settle_takes_the_last_excursion_above_or_below():
+    above = [0, 105, 100, 100, 97, 100, 100, 100, 100, 100]
+    below = [0, 95, 100, 100, 103, 100, 100, 100, 100, 100]
+    assert settle_time(TIMES, above, 100.0) == 5.0
+    assert settle_time(TIMES, below, 100.0) == 5.0
+
+
+def test_settle_outside_at_the_end_is_none():
+    wave = [0, 50, 80, 90, 95, 96, 97, 97.5, 97.8, 97.9]
+    assert settle_time(TIMES, wave, 100.0) is None
+
+
+@pytest.mark.parametrize("times, wave, final", [
+    ([], [], 100.0),
+    (TIMES, TIMES[:-1], 100.0),
+    (TIMES, [math.nan] * 10, 100.0),
+    (TIMES[::-1], TIMES, 100.0),
+    (TIMES, TIMES, 0.0),
+    (TIMES, TIMES, math.nan),
+])
+def test_settle_rejects_bad_waveforms(times, wave, final):
+    with pytest.raises(StudyError):
+        settle_time(times, wave, final)
+
+
+# ---------------------------------------------------------------- ngspice output
+LOG = """
+Doing analysis at TEMP = 70.000000 and TNOM = 27.000000
+iout_ua = 5.012345e+01
+iref_ua = 3.210000e+01
+temp_c = 7.000000e+01
+"""
+
+
+def test_prints_are_read():
+    values = parse_prints(LOG, ["iout_ua", "iref_ua", "temp_c"])
+    assert values == {"iout_ua": 50.12345, "iref_ua": 32.1, "temp_c": 70.0}
+
+
+def test_missing_print_raises():
+    with pytest.raises(StudyError, match="no iout_ua"):
+        parse_prints(LOG.replace("iout_ua", "iout"), ["iout_ua", "temp_c"])
+
+
+def test_garbled_print_raises():
+    with pytest.raises(StudyError, match="garbled value for iout_ua"):
+        parse_prints(LOG.replace("5.012345e+01", "5.01e+0x"), ["iout_ua"])
+
+
+def test_non_finite_print_raises():
+    with pytest.raises(StudyError, match="non-finite iout_ua"):
+        parse_prints(LOG.replace("5.012345e+01", "nan"), ["iout_ua"])
+
+
+def test_empty_waveform_file_raises(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("")
+    with pytest.raises(StudyError):
+        reference.read_waveform(path)
+    with pytest.raises(StudyError):
+        reference.read_waveform(tmp_path / "absent.txt")
+
+
+# ---------------------------------------------------------------- decks
+def test_code_bits_are_least_significant_first():
+    assert code_bits(37, 6) == [1, 0, 1, 0, 0, 1]
+    assert code_bits(63, 6) == [1] * 6
+    with pytest.raises(StudyError):
+        code_bits(64, 6)
+    with pytest.raises(StudyError):
+        code_bits(-1, 6)
+
+
+def test_deck_drives_each_trim_bit_and_prints_its_temperature():
+    corner = {"process": "ss", "vdd": 1.14, "temp": 70.0, "res": "high", "cap": "high"}
+    text = reference.deck("cgm", corner, 70.0, 1.12, 1.14, 5)
+    assert "vtrim0 TRIM0 0 dc 1.14" in text
+    assert "vtrim1 TRIM1 0 dc 0" in text
+    assert "vtrim2 TRIM2 0 dc 1.14" in text
+    assert "TRIM5 ref_cgm" in text
+    assert "v=temper" in text and ".temp 70.0" in text
+    assert "set num_threads=1" in text
+
+
+def test_untrimmed_deck_uses_the_mid_code_form():
+    corner = {"process": "tt", "vdd": 1.2, "temp": 27.0}
+    text = reference.deck("rdef", corner, 27.0, 1.18, 1.2, None)
+    assert "ref_rdef_mid" in text and "vtrim" not in text
+
+
+# ---------------------------------------------------------------- results file
+def test_results_file_reads_back(tmp_path):
+    import tomllib
+
+    corners = {"tt": {}, "ss_hot": {}}
+    result = {"kind": "constant-gm", "bits": 6, "ratio_hot": 1.0165, "ratio_85": 1.02,
+              "ratio_binding": 1.0165, "ratio_hot_untrimmed": 1.5, "supply_change": 0.01,
+              "untrimmed_ua": {"tt": 48.0, "ss_hot": 44.6},
+              "held_ua": {"tt": 50.0, "ss_hot": 54.8},
+              "supply_current_ua": {"tt": 32.3, "ss_hot": 34.8},
+              "supply_ua": {"1.12": 49.75, "1.24": 50.26},
+              "largest_step": {"tt": 0.011}, "range_ua": {"tt": [38.4, 63.2]},
+              "search": {"tt": {"code": 37, "at_end": False, "iout_ua": 50.0}},
+              "startup_ns": {"tt": {"0": 40.8, "max": None, "held": 37.1}}}
+    path = tmp_path / "results.toml"
+    reference.write_results({"cgm": result}, corners, path)
+    text = path.read_text()
+    assert text.startswith("# Generated by sizing/reference.py; do not edit.")
+    table = tomllib.loads(text)["cgm"]
+    assert table["supply_ua"]["1.12"] == 49.75
+    assert table["search"]["tt"]["code"] == 37
+    assert table["startup_ns"]["tt"]["max"] == "not settled"
