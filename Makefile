@@ -11,7 +11,7 @@ CONFIGS   = signoff/rfcells.toml signoff/lna.toml
 LIBRARY   = layout/rules.tcl layout/rfcells.tcl
 TESTCELLS = layout/cells/testcells.tcl
 
-.PHONY: all build layout netlist test ringrule signoff check clean
+.PHONY: all build layout netlist test ringrule signoff check clean sizing
 
 all: build signoff
 
@@ -27,6 +27,17 @@ build/gds/.stamp: $(LIBRARY) $(TESTCELLS) layout/cells/build.tcl
 
 netlist:
 	tclsh netlist/testcells.tcl
+
+# ---------------------------------------------------------------- studies
+# Not part of build: the sizing study runs ngspice for tens of minutes and
+# its outputs are committed.
+sizing:
+	$(PYTHON) sizing/sweeps.py
+	$(PYTHON) sizing/fit_ekv.py
+	$(PYTHON) sizing/reference.py
+	$(PYTHON) sizing/study.py
+	$(PYTHON) sizing/check.py
+	$(PYTHON) sizing/write_params.py
 
 # ---------------------------------------------------------------- checks
 test: build

@@ -14,8 +14,19 @@ BAND = np.linspace(0.4e9, 0.95e9, 12)
 HEADER_DROP = 0.02
 VDS_LOW = 0.1
 
+# Rise of M2's Vgs per volt of source-to-bulk voltage, and gmb over gm.
+# ngspice gives 0.09 to 0.12 for nfet_01v8_lvt at the cascode's current
+# density over the four corners; the weak-inversion slope factor would
+# overstate it about fourfold.
+BODY = 0.11
+
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
+
+# Junction capacitance of a drain or source per um of width, F. ngspice
+# gives 0.11 to 0.17 fF/um for nfet_01v8_lvt and 0.18 to 0.20 fF/um for
+# pfet_01v8_lvt at the core's bias, with the kit's default diffusion.
+JUNCTION = {NFET: 0.14e-15, PFET: 0.19e-15}
 
 
 @dataclass(frozen=True)
@@ -33,7 +44,7 @@ class Sizes:
     ratio: float
     rf: float
     cc: float
-    vcas: float
+    kcas: float
 
     def halved_input(self):
         return replace(self, nf1=max(1, self.nf1 // 2))
@@ -70,8 +81,8 @@ class BiasError(Exception):
 def bias(model, corner, vdd, sizes, ids):
     """Node voltages and small-signal values at branch current ids.
 
-    RFOUT sits at Vgs of M1 because RF carries no DC current. M2's source
-    rises by its source voltage times (n - 1) through the body effect.
+    RFOUT sits at Vgs of M1 because RF carries no DC current. M2's Vgs
+    rises with its source voltage through the body effect.
     """
     vddi = vdd - HEADER_DROP
     vx = 0.25
@@ -81,7 +92,7 @@ def bias(model, corner, vdd, sizes, ids):
             vout = m1["vgs"]
             m2 = model.op(NFET, corner, sizes.wf2, sizes.l2, sizes.nf2, ids,
                           max(vout - vx, VDS_LOW))
-            vx_new = sizes.vcas - m2["vgs"] - (m2["n_weak"] - 1.0) * vx
+            vx_new = sizes.kcas * vddi - m2["vgs"] - BODY * vx
             if abs(vx_new - vx) < 1e-5:
                 vx = vx_new
                 break
@@ -151,8 +162,8 @@ def response(point, sizes, passives, temp, freqs=BAND):
     _stamp(y, 1, 2, jw[:, 0, 0] * m1["cgd"])
     y[:, 2, 1] += m1["gm"]
     _stamp(y, 2, None, m1["gds"])
-    # M2: drain 3, source 2, gate ground; the body adds (n - 1) gm
-    gms2 = m2["gm"] * m2["n_weak"]
+    # M2: drain 3, source 2, gate ground; the body adds gmb
+    gms2 = m2["gm"] * (1.0 + BODY)
     y[:, 3, 2] -= gms2
     y[:, 2, 2] += gms2
     _stamp(y, 3, 2, m2["gds"])
@@ -160,6 +171,10 @@ def response(point, sizes, passives, temp, freqs=BAND):
     _stamp(y, 3, None, jw[:, 0, 0] * m2["cgd"])
     # M3 and the load
     _stamp(y, 3, None, m3["gds"] + jw[:, 0, 0] * (m3["cgd"] + CLOAD))
+    # junctions: M1's drain and M2's source, M2's and M3's drains
+    w1, w2, w3 = sizes.wf1 * sizes.nf1, sizes.wf2 * sizes.nf2, sizes.wf3 * sizes.nf3
+    _stamp(y, 2, None, jw[:, 0, 0] * JUNCTION[NFET] * (w1 + w2))
+    _stamp(y, 3, None, jw[:, 0, 0] * (JUNCTION[NFET] * w2 + JUNCTION[PFET] * w3))
 
     # input impedance without the source
     zin = np.linalg.inv(y)[:, 0, 0]

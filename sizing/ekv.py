@@ -48,6 +48,14 @@ def pinch(ic, iccrit):
     return np.log(ic) + root - 0.5 * np.log(root + ic + 0.5) + saturation - 0.5
 
 
+def horner(coefficients, x):
+    """A polynomial, highest power first, at x."""
+    value = 0.0
+    for c in coefficients:
+        value = value * x + c
+    return value
+
+
 def scaled(ic, ic_min, ic_max):
     """ln(IC) mapped onto -1 to 1 over the fitted range, the polynomial variable."""
     centre = 0.5 * math.log(ic_min * ic_max)
@@ -72,6 +80,7 @@ class Model:
     def __init__(self, table, source):
         self.source = source
         self.devices = {}
+        self._cells = {}
         try:
             for device, entry in table.items():
                 if device == "meta":
@@ -119,7 +128,18 @@ class Model:
         return entry, entry["corners"][corner]
 
     def _cell(self, device, corner, wf, l):
-        """Parameters at one finger width and length, bilinear in log W, log L."""
+        """Parameters at one finger width and length, bilinear in log W, log L.
+
+        The optimiser asks for the same few geometries thousands of times, so
+        each is kept once made."""
+        key = (device, corner, wf, l)
+        if key not in self._cells:
+            if len(self._cells) > 20000:
+                self._cells.clear()
+            self._cells[key] = self._make_cell(device, corner, wf, l)
+        return self._cells[key]
+
+    def _make_cell(self, device, corner, wf, l):
         entry, table = self._corner(device, corner)
         i, a = bracket(entry["widths"], wf, "wf")
         j, b = bracket(entry["lengths"], l, "l")
@@ -133,6 +153,8 @@ class Model:
                 cell[key] = math.exp(sum(w * math.log(array[p, q]) for p, q, w in weights))
             else:
                 cell[key] = sum(w * array[p, q] for p, q, w in weights)
+            if key in CELL_POLYS + BIAS_POLYS:
+                cell[key] = cell[key].tolist()
         return cell
 
     # --------------------------------------------------------------------
@@ -181,7 +203,7 @@ class Model:
 
         def poly(key):
             rows = cell[key]
-            return float((1 - t) * np.polyval(rows[k], z) + t * np.polyval(rows[k + 1], z))
+            return (1 - t) * horner(rows[k], z) + t * horner(rows[k + 1], z)
 
         ut = thermal_voltage(cell["temp"])
         n, iccrit = cell["n"], cell["iccrit"]
@@ -191,14 +213,14 @@ class Model:
         gm = gm_id * ids
         cgg = math.exp(poly("cgg")) * width * 1e-15
         cgd = math.exp(poly("cgd")) * width * 1e-15
-        noise = math.exp(float(np.polyval(cell["noise"], z)))
+        noise = math.exp(horner(cell["noise"], z))
         return {
             "ic":    ic,
             "n":     n,
             "n_weak": cell["n_weak"],
             "ispec": ispec,
             "vgs":   cell["vt0"] + n * ut * float(pinch(ic, iccrit)) + poly("vgs"),
-            "vdsat": float(np.polyval(cell["vdsat"], z)),
+            "vdsat": horner(cell["vdsat"], z),
             "gm":    gm,
             "gds":   ids * math.exp(-poly("gds")),
             "gm_id": gm_id,

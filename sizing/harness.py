@@ -50,7 +50,7 @@ def deck(sizes, corner_name, ids, mirror_factor, fit):
         f"vsup vddi 0 dc {{vdd - {core.HEADER_DROP}}}",
         "vs src 0 dc 0 ac 1",
         f"rs src in {core.RS}",
-        f"vcas cas 0 dc {sizes.vcas}",
+        f"vcas cas 0 dc {{{sizes.kcas:.4f} * (vdd - {core.HEADER_DROP})}}",
         f"iref pg 0 dc {iref:.6e}",
         "cpg pg vddi 1",
         f"cl out 0 {core.CLOAD}",
@@ -63,7 +63,7 @@ def deck(sizes, corner_name, ids, mirror_factor, fit):
     lines += device_lines("mr", nf_ref, "pg", "pg", "vddi", "vddi", core.PFET, sizes.wf3, sizes.l3)
     probes = []
     for name, model in (("m1", core.NFET), ("m2", core.NFET), ("m3", core.PFET)):
-        for value in ("id", "gm", "gds", "cgg"):
+        for value in ("id", "gm", "gds", "cgg", "cgso", "cgdo", "cgbo"):
             probes.append(f"@m.x{name}_0.msky130_fd_pr__{model}[{value}]")
     freqs = " ".join(f"{f:g}" for f in CHECK_FREQS)
     lines += [
@@ -73,6 +73,11 @@ def deck(sizes, corner_name, ids, mirror_factor, fit):
         "let temp_op = v(temp_c)",
         "print temp_op v(out) v(x)",
         "print " + " ".join(probes),
+        f"ac lin 12 {core.BAND[0]:g} {core.BAND[-1]:g}",
+        "let s21_db = db(2 * v(out))",
+        "let s11_db = db(2 * v(in) - 1)",
+        "print frequency s21_db",
+        "print frequency s11_db",
         f"noise v(out) vs lin 12 {core.BAND[0]:g} {core.BAND[-1]:g}",
         "setplot noise1",
         f"let f = 1 + (inoise_spectrum^2 - 4*1.380649e-23*(op1.temp_op+273.15)*{core.RS})"
@@ -92,29 +97,39 @@ def parse(text, sizes):
             scalars[key] = float(value)
         except ValueError:
             pass
-    rows = re.findall(r"^\d+\s+(\S+)\s+(\S+)\s*$", text, re.M)
-    if not rows:
-        raise HarnessError("no noise figure table in the ngspice output")
-    spectrum = [(float(f), float(v)) for f, v in rows]
+    tables = {}
+    for name, body in re.findall(r"Index\s+frequency\s+(\w+)\s*\n-+\n((?:\d+\s+\S+\s+\S+\s*\n)+)",
+                                 text):
+        tables[name] = [tuple(float(v) for v in line.split()[1:3])
+                        for line in body.strip().splitlines()]
+    for name in ("s21_db", "s11_db", "nf_db"):
+        if not tables.get(name):
+            raise HarnessError(f"no {name} table in the ngspice output")
     counts = {"m1": sizes.nf1, "m2": sizes.nf2, "m3": sizes.nf3}
     result = {"temp_c": scalars.get("temp_op"), "vout": scalars.get("v(out)"),
               "vx": scalars.get("v(x)")}
     for name, count in counts.items():
         model = core.PFET if name == "m3" else core.NFET
-        for value in ("id", "gm", "gds", "cgg"):
+        values = {}
+        for value in ("id", "gm", "gds", "cgg", "cgso", "cgdo", "cgbo"):
             key = f"@m.x{name}_0.msky130_fd_pr__{model}[{value}]"
             if key not in scalars:
                 raise HarnessError(f"ngspice printed no {key}")
-            result[f"{name}_{value}"] = abs(scalars[key]) * count
+            values[value] = scalars[key]
+        # the gate's whole capacitance, overlaps included, as the model fits it
+        values["cgg"] += values.pop("cgso") + values.pop("cgdo") + values.pop("cgbo")
+        for value, number in values.items():
+            result[f"{name}_{value}"] = abs(number) * count
     if any(result[k] is None for k in ("temp_c", "vout", "vx")):
         raise HarnessError("ngspice printed no temperature or node voltage")
-    nf = {}
-    for target in CHECK_FREQS:
-        match = [v for f, v in spectrum if abs(f - target) < 1e6]
-        if not match:
-            raise HarnessError(f"no noise figure at {target:g} Hz")
-        nf[target] = match[0]
-    result["nf_db"] = nf
+    for name in ("s21_db", "s11_db", "nf_db"):
+        picked = {}
+        for target in CHECK_FREQS:
+            match = [v for f, v in tables[name] if abs(f - target) < 1e6]
+            if not match:
+                raise HarnessError(f"no {name} at {target:g} Hz")
+            picked[target] = match[0]
+        result[name] = picked
     return result
 
 

@@ -1,0 +1,142 @@
+=======================================
+Sizing study of the wake-up LNA
+=======================================
+
+1. Method
+=========
+
+1.1 Device model
+----------------
+
+The core is sized on an inversion-coefficient (EKV) model of
+nfet_01v8_lvt and pfet_01v8_lvt, after "Synthesis methods for CMOS
+low-noise RF amplifiers (dissertation abstract)", chapter 2. The drain
+current fixes the inversion coefficient IC through the specific current of
+each finger, and gm/Id follows
+
+    gm/Id = 1 / (n UT (1/2 + sqrt(1/4 + IC (1 + IC/IC_crit))))
+
+where IC_crit holds the velocity saturation of the short devices. Vgs is
+the integral of the same expression. The model's parameters are fitted to
+ngspice DC, operating-point and noise sweeps of single fingers of the kit's
+models at every corner (``sizing/sweeps.py``, ``sizing/fit_ekv.py``), at
+finger widths of 1 to 8 um, lengths of 0.15 to 0.5 um (nfet) and 0.35 to
+1.0 um (pfet) and |Vds| of 0.1 to 0.6 or 0.75 V. Low-order polynomials in
+ln IC correct gm, Vgs, gds, the gate capacitances and the channel noise
+factor at each |Vds|. The fitted values are in ``sizing/ekv_params.toml``
+and the residuals in ``sizing/ekv_residuals.txt`` (section 2).
+
+The kit's nfet_01v8_lvt gives a channel noise factor of 1.3 even in weak
+inversion and 1.7 to 1.9 at the core's bias, well above the long-channel
+value, so the input device's noise dominates the noise figure at every
+size.
+
+M2's source sits above the substrate, and its Vgs rises by 0.11 V for every
+volt of source voltage (0.09 to 0.12 over the corners in ngspice), which
+the model uses for the DC level of the cascode node and for gmb.
+
+1.2 Core model
+--------------
+
+The core is the common-source cascode with resistive shunt feedback of
+chapter 4 of the dissertation abstract (figure 3a): the 50 ohm source, the
+coupling capacitor Cc, M1, the cascode M2 with its gate at AC ground, the
+load M3 as a mirror output with its gate at AC ground (the bias filter),
+RF from RFOUT to M1's gate, and 200 fF on RFOUT. RF carries no DC current,
+so RFOUT sits at Vgs of M1. VCAS is a fixed fraction of VDDI, and VDDI lies
+20 mV below VDD (the header's drop).
+
+The small-signal model is a nodal analysis of four nodes (RFIN, M1's gate,
+the cascode node and RFOUT). It gives Zin, S11, S21 = 2 V(RFOUT)/V(source)
+and the noise factor
+
+    F = 1 + sum(S_k |Z_out,k|^2) / (4 k T0 / RS |Z_out,in|^2)
+
+with the drain noise of M1, M2 and M3 (4 k T gamma gm each) and the thermal
+noise of RF at the corner's temperature, and T0 = 290 K. Junction
+capacitances and gate resistance are not in the model.
+
+1.3 Currents and the trim
+-------------------------
+
+The branch current is set by the reference, the load mirror's ratio and
+M3's drain voltage. With a trim, the code is searched once per process at
+27 C and 1.20 V to put the supply current at the target, and held. The
+study therefore predicts each corner's reference output from its ratio to
+the current at the search point of its process, which ngspice gives for
+the reference itself (``sizing/reference.py``). M3's current then moves by
+its output conductance times the difference of its source-drain voltage
+(VDDI less RFOUT) and the mirror input's Vsg. The supply current adds the
+mirror input's current, the reference's own current and 20 uA for the
+VCAS divider.
+
+The code is searched on the supply current, so the load mirror's mismatch
+at the search point is trimmed out with the reference's. The highest
+corner's current is taken half a trim step high, and the held-code ratio
+of ff_hot over ss_hot a whole step worse. The mirror's one-sigma mismatch
+before the trim is estimated by Pelgrom's law from kit mismatch samples of
+pfet_01v8_lvt pairs (``sizing/mismatch.py``).
+
+1.4 Optimiser
+-------------
+
+The objective is the worst noise factor over 0.4 to 0.95 GHz and over the
+four corners (ss_hot in the plan, but ff_hot with its low RF is as noisy),
+plus a weighted sum of squared-cutoff penalties, the penalty function of
+chapter 2 of the dissertation abstract (f(x) = x squared for x above zero,
+and zero below). The penalties hold these budgets:
+
+* |S11| at or below -12 dB at every corner and frequency of the band;
+* S21 at or above 14 dB at every corner;
+* the supply current at the highest binding corner at or below 2.45 mA;
+* |Vds| at least |Vdsat| plus 50 mV for M1, M2 and M3 at every corner
+  and at ss with -20 C;
+* the held-code ratio of ff_hot over ss_hot branch current at or below 1.05;
+* the mirror's one-sigma mismatch at or below 2 %;
+* the mirror input's drain, where the reference sinks its current, at or
+  above 0.25 V at every corner;
+* the reference's output at the search point between 45 and 55 uA, the
+  range its trim is built for.
+
+The variables are M1's width, finger width and length, M2's width, M3's
+width and length, the mirror ratio, RF, Cc, VCAS over VDDI and the trim
+target. Each is mapped onto its range by a logistic function, so the search
+is unconstrained. The search is BFGS from SciPy, the quasi-Newton successor
+of the Fletcher-Powell method that the dissertation abstract names, started
+from four fixed points. The best end point is put on the drawing grid (even
+finger counts, a whole mirror ratio, an even number of 29 um MIM units) and
+evaluated again. ``make sizing`` runs the whole study, and
+``sizing/write_params.py`` types the chosen point into
+``design/lna_params.tcl``.
+
+2. Model against the kit
+========================
+
+2.1 Fit residuals
+-----------------
+
+The table below gives the rms and worst relative error of the fitted
+model against the ngspice sweeps, in percent, over IC of 0.05 to 50 (or
+up to the triode edge) at every swept width, length and |Vds|. It is typed
+out from ``sizing/ekv_residuals.txt``, which ``sizing/fit_ekv.py`` wrote
+in the run of ``make sizing`` that the report's records come from. The
+last column is the bare gm/Id expression without its corrections, which
+the study does not use.
+
+.. include:: sizing/fit.rst
+
+2.2 Chosen point in ngspice
+---------------------------
+
+``sizing/check.py`` holds the chosen sizes in a harness deck at tt and
+ss_hot: the core's kit devices finger by finger, RF as res_high_po, Cc as
+MIM units, 200 fF on RFOUT, and ideal sources for the mirror's input
+current and for VCAS, at the currents the model predicts. The harness and
+its ideal sources belong to the study only. The table below compares the
+model with ngspice's operating point and its AC and noise analyses
+(``sizing/check.toml``, from the same run). Gate capacitances include the
+overlaps in both. The study's own tolerance is 10 % on currents and gm and
+0.3 dB on NF; a figure outside it is marked as a miss and stays in the
+table.
+
+.. include:: sizing/check.rst

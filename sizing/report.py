@@ -1,0 +1,199 @@
+# ------------------------------------------------------------------------
+# report.py : types out the tables of the sizing report
+# ------------------------------------------------------------------------
+
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLES = ROOT / "doc" / "sizing"
+SPEC = ("tt", "ss_hot", "ff_cold", "ff_hot")
+STRETCH = ("tt_85", "ss_85", "ff_85")
+ROW_S21_DB = 12.0
+ROW_NF_DB = 5.0
+
+
+def read(name):
+    path = ROOT / "sizing" / name
+    try:
+        return tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SystemExit(f"report: cannot read {path}: {error}")
+
+
+def table(header, rows):
+    """A reStructuredText list-table."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append("   * - " + str(row[0]))
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def number(value, digits=2):
+    return f"{value:.{digits}f}"
+
+
+def residuals():
+    text = (ROOT / "sizing" / "ekv_residuals.txt").read_text().splitlines()
+    rows = []
+    for line in text:
+        words = line.split()
+        if len(words) == 14 and words[0].endswith(("fet_01v8_lvt")):
+            rows.append([words[0], words[1]] + [f"{words[i]} / {words[i + 1]}"
+                                                for i in range(2, 14, 2)])
+    if not rows:
+        raise SystemExit("report: no residual rows in sizing/ekv_residuals.txt")
+    return table(["Device", "Corner", "Vgs (as gm/Id times error)", "gm/Id", "gds", "cgg",
+                  "gamma", "bare formula"], rows)
+
+
+def candidates(result, reference):
+    rows = []
+    for key, entry in result["candidates"].items():
+        name, mode = key.split("_")
+        if "error" in entry:
+            rows.append([name, mode] + ["out of the model's range"] + [""] * 6)
+            continue
+        ref = reference[name]
+        rows.append([
+            f"{name} ({entry['kind']})", "held code" if mode == "held" else "untrimmed",
+            ref["bits"] if mode == "held" else "none",
+            " / ".join(number(entry["ids_ma"][c]) for c in SPEC),
+            number(entry["ratio"], 3),
+            number(ref["supply_change"] * 100, 1),
+            number(entry["startup_worst_ns"], 1),
+            number(entry["nf_max_db"]["ss_hot"]),
+            number(max(entry["nf_max_db"][c] for c in SPEC)),
+        ])
+    return table(["Reference", "Trim", "Bits", "Branch mA, tt / ss_hot / ff_cold / ff_hot",
+                  "ff_hot over ss_hot", "Supply change, %", "Worst start-up, ns",
+                  "NF at ss_hot, dB", "Worst NF, dB"], rows)
+
+
+def sizes(result):
+    s = result["sizes"]
+    rows = [
+        ["M1", "nfet_01v8_lvt", f"{s['nf1']} x {s['wf1']:g}", f"{s['l1']:g}",
+         f"{s['nf1'] * s['wf1']:.0f}"],
+        ["M2", "nfet_01v8_lvt", f"{s['nf2']} x {s['wf2']:g}", f"{s['l2']:g}",
+         f"{s['nf2'] * s['wf2']:.0f}"],
+        ["M3", "pfet_01v8_lvt", f"{s['nf3']} x {s['wf3']:g}", f"{s['l3']:g}",
+         f"{s['nf3'] * s['wf3']:.0f}"],
+        ["mirror input", "pfet_01v8_lvt", f"{round(s['nf3'] / s['ratio'])} x {s['wf3']:g}",
+         f"{s['l3']:g}", f"{s['nf3'] / s['ratio'] * s['wf3']:.0f}"],
+        ["RF", "res_high_po", f"{s['rf_ohm']:.0f} ohm at tt", "", ""],
+        ["Cc", "cap_mim_m3_1", f"{s['cc_pf']:.2f} pF at tt", "", ""],
+        ["VCAS", "divider", f"{s['kcas']:.3f} of VDDI", "", ""],
+        ["trim target", "", f"{result['itarget_ma']:.3f} mA at 27 C, 1.20 V", "", ""],
+    ]
+    return table(["Device", "Kind", "Fingers x um, or value", "L, um", "W, um"], rows)
+
+
+def corners(result):
+    rows = []
+    for name in SPEC + STRETCH:
+        p = result["predicted"][name]
+        if "error" in p:
+            rows.append([name, p["error"]] + [""] * 9)
+            continue
+        rows.append([name, number(p["ids_ma"]), number(p["idd_ma"]), number(p["s11_max_db"], 1),
+                     number(p["s21_min_db"], 1), number(p["nf_max_db"]), number(p["vout"], 3),
+                     number(p["vx"], 3),
+                     " / ".join(number(p[f"margin_m{i}"] * 1e3, 0) for i in (1, 2, 3)),
+                     number(p["sink_v"], 3)])
+    return table(["Corner", "Branch, mA", "Supply, mA", "S11 max, dB", "S21 min, dB",
+                  "NF max, dB", "RFOUT, V", "cascode node, V",
+                  "headroom past Vdsat + 50 mV, M1 / M2 / M3, mV", "mirror input drain, V"],
+                 rows)
+
+
+def budgets(result):
+    b = result["budget"]
+    def verdict(ok):
+        return "met" if ok else "not met"
+    rows = [
+        ["NF at ss_hot, schematic", "4.5 dB or less", number(b["nf_ss_hot_db"]),
+         verdict(b["nf_ss_hot_db"] <= 4.5)],
+        ["worst NF of the four corners", "5 dB or less (the row)",
+         f"{number(b['nf_worst_db'])} at {b['nf_worst_corner']}", verdict(b["nf_worst_db"] <= 5)],
+        ["supply current at the highest corner, half a step high", "2.45 mA or less",
+         f"{number(b['idd_high_ma'], 3)} at {b['idd_high_corner']}",
+         verdict(b["idd_high_ma"] <= 2.45)],
+        ["S21 at the lowest corner", "14 dB or more", number(b["s21_low_db"], 1),
+         verdict(b["s21_low_db"] >= 14)],
+        ["S11 at the highest corner", "-12 dB or less", number(b["s11_high_db"], 1),
+         verdict(b["s11_high_db"] <= -12)],
+        ["ff_hot over ss_hot branch current, code held", "1.05 or less", number(b["ratio"], 3),
+         verdict(b["ratio"] <= 1.05)],
+        ["mirror current mismatch, one sigma before the trim", "2 % or less",
+         number(b["mirror_sigma"] * 100, 2), verdict(b["mirror_sigma"] <= 0.02)],
+        ["mirror input drain, lowest corner", "0.25 V or more",
+         f"{number(b['sink_v'], 3)} at {b['sink_corner']}", verdict(b["sink_v"] >= 0.25)],
+    ]
+    return table(["Budget", "Target", "Predicted", "Verdict"], rows)
+
+
+def sweep(result):
+    rows = []
+    for current, entry in result["sweep"].items():
+        rows.append([current, number(entry["nf_max_db"]), number(entry["nf_worst_db"]),
+                     number(entry["idd_high_ma"], 3), number(entry["ratio"], 3),
+                     number(entry["s11_high_db"], 1), number(entry["s21_low_db"], 1),
+                     "yes" if entry["penalty"] < 1e-3 else f"no ({entry['penalty']:.2g})"])
+    return table(["Branch at ss_hot, mA", "NF at ss_hot, dB", "Worst NF, dB",
+                  "Highest supply, mA", "ff_hot over ss_hot", "S11 max, dB", "S21 min, dB",
+                  "Every other budget held"], rows)
+
+
+def check(data):
+    rows = []
+    for corner, entries in data["corners"].items():
+        for key, entry in entries.items():
+            if key == "temp_c":
+                continue
+            if "error" in entry:
+                diff = f"{entry['error'] * 100:+.1f} %"
+            else:
+                diff = f"{entry['difference_db']:+.2f} dB"
+            missed = "miss" if key in data["misses"][corner] else ""
+            rows.append([corner, key, f"{entry['model']:.4g}", f"{entry['ngspice']:.4g}", diff,
+                         missed])
+    return table(["Corner", "Figure", "Model", "ngspice", "Difference", ""], rows)
+
+
+def halved(result):
+    rows = []
+    for name in SPEC:
+        p = result["halved_input"].get(name)
+        full = result["predicted"][name]
+        if p is None or "error" in p:
+            rows.append([name, "out of the model's range", "", "", "", ""])
+            continue
+        broken = [row for row, bad in (("s21", p["s21_min_db"] < ROW_S21_DB),
+                                       ("nf", p["nf_max_db"] > ROW_NF_DB)) if bad]
+        rows.append([name, number(full["s21_min_db"], 1), number(p["s21_min_db"], 1),
+                     number(full["nf_max_db"]), number(p["nf_max_db"]),
+                     ", ".join(broken) or "neither"])
+    return table(["Corner", "S21, dB", "S21 halved, dB", "NF, dB", "NF halved, dB",
+                  "Row broken"], rows)
+
+
+def main():
+    result, check_data, reference = read("result.toml"), read("check.toml"), \
+        read("reference_results.toml")
+    TABLES.mkdir(parents=True, exist_ok=True)
+    for title, lines in (("fit", residuals()), ("candidates", candidates(result, reference)),
+                         ("sizes", sizes(result)), ("corners", corners(result)),
+                         ("budgets", budgets(result)), ("sweep", sweep(result)),
+                         ("check", check(check_data)), ("halved", halved(result))):
+        head = [f".. {title}.rst : a table of the sizing report",
+                ".. Generated by sizing/report.py from the study's records in sizing/;"
+                " do not edit.", ""]
+        (TABLES / f"{title}.rst").write_text("\n".join(head + lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
