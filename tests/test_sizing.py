@@ -124,7 +124,9 @@ def test_capacitor_must_be_whole_units():
 
 def test_committed_params_are_what_the_generator_writes():
     result = tomllib.loads((ROOT / "sizing" / "result.toml").read_text())
-    assert (ROOT / "design" / "lna_params.tcl").read_text() == write_params.params_text(result)
+    switch = tomllib.loads((ROOT / "sizing" / "switch_results.toml").read_text())
+    assert (ROOT / "design" / "lna_params.tcl").read_text() == \
+        write_params.params_text(result, switch)
 
 
 def test_params_writer_fails_on_a_missing_result(tmp_path, monkeypatch):
@@ -137,8 +139,9 @@ def test_params_writer_fails_on_a_missing_result(tmp_path, monkeypatch):
 def test_response_of_a_passive_network_matches_the_hand_calculation():
     """With the devices turned into plain conductances the core is RS, Cc, RF and a load.
 
-    Zin = 1/(jwCc) + RF + 1/(G + jwCL), S21 = 2 Zload/(RS + Zin), and at
-    290 K the noise factor is 1 + RF/RS, since only RF is noisy.
+    Zin = 1/(jwCc) + RF + 1/(G + jw(CL + Cj)), S21 = 2 Zload/(RS + Zin), and
+    at 290 K the noise factor is 1 + RF/RS, since only RF is noisy. Cj is
+    the junction capacitance of M2's and M3's drains on RFOUT.
     """
     dead = {"gm": 0.0, "gds": 1e-3, "cgg": 0.0, "cgd": 0.0, "gamma": 1.0}
     load = {"gm": 0.0, "gds": 2e-3, "cgg": 0.0, "cgd": 0.0, "gamma": 1.0}
@@ -150,7 +153,8 @@ def test_response_of_a_passive_network_matches_the_hand_calculation():
     freq = 0.5e9
     resp = core.response(point, sizes, passives, core.T0 - 273.15, freqs=[freq])
     w = 2 * math.pi * freq
-    zload = 1 / (2e-3 + 1j * w * core.CLOAD)
+    junction = core.JUNCTION[core.NFET] * 4 * 2 + core.JUNCTION[core.PFET] * 4 * 4
+    zload = 1 / (2e-3 + 1j * w * (core.CLOAD + junction))
     zin = 1 / (1j * w * 10e-12) + 100.0 + zload
     s11 = abs((zin - core.RS) / (zin + core.RS))
     s21 = abs(2 * zload / (core.RS + zin))

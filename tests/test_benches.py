@@ -1,0 +1,122 @@
+# ------------------------------------------------------------------------
+# test_benches.py : the LNA benches' search and arithmetic on a stand-in
+# ------------------------------------------------------------------------
+# Each bench runs in ngspice on tests/cases/fake_lna.spice, whose supply
+# current, S-parameters and noise figure are known by hand, with only the
+# corner's temperature and supply in place of the kit's models.
+
+import cmath
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "sizing"))
+import corners  # noqa: E402
+
+FAKE = ROOT / "tests" / "cases" / "fake_lna.spice"
+K = 1.380649e-23
+
+
+def run(bench, corner, tmp_path, target_ma=2.0, params="", include=None):
+    c = corners.spec_corners()[corner]
+    body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()[1:]
+    body = "\n".join(body).replace("$ROOT", str(ROOT))
+    if include is not None:
+        body = body.replace(str(ROOT / "netlist" / "lna_trim.inc"), str(include))
+    deck = (f"* {bench} on the stand-in\n.temp {c['temp']}\n.param vdd={c['vdd']}\n"
+            f".param lna_trim_target_ma={target_ma}\n.include {FAKE}\n{params}\n{body}\n")
+    path = tmp_path / f"{bench}_{corner}.sp"
+    path.write_text(deck)
+    out = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=120)
+    values = {k: float(v) for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", out.stdout, re.M)}
+    return out, values
+
+
+def current_ma(code, temp=27.0):
+    return 2.0 * (0.9 + 0.2 * code / 63) + 10e-3 * (temp - 27)
+
+
+# ---------------------------------------------------------------- trim search
+def test_search_runs_at_27_c_and_the_measurement_at_the_corner(tmp_path):
+    out, v = run("supply", "ss_hot", tmp_path, target_ma=2.0)
+    assert out.returncode == 0, out.stdout[-2000:]
+    assert v["trim_search_temp"] == pytest.approx(27)
+    assert v["temp_c"] == pytest.approx(70)
+    code = int(v["trim_code"])
+    assert abs(current_ma(code) - 2.0) <= 2.0 * 0.2 / 63 / 2 + 1e-9
+    # the code is held, so the hot die draws its 27 C current plus 0.43 mA
+    assert v["idd_on_ma"] == pytest.approx(current_ma(code, 70), rel=1e-4)
+
+
+def test_target_just_past_the_highest_code_stops_at_the_end(tmp_path):
+    out, v = run("supply", "tt", tmp_path, target_ma=current_ma(63) * 1.005)
+    assert out.returncode == 0, out.stdout[-2000:]
+    assert v["trim_code"] == 63
+    assert v["trim_at_end"] == 1
+
+
+def test_target_just_inside_picks_an_inner_code(tmp_path):
+    out, v = run("supply", "tt", tmp_path, target_ma=current_ma(62))
+    assert v["trim_code"] == 62
+    assert v["trim_at_end"] == 0
+
+
+def test_every_code_far_below_the_target_fails(tmp_path):
+    out, v = run("supply", "tt", tmp_path, target_ma=3.0)
+    assert out.returncode != 0
+    assert "trim search failed" in out.stdout
+    assert "idd_on_ma" not in v
+
+
+def test_a_missing_include_fails(tmp_path):
+    out, v = run("supply", "tt", tmp_path, include=tmp_path / "missing.inc")
+    assert out.returncode != 0 or "idd_on_ma" not in v
+
+
+# ---------------------------------------------------------------- arithmetic
+def test_supply_figures_match_the_stand_in(tmp_path):
+    out, v = run("supply", "tt", tmp_path)
+    assert v["idd_on_ma"] == pytest.approx(current_ma(int(v["trim_code"])), rel=1e-4)
+    assert v["idd_off_ua"] == pytest.approx(0.5, rel=1e-3)
+    assert abs(v["vddi_off_v"]) < 1e-6
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_noise_figure_of_a_resistive_network(tmp_path, corner):
+    """Source 50, series 50, shunt 50: F = 1 + (T/T0)(RSER/RS + (RS + RSER)^2/(RS RSH)).
+
+    The 200 fF load is noiseless and lies across every source alike, so it
+    drops out. At 290 K this is 1 + 1 + 4 = 6.
+    """
+    out, v = run("noise", corner, tmp_path, params=".param noise_network=1")
+    assert out.returncode == 0, out.stdout[-2000:]
+    temp = corners.spec_corners()[corner]["temp"] + 273.15
+    expected = 10 * math.log10(1 + temp / 290 * (1 + 100 ** 2 / 2500))
+    assert v["nf_max_db"] == pytest.approx(expected, abs=0.01)
+    assert v["nf_min_db"] == pytest.approx(expected, abs=0.01)
+
+
+def test_s_parameters_of_an_rc_load(tmp_path):
+    """RFIN and RFOUT joined, 100 ohm and the bench's 200 fF to ground."""
+    out, v = run("sparam", "tt", tmp_path)
+    assert out.returncode == 0, out.stdout[-2000:]
+
+    def figures(f):
+        z = 1 / (1 / 100 + 2j * math.pi * f * 200e-15)
+        return (20 * math.log10(abs(2 * z / (z + 50))),
+                20 * math.log10(abs((z - 50) / (z + 50))))
+    band = [0.4e9 + i * 0.55e9 / 200 for i in range(201)]
+    s21 = [figures(f)[0] for f in band]
+    s11 = [figures(f)[1] for f in band]
+    assert v["s21_min_db"] == pytest.approx(min(s21), abs=0.01)
+    assert v["s11_max_db"] == pytest.approx(max(s11), abs=0.01)
+    assert v["s21_0p95_db"] == pytest.approx(figures(0.95e9)[0], abs=0.01)
+    assert v["s11_0p4_db"] == pytest.approx(figures(0.4e9)[1], abs=0.01)
+    # the load makes S21 fall and S11 change with frequency, so the picks differ
+    assert v["s21_0p4_db"] > v["s21_0p95_db"]
