@@ -27,6 +27,7 @@ build/gds/.stamp: $(LIBRARY) $(TESTCELLS) layout/cells/build.tcl
 
 netlist:
 	tclsh netlist/testcells.tcl
+	tclsh netlist/lna.tcl
 
 # ---------------------------------------------------------------- studies
 # Not part of build: the sizing study runs ngspice for tens of minutes and

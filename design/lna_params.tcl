@@ -5,7 +5,7 @@
 # sizing/switch_results.toml; do not edit.
 
 set lna_params {
-    m1     {device nfet_01v8_lvt w 4 l 0.15 nf 262 dummies 2}
+    m1     {device nfet_01v8_lvt w 4 l 0.15 nf 260 dummies 2}
     m2     {device nfet_01v8_lvt w 4 l 0.15 nf 52 dummies 2}
     load   {device pfet_01v8_lvt w 4 l 1 nf 4 ratio 47 dummies 2}
     rf     {w 1.41 l 2.66 units 2 connect parallel dummies 1 body VSS}

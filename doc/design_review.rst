@@ -29,15 +29,20 @@ will add it where it does not exist yet.
      - ff_hot is taken as the likely highest-current corner. The sizing
        study holds the supply current there, with 2 sigma of mismatch,
        together with NF at ss_hot, and chooses the kind of reference.
-     - Not built yet (step 3): supply and noise benches on the schematic
-       at all four corners, against the study's prediction.
+     - Sizing study (``doc/sizing.rst``, sections 3 and 7): ff_hot is the
+       highest corner, at 2.449 mA predicted with half a trim step, and
+       the constant-gm reference with a 6-bit trim is chosen. The supply
+       and noise benches on the schematic at all four corners follow in
+       step 3b.
    * - R2
      - A schematic sized for 3.8 dB at tt lands near 5.4 dB at ss_hot.
      - high
      - The NF target is set at ss_hot, 4.5 dB on the schematic, leaving
        0.5 dB for extraction.
-     - Not built yet: noise bench at ss_hot on the schematic (step 3) and
-       on the extracted block (step 5).
+     - Sizing study: 4.86 dB predicted at ss_hot and 5.00 dB at ff_hot,
+       so the 4.5 dB schematic budget is not met (``doc/sizing.rst``,
+       section 7). Noise bench at ss_hot on the schematic (step 3b) and on
+       the extracted block (step 5) to follow.
    * - R3
      - With the header's driver and n-well on VDDI, the header gate only
        reaches VDDI, and the block draws microamperes when off.
@@ -92,8 +97,10 @@ will add it where it does not exist yet.
      - The sizing study prints S21 and NF with M1 halved at every corner,
        and the fault entry names the row that breaks, or the miss is
        listed.
-     - Not built yet (step 3 and 5): the study's prediction against the
-       sparam and noise benches on the patched schematic at ss_hot.
+     - Sizing study, section 6: with M1 halved the nf row breaks at ss_hot
+       (5.11 dB) and ff_hot (5.17 dB), and S21 keeps 6 dB of margin, so
+       the fault names nf. The patched schematic against the benches
+       follows in step 3b.
    * - R9
      - READY after 12 clock cycles rises before the gain is within 1 dB
        where t_on lies between 240 and 300 ns.
@@ -150,5 +157,71 @@ the plan, and neither part is built yet.
      - The trim code is searched once per process corner or mismatch
        sample at 27 C and 1.20 V, and held in every bench at every
        temperature and supply, the 85 C rows included.
-     - Written into the pending row of the reference. It applies only if
-       the sizing study adds the trim (step 3).
+     - The study adds a 6-bit trim. ``sizing/reference.py`` searches the
+       code once per process at 27 C and 1.20 V and holds it at every
+       corner of that process (``sizing/reference_results.toml``); the
+       study's currents follow the held codes.
+
+3. Review of the trim and the three-part split
+==============================================
+
+A further reading of the plan before step 3, with two schematic probes,
+raised the five cases below. Each is held by the plan, and the last column
+names what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - No.
+     - Failing case
+     - Rule taken up
+     - Test or run
+   * - T1
+     - With a coarse code held from 27 C, M3's current still follows
+       VDDI through its drain, so ff_hot over ss_hot branch current
+       reaches 1.10 to 1.14 and the nf and idd_on rows cannot both hold.
+     - The mirror input sees M3's source-drain voltage, or M3 is long
+       enough; the trim step is 1.5 % or less; the held-code ratio is a
+       budget of 1.05 or less.
+     - Sizing study: M3 is 1 um long, the largest step is 1.2 %, and the
+       held-code ratio is 1.049 predicted (``doc/sizing.rst``, section 4.3).
+       The supply bench's figure follows in step 3b.
+   * - T2
+     - ngspice's reset restores the deck's temperature, so a noise run
+       can stay at 27 C while its formula takes out the source noise at
+       70 C, and read 0.2 dB low.
+     - Every bench prints the temperature of each analysis, and the noise
+       bench takes T_sim from it.
+     - ``tests/test_benches.py``: the search runs at 27 C and the
+       measurement at 70 C on a stand-in at ss_hot, and the noise
+       formula meets the hand value at tt and ss_hot.
+   * - T3
+     - With the header off, or PRE high, a code search reads the wrong
+       current and lands steps away from the other benches' code.
+     - The search runs with PWR_N and PRE held low, and every bench
+       prints its code.
+     - The trim include ``netlist/lna_trim.inc`` in every bench; the
+       enable bench's code against the supply bench's follows in step 4.
+   * - T4
+     - Only the top cell had port labels, so no part could be checked on
+       its own.
+     - Every part cell labels its ports, with names unique across the
+       block.
+     - The schematic's three parts carry their own ports
+       (``netlist/lna.spice``); each part's LVS follows in step 5.
+   * - T5
+     - A reference supplied from VDDI starts at every enable, and a slow
+       one outlasts the pre-charge.
+     - Reference start-up from VDDI at 0 V to within 2 % in 50 ns or less
+       at every corner and code.
+     - ``sizing/reference.py``: the constant-gm reference takes up to
+       59 ns, the temperature-flat one 115 ns and the
+       resistor-defined one 68 ns, so the budget is not met and stays on
+       ``signoff/pending``.
+   * - T6
+     - The trim adds a block port.
+     - The block has TRIM[5:0] (``TRIM0`` to ``TRIM5``), 6 bits for steps
+       of 1.2 % or less over the reference's range of about 1.65.
+     - ``doc/sizing.rst``, section 3; the bench include drives and
+       searches all six bits.

@@ -140,3 +140,136 @@ overlaps in both. The study's own tolerance is 10 % on currents and gm and
 table.
 
 .. include:: sizing/check.rst
+
+3. Bias reference
+=================
+
+Three references were drawn with kit devices in ``sizing/reference/``,
+each with its own start-up device and a binary trim of its resistor
+(res_high_po segments shorted by nfet_01v8 switches): a constant-gm beta
+multiplier with cascoded mirrors (cgm), a temperature-flat reference that
+adds a Vgs/R branch to a constant-gm core (tflat), and a resistor-defined
+reference, (VDDI - Vgs)/R (rdef). ``sizing/reference.py`` runs each at
+every corner, searches its code at 27 C and 1.20 V for each process (tt;
+ss with high resistors and capacitors; ff with low ones), holds the code
+at every temperature and supply of that process, and runs its start-up
+from VDDI at 0 V under codes 0, the highest and the held one. Its
+records are in ``sizing/reference_results.toml``.
+
+The table below sets each reference under the chosen core, with the trim
+target moved until the highest binding corner draws the supply-current
+budget (2.45 mA with half a trim step), and gives the branch current and
+noise figure that follow at every corner (``sizing/result.toml``, section
+``candidates``). Untrimmed, the design's ratio sets the current at tt
+instead.
+
+.. include:: sizing/candidates.rst
+
+Untrimmed, every reference spreads the branch current by 1.45 to 1.96
+between ss_hot and ff_hot, because the res_high_po corners alone differ by
+1.34, so the current budget at ff_hot leaves ss_hot far short of its
+noise current. A trim of 1.5 % steps or less, searched at 27 C and held,
+takes the process out, and what remains is each reference's own change
+with temperature and supply. The resistor-defined reference follows VDDI
+(22.6 % from 1.12 to 1.24 V), which no trim corrects. The constant-gm and
+temperature-flat references hold the ratio of ff_hot over ss_hot near 1.04
+with the code held, and give the same noise figure. The constant-gm
+reference is chosen: its supply change is 1.0 % against 2.4 %, its
+start-up is the fastest of the three, and its current rises with
+temperature at both hot corners alike, which the held code does not mind.
+The trim is 6 bits, so the block gains the port TRIM[5:0]
+(``TRIM0`` to ``TRIM5`` in the netlist), one bit more than the plan's
+estimate of 5 because the res_high_po corners and the switches' on
+resistance need a range of about 1.6.
+
+4. Chosen point
+===============
+
+4.1 Sizes
+---------
+
+The sizes below are the best end point of the four starts, put on the
+drawing grid (``sizing/result.toml``, sections ``variables`` and
+``sizes``); ``design/lna_params.tcl`` holds them in the library's terms.
+
+.. include:: sizing/sizes.rst
+
+4.2 Predictions per corner
+--------------------------
+
+The table below gives the model's predictions at the chosen point, at the
+four binding corners and at the three corners of the 85 C stretch rows.
+Headroom is |Vds| less |Vdsat| less 50 mV.
+
+.. include:: sizing/corners.rst
+
+4.3 Budgets
+-----------
+
+The table below holds the chosen point against the budgets of the
+architecture's section 4.
+
+.. include:: sizing/budgets.rst
+
+5. Noise figure against branch current
+======================================
+
+For the table below the branch current at ss_hot was fixed and every
+other variable searched again from the chosen point, with the same
+budgets. The highest corner's supply current follows from the fixed
+current; at 2.4 mA it breaks its budget, and the search then trades the
+other penalties against it.
+
+.. include:: sizing/sweep.rst
+
+6. Input device halved
+======================
+
+The table below gives the chosen point with M1's fingers halved at the same
+trim target, at every corner, and the row of the specification (S21 of
+12 dB or more, NF of 5 dB or less) that each corner breaks. Halving M1
+doubles its inversion coefficient at the same current, so gm falls and the
+noise figure rises, while S21 keeps most of its margin.
+
+.. include:: sizing/halved.rst
+
+7. Findings
+===========
+
+The figures below come from the run of ``make sizing`` whose records are
+committed in ``sizing/`` (``result.toml``, ``check.toml``,
+``reference_results.toml``), and from the tables above.
+
+* The predicted noise figure at ss_hot is 4.86 dB against the schematic
+  budget of 4.5 dB: **not met**. The worst corner is ff_hot at 5.00 dB,
+  where RF is 15 % low, which leaves nothing of the 5 dB row for
+  extraction. The input device's noise is about 70 % of the excess noise
+  at every corner, with the kit's channel noise factor of 1.7 to 1.9 at
+  its bias.
+* The predicted supply current at the highest corner (ff_hot) is 2.449 mA
+  with half a trim step, against the budget of 2.45 mA: **met**, and it is
+  the constraint that holds the current back. The held-code ratio of
+  ff_hot over ss_hot branch current is 1.049 against 1.05 (met), and the
+  two together hold ss_hot at 2.25 mA.
+* The load M3 is long (1 um) and wide (752 um) to meet that ratio, since
+  its current moves with VDDI through its drain. Its drain junction adds
+  about 140 fF to the 200 fF on RFOUT, which lowers the loop gain at
+  0.95 GHz, so RF must stay low for S11 and its noise rises. A mirror
+  input that sees M3's source-drain voltage (a replica of the M2 and M1
+  stack, as the plan allows) would free M3 of the ratio and is the next
+  change to try for the noise figure.
+* The mirror input's drain, where the reference sinks its current, sits at
+  0.230 V at ss with -20 C, against the 0.25 V the study asks of it: not
+  met. The reference's output sink must keep its current from 0.23 V.
+* The junction capacitances use the kit's default diffusion of a lone
+  finger, which is smaller than the layout's will be, so the schematic's
+  figures are not a bound on the extracted block's.
+* With M1 halved the study predicts the nf row to break at ss_hot
+  (5.11 dB) and ff_hot (5.17 dB), and S21 to keep 6 dB of margin. The
+  halved_input fault therefore names the nf row.
+* The model agrees with ngspice within 2 % on currents and gm and within
+  0.05 dB on NF at tt and ss_hot; S11 differs by up to 1.2 dB at ss_hot
+  (section 2.2), the model being optimistic there.
+* The constant-gm reference with a 6-bit trim is chosen (section 3). Its
+  start-up from VDDI at 0 V takes up to 59 ns against the 50 ns budget:
+  **not met**; this is kept open on ``signoff/pending``.

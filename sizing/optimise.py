@@ -110,7 +110,8 @@ def worst(values, sense):
 def sizes_of(values, cap_unit=None):
     """Device sizes from the variables; with cap_unit they are put on the drawing grid.
 
-    On the grid, finger counts are even for the dummies, the mirror's ratio
+    On the grid, finger counts are even for the dummies (M1's a multiple of
+    four, so that half of it is still even), the mirror's ratio
     is whole, lengths and widths lie on 10 nm, and Cc is an even number of
     MIM units.
     """
@@ -123,7 +124,7 @@ def sizes_of(values, cap_unit=None):
     if cap_unit is not None:
         wf1 = round(wf1, 2)
         l1, l3 = round(l1, 2), round(l3, 2)
-        nf1 = max(2, 2 * round(nf1 / 2))
+        nf1 = max(4, 4 * round(nf1 / 4))
         nf2 = max(2, 2 * round(nf2 / 2))
         ratio = max(2, round(ratio))
         nf_ref = max(2, 2 * round(nf3 / ratio / 2))

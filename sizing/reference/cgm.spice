@@ -1,29 +1,43 @@
 * ------------------------------------------------------------------------
 * cgm.spice : constant-gm bias reference with 6-bit resistor trim
 * ------------------------------------------------------------------------
-* The beta multiplier runs at 5 uA a branch. Every pfet mirror is cascoded
-* from vpc and the ratioed nfet from vnc, so the core current moves little
-* with VDDI. The output mirror copies 10 uA into its diode and sinks five
-* times that at IOUT through cascodes on vnc.
+* The beta multiplier feeds 7.5 uA into the nfet diode n1 and 5 uA into the
+* ratioed branch n2, so the core runs at ln(12) and settles faster than
+* with equal branches. Every pfet mirror is cascoded from vpc and the
+* ratioed nfet from vnc, so the core current moves little with VDDI.
+*
+* The cascode of the ratioed nfet and the cascodes of the output each have
+* their own bias diode. Neither bias is then loaded by the other's gates,
+* and the output bias can sit low enough for IOUT to reach 0.25 V.
+*
+* The output is a low-voltage cascode mirror. The pfet mirror copies
+* 10 uA into the diode side (d, qd) and the five outputs sink five times
+* that at IOUT. The diode side is cascoded from vlc as well, so od and o
+* sit at the same voltage and the ratio holds while IOUT moves.
 *
 * The trim string lies below the source of the ratioed nfet. TRIMk high
 * shorts segment k, so a higher code gives a lower resistance and a higher
-* current. Segment k is 2^k units plus the on resistance of its switch, so
-* the steps stay even while the switches come and go.
+* current. The code steps the string by 155.6 ohm from 24.86 kohm (code 0)
+* to 15.06 kohm (code 63). Segment k is sized so that closing its switch
+* (about 65 ohm at tt) removes exactly 2^k steps, which keeps the small
+* segments even although their switch is not small against them.
 
 .subckt ref_cgm VDDI VSS IOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 
 * pfet mirror
-xp1a a1 vp VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1
-xp1b a1 vp VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1
-xp2a a2 vp VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1
-xp2b a2 vp VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1
-xp3a a3 vp VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1
-xp3b a3 vp VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1
-xp3c a3 vp VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1
-xp3d a3 vp VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1
-xp4a a4 vp VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1
-xp4b a4 vp VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1
+xp1a a1 vp VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 nf=1
+xp1b a1 vp VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 nf=1
+xp1c a1 vp VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 nf=1
+xp2a a2 vp VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 nf=1
+xp2b a2 vp VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 nf=1
+xp3a a3 vp VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 nf=1
+xp3b a3 vp VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 nf=1
+xp3c a3 vp VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 nf=1
+xp3d a3 vp VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 nf=1
+xp4a a4 vp VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 nf=1
+xp4b a4 vp VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 nf=1
+xp5a a5 vp VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 nf=1
+xp5b a5 vp VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 nf=1
 
 * pfet cascodes
 xc1  vn  vpc a1 VDDI sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1
@@ -31,38 +45,38 @@ xc2  vp  vpc a2 VDDI sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1
 xc3a vo  vpc a3 VDDI sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1
 xc3b vo  vpc a3 VDDI sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1
 xc4  vnc vpc a4 VDDI sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1
+xc5  vlc vpc a5 VDDI sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1
 
-* cascode bias
-xpb vpc vpc VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1
-xnb vpc vn  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1
-xnc vnc vnc VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1
+* cascode biases
+xpb vpc vpc VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1
+xnb vpc vn  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1
+xnc vnc vnc VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1
+xlb vlc vlc VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.3 l=2 nf=1
 
 * nfet core, 1:8
-xn1  vn vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1
-xn2a d2 vn s   VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1
-xn2b d2 vn s   VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1
-xn2c d2 vn s   VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1
-xn2d d2 vn s   VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1
-xn2e d2 vn s   VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1
-xn2f d2 vn s   VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1
-xn2g d2 vn s   VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1
-xn2h d2 vn s   VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1
-xk2a vp vnc d2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1
-xk2b vp vnc d2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1
-xk2c vp vnc d2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1
-xk2d vp vnc d2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1
+xn1  vn vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1
+xn2a d2 vn s   VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1
+xn2b d2 vn s   VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1
+xn2c d2 vn s   VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1
+xn2d d2 vn s   VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1
+xn2e d2 vn s   VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1
+xn2f d2 vn s   VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1
+xn2g d2 vn s   VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1
+xn2h d2 vn s   VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1
+xk2a vp vnc d2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1
+xk2b vp vnc d2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1
 
 * trimmed resistor
-xrf1 s  f1 VSS sky130_fd_pr__res_high_po w=1.41 l=15.97
-xrf2 f1 f2 VSS sky130_fd_pr__res_high_po w=1.41 l=15.97
-xrf3 f2 f3 VSS sky130_fd_pr__res_high_po w=1.41 l=15.97
-xrf4 f3 t6 VSS sky130_fd_pr__res_high_po w=1.41 l=15.97
-xrt5 t6 t5 VSS sky130_fd_pr__res_high_po w=1.41 l=13.83
-xrt4 t5 t4 VSS sky130_fd_pr__res_high_po w=1.41 l=6.45
-xrt3 t4 t3 VSS sky130_fd_pr__res_high_po w=1.41 l=2.77
-xrt2 t3 t2 VSS sky130_fd_pr__res_high_po w=5.73 l=7.36
-xrt1 t2 t1 VSS sky130_fd_pr__res_high_po w=5.73 l=3.61
-xrt0 t1 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.74
+xrf1 s  f1 VSS sky130_fd_pr__res_high_po w=1.41 l=14.73
+xrf2 f1 f2 VSS sky130_fd_pr__res_high_po w=1.41 l=14.73
+xrf3 f2 f3 VSS sky130_fd_pr__res_high_po w=1.41 l=14.73
+xrf4 f3 t6 VSS sky130_fd_pr__res_high_po w=1.41 l=14.73
+xrt5 t6 t5 VSS sky130_fd_pr__res_high_po w=1.41 l=20.65
+xrt4 t5 t4 VSS sky130_fd_pr__res_high_po w=1.41 l=9.86
+xrt3 t4 t3 VSS sky130_fd_pr__res_high_po w=1.41 l=4.46
+xrt2 t3 t2 VSS sky130_fd_pr__res_high_po w=1.41 l=1.75
+xrt1 t2 t1 VSS sky130_fd_pr__res_high_po w=5.73 l=5.17
+xrt0 t1 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.33
 xs5a t6 TRIM5 t5 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 xs5b t6 TRIM5 t5 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 xs5c t6 TRIM5 t5 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
@@ -89,26 +103,30 @@ xs0c t1 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 xs0d t1 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 
 * output mirror
-xd1  vo   vo  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1
-xo1  o1   vo  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1
-xo2  o2   vo  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1
-xo3  o3   vo  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1
-xo4  o4   vo  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1
-xo5  o5   vo  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1
-xq1  IOUT vnc o1  VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1
-xq2  IOUT vnc o2  VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1
-xq3  IOUT vnc o3  VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1
-xq4  IOUT vnc o4  VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1
-xq5  IOUT vnc o5  VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1
+xd   od   vo  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1
+xqd  vo   vlc od  VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1
+xo1  o    vo  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1
+xo2  o    vo  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1
+xo3  o    vo  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1
+xo4  o    vo  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1
+xo5  o    vo  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1
+xq1  IOUT vlc o   VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1
+xq2  IOUT vlc o   VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1
+xq3  IOUT vlc o   VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1
+xq4  IOUT vlc o   VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1
+xq5  IOUT vlc o   VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1
 
 * start-up
 * The capacitor lifts x with the VDDI ramp, so the kick starts during the
-* ramp instead of waiting for the weak pull-up. The pull-up alone still
-* starts the core when VDDI rises slowly.
+* ramp instead of waiting for the weak pull-up, and u3 and u4 then turn
+* the mirror and its cascodes on hard. The pull-up alone still starts the
+* core when VDDI rises slowly. The kick strength (u3, u4, u5) sits near a
+* narrow optimum, and a weaker or stronger kick both lengthen the start-up
+* at ss, so it must be resized together with the core.
 xu1 x   VSS VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1
-xu2 x   vn  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
-xu3 vp  x   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
-xu4 vpc x   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
+xu2 x   vn  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1
+xu3 vp  x   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1
+xu4 vpc x   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1
 xu5 VDDI x sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 .ends ref_cgm

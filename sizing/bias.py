@@ -1,0 +1,883 @@
+# ------------------------------------------------------------------------
+# bias.py : LNA bias path, filter, pre-charge and VCAS in ngspice
+# ------------------------------------------------------------------------
+
+import argparse
+import hashlib
+import math
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from fractions import Fraction
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from corners import ROOT, all_corners, header  # noqa: E402
+from trim import TrimError, search  # noqa: E402
+
+BUILD     = ROOT / "build" / "bias"
+RESULTS   = ROOT / "sizing" / "bias_results.toml"
+NETLIST   = ROOT / "sizing" / "reference" / "bias.spice"
+CGM       = ROOT / "sizing" / "reference" / "cgm.spice"
+PARAMS    = ROOT / "design" / "lna_params.tcl"
+
+# ---------------------------------------------------------------- sizes
+# Every device is written one instance per finger or unit.
+REPLICA_FACTOR = 10
+
+RB = {"w": 0.69, "l": 40.0, "units": 12}
+CB = {"side": 29.0, "units": 3}
+
+# Second output mirror for the replica's current. Its units take the
+# current of one output unit of the reference each.
+STAGE = {
+    "unit":        {"device": "nfet_01v8_lvt", "w": 12.0, "l": 0.25},
+    "cascode":     {"device": "nfet_01v8_lvt", "w": 12.0, "l": 0.3},
+    "resistor":    {"w": 0.69, "l": 20.0, "units": 1},
+    "drop":        {"w": 0.69, "l": 20.0, "units": 2},
+    "gate_switch": {"device": "nfet_01v8_lvt", "w": 1.0, "l": 0.15, "fingers": 1},
+}
+
+# The replica switch opens on PRE and PRE_N, and the replica's current
+# stops one inverter later on PRE_D, so the replica never pushes its own
+# current into PBIAS while it is still connected.
+SWITCHES = {
+    "rb_n":   {"device": "nfet_01v8_lvt", "w": 1.0,  "l": 0.15, "fingers": 1},
+    "rb_p":   {"device": "pfet_01v8_lvt", "w": 1.0,  "l": 0.35, "fingers": 1},
+    "rep_n":  {"device": "nfet_01v8_lvt", "w": 5.0,  "l": 0.15, "fingers": 4},
+    "rep_p":  {"device": "pfet_01v8",     "w": 5.0,  "l": 0.15, "fingers": 2},
+    "irep":   {"device": "nfet_01v8_lvt", "w": 5.0,  "l": 0.15, "fingers": 16},
+    "inv1_n": {"device": "nfet_01v8",     "w": 1.0,  "l": 0.15, "fingers": 1},
+    "inv1_p": {"device": "pfet_01v8",     "w": 2.0,  "l": 0.15, "fingers": 1},
+    "inv2_n": {"device": "nfet_01v8",     "w": 1.0,  "l": 0.15, "fingers": 1},
+    "inv2_p": {"device": "pfet_01v8",     "w": 2.0,  "l": 0.15, "fingers": 1},
+    "pre_t":  {"device": "pfet_01v8",     "w": 5.0,  "l": 0.15, "fingers": 4},
+    "pre_b":  {"device": "nfet_01v8",     "w": 2.0,  "l": 0.15, "fingers": 1},
+}
+
+# VCAS divider units: the main string at about 20 uA and the pre-charge
+# string switched across it during PRE. Both take the same tap ratio.
+DIVIDER     = {"w": 1.41, "l": 6.6}
+PRE_DIVIDER = {"w": 5.73, "l": 5.0}
+VCAS_CAP    = {"side": 29.0, "units": 3}
+DIVIDER_MOST_UNITS = 40
+DIVIDER_TOLERANCE  = 5e-4
+
+# ---------------------------------------------------------------- conditions
+HEADER_DROP = 0.02
+RAMP_NS     = 10.0
+PRE_NS      = 100.0
+EDGE_PS     = 100.0
+STOP_NS     = 300.0
+STEP_PS     = 50.0
+STEP_AFTER_NS = 20.0
+SOURCE_OHM  = 50.0
+LOAD_FF     = 200.0
+AC_START    = 100.0
+AC_STOP     = 1e8
+PARALLEL    = 3
+
+# Code search of each process at 27 C and VDD 1.20 V with PRE low, on M3's
+# current against the parameter file's target, as a production test would
+SEARCH_FROM = {"tt": "tt", "ss": "ss_trim", "ff": "ff_trim"}
+SEARCH_TEMP = 27.0
+SEARCH_VDD  = 1.20
+
+PBIAS_BAND_MV = 3.0
+IM3_BAND      = 0.01
+VCAS_BAND_MV  = 3.0
+
+# Budgets: name, figure, limit, sense, corners judged (None for every one)
+BUDGETS = (
+    ("filter RB CB",            "rbcb_us",       1.6, "min", None),
+    ("PBIAS error at 100 ns",   "pbias_err_mv",  3.0, "abs", None),
+    ("M3 current error at 100 ns", "im3_err_pct", 1.0, "abs", None),
+    ("VCAS error at 100 ns",    "vcas_err_mv",   3.0, "abs", None),
+    ("PBIAS step at PRE fall",  "step_mv",       1.0, "abs", None),
+    ("switch leakage on PBIAS", "leak_mv",       0.5, "abs", ("ff_hot",)),
+)
+
+
+class BiasError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- inputs
+def read_params(path=PARAMS):
+    """Entries of the block's parameter file as name -> {key: value}."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BiasError(f"cannot read {path}: {error}") from None
+    entries = {}
+    for name, body in re.findall(r"^\s*(\w+)\s+\{([^{}]*)\}\s*$", text, re.M):
+        words = body.split()
+        if len(words) % 2:
+            raise BiasError(f"entry {name} of {path} has a key without a value")
+        fields = {}
+        for key, value in zip(words[::2], words[1::2]):
+            try:
+                fields[key] = int(value) if re.fullmatch(r"-?\d+", value) else float(value)
+            except ValueError:
+                fields[key] = value
+        entries[name] = fields
+    needed = {"m1": ("w", "l", "nf"), "m2": ("w", "l", "nf"),
+              "load": ("device", "w", "l", "nf", "ratio"),
+              "rf": ("w", "l", "units"), "cc": ("w", "l", "rows", "columns"),
+              "vcas": ("fraction",), "trim": ("reference", "bits", "target_ma")}
+    for name, keys in needed.items():
+        if name not in entries:
+            raise BiasError(f"{path} has no entry {name}")
+        missing = [key for key in keys if key not in entries[name]]
+        if missing:
+            raise BiasError(f"entry {name} of {path} has no {', '.join(missing)}")
+    if entries["load"]["device"] != "pfet_01v8_lvt":
+        raise BiasError(f"load device {entries['load']['device']} is not pfet_01v8_lvt")
+    if not 0 < entries["vcas"]["fraction"] < 1:
+        raise BiasError(f"VCAS fraction {entries['vcas']['fraction']} is not between 0 and 1")
+    return entries
+
+
+def divider_split(fraction, most=DIVIDER_MOST_UNITS, tolerance=DIVIDER_TOLERANCE):
+    """Fewest equal units, as (top, bottom), whose tap lies within tolerance of fraction."""
+    if isinstance(fraction, bool) or not isinstance(fraction, (int, float)) \
+            or not 0 < fraction < 1:
+        raise BiasError(f"divider fraction {fraction!r} is not between 0 and 1")
+    for total in range(2, most + 1):
+        bottom = round(fraction * total)
+        if 0 < bottom < total and abs(bottom / total - fraction) <= tolerance:
+            return total - bottom, bottom
+    best = Fraction(fraction).limit_denominator(most)
+    raise BiasError(f"no divider of {most} units or fewer gives {fraction} within "
+                    f"{tolerance:g} (nearest {best})")
+
+
+# ---------------------------------------------------------------- reference copy
+DEVICE = re.compile(r"^(x\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\w+)\s+(.*)$")
+
+
+def reference_block(text, name="ref_cgm"):
+    """Port list and body lines of one subcircuit of a reference netlist."""
+    match = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends\s+{name}\s*$", text,
+                      re.M | re.S | re.I)
+    if not match:
+        raise BiasError(f"no subcircuit {name} in the reference netlist")
+    ports = match.group(1).split()
+    if ports[:3] != ["VDDI", "VSS", "IOUT"]:
+        raise BiasError(f"{name} ports start {ports[:3]}, not VDDI VSS IOUT")
+    trims = ports[3:]
+    if not trims or trims != [f"TRIM{k}" for k in range(len(trims))]:
+        raise BiasError(f"{name} trim ports {trims} are not TRIM0 upwards")
+    return ports, match.group(2).rstrip("\n").splitlines()
+
+
+def parse_devices(body):
+    return [match.groups() for match in map(DEVICE.match, (line.strip() for line in body))
+            if match]
+
+
+def alike(devices, fields):
+    return len({tuple(device[k] for k in fields) for device in devices}) == 1
+
+
+def one_per_finger(devices):
+    for device in devices:
+        if not re.search(r"\bnf=1\b", device[6]) or re.search(r"\bm=", device[6]):
+            raise BiasError(f"{device[0]} of the reference is not one instance per finger")
+
+
+def output_stage(body):
+    """Cascodes on IOUT, the units below them, and the pfet branch feeding their diode."""
+    devices = parse_devices(body)
+    cascodes = [device for device in devices if device[1] == "IOUT"]
+    if not cascodes:
+        raise BiasError("no device of the reference drives IOUT")
+    sources = {device[3] for device in cascodes}
+    units = [device for device in devices if device[1] in sources]
+    if len(units) != len(cascodes):
+        raise BiasError(f"the reference has {len(cascodes)} cascodes on IOUT "
+                        f"but {len(units)} units below them")
+    if not alike(units, (2, 3, 4, 5, 6)) or not alike(cascodes, (2, 4, 5, 6)):
+        raise BiasError("the reference's IOUT units are not all alike")
+    diode = units[0][2]
+    inputs = [device for device in devices
+              if device[2] == diode and device not in units and "nfet" in device[5]]
+    if len(inputs) != 1 or inputs[0][5:] != units[0][5:]:
+        raise BiasError(f"the output diode on {diode} is not one device like the IOUT units")
+    feeds = [device for device in devices if device[1] == diode and "pfet" in device[5]]
+    feed_sources = {device[3] for device in feeds}
+    supplies = [device for device in devices if device[1] in feed_sources]
+    if not feeds or not supplies or len(feed_sources) != 1 \
+            or not alike(feeds, (2, 4, 5, 6)) or not alike(supplies, (2, 3, 4, 5, 6)):
+        raise BiasError(f"no single cascoded pfet branch feeds the output diode {diode}")
+    one_per_finger(units + cascodes + feeds + supplies)
+    return {"cascodes": cascodes, "units": units, "feeds": feeds, "supplies": supplies}
+
+
+def reference_copy(text, source=CGM):
+    """ref_cgm_pre: ref_cgm with PRE and IREP, IREP sinking ten times IOUT during PRE.
+
+    A copy of the pfet branch that feeds the reference's output diode feeds
+    a second output mirror whose units each carry the current of one unit
+    of the reference's own. Ten times the reference's own output units
+    would load its output diode tenfold and delay its start-up by hundreds
+    of nanoseconds, so the second mirror uses short units, cascoded from the
+    reference's output cascode bias so that its ratio holds at any IREP.
+    """
+    ports, body = reference_block(text)
+    stage = output_stage(body)
+    digest = hashlib.sha256(text.encode()).hexdigest()[:16]
+    relative = Path(source).resolve().relative_to(ROOT) if Path(source).is_absolute() else source
+    _, _, _, ground, bulk, _, _ = stage["units"][0]
+    outputs = REPLICA_FACTOR * len(stage["cascodes"])
+    lines = [f"* Copy of ref_cgm from {relative} (sha256 {digest})",
+             "* with PRE and IREP added, IREP sinking ten times IOUT while PRE is high.",
+             f".subckt ref_cgm_pre {' '.join(ports)} PRE IREP"]
+    lines += body
+    lines += ["", "* pre-charge feed"]
+    copies = STAGE.get("copies", 1)
+    for copy in range(copies):
+        for i, (_, _, gate, node, well, model, size) in enumerate(stage["supplies"]):
+            lines.append(f"xpf{copy}_{i} pfa{copy} {gate} {node} {well} {model} {size}")
+        for i, (_, _, gate, _, well, model, size) in enumerate(stage["feeds"]):
+            lines.append(f"xpc{copy}_{i} pg {gate} pfa{copy} {well} {model} {size}")
+    lines += ["", "* pre-charge mirror"]
+    if STAGE.get("cascode"):
+        lines += string_lines("pr", STAGE["resistor"]["units"], "pg", "py", STAGE["resistor"], ground)
+        if STAGE.get("drop"):
+            lines += string_lines("pt", STAGE["drop"]["units"], "py", "pc", STAGE["drop"], ground)
+        else:
+            lines += ["* no drop", ]
+        lines += finger_lines("pdq", dict(STAGE["cascode"], fingers=copies),
+                              "pc" if STAGE.get("drop") else "py", "pg", "pz", bulk)
+        lines += finger_lines("pdu", dict(STAGE["unit"], fingers=copies), "pz", "py", ground, bulk)
+        if STAGE.get("gate_switch"):
+            lines += finger_lines("pmq", dict(STAGE["cascode"], fingers=outputs), "IREP", "pq", "pms", bulk)
+            lines += finger_lines("pin", SWITCHES["inv1_n"], "pn", "PRE", ground, bulk)
+            lines += finger_lines("pip", SWITCHES["inv1_p"], "pn", "PRE", "VDDI", "VDDI")
+            lines += finger_lines("psn", STAGE["gate_switch"], "pq", "PRE", "pg", bulk)
+            lines += finger_lines("psp", dict(STAGE["gate_switch"], device="pfet_01v8_lvt", l=0.35), "pq", "pn", "pg", "VDDI")
+            lines += finger_lines("psg", STAGE["gate_switch"], "pq", "pn", ground, bulk)
+        else:
+            lines += finger_lines("pmq", dict(STAGE["cascode"], fingers=outputs), "pd", "pg", "pms", bulk)
+        lines += finger_lines("pmu", dict(STAGE["unit"], fingers=outputs), "pms", "py", ground, bulk)
+    else:
+        lines += finger_lines("pdu", dict(STAGE["unit"], fingers=1), "pg", "pg", ground, bulk)
+        lines += finger_lines("pmu", dict(STAGE["unit"], fingers=outputs), "pd", "pg", ground, bulk)
+    if not STAGE.get("gate_switch"):
+        lines += finger_lines("ps", SWITCHES["irep"], "IREP", "PRE", "pd", bulk)
+    lines.append(".ends ref_cgm_pre")
+    return "\n".join(lines), ports[3:]
+
+
+# ---------------------------------------------------------------- netlist
+def finger_lines(name, size, drain, gate, source, bulk):
+    model = f"sky130_fd_pr__{size['device']}"
+    return [f"x{name}{i} {drain} {gate} {source} {bulk} {model} "
+            f"w={size['w']:g} l={size['l']:g} nf=1" for i in range(size["fingers"])]
+
+
+def string_lines(name, count, start, end, size, body="VSS"):
+    """Series res_high_po units from start to end."""
+    nodes = [start] + [f"{name}{i}" for i in range(1, count)] + [end]
+    return [f"x{name}{i} {nodes[i]} {nodes[i + 1]} {body} sky130_fd_pr__res_high_po "
+            f"w={size['w']:g} l={size['l']:g}" for i in range(count)]
+
+
+def cap_lines(name, count, top, bottom, side):
+    return [f"x{name}{i} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}"
+            for i in range(count)]
+
+
+def bias_subckt(params, trims, name="lna_bias_path", precharge=True):
+    load = params["load"]
+    top, bottom = divider_split(params["vcas"]["fraction"])
+    mirror = {"device": load["device"], "w": load["w"], "l": load["l"], "fingers": load["nf"]}
+    replica = dict(mirror, fingers=REPLICA_FACTOR * load["nf"])
+    pins = " ".join(trims)
+    lines = [f".subckt {name} VDDI VSS PBIAS VCAS PRE {pins}"]
+
+    lines += ["", "* reference"]
+    if precharge:
+        lines.append(f"xref VDDI VSS mg {pins} pre_d rep ref_cgm_pre")
+    else:
+        lines.append(f"xref VDDI VSS mg {pins} ref_cgm")
+
+    lines += ["", "* mirror input"]
+    lines += finger_lines("mi", mirror, "mg", "mg", "VDDI", "VDDI")
+
+    lines += ["", "* filter"]
+    lines += string_lines("rb", RB["units"], "mg", "PBIAS", RB)
+    lines += cap_lines("cb", CB["units"], "PBIAS", "VDDI", CB["side"])
+
+    if precharge:
+        lines += ["", "* PRE_N and PRE_D on VDDI"]
+        lines += finger_lines("i1n", SWITCHES["inv1_n"], "pre_n", "PRE", "VSS", "VSS")
+        lines += finger_lines("i1p", SWITCHES["inv1_p"], "pre_n", "PRE", "VDDI", "VDDI")
+        lines += finger_lines("i2n", SWITCHES["inv2_n"], "pre_d", "pre_n", "VSS", "VSS")
+        lines += finger_lines("i2p", SWITCHES["inv2_p"], "pre_d", "pre_n", "VDDI", "VDDI")
+
+        lines += ["", "* switch across RB"]
+        lines += finger_lines("sbn", SWITCHES["rb_n"], "mg", "PRE", "PBIAS", "VSS")
+        lines += finger_lines("sbp", SWITCHES["rb_p"], "mg", "pre_n", "PBIAS", "VDDI")
+
+        lines += ["", "* replica"]
+        lines += finger_lines("mr", replica, "rep", "rep", "VDDI", "VDDI")
+        lines += finger_lines("srn", SWITCHES["rep_n"], "rep", "PRE", "PBIAS", "VSS")
+        lines += finger_lines("srp", SWITCHES["rep_p"], "rep", "pre_n", "PBIAS", "VDDI")
+
+    lines += ["", "* VCAS divider"]
+    lines += string_lines("rvt", top, "VDDI", "VCAS", DIVIDER)
+    lines += string_lines("rvb", bottom, "VCAS", "VSS", DIVIDER)
+    lines += cap_lines("cv", VCAS_CAP["units"], "VCAS", "VSS", VCAS_CAP["side"])
+
+    if precharge:
+        lines += ["", "* VCAS pre-charge string"]
+        lines += finger_lines("spt", SWITCHES["pre_t"], "pvt", "pre_n", "VDDI", "VDDI")
+        lines += string_lines("rpt", top, "pvt", "VCAS", PRE_DIVIDER)
+        lines += string_lines("rpb", bottom, "VCAS", "pvb", PRE_DIVIDER)
+        lines += finger_lines("spb", SWITCHES["pre_b"], "pvb", "pre_d", "VSS", "VSS")
+
+    lines += ["", f".ends {name}"]
+    return "\n".join(lines)
+
+
+def netlist_text(params, cgm_text, source=CGM):
+    """The committed bias.spice: the reference copy and the bias path."""
+    copy, trims = reference_copy(cgm_text, source)
+    if len(trims) != params["trim"]["bits"]:
+        raise BiasError(f"ref_cgm has {len(trims)} trim bits but the parameter file "
+                        f"asks for {params['trim']['bits']}")
+    lines = ["* " + "-" * 72,
+             "* bias.spice : LNA bias path with its pre-charge",
+             "* " + "-" * 72,
+             "* Generated by sizing/bias.py from design/lna_params.tcl and",
+             "* sizing/reference/cgm.spice; do not edit.",
+             "",
+             copy, "",
+             bias_subckt(params, trims), ""]
+    return "\n".join(lines)
+
+
+def bare_text(params, cgm_text):
+    """The bias path without its pre-charge parts, for the leakage check."""
+    ports, _ = reference_block(cgm_text)
+    return bias_subckt(params, ports[3:], "lna_bias_bare", precharge=False) + "\n"
+
+
+# ---------------------------------------------------------------- decks
+def core_lines(params):
+    """M3, M2 and M1 with RF and Cc, as the core holds them."""
+    m1, m2, load, rf, cc = (params[key] for key in ("m1", "m2", "load", "rf", "cc"))
+    m3 = {"device": load["device"], "w": load["w"], "l": load["l"],
+          "fingers": load["nf"] * load["ratio"]}
+    lines = ["vm3 VDDI s3 dc 0"]
+    lines += finger_lines("m3_", m3, "RFOUT", "PBIAS", "s3", "VDDI")
+    lines += finger_lines("m2_", {"device": "nfet_01v8_lvt", "w": m2["w"], "l": m2["l"],
+                                  "fingers": m2["nf"]}, "RFOUT", "VCAS", "x", "0")
+    lines += finger_lines("m1_", {"device": "nfet_01v8_lvt", "w": m1["w"], "l": m1["l"],
+                                  "fingers": m1["nf"]}, "x", "g", "0", "0")
+    lines += [f"xrf{i} RFOUT g 0 sky130_fd_pr__res_high_po w={rf['w']:g} l={rf['l']:g}"
+              for i in range(rf["units"])]
+    lines += [f"xcc{i} g rfin sky130_fd_pr__cap_mim_m3_1 w={cc['w']:g} l={cc['l']:g}"
+              for i in range(cc["rows"] * cc["columns"])]
+    lines += [f"rsrc rfin 0 {SOURCE_OHM:g}", f"cload RFOUT 0 {LOAD_FF:g}f"]
+    return lines
+
+
+def trim_lines(code, bits, level, probe=None):
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 2 ** bits:
+        raise BiasError(f"code {code!r} does not fit {bits} bits")
+    lines = []
+    for bit in range(bits):
+        high = (code >> bit) & 1
+        ac = " ac 1" if bit == probe else ""
+        lines.append(f"vtrim{bit} TRIM{bit} 0 dc {level if high else 0:g}{ac}")
+    return lines
+
+
+def probe_bit(code, bits):
+    """A trim bit that is set, so that an AC signal on it moves IOUT."""
+    for bit in range(bits):
+        if (code >> bit) & 1:
+            return bit
+    return 0
+
+
+def deck(corner, params, code, netlist, kind="enable"):
+    """Enable transient and filter AC on the bias path, or the leakage op on its bare form."""
+    bits = params["trim"]["bits"]
+    vdd = corner["vdd"]
+    vddi = vdd - HEADER_DROP
+    subckt = "lna_bias_path" if kind == "enable" else "lna_bias_bare"
+    lines = [f"bias path {kind}", header(corner).rstrip()]
+    lines += [f".include {path}" for path in netlist]
+    lines += ["",
+              f"vsup VDDI 0 dc {vddi:g} pwl(0 0 {RAMP_NS:g}n {vddi:g})",
+              f"vpre PRE 0 dc 0 pwl(0 {vdd:g} {PRE_NS:g}n {vdd:g} "
+              f"{PRE_NS + EDGE_PS / 1e3:g}n 0)",
+              "btemp tsense 0 v=temper"]
+    probe = probe_bit(code, bits) if kind == "enable" else None
+    lines += trim_lines(code, bits, vdd, probe)
+    pins = " ".join(f"TRIM{bit}" for bit in range(bits))
+    lines += [f"xbias VDDI 0 PBIAS VCAS PRE {pins} {subckt}", ""]
+    lines += core_lines(params)
+    lines += ["", ".control", "set num_threads=1", "op",
+              "let temp_op = v(tsense)",
+              "let pbias_final = v(PBIAS)",
+              "let vcas_final = v(VCAS)",
+              "let im3_final = i(vm3)",
+              "let isup_final = -i(vsup)",
+              "let rfout_final = v(RFOUT)",
+              "print temp_op pbias_final vcas_final im3_final isup_final rfout_final"]
+    if kind == "enable":
+        # PRE held high, to separate the replica's ratio error from settling
+        lines += [f"alter vpre dc = {vdd:g}", "op",
+                  "let pbias_held = v(PBIAS)", "let im3_held = i(vm3)",
+                  "print pbias_held im3_held", "alter vpre dc = 0"]
+        lines += [f"tran {STEP_PS:g}p {STOP_NS:g}n 0 {STEP_PS:g}p",
+                  "let temp_tran = v(tsense)[length(time) - 1]",
+                  "print temp_tran",
+                  "let pbias = v(PBIAS)", "let vcas = v(VCAS)",
+                  "let im3 = i(vm3)", "let isup = -i(vsup)",
+                  "set wr_singlescale", "set wr_vecnames",
+                  "wrdata tran.txt pbias vcas im3 isup",
+                  f"ac dec 20 {AC_START:g} {AC_STOP:g}",
+                  "let gain = mag(v(PBIAS) / v(xbias.mg))",
+                  "wrdata ac.txt gain"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def search_deck(corner, params, netlist):
+    """M3's current at every trim code, PRE low, in one ngspice run."""
+    bits = params["trim"]["bits"]
+    lines = ["bias path code search",
+             header(corner, temp=SEARCH_TEMP, vdd=SEARCH_VDD).rstrip()]
+    lines += [f".include {path}" for path in netlist]
+    lines += ["", f"vsup VDDI 0 dc {SEARCH_VDD - HEADER_DROP:g}", "vpre PRE 0 dc 0",
+              "btemp tsense 0 v=temper"]
+    lines += trim_lines(0, bits, SEARCH_VDD)
+    pins = " ".join(f"TRIM{bit}" for bit in range(bits))
+    lines += [f"xbias VDDI 0 PBIAS VCAS PRE {pins} lna_bias_path", ""]
+    lines += core_lines(params)
+    lines += ["", ".control", "set num_threads=1"]
+    for code in range(2 ** bits):
+        for bit in range(bits):
+            lines.append(f"alter vtrim{bit} dc = {SEARCH_VDD if (code >> bit) & 1 else 0:g}")
+        lines += ["op", f"let im3_code{code} = i(vm3)", f"print im3_code{code}"]
+    lines += ["let temp_search = v(tsense)", "print temp_search", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- measurements
+def _finite(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) \
+            or not math.isfinite(value):
+        raise BiasError(f"{name} {value!r} is not a finite number")
+    return float(value)
+
+
+def _waveform(times, wave):
+    times = np.asarray(times, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if times.ndim != 1 or times.shape != wave.shape or len(times) < 2:
+        raise BiasError("waveform is empty or its columns differ in length")
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(wave)):
+        raise BiasError("waveform holds non-finite values")
+    if not np.all(np.diff(times) > 0):
+        raise BiasError("waveform times are not increasing")
+    return times, wave
+
+
+def value_at(times, wave, time):
+    """Wave at one time, interpolated, which must lie inside the waveform."""
+    times, wave = _waveform(times, wave)
+    time = _finite("time", time)
+    if not times[0] <= time <= times[-1]:
+        raise BiasError(f"time {time:g} lies outside the waveform ({times[0]:g} to {times[-1]:g})")
+    return float(np.interp(time, times, wave))
+
+
+def error_at(times, wave, final, time):
+    """Wave minus its final value at one time."""
+    return value_at(times, wave, time) - _finite("final value", final)
+
+
+def settle_time(times, wave, final, tolerance, start=0.0):
+    """Time from start after which wave stays within tolerance of final, or None."""
+    times, wave = _waveform(times, wave)
+    final, start = _finite("final value", final), _finite("start time", start)
+    tolerance = _finite("tolerance", tolerance)
+    if tolerance <= 0:
+        raise BiasError(f"tolerance {tolerance:g} is not positive")
+    window = np.nonzero(times >= start)[0]
+    if len(window) == 0:
+        raise BiasError(f"waveform ends before {start:g}")
+    outside = window[np.abs(wave[window] - final) > tolerance]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(times) - 1:
+        return None
+    edge = final + tolerance if wave[last] > final else final - tolerance
+    fraction = (edge - wave[last]) / (wave[last + 1] - wave[last])
+    return float(times[last] + fraction * (times[last + 1] - times[last]) - start)
+
+
+def step(times, wave, edge, after):
+    """Change of wave from the edge to a time after it."""
+    after = _finite("delay after the edge", after)
+    if after <= 0:
+        raise BiasError(f"delay after the edge {after:g} is not positive")
+    return value_at(times, wave, edge + after) - value_at(times, wave, edge)
+
+
+def corner_frequency(freqs, gain):
+    """Frequency at which gain first falls 3 dB below its value at the lowest frequency, or None."""
+    freqs, gain = _waveform(freqs, gain)
+    if freqs[0] <= 0:
+        raise BiasError("frequencies are not positive")
+    if gain[0] <= 0:
+        raise BiasError("gain at the lowest frequency is not positive")
+    level = gain[0] / math.sqrt(2)
+    below = np.nonzero(gain < level)[0]
+    if len(below) == 0:
+        return None
+    k = below[0]
+    fraction = (gain[k - 1] - level) / (gain[k - 1] - gain[k])
+    logf = math.log(freqs[k - 1]) + fraction * (math.log(freqs[k]) - math.log(freqs[k - 1]))
+    return math.exp(logf)
+
+
+# ---------------------------------------------------------------- ngspice output
+def parse_prints(text, names):
+    """Values of `name = value` lines for every name asked for."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in names:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BiasError(f"garbled value for {match.group(1)}: {match.group(2)!r}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BiasError(f"ngspice printed no {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(values[name])]
+    if bad:
+        raise BiasError(f"ngspice printed a non-finite {', '.join(bad)}")
+    return values
+
+
+def read_waveform(path, names):
+    """Columns of a wrdata file with vector names, as name -> array."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BiasError(f"cannot read waveform {path}: {error}") from None
+    if not lines:
+        raise BiasError(f"waveform {path} is empty")
+    columns = lines[0].split()
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise BiasError(f"waveform {path} has no column {', '.join(missing)}")
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise BiasError(f"garbled waveform {path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != len(columns):
+        raise BiasError(f"waveform {path} has no data or a ragged row")
+    waves = {name: data[:, columns.index(name)] for name in names}
+    for name in names:
+        _waveform(waves[columns[0]], waves[name])
+    return waves
+
+
+# ---------------------------------------------------------------- runs
+OP_NAMES = ["temp_op", "pbias_final", "vcas_final", "im3_final", "isup_final", "rfout_final"]
+
+
+def simulate(folder, name, text, names):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                            capture_output=True, text=True)
+    (folder / f"{name}.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BiasError(f"ngspice failed on {folder / name}.sp (exit {result.returncode})")
+    return parse_prints(result.stdout, names)
+
+
+def check_temp(values, key, corner, where):
+    if abs(values[key] - corner["temp"]) > 0.01:
+        raise BiasError(f"{where} ran at {values[key]} C instead of {corner['temp']} C")
+
+
+def measure_enable(values, waves, gains):
+    """Figures of one corner from the op values, the transient and the filter AC."""
+    times = waves["time"]
+    pre = PRE_NS * 1e-9
+    pbias, vcas, im3 = waves["pbias"], waves["vcas"], waves["im3"]
+    final_p, final_v, final_i = values["pbias_final"], values["vcas_final"], values["im3_final"]
+    figures = {
+        "pbias_final_v": final_p,
+        "vcas_final_v":  final_v,
+        "im3_final_ma":  final_i * 1e3,
+        "bias_ua":       (values["isup_final"] - final_i) * 1e6,
+        "pbias_err_mv":  error_at(times, pbias, final_p, pre) * 1e3,
+        "im3_err_pct":   error_at(times, im3, final_i, pre) / final_i * 100,
+        "vcas_err_mv":   error_at(times, vcas, final_v, pre) * 1e3,
+        "step_mv":       step(times, pbias, pre, STEP_AFTER_NS * 1e-9) * 1e3,
+        "held_err_mv":   (values["pbias_held"] - final_p) * 1e3,
+        "held_err_pct":  (values["im3_held"] / final_i - 1) * 100,
+    }
+    for key, wave, final, band in (("t_pbias_ns", pbias, final_p, PBIAS_BAND_MV * 1e-3),
+                                   ("t_im3_ns", im3, final_i, IM3_BAND * abs(final_i)),
+                                   ("t_vcas_ns", vcas, final_v, VCAS_BAND_MV * 1e-3)):
+        time = settle_time(times, wave, final, band)
+        figures[key] = None if time is None else time * 1e9
+    during = value_at(times, waves["isup"] - im3, pre - 1e-9)
+    figures["pre_extra_ua"] = during * 1e6 - figures["bias_ua"]
+    corner = corner_frequency(gains["frequency"], gains["gain"])
+    figures["corner_khz"] = None if corner is None else corner / 1e3
+    figures["rbcb_us"] = None if corner is None else 1e6 / (2 * math.pi * corner)
+    return figures
+
+
+def run_corner(name, corner, params, code, netlists):
+    folder = BUILD / name
+    text = deck(corner, params, code, [netlists["path"]], "enable")
+    values = simulate(folder, "enable", text,
+                      OP_NAMES + ["pbias_held", "im3_held", "temp_tran"])
+    check_temp(values, "temp_op", corner, f"{name} enable op")
+    check_temp(values, "temp_tran", corner, f"{name} enable transient")
+    waves = read_waveform(folder / "tran.txt", ["time", "pbias", "vcas", "im3", "isup"])
+    gains = read_waveform(folder / "ac.txt", ["frequency", "gain"])
+    figures = measure_enable(values, waves, gains)
+
+    text = deck(corner, params, code, [netlists["cgm"], netlists["bare"]], "bare")
+    bare = simulate(folder, "bare", text, OP_NAMES)
+    check_temp(bare, "temp_op", corner, f"{name} bare op")
+    figures["leak_mv"] = (values["pbias_final"] - bare["pbias_final"]) * 1e3
+    figures["leak_vcas_mv"] = (values["vcas_final"] - bare["vcas_final"]) * 1e3
+    figures["code"] = code
+    return figures
+
+
+def run_search(process, corner, params, netlists):
+    """Held code of one process and M3's current at it."""
+    bits = params["trim"]["bits"]
+    codes = list(range(2 ** bits))
+    names = [f"im3_code{code}" for code in codes] + ["temp_search"]
+    values = simulate(BUILD / "search" / process, "search",
+                      search_deck(corner, params, [netlists["path"]]), names)
+    if abs(values["temp_search"] - SEARCH_TEMP) > 0.01:
+        raise BiasError(f"code search of {process} ran at {values['temp_search']} C")
+    target = params["trim"]["target_ma"] * 1e-3
+    try:
+        code, at_end = search(lambda code: values[f"im3_code{code}"], codes, target)
+    except TrimError as error:
+        raise BiasError(f"code search of {process}: {error}") from None
+    return {"code": code, "at_end": at_end, "im3_ma": values[f"im3_code{code}"] * 1e3}
+
+
+def run_all(names, table, params, netlists, parallel=PARALLEL):
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        searches = {process: pool.submit(run_search, process, table[source], params, netlists)
+                    for process, source in SEARCH_FROM.items()}
+        held = {process: future.result() for process, future in searches.items()}
+        for name in names:
+            if table[name]["process"] not in held:
+                raise BiasError(f"no code search for process {table[name]['process']} of {name}")
+        futures = {name: pool.submit(run_corner, name, table[name], params,
+                                     held[table[name]["process"]]["code"], netlists)
+                   for name in names}
+        return held, {name: future.result() for name, future in futures.items()}
+
+
+# ---------------------------------------------------------------- budgets
+def judge(results):
+    """Budget lines as (label, corner, figure, limit, met)."""
+    lines = []
+    for label, key, limit, sense, names in BUDGETS:
+        for name in names or results:
+            if name not in results:
+                continue
+            value = results[name][key]
+            if value is None:
+                met = False
+            elif sense == "min":
+                met = value >= limit
+            else:
+                met = abs(value) <= limit
+            lines.append((label, name, value, limit, met))
+    return lines
+
+
+# ---------------------------------------------------------------- output
+def toml_value(value):
+    if value is None:
+        return '"never"'
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float):
+        return f"{value:.5g}"
+    return f'"{value}"'
+
+
+FIGURES = (
+    ("code",          "trim code held for the corner's process"),
+    ("pbias_final_v", "PBIAS final value with PRE low, V"),
+    ("vcas_final_v",  "VCAS final value, V"),
+    ("im3_final_ma",  "M3 final current, mA"),
+    ("bias_ua",       "bias path supply current with PRE low, uA"),
+    ("pbias_err_mv",  "PBIAS minus final at 100 ns, mV"),
+    ("im3_err_pct",   "M3 current error at 100 ns, %"),
+    ("t_pbias_ns",    "VDDI ramp start to PBIAS within 3 mV for good, ns"),
+    ("t_im3_ns",      "VDDI ramp start to M3 current within 1 % for good, ns"),
+    ("vcas_err_mv",   "VCAS minus final at 100 ns, mV"),
+    ("t_vcas_ns",     "VDDI ramp start to VCAS within 3 mV for good, ns"),
+    ("pre_extra_ua",  "extra supply current at the end of PRE, uA"),
+    ("step_mv",       "PBIAS change from the PRE fall to 20 ns after it, mV"),
+    ("leak_mv",       "PBIAS shift by the pre-charge parts with PRE low, mV"),
+    ("leak_vcas_mv",  "VCAS shift by the pre-charge parts with PRE low, mV"),
+    ("corner_khz",    "filter corner from the mirror input to PBIAS, kHz"),
+    ("rbcb_us",       "filter time constant, us"),
+)
+
+
+def sizes_table(params):
+    load = params["load"]
+    top, bottom = divider_split(params["vcas"]["fraction"])
+    rows = [
+        ("mirror",   {"device": load["device"], "w": load["w"], "l": load["l"],
+                      "fingers": load["nf"]}),
+        ("replica",  {"device": load["device"], "w": load["w"], "l": load["l"],
+                      "fingers": REPLICA_FACTOR * load["nf"]}),
+        ("rb",       {"device": "res_high_po", "w": RB["w"], "l": RB["l"], "units": RB["units"]}),
+        ("cb",       {"device": "cap_mim_m3_1", "w": CB["side"], "l": CB["side"],
+                      "units": CB["units"]}),
+        ("divider",  {"device": "res_high_po", "w": DIVIDER["w"], "l": DIVIDER["l"],
+                      "top": top, "bottom": bottom}),
+        ("pre_divider", {"device": "res_high_po", "w": PRE_DIVIDER["w"], "l": PRE_DIVIDER["l"],
+                         "top": top, "bottom": bottom}),
+        ("vcas_cap", {"device": "cap_mim_m3_1", "w": VCAS_CAP["side"], "l": VCAS_CAP["side"],
+                      "units": VCAS_CAP["units"]}),
+    ]
+    rows += [(name, dict(size)) for name, size in SWITCHES.items()]
+    return rows
+
+
+def write_results(results, params, path=RESULTS):
+    load = params["load"]
+    lines = ["# Generated by sizing/bias.py; do not edit.",
+             "# Sizes in um. Figures per corner, units in the key names.",
+             "",
+             f"mirror_fingers = {load['nf']}",
+             f"ratio          = {load['ratio']}",
+             f"kcas           = {toml_value(float(params['vcas']['fraction']))}",
+             f"header_drop    = {toml_value(HEADER_DROP)}",
+             f"ramp_ns        = {toml_value(RAMP_NS)}",
+             f"pre_ns         = {toml_value(PRE_NS)}"]
+    for name, size in sizes_table(params):
+        lines += ["", f"[sizes.{name}]"]
+        for key, value in size.items():
+            lines.append(f"{key:8} = {toml_value(value)}")
+    for key, about in FIGURES:
+        lines += ["", f"# {about}", f"[{key}]"]
+        for name, values in results.items():
+            lines.append(f"{name:8} = {toml_value(values[key])}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def show(value, digits):
+    return f"{'never':>9}" if value is None else f"{value:>9.{digits}f}"
+
+
+def print_table(results):
+    rows = (("trim code", "code", 0),
+            ("PBIAS final, V", "pbias_final_v", 4),
+            ("M3 final, mA", "im3_final_ma", 3),
+            ("PBIAS err 100 ns, mV", "pbias_err_mv", 2),
+            ("M3 err 100 ns, %", "im3_err_pct", 2),
+            ("PBIAS in 3 mV, ns", "t_pbias_ns", 1),
+            ("M3 in 1 %, ns", "t_im3_ns", 1),
+            ("VCAS err 100 ns, mV", "vcas_err_mv", 2),
+            ("VCAS in 3 mV, ns", "t_vcas_ns", 1),
+            ("extra during PRE, uA", "pre_extra_ua", 0),
+            ("step at PRE fall, mV", "step_mv", 3),
+            ("leakage shift, mV", "leak_mv", 3),
+            ("filter corner, kHz", "corner_khz", 1),
+            ("RB CB, us", "rbcb_us", 2),
+            ("bias path, uA", "bias_ua", 1))
+    names = list(results)
+    print(f"{'':24}" + "".join(f"{name:>9}" for name in names))
+    for label, key, digits in rows:
+        values = [results[name][key] for name in names]
+        print(f"{label:24}" + "".join(show(value, digits) for value in values))
+
+
+def write_netlists(params, folder=BUILD):
+    """The bias path and its bare form in the build folder, for the runs."""
+    try:
+        cgm_text = CGM.read_text()
+    except OSError as error:
+        raise BiasError(f"cannot read {CGM}: {error}") from None
+    folder.mkdir(parents=True, exist_ok=True)
+    text = netlist_text(params, cgm_text)
+    path = folder / "bias.spice"
+    path.write_text(text)
+    bare = folder / "bias_bare.spice"
+    bare.write_text(bare_text(params, cgm_text))
+    return {"path": path, "bare": bare, "cgm": CGM, "text": text}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Bias path of the LNA at every corner.")
+    parser.add_argument("corners", nargs="*", help="corners to run (every one when none is given)")
+    parser.add_argument("--no-write", action="store_true",
+                        help="print the table without rewriting the results and the netlist")
+    args = parser.parse_args(argv)
+    table = all_corners()
+    names = args.corners or list(table)
+    unknown = [name for name in names if name not in table]
+    if unknown:
+        parser.error(f"unknown corner {', '.join(unknown)}")
+    if shutil.which("ngspice") is None:
+        raise BiasError("ngspice is not on the path")
+
+    params = read_params()
+    netlists = write_netlists(params)
+    held, results = run_all(names, table, params, netlists)
+    for process, entry in held.items():
+        print(f"code {process}: {entry['code']}{' at end of range' if entry['at_end'] else ''}, "
+              f"M3 {entry['im3_ma']:.4f} mA")
+    print_table(results)
+    print()
+    missed = 0
+    for label, name, value, limit, met in judge(results):
+        figure = "never" if value is None else f"{value:.4g}"
+        print(f"{'met   ' if met else 'MISSED'} {label} at {name}: {figure} against {limit:g}")
+        missed += not met
+    if not args.no_write:
+        if names != list(table):
+            raise BiasError("the results file holds every corner, so run them all to write it")
+        NETLIST.write_text(netlists["text"])
+        write_results(results, params)
+        print(f"\nwrote {NETLIST.relative_to(ROOT)} and {RESULTS.relative_to(ROOT)}")
+    return 1 if missed else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BiasError as error:
+        sys.exit(f"bias.py: {error}")
