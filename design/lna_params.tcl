@@ -5,16 +5,574 @@
 # sizing/switch_results.toml; do not edit.
 
 set lna_params {
-    m1     {device nfet_01v8_lvt w 4 l 0.15 nf 260 dummies 2}
-    m2     {device nfet_01v8_lvt w 4 l 0.15 nf 52 dummies 2}
-    load   {device pfet_01v8_lvt w 4 l 1 nf 4 ratio 47 dummies 2}
-    rf     {w 1.41 l 2.66 units 2 connect parallel dummies 1 body VSS}
-    cc     {w 29 l 29 rows 6 columns 4}
-    vcas   {fraction 0.8484}
-    trim   {reference cgm bits 6 target_ma 2.1455}
-    header {device pfet_01v8_hvt w 100 l 0.15 nf 36 dummies 1 well VDD}
-    inv1_n {device nfet_01v8 w 1 l 0.15 nf 2 dummies 0}
-    inv1_p {device pfet_01v8_hvt w 2 l 0.15 nf 2 dummies 0 well VDD}
-    inv2_n {device nfet_01v8 w 4 l 0.15 nf 2 dummies 0}
-    inv2_p {device pfet_01v8 w 4 l 0.15 nf 8 dummies 0 well VDD}
+    m1        {device nfet_01v8_lvt w 4 l 0.15 nf 236 dummies 2}
+    m2        {device nfet_01v8_lvt w 4 l 0.15 nf 48 dummies 2}
+    load      {device pfet_01v8_lvt w 4 l 0.66 nf 4 ratio 38 dummies 2}
+    rf        {w 1.41 l 1.2 units 1 connect parallel dummies 1 body VSS}
+    cc        {w 29 l 29 rows 6 columns 4}
+    vcas      {fraction 0.8557}
+    trim      {reference cgm bits 6 target_ma 2.1281}
+    header    {device pfet_01v8_hvt w 100 l 0.15 nf 36 dummies 1 well VDD}
+    inv1_n    {device nfet_01v8 w 1 l 0.15 nf 2 dummies 0}
+    inv1_p    {device pfet_01v8_hvt w 2 l 0.15 nf 2 dummies 0 well VDD}
+    inv2_n    {device nfet_01v8 w 4 l 0.15 nf 2 dummies 0}
+    inv2_p    {device pfet_01v8 w 4 l 0.15 nf 8 dummies 0 well VDD}
+    bias_path {
+        {ref_p1a {ref_a1 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_p1b {ref_a1 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_p1c {ref_a1 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_p2a {ref_a2 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_p2b {ref_a2 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_p3a {ref_a3 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_p3b {ref_a3 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_p3c {ref_a3 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_p3d {ref_a3 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_p4a {ref_a4 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_p4b {ref_a4 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_p5a {ref_a5 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_p5b {ref_a5 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_c1 {ref_vn ref_vpc ref_a1 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
+        {ref_c2 {ref_vp ref_vpc ref_a2 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
+        {ref_c3a {ref_vo ref_vpc ref_a3 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
+        {ref_c3b {ref_vo ref_vpc ref_a3 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
+        {ref_c4 {ref_vnc ref_vpc ref_a4 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
+        {ref_c5 {ref_vlc ref_vpc ref_a5 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
+        {ref_pb {ref_vpc ref_vpc VDDI VDDI} pfet_01v8_lvt {w 1 l 1}}
+        {ref_nb {ref_vpc ref_vn VSS VSS} nfet_01v8_lvt {w 4 l 1}}
+        {ref_nc {ref_vnc ref_vnc VSS VSS} nfet_01v8_lvt {w 1 l 4}}
+        {ref_lb {ref_vlc ref_vlc VSS VSS} nfet_01v8_lvt {w 1.3 l 2}}
+        {ref_n1 {ref_vn ref_vn VSS VSS} nfet_01v8_lvt {w 8 l 1}}
+        {ref_n2a {ref_d2 ref_vn ref_s VSS} nfet_01v8_lvt {w 8 l 1}}
+        {ref_n2b {ref_d2 ref_vn ref_s VSS} nfet_01v8_lvt {w 8 l 1}}
+        {ref_n2c {ref_d2 ref_vn ref_s VSS} nfet_01v8_lvt {w 8 l 1}}
+        {ref_n2d {ref_d2 ref_vn ref_s VSS} nfet_01v8_lvt {w 8 l 1}}
+        {ref_n2e {ref_d2 ref_vn ref_s VSS} nfet_01v8_lvt {w 8 l 1}}
+        {ref_n2f {ref_d2 ref_vn ref_s VSS} nfet_01v8_lvt {w 8 l 1}}
+        {ref_n2g {ref_d2 ref_vn ref_s VSS} nfet_01v8_lvt {w 8 l 1}}
+        {ref_n2h {ref_d2 ref_vn ref_s VSS} nfet_01v8_lvt {w 8 l 1}}
+        {ref_k2a {ref_vp ref_vnc ref_d2 VSS} nfet_01v8_lvt {w 10 l 0.5}}
+        {ref_k2b {ref_vp ref_vnc ref_d2 VSS} nfet_01v8_lvt {w 10 l 0.5}}
+        {ref_rf1 {ref_s ref_f1 VSS} res_high_po_1p41 {l 14.73}}
+        {ref_rf2 {ref_f1 ref_f2 VSS} res_high_po_1p41 {l 14.73}}
+        {ref_rf3 {ref_f2 ref_f3 VSS} res_high_po_1p41 {l 14.73}}
+        {ref_rf4 {ref_f3 ref_t6 VSS} res_high_po_1p41 {l 14.73}}
+        {ref_rt5 {ref_t6 ref_t5 VSS} res_high_po_1p41 {l 20.65}}
+        {ref_rt4 {ref_t5 ref_t4 VSS} res_high_po_1p41 {l 9.86}}
+        {ref_rt3 {ref_t4 ref_t3 VSS} res_high_po_1p41 {l 4.46}}
+        {ref_rt2 {ref_t3 ref_t2 VSS} res_high_po_1p41 {l 1.75}}
+        {ref_rt1 {ref_t2 ref_t1 VSS} res_high_po_5p73 {l 5.17}}
+        {ref_rt0 {ref_t1 VSS VSS} res_high_po_5p73 {l 2.33}}
+        {ref_s5a {ref_t6 TRIM5 ref_t5 VSS} nfet_01v8 {w 5 l 0.15}}
+        {ref_s5b {ref_t6 TRIM5 ref_t5 VSS} nfet_01v8 {w 5 l 0.15}}
+        {ref_s5c {ref_t6 TRIM5 ref_t5 VSS} nfet_01v8 {w 5 l 0.15}}
+        {ref_s5d {ref_t6 TRIM5 ref_t5 VSS} nfet_01v8 {w 5 l 0.15}}
+        {ref_s4a {ref_t5 TRIM4 ref_t4 VSS} nfet_01v8 {w 5 l 0.15}}
+        {ref_s4b {ref_t5 TRIM4 ref_t4 VSS} nfet_01v8 {w 5 l 0.15}}
+        {ref_s4c {ref_t5 TRIM4 ref_t4 VSS} nfet_01v8 {w 5 l 0.15}}
+        {ref_s4d {ref_t5 TRIM4 ref_t4 VSS} nfet_01v8 {w 5 l 0.15}}
+        {ref_s3a {ref_t4 TRIM3 ref_t3 VSS} nfet_01v8 {w 5 l 0.15}}
+        {ref_s3b {ref_t4 TRIM3 ref_t3 VSS} nfet_01v8 {w 5 l 0.15}}
+        {ref_s3c {ref_t4 TRIM3 ref_t3 VSS} nfet_01v8 {w 5 l 0.15}}
+        {ref_s3d {ref_t4 TRIM3 ref_t3 VSS} nfet_01v8 {w 5 l 0.15}}
+        {ref_s2a {ref_t3 TRIM2 ref_t2 VSS} nfet_01v8 {w 5 l 0.15}}
+        {ref_s2b {ref_t3 TRIM2 ref_t2 VSS} nfet_01v8 {w 5 l 0.15}}
+        {ref_s2c {ref_t3 TRIM2 ref_t2 VSS} nfet_01v8 {w 5 l 0.15}}
+        {ref_s2d {ref_t3 TRIM2 ref_t2 VSS} nfet_01v8 {w 5 l 0.15}}
+        {ref_s1a {ref_t2 TRIM1 ref_t1 VSS} nfet_01v8 {w 5 l 0.15}}
+        {ref_s1b {ref_t2 TRIM1 ref_t1 VSS} nfet_01v8 {w 5 l 0.15}}
+        {ref_s1c {ref_t2 TRIM1 ref_t1 VSS} nfet_01v8 {w 5 l 0.15}}
+        {ref_s1d {ref_t2 TRIM1 ref_t1 VSS} nfet_01v8 {w 5 l 0.15}}
+        {ref_s0a {ref_t1 TRIM0 VSS VSS} nfet_01v8 {w 5 l 0.15}}
+        {ref_s0b {ref_t1 TRIM0 VSS VSS} nfet_01v8 {w 5 l 0.15}}
+        {ref_s0c {ref_t1 TRIM0 VSS VSS} nfet_01v8 {w 5 l 0.15}}
+        {ref_s0d {ref_t1 TRIM0 VSS VSS} nfet_01v8 {w 5 l 0.15}}
+        {ref_d {ref_od ref_vo VSS VSS} nfet_01v8_lvt {w 16 l 1}}
+        {ref_qd {ref_vo ref_vlc ref_od VSS} nfet_01v8_lvt {w 12 l 0.5}}
+        {ref_o1 {ref_o ref_vo VSS VSS} nfet_01v8_lvt {w 16 l 1}}
+        {ref_o2 {ref_o ref_vo VSS VSS} nfet_01v8_lvt {w 16 l 1}}
+        {ref_o3 {ref_o ref_vo VSS VSS} nfet_01v8_lvt {w 16 l 1}}
+        {ref_o4 {ref_o ref_vo VSS VSS} nfet_01v8_lvt {w 16 l 1}}
+        {ref_o5 {ref_o ref_vo VSS VSS} nfet_01v8_lvt {w 16 l 1}}
+        {ref_q1 {mg ref_vlc ref_o VSS} nfet_01v8_lvt {w 16 l 0.5}}
+        {ref_q2 {mg ref_vlc ref_o VSS} nfet_01v8_lvt {w 16 l 0.5}}
+        {ref_q3 {mg ref_vlc ref_o VSS} nfet_01v8_lvt {w 16 l 0.5}}
+        {ref_q4 {mg ref_vlc ref_o VSS} nfet_01v8_lvt {w 16 l 0.5}}
+        {ref_q5 {mg ref_vlc ref_o VSS} nfet_01v8_lvt {w 16 l 0.5}}
+        {ref_u1 {ref_x VSS VDDI VDDI} pfet_01v8_lvt {w 0.42 l 8}}
+        {ref_u2 {ref_x ref_vn VSS VSS} nfet_01v8_lvt {w 16 l 0.15}}
+        {ref_u3 {ref_vp ref_x VSS VSS} nfet_01v8 {w 2 l 0.5}}
+        {ref_u4 {ref_vpc ref_x VSS VSS} nfet_01v8 {w 2 l 0.5}}
+        {ref_u5 {VDDI ref_x} cap_mim_m3_1 {w 6 l 6}}
+        {ref_pf0_0 {ref_pfa0 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_pf0_1 {ref_pfa0 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_pf0_2 {ref_pfa0 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_pf0_3 {ref_pfa0 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_pc0_0 {ref_pg ref_pfg ref_pfa0 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
+        {ref_pc0_1 {ref_pg ref_pfg ref_pfa0 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
+        {ref_pf1_0 {ref_pfa1 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_pf1_1 {ref_pfa1 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_pf1_2 {ref_pfa1 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_pf1_3 {ref_pfa1 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_pc1_0 {ref_pg ref_pfg ref_pfa1 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
+        {ref_pc1_1 {ref_pg ref_pfg ref_pfa1 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
+        {ref_pf2_0 {ref_pfa2 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_pf2_1 {ref_pfa2 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_pf2_2 {ref_pfa2 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_pf2_3 {ref_pfa2 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_pc2_0 {ref_pg ref_pfg ref_pfa2 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
+        {ref_pc2_1 {ref_pg ref_pfg ref_pfa2 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
+        {ref_pf3_0 {ref_pfa3 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_pf3_1 {ref_pfa3 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_pf3_2 {ref_pfa3 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_pf3_3 {ref_pfa3 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_pc3_0 {ref_pg ref_pfg ref_pfa3 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
+        {ref_pc3_1 {ref_pg ref_pfg ref_pfa3 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
+        {ref_pfn0 {ref_pfg pre_d ref_vpc VSS} nfet_01v8_lvt {w 4 l 0.15}}
+        {ref_pfn1 {ref_pfg pre_d ref_vpc VSS} nfet_01v8_lvt {w 4 l 0.15}}
+        {ref_pfp0 {ref_pfg ref_pn ref_vpc VDDI} pfet_01v8 {w 4 l 0.15}}
+        {ref_pfp1 {ref_pfg ref_pn ref_vpc VDDI} pfet_01v8 {w 4 l 0.15}}
+        {ref_pfu0 {ref_pfg pre_d VDDI VDDI} pfet_01v8 {w 4 l 0.15}}
+        {ref_pfu1 {ref_pfg pre_d VDDI VDDI} pfet_01v8 {w 4 l 0.15}}
+        {ref_pr0 {ref_pg ref_py VSS} res_high_po_0p69 {l 5}}
+        {ref_pt0 {ref_py ref_pt1 VSS} res_high_po_0p69 {l 5}}
+        {ref_pt1 {ref_pt1 ref_pc VSS} res_high_po_0p69 {l 5}}
+        {ref_pdq0 {ref_pc ref_pg ref_pz VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pdq1 {ref_pc ref_pg ref_pz VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pdq2 {ref_pc ref_pg ref_pz VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pdq3 {ref_pc ref_pg ref_pz VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pdq4 {ref_pc ref_pg ref_pz VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pdq5 {ref_pc ref_pg ref_pz VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pdq6 {ref_pc ref_pg ref_pz VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pdq7 {ref_pc ref_pg ref_pz VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pdq8 {ref_pc ref_pg ref_pz VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pdq9 {ref_pc ref_pg ref_pz VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pdq10 {ref_pc ref_pg ref_pz VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pdq11 {ref_pc ref_pg ref_pz VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pdu0 {ref_pz ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pdu1 {ref_pz ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pdu2 {ref_pz ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pdu3 {ref_pz ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pdu4 {ref_pz ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pdu5 {ref_pz ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pdu6 {ref_pz ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pdu7 {ref_pz ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pdu8 {ref_pz ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pdu9 {ref_pz ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pdu10 {ref_pz ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pdu11 {ref_pz ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmq0 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq1 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq2 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq3 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq4 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq5 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq6 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq7 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq8 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq9 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq10 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq11 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq12 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq13 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq14 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq15 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq16 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq17 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq18 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq19 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq20 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq21 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq22 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq23 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq24 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq25 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq26 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq27 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq28 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq29 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq30 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq31 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq32 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq33 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq34 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq35 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq36 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq37 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq38 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq39 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq40 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq41 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq42 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq43 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq44 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq45 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq46 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq47 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq48 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq49 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq50 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq51 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq52 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq53 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq54 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq55 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq56 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq57 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq58 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq59 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq60 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq61 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq62 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq63 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq64 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq65 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq66 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq67 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq68 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq69 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq70 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq71 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq72 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq73 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq74 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq75 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq76 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq77 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq78 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq79 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq80 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq81 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq82 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq83 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq84 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq85 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq86 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq87 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq88 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq89 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq90 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq91 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq92 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq93 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq94 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq95 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq96 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq97 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq98 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq99 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq100 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq101 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq102 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq103 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq104 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq105 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq106 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq107 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq108 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq109 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq110 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq111 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq112 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq113 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq114 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq115 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq116 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq117 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq118 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq119 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq120 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq121 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq122 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq123 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq124 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq125 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq126 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq127 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq128 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq129 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq130 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq131 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq132 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq133 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq134 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq135 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq136 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq137 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq138 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq139 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq140 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq141 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq142 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq143 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq144 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq145 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq146 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq147 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq148 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq149 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmq150 {rep ref_pq ref_pms VSS} nfet_01v8_lvt {w 4 l 0.3}}
+        {ref_pmu0 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu1 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu2 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu3 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu4 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu5 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu6 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu7 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu8 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu9 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu10 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu11 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu12 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu13 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu14 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu15 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu16 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu17 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu18 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu19 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu20 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu21 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu22 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu23 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu24 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu25 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu26 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu27 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu28 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu29 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu30 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu31 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu32 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu33 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu34 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu35 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu36 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu37 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu38 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu39 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu40 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu41 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu42 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu43 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu44 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu45 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu46 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu47 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu48 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu49 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu50 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu51 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu52 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu53 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu54 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu55 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu56 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu57 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu58 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu59 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu60 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu61 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu62 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu63 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu64 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu65 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu66 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu67 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu68 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu69 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu70 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu71 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu72 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu73 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu74 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu75 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu76 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu77 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu78 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu79 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu80 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu81 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu82 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu83 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu84 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu85 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu86 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu87 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu88 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu89 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu90 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu91 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu92 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu93 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu94 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu95 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu96 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu97 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu98 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu99 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu100 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu101 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu102 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu103 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu104 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu105 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu106 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu107 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu108 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu109 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu110 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu111 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu112 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu113 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu114 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu115 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu116 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu117 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu118 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu119 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu120 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu121 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu122 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu123 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu124 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu125 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu126 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu127 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu128 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu129 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu130 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu131 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu132 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu133 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu134 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu135 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu136 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu137 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu138 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu139 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu140 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu141 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu142 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu143 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu144 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu145 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu146 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu147 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu148 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu149 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pmu150 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
+        {ref_pin0 {ref_pn pre_d VSS VSS} nfet_01v8 {w 1 l 0.15}}
+        {ref_pip0 {ref_pn pre_d VDDI VDDI} pfet_01v8 {w 2 l 0.15}}
+        {ref_psn0 {ref_pq pre_d ref_pg VSS} nfet_01v8_lvt {w 4 l 0.15}}
+        {ref_psn1 {ref_pq pre_d ref_pg VSS} nfet_01v8_lvt {w 4 l 0.15}}
+        {ref_psp0 {ref_pq ref_pn ref_pg VDDI} pfet_01v8_lvt {w 4 l 0.35}}
+        {ref_psp1 {ref_pq ref_pn ref_pg VDDI} pfet_01v8_lvt {w 4 l 0.35}}
+        {ref_psg0 {ref_pq ref_pn VSS VSS} nfet_01v8_lvt {w 4 l 0.15}}
+        {ref_psg1 {ref_pq ref_pn VSS VSS} nfet_01v8_lvt {w 4 l 0.15}}
+        {mi0 {mg mg VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mi1 {mg mg VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mi2 {mg mg VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mi3 {mg mg VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {rb0 {mg rb1 VSS} res_high_po_0p35 {l 40}}
+        {rb1 {rb1 rb2 VSS} res_high_po_0p35 {l 40}}
+        {rb2 {rb2 rb3 VSS} res_high_po_0p35 {l 40}}
+        {rb3 {rb3 rb4 VSS} res_high_po_0p35 {l 40}}
+        {rb4 {rb4 rb5 VSS} res_high_po_0p35 {l 40}}
+        {rb5 {rb5 rb6 VSS} res_high_po_0p35 {l 40}}
+        {rb6 {rb6 rb7 VSS} res_high_po_0p35 {l 40}}
+        {rb7 {rb7 rb8 VSS} res_high_po_0p35 {l 40}}
+        {rb8 {rb8 rb9 VSS} res_high_po_0p35 {l 40}}
+        {rb9 {rb9 PBIAS VSS} res_high_po_0p35 {l 40}}
+        {cb0 {PBIAS VDDI} cap_mim_m3_1 {w 29 l 29}}
+        {cb1 {PBIAS VDDI} cap_mim_m3_1 {w 29 l 29}}
+        {i1n0 {pre_n PRE VSS VSS} nfet_01v8 {w 1 l 0.15}}
+        {i1p0 {pre_n PRE VDDI VDDI} pfet_01v8 {w 2 l 0.15}}
+        {i2n0 {pre_d pre_n VSS VSS} nfet_01v8 {w 1 l 0.15}}
+        {i2p0 {pre_d pre_n VDDI VDDI} pfet_01v8 {w 2 l 0.15}}
+        {sbn0 {mg PRE PBIAS VSS} nfet_01v8_lvt {w 5 l 0.15}}
+        {sbn1 {mg PRE PBIAS VSS} nfet_01v8_lvt {w 5 l 0.15}}
+        {sbp0 {mg pre_n PBIAS VDDI} pfet_01v8 {w 5 l 0.15}}
+        {sbp1 {mg pre_n PBIAS VDDI} pfet_01v8 {w 5 l 0.15}}
+        {sbd0 {PBIAS pre_n PBIAS VSS} nfet_01v8_lvt {w 5 l 0.15}}
+        {mr0 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr1 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr2 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr3 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr4 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr5 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr6 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr7 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr8 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr9 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr10 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr11 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr12 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr13 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr14 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr15 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr16 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr17 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr18 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr19 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr20 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr21 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr22 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr23 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr24 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr25 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr26 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr27 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr28 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr29 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr30 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr31 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr32 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr33 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr34 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr35 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr36 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr37 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr38 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr39 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {srn0 {rep PRE mg VSS} nfet_01v8_lvt {w 5 l 0.15}}
+        {srn1 {rep PRE mg VSS} nfet_01v8_lvt {w 5 l 0.15}}
+        {srn2 {rep PRE mg VSS} nfet_01v8_lvt {w 5 l 0.15}}
+        {srn3 {rep PRE mg VSS} nfet_01v8_lvt {w 5 l 0.15}}
+        {srp0 {rep pre_n mg VDDI} pfet_01v8 {w 5 l 0.15}}
+        {srp1 {rep pre_n mg VDDI} pfet_01v8 {w 5 l 0.15}}
+        {rvt0 {VDDI VCAS VSS} res_high_po_1p41 {l 36}}
+        {rvb0 {VCAS rvb1 VSS} res_high_po_1p41 {l 36}}
+        {rvb1 {rvb1 rvb2 VSS} res_high_po_1p41 {l 36}}
+        {rvb2 {rvb2 rvb3 VSS} res_high_po_1p41 {l 36}}
+        {rvb3 {rvb3 rvb4 VSS} res_high_po_1p41 {l 36}}
+        {rvb4 {rvb4 rvb5 VSS} res_high_po_1p41 {l 36}}
+        {rvb5 {rvb5 VSS VSS} res_high_po_1p41 {l 36}}
+        {cv0 {VCAS VSS} cap_mim_m3_1 {w 29 l 29}}
+        {cv1 {VCAS VSS} cap_mim_m3_1 {w 29 l 29}}
+        {cv2 {VCAS VSS} cap_mim_m3_1 {w 29 l 29}}
+        {rpt0 {VDDI ptap VSS} res_high_po_5p73 {l 29.5}}
+        {rpb0 {ptap rpb1 VSS} res_high_po_5p73 {l 29.5}}
+        {rpb1 {rpb1 rpb2 VSS} res_high_po_5p73 {l 29.5}}
+        {rpb2 {rpb2 rpb3 VSS} res_high_po_5p73 {l 29.5}}
+        {rpb3 {rpb3 rpb4 VSS} res_high_po_5p73 {l 29.5}}
+        {rpb4 {rpb4 rpb5 VSS} res_high_po_5p73 {l 29.5}}
+        {rpb5 {rpb5 pvb VSS} res_high_po_5p73 {l 29.5}}
+        {spb0 {pvb pre_d VSS VSS} nfet_01v8 {w 5 l 0.15}}
+        {spb1 {pvb pre_d VSS VSS} nfet_01v8 {w 5 l 0.15}}
+        {spb2 {pvb pre_d VSS VSS} nfet_01v8 {w 5 l 0.15}}
+        {spb3 {pvb pre_d VSS VSS} nfet_01v8 {w 5 l 0.15}}
+        {spv0 {VCAS pre_n ptap VDDI} pfet_01v8_lvt {w 5 l 0.8}}
+        {spv1 {VCAS pre_n ptap VDDI} pfet_01v8_lvt {w 5 l 0.8}}
+        {spv2 {VCAS pre_n ptap VDDI} pfet_01v8_lvt {w 5 l 0.8}}
+        {spv3 {VCAS pre_n ptap VDDI} pfet_01v8_lvt {w 5 l 0.8}}
+        {spv4 {VCAS pre_n ptap VDDI} pfet_01v8_lvt {w 5 l 0.8}}
+        {spv5 {VCAS pre_n ptap VDDI} pfet_01v8_lvt {w 5 l 0.8}}
+        {spv6 {VCAS pre_n ptap VDDI} pfet_01v8_lvt {w 5 l 0.8}}
+        {spv7 {VCAS pre_n ptap VDDI} pfet_01v8_lvt {w 5 l 0.8}}
+        {spv8 {VCAS pre_n ptap VDDI} pfet_01v8_lvt {w 5 l 0.8}}
+        {spv9 {VCAS pre_n ptap VDDI} pfet_01v8_lvt {w 5 l 0.8}}
+        {spv10 {VCAS pre_n ptap VDDI} pfet_01v8_lvt {w 5 l 0.8}}
+        {spv11 {VCAS pre_n ptap VDDI} pfet_01v8_lvt {w 5 l 0.8}}
+    }
 }

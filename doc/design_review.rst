@@ -30,27 +30,30 @@ will add it where it does not exist yet.
        study holds the supply current there, with 2 sigma of mismatch,
        together with NF at ss_hot, and chooses the kind of reference.
      - Sizing study (``doc/sizing.rst``, sections 3 and 7): ff_hot is the
-       highest corner, at 2.449 mA predicted with half a trim step, and
+       highest corner, at 2.453 mA predicted with half a trim step, and
        the constant-gm reference with a 6-bit trim is chosen. The supply
-       and noise benches on the schematic at all four corners follow in
-       step 3b.
+       bench on the schematic gives 2.431 mA at ff_hot and 2.313 mA at
+       ss_hot with the code held (``doc/sizing.rst``, section 8).
    * - R2
      - A schematic sized for 3.8 dB at tt lands near 5.4 dB at ss_hot.
      - high
      - The NF target is set at ss_hot, 4.5 dB on the schematic, leaving
        0.5 dB for extraction.
-     - Sizing study: 4.86 dB predicted at ss_hot and 5.00 dB at ff_hot,
+     - Sizing study: 4.72 dB predicted at ss_hot and 4.75 dB at ff_hot,
        so the 4.5 dB schematic budget is not met (``doc/sizing.rst``,
-       section 7). Noise bench at ss_hot on the schematic (step 3b) and on
-       the extracted block (step 5) to follow.
+       section 7). The noise bench on the schematic gives 4.75 dB at
+       ss_hot and 4.81 dB at ff_hot (section 8); the extracted block
+       follows in step 5.
    * - R3
      - With the header's driver and n-well on VDDI, the header gate only
        reaches VDDI, and the block draws microamperes when off.
      - high
      - A VDD domain holds the header, its n-well with a ring on VDD, and
        the inverter chain.
-     - Not built yet (step 4): supply bench at tt and ff_hot printing
-       vddi_off_v and idd_off_ua after 1 us off from VDDI at 0 V.
+     - Supply bench on the schematic, header and driver on VDD: after 1 us
+       off from VDDI at 0 V, 0.056 nA and 2.7 uV at tt, 2.95 nA and 89 uV
+       at ff_hot (``sizing/switch.py`` sized the header; the figures are
+       from the sign-off run of ``doc/sizing.rst``, section 8).
    * - R4
      - The library had no pfet_01v8_hvt for the header and no
        standard-threshold devices for its driver.
@@ -98,9 +101,9 @@ will add it where it does not exist yet.
        and the fault entry names the row that breaks, or the miss is
        listed.
      - Sizing study, section 6: with M1 halved the nf row breaks at ss_hot
-       (5.11 dB) and ff_hot (5.17 dB), and S21 keeps 6 dB of margin, so
-       the fault names nf. The patched schematic against the benches
-       follows in step 3b.
+       only (5.01 dB), and S21 keeps 7 dB of margin, so the fault names
+       nf. The fault entry halved_input of ``signoff/lna.toml`` runs the
+       noise bench on the patched schematic and must fail nf/schematic.
    * - R9
      - READY after 12 clock cycles rises before the gain is within 1 dB
        where t_on lies between 240 and 300 ns.
@@ -184,9 +187,10 @@ names what covers it now.
      - The mirror input sees M3's source-drain voltage, or M3 is long
        enough; the trim step is 1.5 % or less; the held-code ratio is a
        budget of 1.05 or less.
-     - Sizing study: M3 is 1 um long, the largest step is 1.2 %, and the
-       held-code ratio is 1.049 predicted (``doc/sizing.rst``, section 4.3).
-       The supply bench's figure follows in step 3b.
+     - Sizing study: the largest step is 1.2 %, but the held-code ratio is
+       1.067 predicted, so the 1.05 budget is not met (``doc/sizing.rst``,
+       sections 4.3 and 7); a replica-stack mirror input is the next step.
+       The supply bench gives 1.051 for the whole supply current.
    * - T2
      - ngspice's reset restores the deck's temperature, so a noise run
        can stay at 27 C while its formula takes out the source noise at
@@ -215,10 +219,9 @@ names what covers it now.
        one outlasts the pre-charge.
      - Reference start-up from VDDI at 0 V to within 2 % in 50 ns or less
        at every corner and code.
-     - ``sizing/reference.py``: the constant-gm reference takes up to
-       59 ns, the temperature-flat one 115 ns and the
-       resistor-defined one 68 ns, so the budget is not met and stays on
-       ``signoff/pending``.
+     - ``sizing/reference.py``: the chosen constant-gm reference starts in
+       at most 42 ns at every corner and code; the temperature-flat one
+       takes up to 116 ns and the resistor-defined one 68 ns.
    * - T6
      - The trim adds a block port.
      - The block has TRIM[5:0] (``TRIM0`` to ``TRIM5``), 6 bits for steps

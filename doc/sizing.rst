@@ -91,8 +91,14 @@ and zero below). The penalties hold these budgets:
 * the supply current at the highest binding corner at or below 2.45 mA;
 * |Vds| at least |Vdsat| plus 50 mV for M1, M2 and M3 at every corner
   and at ss with -20 C;
-* the held-code ratio of ff_hot over ss_hot branch current at or below 1.05;
 * the mirror's one-sigma mismatch at or below 2 %;
+
+The held-code ratio of ff_hot over ss_hot branch current is reported
+against its budget of 1.05 but carries no penalty. Its purpose, the nf
+row at ss_hot held together with the current budget at ff_hot, is the
+objective and the current penalty themselves, and with the chosen
+reference's own ratio of 1.02 a penalty on it cost more noise figure than
+the ratio was meant to save.
 * the mirror input's drain, where the reference sinks its current, at or
   above 0.25 V at every corner;
 * the reference's output at the search point between 45 and 55 uA, the
@@ -172,11 +178,13 @@ noise current. A trim of 1.5 % steps or less, searched at 27 C and held,
 takes the process out, and what remains is each reference's own change
 with temperature and supply. The resistor-defined reference follows VDDI
 (22.6 % from 1.12 to 1.24 V), which no trim corrects. The constant-gm and
-temperature-flat references hold the ratio of ff_hot over ss_hot near 1.04
-with the code held, and give the same noise figure. The constant-gm
-reference is chosen: its supply change is 1.0 % against 2.4 %, its
-start-up is the fastest of the three, and its current rises with
-temperature at both hot corners alike, which the held code does not mind.
+temperature-flat references hold the ratio of ff_hot over ss_hot branch
+current near 1.05 with the code held, and give the same noise figure. The
+constant-gm reference is chosen: its supply change is 1.0 % against 2.5 %,
+it starts within 42 ns at every corner and code against 116 ns, and its
+current rises with temperature at both hot corners alike, which the held
+code does not mind. Its own held-code ratio of ff_hot over ss_hot is
+1.020.
 The trim is 6 bits, so the block gains the port TRIM[5:0]
 (``TRIM0`` to ``TRIM5`` in the netlist), one bit more than the plan's
 estimate of 5 because the res_high_po corners and the switches' on
@@ -240,36 +248,92 @@ The figures below come from the run of ``make sizing`` whose records are
 committed in ``sizing/`` (``result.toml``, ``check.toml``,
 ``reference_results.toml``), and from the tables above.
 
-* The predicted noise figure at ss_hot is 4.86 dB against the schematic
-  budget of 4.5 dB: **not met**. The worst corner is ff_hot at 5.00 dB,
-  where RF is 15 % low, which leaves nothing of the 5 dB row for
-  extraction. The input device's noise is about 70 % of the excess noise
-  at every corner, with the kit's channel noise factor of 1.7 to 1.9 at
-  its bias.
-* The predicted supply current at the highest corner (ff_hot) is 2.449 mA
-  with half a trim step, against the budget of 2.45 mA: **met**, and it is
-  the constraint that holds the current back. The held-code ratio of
-  ff_hot over ss_hot branch current is 1.049 against 1.05 (met), and the
-  two together hold ss_hot at 2.25 mA.
-* The load M3 is long (1 um) and wide (752 um) to meet that ratio, since
-  its current moves with VDDI through its drain. Its drain junction adds
-  about 140 fF to the 200 fF on RFOUT, which lowers the loop gain at
-  0.95 GHz, so RF must stay low for S11 and its noise rises. A mirror
-  input that sees M3's source-drain voltage (a replica of the M2 and M1
-  stack, as the plan allows) would free M3 of the ratio and is the next
-  change to try for the noise figure.
-* The mirror input's drain, where the reference sinks its current, sits at
-  0.230 V at ss with -20 C, against the 0.25 V the study asks of it: not
-  met. The reference's output sink must keep its current from 0.23 V.
+* The predicted noise figure at ss_hot is 4.72 dB against the schematic
+  budget of 4.5 dB: **not met**. The worst corner is ff_hot at 4.75 dB,
+  where RF is 15 % low. The input device's noise is about two thirds of
+  the excess noise at every corner, with the kit's channel noise factor of
+  1.7 to 1.9 at its bias.
+* The predicted supply current at the highest corner (ff_hot) is 2.453 mA
+  with half a trim step, against the budget of 2.45 mA: **not met** by
+  3 uA, within the 2.5 mA row. It is the constraint that holds the
+  current back, and ss_hot gets 2.20 mA.
+* The held-code ratio of ff_hot over ss_hot branch current is 1.067
+  against 1.05: **not met**. M3 (0.66 um long) moves with VDDI through its
+  drain, and the reference adds 1.02. A mirror input that sees M3's
+  source-drain voltage (a replica of the M2 and M1 stack, as the plan
+  allows) would take M3's part out, and would let M3 shed the width whose
+  drain junction (about 115 fF) loads RFOUT.
+* S11 reaches -11.3 dB at the worst corner against the -12 dB budget:
+  **not met**, with 1.3 dB to the -10 dB row. The model reads S11 up to
+  2 dB optimistic at ss_hot (section 2.2), so the schematic benches decide.
+* The mirror's one-sigma mismatch before the trim is 1.98 % (met), and the
+  reference's sink sees 0.274 V at ss with -20 C (met).
 * The junction capacitances use the kit's default diffusion of a lone
   finger, which is smaller than the layout's will be, so the schematic's
   figures are not a bound on the extracted block's.
-* With M1 halved the study predicts the nf row to break at ss_hot
-  (5.11 dB) and ff_hot (5.17 dB), and S21 to keep 6 dB of margin. The
-  halved_input fault therefore names the nf row.
+* With M1 halved the study predicts the nf row to break at ss_hot only
+  (5.01 dB), and S21 to keep 7 dB of margin. The halved_input fault
+  therefore names the nf row, with almost no margin in the prediction.
 * The model agrees with ngspice within 2 % on currents and gm and within
-  0.05 dB on NF at tt and ss_hot; S11 differs by up to 1.2 dB at ss_hot
-  (section 2.2), the model being optimistic there.
+  0.05 dB on NF at tt and ss_hot (section 2.2).
 * The constant-gm reference with a 6-bit trim is chosen (section 3). Its
-  start-up from VDDI at 0 V takes up to 59 ns against the 50 ns budget:
-  **not met**; this is kept open on ``signoff/pending``.
+  start-up from VDDI at 0 V takes at most 42 ns (met). The block gains the
+  port TRIM[5:0].
+
+8. Schematic against the study
+==============================
+
+The block's schematic (``netlist/lna.spice``, typed out by
+``netlist/lna.tcl`` from ``design/lna_params.tcl``) holds the chosen core,
+the constant-gm reference with its trim, the bias path of
+``sizing/bias.py`` and the power switch of ``sizing/switch.py``, all kit
+devices. The table below sets the sparam, noise and supply benches on it
+(``signoff run signoff/lna.toml``, the schematic items of the rows)
+beside the study's predictions. That run was made on the tree just before
+the bias study's last revision, which doubled CB and redrew the VCAS
+divider (VCAS 0.8571 of VDDI instead of 0.8557); the core and the
+reference were as committed. The supply
+current is the whole block's, the code held from its search at 27 C and
+1.20 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Supply, mA, bench / study
+     - S21 min, dB, bench / study
+     - S11 max, dB, bench / study
+     - NF max, dB, bench / study
+   * - tt
+     - 46
+     - 2.129 / 2.129
+     - 21.48 / 21.46
+     - -13.17 / -13.04
+     - 4.25 / 4.21
+   * - ss_hot
+     - 62
+     - 2.313 / 2.318
+     - 21.88 / 21.85
+     - -10.86 / -11.27
+     - 4.75 / 4.72
+   * - ff_cold
+     - 23
+     - 1.905 / 1.899
+     - 20.30 / 20.27
+     - -16.45 / -15.51
+     - 3.78 / 3.74
+   * - ff_hot
+     - 23
+     - 2.431 / 2.438
+     - 19.65 / 19.81
+     - -16.10 / -15.50
+     - 4.81 / 4.75
+
+Every figure lies within the study's tolerance (10 % on currents, 0.3 dB on
+NF); S11 at ss_hot reads 0.4 dB worse than predicted, as the harness had
+shown (section 2.2). The noise figure at ss_hot is 4.75 dB against the
+4.5 dB schematic budget (R2): not met, with 0.25 dB left to the 5 dB row
+for extraction. The supply current from ff_hot over ss_hot with the code
+held is 1.051 on the benches. The ss code of 62 lies one step from the top
+of the trim's range, so a slow mismatch sample at ss may stop at the end.

@@ -54,11 +54,12 @@ proc core_lines {} {
     lappend lines {*}[placed_lines m2 nfet [param m2] VSS {RFOUT VCAS X}]
     lappend lines {*}[placed_lines m3 pfet $m3 VDDI {RFOUT PBIAS VDDI}]
     lappend lines {*}[placed_lines rf res_array [param rf] VSS {RFOUT G1}]
-    lappend lines {*}[listed_lines vcas vcas_path]
     return $lines
 }
 
 # ---------------------------------------------------------------- bias
+# The reference, the mirror input, the filter, the pre-charge path and the
+# VCAS divider with its bypass and pre-charge, as the bias study drew them.
 proc bias_lines {} {
     return [listed_lines bias bias_path]
 }
@@ -78,8 +79,8 @@ proc switch_lines {} {
 # ---------------------------------------------------------------- writer
 set trim [trim_ports]
 set parts [list \
-    lna_core   {VDDI VSS RFIN RFOUT PBIAS PRE PRE_N}            [core_lines] \
-    lna_bias   [concat {VDDI VSS PBIAS PRE PRE_N} $trim]      [bias_lines] \
+    lna_core   {VDDI VSS RFIN RFOUT PBIAS VCAS}                 [core_lines] \
+    lna_bias   [concat {VDDI VSS PBIAS VCAS PRE} $trim]         [bias_lines] \
     lna_switch {VDD VDDI VSS PWR_N}                          [switch_lines]]
 
 set file [open [file join $out lna.spice] w]
@@ -98,8 +99,8 @@ foreach {name ports lines} $parts {
 }
 puts $file ""
 puts $file ".subckt lna [join [concat {VDD VSS RFIN RFOUT PWR_N PRE} $trim]]"
-puts $file "Xcore VDDI VSS RFIN RFOUT PBIAS PRE PRE_N lna_core"
-puts $file "Xbias [join [concat {VDDI VSS PBIAS PRE PRE_N} $trim]] lna_bias"
+puts $file "Xcore VDDI VSS RFIN RFOUT PBIAS VCAS lna_core"
+puts $file "Xbias [join [concat {VDDI VSS PBIAS VCAS PRE} $trim]] lna_bias"
 puts $file "Xswitch VDD VDDI VSS PWR_N lna_switch"
 puts $file ".ends lna"
 close $file

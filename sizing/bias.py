@@ -9,7 +9,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from fractions import Fraction
 from pathlib import Path
@@ -30,57 +29,71 @@ PARAMS    = ROOT / "design" / "lna_params.tcl"
 # Every device is written one instance per finger or unit.
 REPLICA_FACTOR = 10
 
-RB = {"w": 0.69, "l": 40.0, "units": 12}
-CB = {"side": 29.0, "units": 3}
+RB = {"w": 0.35, "l": 40.0, "units": 10}
+CB = {"side": 29.0, "units": 2}
 
-# Second output mirror for the replica's current. Its units take the
-# current of one output unit of the reference each.
+# Replica current mirror. Copies of the pfet branch that feeds the
+# reference's output diode drive a self-biased low-voltage cascode mirror
+# of short units. The ratio is set 0.67 % above ten times IOUT (151 over 12
+# units from 4 copies, against 5 units of the reference) because the feed's
+# cascode sits higher than the reference's own and the mirror runs near its
+# compliance at ss, which leaves an exact copy up to 1.7 % short.
 STAGE = {
-    "unit":        {"device": "nfet_01v8_lvt", "w": 12.0, "l": 0.25},
-    "cascode":     {"device": "nfet_01v8_lvt", "w": 12.0, "l": 0.3},
-    "resistor":    {"w": 0.69, "l": 20.0, "units": 1},
-    "drop":        {"w": 0.69, "l": 20.0, "units": 2},
-    "gate_switch": {"device": "nfet_01v8_lvt", "w": 1.0, "l": 0.15, "fingers": 1},
+    "copies":      4,
+    "diode":       12,
+    "outputs":     151,
+    "unit":        {"device": "nfet_01v8_lvt", "w": 4.0, "l": 0.25},
+    "cascode":     {"device": "nfet_01v8_lvt", "w": 4.0, "l": 0.3},
+    "bias":        {"w": 0.69, "l": 5.0, "units": 1},
+    "drop":        {"w": 0.69, "l": 5.0, "units": 2},
+    "gate_switch": {"device": "nfet_01v8_lvt", "w": 4.0, "l": 0.15, "fingers": 2},
+    "gate_pfet":   {"device": "pfet_01v8_lvt", "w": 4.0, "l": 0.35, "fingers": 2},
+    "feed_pfet":   {"device": "pfet_01v8",     "w": 4.0, "l": 0.15, "fingers": 2},
+    "inv_n":       {"device": "nfet_01v8",     "w": 1.0, "l": 0.15, "fingers": 1},
+    "inv_p":       {"device": "pfet_01v8",     "w": 2.0, "l": 0.15, "fingers": 1},
 }
 
-# The replica switch opens on PRE and PRE_N, and the replica's current
-# stops one inverter later on PRE_D, so the replica never pushes its own
-# current into PBIAS while it is still connected.
+# The replica joins the mirror input at mg, which equals PBIAS when PRE is
+# low, so the replica switch leaks into a low-impedance node after PRE, and
+# the switch across RB carries the pre-charge into PBIAS. Both open on PRE
+# and PRE_N, and the replica's current stops one inverter later on PRE_D.
+# The dummy on PBIAS takes back most of the charge of the RB switch's nfet.
+# The VCAS tap switch is a long lvt device because a standard one cannot
+# close at ss and -20 C, and a short lvt one leaks 3 mV into VCAS at ff_hot.
 SWITCHES = {
-    "rb_n":   {"device": "nfet_01v8_lvt", "w": 1.0,  "l": 0.15, "fingers": 1},
-    "rb_p":   {"device": "pfet_01v8_lvt", "w": 1.0,  "l": 0.35, "fingers": 1},
-    "rep_n":  {"device": "nfet_01v8_lvt", "w": 5.0,  "l": 0.15, "fingers": 4},
-    "rep_p":  {"device": "pfet_01v8",     "w": 5.0,  "l": 0.15, "fingers": 2},
-    "irep":   {"device": "nfet_01v8_lvt", "w": 5.0,  "l": 0.15, "fingers": 16},
-    "inv1_n": {"device": "nfet_01v8",     "w": 1.0,  "l": 0.15, "fingers": 1},
-    "inv1_p": {"device": "pfet_01v8",     "w": 2.0,  "l": 0.15, "fingers": 1},
-    "inv2_n": {"device": "nfet_01v8",     "w": 1.0,  "l": 0.15, "fingers": 1},
-    "inv2_p": {"device": "pfet_01v8",     "w": 2.0,  "l": 0.15, "fingers": 1},
-    "pre_t":  {"device": "pfet_01v8",     "w": 5.0,  "l": 0.15, "fingers": 4},
-    "pre_b":  {"device": "nfet_01v8",     "w": 2.0,  "l": 0.15, "fingers": 1},
+    "rb_n":     {"device": "nfet_01v8_lvt", "w": 5.0, "l": 0.15, "fingers": 2},
+    "rb_p":     {"device": "pfet_01v8",     "w": 5.0, "l": 0.15, "fingers": 2},
+    "rb_dummy": {"device": "nfet_01v8_lvt", "w": 5.0, "l": 0.15, "fingers": 1},
+    "rep_n":    {"device": "nfet_01v8_lvt", "w": 5.0, "l": 0.15, "fingers": 4},
+    "rep_p":    {"device": "pfet_01v8",     "w": 5.0, "l": 0.15, "fingers": 2},
+    "inv1_n":   {"device": "nfet_01v8",     "w": 1.0, "l": 0.15, "fingers": 1},
+    "inv1_p":   {"device": "pfet_01v8",     "w": 2.0, "l": 0.15, "fingers": 1},
+    "inv2_n":   {"device": "nfet_01v8",     "w": 1.0, "l": 0.15, "fingers": 1},
+    "inv2_p":   {"device": "pfet_01v8",     "w": 2.0, "l": 0.15, "fingers": 1},
+    "pre_tap":  {"device": "pfet_01v8_lvt", "w": 5.0, "l": 0.8,  "fingers": 12},
+    "pre_b":    {"device": "nfet_01v8",     "w": 5.0, "l": 0.15, "fingers": 4},
 }
 
-# VCAS divider units: the main string at about 20 uA and the pre-charge
-# string switched across it during PRE. Both take the same tap ratio.
-DIVIDER     = {"w": 1.41, "l": 6.6}
-PRE_DIVIDER = {"w": 5.73, "l": 5.0}
-VCAS_CAP    = {"side": 29.0, "units": 3}
+# VCAS divider, about 20 uA, and its pre-charge string at about 100 uA
+DIVIDER            = {"w": 1.41, "l": 36.0}
+PRE_DIVIDER        = {"w": 5.73, "l": 29.5}
+VCAS_CAP           = {"side": 29.0, "units": 3}
 DIVIDER_MOST_UNITS = 40
-DIVIDER_TOLERANCE  = 5e-4
+DIVIDER_TOLERANCE  = 2e-3
 
 # ---------------------------------------------------------------- conditions
-HEADER_DROP = 0.02
-RAMP_NS     = 10.0
-PRE_NS      = 100.0
-EDGE_PS     = 100.0
-STOP_NS     = 300.0
-STEP_PS     = 50.0
+HEADER_DROP   = 0.02
+RAMP_NS       = 10.0
+PRE_NS        = 100.0
+EDGE_PS       = 100.0
+STOP_NS       = 300.0
+STEP_PS       = 50.0
 STEP_AFTER_NS = 20.0
-SOURCE_OHM  = 50.0
-LOAD_FF     = 200.0
-AC_START    = 100.0
-AC_STOP     = 1e8
-PARALLEL    = 3
+SOURCE_OHM    = 50.0
+LOAD_FF       = 200.0
+AC_START      = 100.0
+AC_STOP       = 1e8
+PARALLEL      = 3
 
 # Code search of each process at 27 C and VDD 1.20 V with PRE low, on M3's
 # current against the parameter file's target, as a production test would
@@ -94,12 +107,13 @@ VCAS_BAND_MV  = 3.0
 
 # Budgets: name, figure, limit, sense, corners judged (None for every one)
 BUDGETS = (
-    ("filter RB CB",            "rbcb_us",       1.6, "min", None),
-    ("PBIAS error at 100 ns",   "pbias_err_mv",  3.0, "abs", None),
-    ("M3 current error at 100 ns", "im3_err_pct", 1.0, "abs", None),
-    ("VCAS error at 100 ns",    "vcas_err_mv",   3.0, "abs", None),
-    ("PBIAS step at PRE fall",  "step_mv",       1.0, "abs", None),
-    ("switch leakage on PBIAS", "leak_mv",       0.5, "abs", ("ff_hot",)),
+    ("filter RB CB",               "rbcb_us",       1.6, "min", None),
+    ("PBIAS error at 100 ns",      "pbias_err_mv",  3.0, "abs", None),
+    ("M3 current error at 100 ns", "im3_err_pct",   1.0, "abs", None),
+    ("VCAS error at 100 ns",       "vcas_err_mv",   3.0, "abs", None),
+    ("PBIAS step at PRE fall",     "step_mv",       1.0, "abs", None),
+    ("M3 current error after PRE", "im3_after_pct", 1.0, "abs", None),
+    ("switch leakage on PBIAS",    "leak_mv",       0.5, "abs", ("ff_hot",)),
 )
 
 
@@ -202,6 +216,7 @@ def output_stage(body):
     if len(units) != len(cascodes):
         raise BiasError(f"the reference has {len(cascodes)} cascodes on IOUT "
                         f"but {len(units)} units below them")
+    one_per_finger(units + cascodes)
     if not alike(units, (2, 3, 4, 5, 6)) or not alike(cascodes, (2, 4, 5, 6)):
         raise BiasError("the reference's IOUT units are not all alike")
     diode = units[0][2]
@@ -215,62 +230,53 @@ def output_stage(body):
     if not feeds or not supplies or len(feed_sources) != 1 \
             or not alike(feeds, (2, 4, 5, 6)) or not alike(supplies, (2, 3, 4, 5, 6)):
         raise BiasError(f"no single cascoded pfet branch feeds the output diode {diode}")
-    one_per_finger(units + cascodes + feeds + supplies)
+    one_per_finger(feeds + supplies)
     return {"cascodes": cascodes, "units": units, "feeds": feeds, "supplies": supplies}
 
 
 def reference_copy(text, source=CGM):
     """ref_cgm_pre: ref_cgm with PRE and IREP, IREP sinking ten times IOUT during PRE.
 
-    A copy of the pfet branch that feeds the reference's output diode feeds
-    a second output mirror whose units each carry the current of one unit
-    of the reference's own. Ten times the reference's own output units
-    would load its output diode tenfold and delay its start-up by hundreds
-    of nanoseconds, so the second mirror uses short units, cascoded from the
-    reference's output cascode bias so that its ratio holds at any IREP.
+    Ten more output units like the reference's own would load its output
+    diode tenfold and delay its start-up by hundreds of nanoseconds, so the
+    replica's current comes from a mirror of its own (see STAGE).
     """
     ports, body = reference_block(text)
     stage = output_stage(body)
     digest = hashlib.sha256(text.encode()).hexdigest()[:16]
     relative = Path(source).resolve().relative_to(ROOT) if Path(source).is_absolute() else source
     _, _, _, ground, bulk, _, _ = stage["units"][0]
-    outputs = REPLICA_FACTOR * len(stage["cascodes"])
     lines = [f"* Copy of ref_cgm from {relative} (sha256 {digest})",
              "* with PRE and IREP added, IREP sinking ten times IOUT while PRE is high.",
              f".subckt ref_cgm_pre {' '.join(ports)} PRE IREP"]
     lines += body
     lines += ["", "* pre-charge feed"]
-    copies = STAGE.get("copies", 1)
-    for copy in range(copies):
+    for copy in range(STAGE["copies"]):
         for i, (_, _, gate, node, well, model, size) in enumerate(stage["supplies"]):
             lines.append(f"xpf{copy}_{i} pfa{copy} {gate} {node} {well} {model} {size}")
-        for i, (_, _, gate, _, well, model, size) in enumerate(stage["feeds"]):
-            lines.append(f"xpc{copy}_{i} pg {gate} pfa{copy} {well} {model} {size}")
+        for i, (_, _, _, _, well, model, size) in enumerate(stage["feeds"]):
+            lines.append(f"xpc{copy}_{i} pg pfg pfa{copy} {well} {model} {size}")
+    cascode_bias, supply = stage["feeds"][0][2], stage["supplies"][0][3]
+    lines += ["", "* pre-charge switch on the feed cascodes"]
+    lines += finger_lines("pfn", STAGE["gate_switch"], "pfg", "PRE", cascode_bias, bulk)
+    lines += finger_lines("pfp", STAGE["feed_pfet"], "pfg", "pn", cascode_bias, supply)
+    lines += finger_lines("pfu", STAGE["feed_pfet"], "pfg", "PRE", supply, supply)
+
     lines += ["", "* pre-charge mirror"]
-    if STAGE.get("cascode"):
-        lines += string_lines("pr", STAGE["resistor"]["units"], "pg", "py", STAGE["resistor"], ground)
-        if STAGE.get("drop"):
-            lines += string_lines("pt", STAGE["drop"]["units"], "py", "pc", STAGE["drop"], ground)
-        else:
-            lines += ["* no drop", ]
-        lines += finger_lines("pdq", dict(STAGE["cascode"], fingers=copies),
-                              "pc" if STAGE.get("drop") else "py", "pg", "pz", bulk)
-        lines += finger_lines("pdu", dict(STAGE["unit"], fingers=copies), "pz", "py", ground, bulk)
-        if STAGE.get("gate_switch"):
-            lines += finger_lines("pmq", dict(STAGE["cascode"], fingers=outputs), "IREP", "pq", "pms", bulk)
-            lines += finger_lines("pin", SWITCHES["inv1_n"], "pn", "PRE", ground, bulk)
-            lines += finger_lines("pip", SWITCHES["inv1_p"], "pn", "PRE", "VDDI", "VDDI")
-            lines += finger_lines("psn", STAGE["gate_switch"], "pq", "PRE", "pg", bulk)
-            lines += finger_lines("psp", dict(STAGE["gate_switch"], device="pfet_01v8_lvt", l=0.35), "pq", "pn", "pg", "VDDI")
-            lines += finger_lines("psg", STAGE["gate_switch"], "pq", "pn", ground, bulk)
-        else:
-            lines += finger_lines("pmq", dict(STAGE["cascode"], fingers=outputs), "pd", "pg", "pms", bulk)
-        lines += finger_lines("pmu", dict(STAGE["unit"], fingers=outputs), "pms", "py", ground, bulk)
-    else:
-        lines += finger_lines("pdu", dict(STAGE["unit"], fingers=1), "pg", "pg", ground, bulk)
-        lines += finger_lines("pmu", dict(STAGE["unit"], fingers=outputs), "pd", "pg", ground, bulk)
-    if not STAGE.get("gate_switch"):
-        lines += finger_lines("ps", SWITCHES["irep"], "IREP", "PRE", "pd", bulk)
+    lines += string_lines("pr", STAGE["bias"]["units"], "pg", "py", STAGE["bias"], ground)
+    lines += string_lines("pt", STAGE["drop"]["units"], "py", "pc", STAGE["drop"], ground)
+    diode, outputs = STAGE["diode"], STAGE["outputs"]
+    lines += finger_lines("pdq", dict(STAGE["cascode"], fingers=diode), "pc", "pg", "pz", bulk)
+    lines += finger_lines("pdu", dict(STAGE["unit"], fingers=diode), "pz", "py", ground, bulk)
+    lines += finger_lines("pmq", dict(STAGE["cascode"], fingers=outputs), "IREP", "pq", "pms", bulk)
+    lines += finger_lines("pmu", dict(STAGE["unit"], fingers=outputs), "pms", "py", ground, bulk)
+
+    lines += ["", "* pre-charge switch on the output cascodes"]
+    lines += finger_lines("pin", STAGE["inv_n"], "pn", "PRE", ground, bulk)
+    lines += finger_lines("pip", STAGE["inv_p"], "pn", "PRE", "VDDI", "VDDI")
+    lines += finger_lines("psn", STAGE["gate_switch"], "pq", "PRE", "pg", bulk)
+    lines += finger_lines("psp", STAGE["gate_pfet"], "pq", "pn", "pg", "VDDI")
+    lines += finger_lines("psg", STAGE["gate_switch"], "pq", "pn", ground, bulk)
     lines.append(".ends ref_cgm_pre")
     return "\n".join(lines), ports[3:]
 
@@ -325,11 +331,12 @@ def bias_subckt(params, trims, name="lna_bias_path", precharge=True):
         lines += ["", "* switch across RB"]
         lines += finger_lines("sbn", SWITCHES["rb_n"], "mg", "PRE", "PBIAS", "VSS")
         lines += finger_lines("sbp", SWITCHES["rb_p"], "mg", "pre_n", "PBIAS", "VDDI")
+        lines += finger_lines("sbd", SWITCHES["rb_dummy"], "PBIAS", "pre_n", "PBIAS", "VSS")
 
         lines += ["", "* replica"]
         lines += finger_lines("mr", replica, "rep", "rep", "VDDI", "VDDI")
-        lines += finger_lines("srn", SWITCHES["rep_n"], "rep", "PRE", "PBIAS", "VSS")
-        lines += finger_lines("srp", SWITCHES["rep_p"], "rep", "pre_n", "PBIAS", "VDDI")
+        lines += finger_lines("srn", SWITCHES["rep_n"], "rep", "PRE", "mg", "VSS")
+        lines += finger_lines("srp", SWITCHES["rep_p"], "rep", "pre_n", "mg", "VDDI")
 
     lines += ["", "* VCAS divider"]
     lines += string_lines("rvt", top, "VDDI", "VCAS", DIVIDER)
@@ -337,11 +344,14 @@ def bias_subckt(params, trims, name="lna_bias_path", precharge=True):
     lines += cap_lines("cv", VCAS_CAP["units"], "VCAS", "VSS", VCAS_CAP["side"])
 
     if precharge:
+        # The tap switch carries no current once both strings agree, and
+        # the bottom switch adds under 1 % to its string, so only the top
+        # string stays tied to VDDI.
         lines += ["", "* VCAS pre-charge string"]
-        lines += finger_lines("spt", SWITCHES["pre_t"], "pvt", "pre_n", "VDDI", "VDDI")
-        lines += string_lines("rpt", top, "pvt", "VCAS", PRE_DIVIDER)
-        lines += string_lines("rpb", bottom, "VCAS", "pvb", PRE_DIVIDER)
+        lines += string_lines("rpt", top, "VDDI", "ptap", PRE_DIVIDER)
+        lines += string_lines("rpb", bottom, "ptap", "pvb", PRE_DIVIDER)
         lines += finger_lines("spb", SWITCHES["pre_b"], "pvb", "pre_d", "VSS", "VSS")
+        lines += finger_lines("spv", SWITCHES["pre_tap"], "VCAS", "pre_n", "ptap", "VDDI")
 
     lines += ["", f".ends {name}"]
     return "\n".join(lines)
@@ -402,7 +412,7 @@ def trim_lines(code, bits, level, probe=None):
 
 
 def probe_bit(code, bits):
-    """A trim bit that is set, so that an AC signal on it moves IOUT."""
+    """Lowest set trim bit, whose AC signal moves IOUT most, or bit 0 for code 0."""
     for bit in range(bits):
         if (code >> bit) & 1:
             return bit
@@ -509,25 +519,38 @@ def error_at(times, wave, final, time):
     return value_at(times, wave, time) - _finite("final value", final)
 
 
-def settle_time(times, wave, final, tolerance, start=0.0):
-    """Time from start after which wave stays within tolerance of final, or None."""
+def settle_time(times, wave, final, tolerance, start=0.0, stop=None):
+    """Time from start after which wave stays within tolerance of final up to stop, or None."""
     times, wave = _waveform(times, wave)
     final, start = _finite("final value", final), _finite("start time", start)
+    stop = times[-1] if stop is None else _finite("stop time", stop)
     tolerance = _finite("tolerance", tolerance)
     if tolerance <= 0:
         raise BiasError(f"tolerance {tolerance:g} is not positive")
-    window = np.nonzero(times >= start)[0]
+    window = np.nonzero((times >= start) & (times <= stop))[0]
     if len(window) == 0:
-        raise BiasError(f"waveform ends before {start:g}")
+        raise BiasError(f"waveform holds no sample from {start:g} to {stop:g}")
     outside = window[np.abs(wave[window] - final) > tolerance]
     if len(outside) == 0:
         return 0.0
     last = outside[-1]
-    if last == len(times) - 1:
+    if last == window[-1]:
         return None
     edge = final + tolerance if wave[last] > final else final - tolerance
     fraction = (edge - wave[last]) / (wave[last + 1] - wave[last])
     return float(times[last] + fraction * (times[last + 1] - times[last]) - start)
+
+
+def worst_error(times, wave, final, start, stop):
+    """Deviation from final of largest size between start and stop, with its sign."""
+    times, wave = _waveform(times, wave)
+    final = _finite("final value", final)
+    start, stop = _finite("start time", start), _finite("stop time", stop)
+    window = (times >= start) & (times <= stop)
+    if stop <= start or not window.any():
+        raise BiasError(f"waveform holds no sample from {start:g} to {stop:g}")
+    errors = wave[window] - final
+    return float(errors[np.argmax(np.abs(errors))])
 
 
 def step(times, wave, edge, after):
@@ -640,8 +663,11 @@ def measure_enable(values, waves, gains):
     for key, wave, final, band in (("t_pbias_ns", pbias, final_p, PBIAS_BAND_MV * 1e-3),
                                    ("t_im3_ns", im3, final_i, IM3_BAND * abs(final_i)),
                                    ("t_vcas_ns", vcas, final_v, VCAS_BAND_MV * 1e-3)):
-        time = settle_time(times, wave, final, band)
+        time = settle_time(times, wave, final, band, stop=pre)
         figures[key] = None if time is None else time * 1e9
+    after = pre + STEP_AFTER_NS * 1e-9
+    figures["pbias_after_mv"] = worst_error(times, pbias, final_p, after, times[-1]) * 1e3
+    figures["im3_after_pct"] = worst_error(times, im3, final_i, after, times[-1]) / final_i * 100
     during = value_at(times, waves["isup"] - im3, pre - 1e-9)
     figures["pre_extra_ua"] = during * 1e6 - figures["bias_ua"]
     corner = corner_frequency(gains["frequency"], gains["gain"])
@@ -741,12 +767,16 @@ FIGURES = (
     ("bias_ua",       "bias path supply current with PRE low, uA"),
     ("pbias_err_mv",  "PBIAS minus final at 100 ns, mV"),
     ("im3_err_pct",   "M3 current error at 100 ns, %"),
-    ("t_pbias_ns",    "VDDI ramp start to PBIAS within 3 mV for good, ns"),
-    ("t_im3_ns",      "VDDI ramp start to M3 current within 1 % for good, ns"),
+    ("held_err_mv",   "PBIAS minus final with PRE held high, mV"),
+    ("held_err_pct",  "M3 current error with PRE held high, %"),
+    ("t_pbias_ns",    "VDDI ramp start to PBIAS within 3 mV up to the PRE fall, ns"),
+    ("t_im3_ns",      "VDDI ramp start to M3 current within 1 % up to the PRE fall, ns"),
     ("vcas_err_mv",   "VCAS minus final at 100 ns, mV"),
-    ("t_vcas_ns",     "VDDI ramp start to VCAS within 3 mV for good, ns"),
+    ("t_vcas_ns",     "VDDI ramp start to VCAS within 3 mV up to the PRE fall, ns"),
     ("pre_extra_ua",  "extra supply current at the end of PRE, uA"),
     ("step_mv",       "PBIAS change from the PRE fall to 20 ns after it, mV"),
+    ("pbias_after_mv", "largest PBIAS error from 20 ns after the PRE fall to 300 ns, mV"),
+    ("im3_after_pct", "largest M3 current error from 20 ns after the PRE fall to 300 ns, %"),
     ("leak_mv",       "PBIAS shift by the pre-charge parts with PRE low, mV"),
     ("leak_vcas_mv",  "VCAS shift by the pre-charge parts with PRE low, mV"),
     ("corner_khz",    "filter corner from the mirror input to PBIAS, kHz"),
@@ -773,20 +803,31 @@ def sizes_table(params):
                       "units": VCAS_CAP["units"]}),
     ]
     rows += [(name, dict(size)) for name, size in SWITCHES.items()]
+    rows.append(("stage", {key: STAGE[key] for key in ("copies", "diode", "outputs")}))
+    rows += [(f"stage_{key}", dict(value)) for key, value in STAGE.items()
+             if isinstance(value, dict)]
     return rows
 
 
-def write_results(results, params, path=RESULTS):
+def write_results(results, held, params, path=RESULTS):
     load = params["load"]
+    top, bottom = divider_split(params["vcas"]["fraction"])
     lines = ["# Generated by sizing/bias.py; do not edit.",
              "# Sizes in um. Figures per corner, units in the key names.",
              "",
              f"mirror_fingers = {load['nf']}",
+             f"mirror_length  = {toml_value(float(load['l']))}",
              f"ratio          = {load['ratio']}",
              f"kcas           = {toml_value(float(params['vcas']['fraction']))}",
+             f"kcas_drawn     = {toml_value(bottom / (top + bottom))}",
+             f"target_ma      = {toml_value(float(params['trim']['target_ma']))}",
              f"header_drop    = {toml_value(HEADER_DROP)}",
              f"ramp_ns        = {toml_value(RAMP_NS)}",
              f"pre_ns         = {toml_value(PRE_NS)}"]
+    for process, entry in held.items():
+        lines += ["", f"[search.{process}]"]
+        for key, value in entry.items():
+            lines.append(f"{key:7} = {toml_value(value)}")
     for name, size in sizes_table(params):
         lines += ["", f"[sizes.{name}]"]
         for key, value in size.items():
@@ -814,6 +855,9 @@ def print_table(results):
             ("VCAS in 3 mV, ns", "t_vcas_ns", 1),
             ("extra during PRE, uA", "pre_extra_ua", 0),
             ("step at PRE fall, mV", "step_mv", 3),
+            ("PBIAS err after, mV", "pbias_after_mv", 2),
+            ("M3 err after, %", "im3_after_pct", 2),
+            ("PBIAS held err, mV", "held_err_mv", 2),
             ("leakage shift, mV", "leak_mv", 3),
             ("filter corner, kHz", "corner_khz", 1),
             ("RB CB, us", "rbcb_us", 2),
@@ -871,7 +915,7 @@ def main(argv=None):
         if names != list(table):
             raise BiasError("the results file holds every corner, so run them all to write it")
         NETLIST.write_text(netlists["text"])
-        write_results(results, params)
+        write_results(results, held, params)
         print(f"\nwrote {NETLIST.relative_to(ROOT)} and {RESULTS.relative_to(ROOT)}")
     return 1 if missed else 0
 

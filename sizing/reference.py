@@ -58,8 +58,8 @@ SWEEP_SHOWN = (0.25, 0.35, 0.90)
 SWEEP_TABLE = ("tt", "ss_cold", "ff_hot")
 
 # Mirror input of the LNA bias, a diode-connected pfet_01v8_lvt to VDDI
-# with 4 um fingers of L = 1.0 um, two of them in the block.
-MIRROR_FINGERS = 2
+# with 4 um fingers of L = 1.0 um, four of them in the block.
+MIRROR_FINGERS = 4
 MIRROR_WIDTH   = 4.0
 MIRROR_LENGTH  = 1.0
 
@@ -537,11 +537,11 @@ def print_table(results, corners):
                           for process, entry in result["search"].items())
         steps = max(result["largest_step"].values())
         print(f"  codes {codes}; largest step {steps:.2%}")
-        print("  range " + ", ".join(f"{process} {low:.1f} to {high:.1f} uA (held {held:.1f}, "
-                                     f"room {result['room'][process][0]:.0%} below, "
-                                     f"{result['room'][process][1]:.0%} above)"
-                                     for process, (low, high) in result["range_ua"].items()
-                                     for held in [result["search"][process]["iout_ua"]]))
+        for process, (low, high) in result["range_ua"].items():
+            below, above = result["room"][process]
+            print(f"  range {process} {low:.1f} to {high:.1f} uA, held "
+                  f"{result['search'][process]['iout_ua']:.1f} uA with {below:.0%} below "
+                  f"and {above:.0%} above")
         print(f"  held ratio ff_hot/ss_hot {result['ratio_hot']:.4f}, ff_85/ss_85 "
               f"{result['ratio_85']:.4f}, binding max/ss_hot {result['ratio_binding']:.4f}, "
               f"untrimmed ff_hot/ss_hot {result['ratio_hot_untrimmed']:.4f}")

@@ -138,6 +138,9 @@ def budgets(result):
 def sweep(result):
     rows = []
     for current, entry in result["sweep"].items():
+        if "error" in entry:
+            rows.append([current, "no point inside the model's range"] + [""] * 6)
+            continue
         rows.append([current, number(entry["nf_max_db"]), number(entry["nf_worst_db"]),
                      number(entry["idd_high_ma"], 3), number(entry["ratio"], 3),
                      number(entry["s11_high_db"], 1), number(entry["s21_low_db"], 1),

@@ -154,6 +154,9 @@ def main():
     sweep = {}
     for current, (end, _) in zip(SWEEP, swept):
         total, detail = optimise.cost(context(current, measured), end["values"], detail=True)
+        if isinstance(detail, str):
+            sweep[f"{current * 1e3:.1f}"] = {"error": detail}
+            continue
         sweep[f"{current * 1e3:.1f}"] = {
             "nf_max_db": detail["nf_noise"], "nf_worst_db": detail["nf_worst"][1],
             "penalty": detail["penalty"],

@@ -2,6 +2,7 @@
 # write_params.py : types out design/lna_params.tcl from the study
 # ------------------------------------------------------------------------
 
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -9,6 +10,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RESULT = ROOT / "sizing" / "result.toml"
 SWITCH = ROOT / "sizing" / "switch_results.toml"
+BIAS = ROOT / "sizing" / "reference" / "bias.spice"
+BIAS_TOP = "lna_bias_path"
+RES_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 PARAMS = ROOT / "design" / "lna_params.tcl"
 RES_MIN_LENGTH = 1.0
 DUMMIES = 2
@@ -42,6 +46,87 @@ def read(path):
         raise ParamsError(f"cannot read {path}: {error}") from None
 
 
+def subcircuits(text):
+    """Each .subckt of a SPICE text: its ports and its element lines."""
+    circuits, current = {}, None
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            circuits[current] = {"ports": words[2:], "elements": []}
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            circuits[current]["elements"].append(words)
+    return circuits
+
+
+def flatten(circuits, name, nets, prefix=""):
+    """Kit devices of one subcircuit, inner nets and names prefixed by the path."""
+    circuit = circuits[name]
+    binding = dict(zip(circuit["ports"], nets))
+    def net(node):
+        return binding.get(node, node if node in ("0",) else f"{prefix}{node}")
+    devices = []
+    for words in circuit["elements"]:
+        model_at = next((i for i, w in enumerate(words) if w.startswith("sky130_fd_pr__")
+                         or w in circuits), None)
+        if model_at is None or not words[0].lower().startswith("x"):
+            raise ParamsError(f"{name}: {' '.join(words)} is not a kit device or subcircuit")
+        model, nodes = words[model_at], [net(n) for n in words[1:model_at]]
+        if model in circuits:
+            devices += flatten(circuits, model, nodes, f"{prefix}{words[0][1:]}_")
+            continue
+        values = {}
+        for pair in words[model_at + 1:]:
+            key, _, value = pair.partition("=")
+            values[key.lower()] = value
+        if values.pop("nf", "1") != "1":
+            raise ParamsError(f"{name}: {words[0]} has more than one finger in one instance")
+        model = model[len("sky130_fd_pr__"):]
+        if model == "res_high_po":
+            # the library's resistors carry their width in the model's name
+            width = float(values.pop("w"))
+            if width not in RES_WIDTHS:
+                raise ParamsError(f"{name}: {words[0]} is {width:g} um wide, not a library width")
+            model = f"res_high_po_{width:.2f}".replace(".", "p")
+        flat = [item for pair in values.items() for item in pair]
+        devices.append((f"{prefix}{words[0][1:]}", nodes, model, flat))
+    return devices
+
+
+MIRRORED = re.compile(r"^m[ir]\d+$")
+
+
+def bias_entry(load, path=BIAS):
+    """The bias path, flattened from its subcircuits, one device a record.
+
+    The mirror input (mi) and the pre-charge replica (mr) are one finger
+    each of M3's width and length, which the sizing study sets, so they
+    take those from the load and not from the bias study's copy.
+    """
+    try:
+        circuits = subcircuits(Path(path).read_text())
+    except OSError as error:
+        raise ParamsError(f"cannot read {path}: {error.strerror}") from None
+    if BIAS_TOP not in circuits:
+        raise ParamsError(f"{path} has no subcircuit {BIAS_TOP}")
+    devices = flatten(circuits, BIAS_TOP, circuits[BIAS_TOP]["ports"])
+    for index, (name, nodes, model, values) in enumerate(devices):
+        if MIRRORED.match(name):
+            devices[index] = (name, nodes, model, ["w", f"{load['w']:g}", "l", f"{load['l']:g}"])
+    records = [f"{{{name} {{{' '.join(nodes)}}} {model} {{{' '.join(values)}}}}}"
+               for name, nodes, model, values in devices]
+    return "\n        " + "\n        ".join(records) + "\n    "
+
+
 def switch_entries(switch):
     """The header in its own n-well on VDD, and the driver's four devices."""
     entries = []
@@ -73,7 +158,8 @@ def params_text(result, switch):
         ("vcas", f"fraction {s['kcas']:.4f}"),
         ("trim", f"reference {result['candidate']} bits {result['bits']} "
                  f"target_ma {result['itarget_ma']:.4f}"),
-    ] + switch_entries(switch)
+    ] + switch_entries(switch) + \
+        [("bias_path", bias_entry({"w": s["wf3"], "l": s["l3"]}))]
     width = max(len(name) for name, _ in entries)
     lines = [
         "# " + "-" * 72,

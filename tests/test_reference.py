@@ -11,7 +11,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "sizing"))
 import reference  # noqa: E402
-from reference import StudyError, code_bits, parse_prints, settle_time  # noqa: E402
+from reference import (StudyError, checks, code_bits, end_error, parse_prints,  # noqa: E402
+                       settle_time, sweep_figures, trim_room)
 
 TIMES = np.arange(0.0, 10.0, 1.0)
 
@@ -52,18 +53,165 @@ def test_settle_rejects_bad_waveforms(times, wave, final):
         settle_time(times, wave, final)
 
 
+# ---------------------------------------------------------------- start-up end
+def test_end_error_reads_the_last_sample_above_or_below():
+    assert end_error(TIMES, [0] * 9 + [102.0], 100.0) == pytest.approx(0.02)
+    assert end_error(TIMES, [0] * 9 + [98.0], 100.0) == pytest.approx(0.02)
+    assert end_error(TIMES, [100.0] * 9 + [0.0], 100.0) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("times, wave, final", [
+    ([], [], 100.0),
+    (TIMES, [math.nan] * 10, 100.0),
+    (TIMES, TIMES, -1.0),
+    (TIMES, TIMES, None),
+])
+def test_end_error_rejects_bad_input(times, wave, final):
+    with pytest.raises(StudyError):
+        end_error(times, wave, final)
+
+
+# ---------------------------------------------------------------- sink sweep
+VOLTS = np.round(np.arange(0.20, 0.9001, 0.01), 2)
+
+
+def test_sweep_spread_counts_only_the_window():
+    current = np.where(VOLTS < 0.25, 40.0, 50.0)
+    current[-1] = 50.5
+    spread, values = sweep_figures(VOLTS, current)
+    assert spread == pytest.approx(0.01)
+    assert values == pytest.approx([50.0, 50.0, 50.5])
+
+
+def test_sweep_spread_takes_low_and_high_in_either_place():
+    volts = [0.25, 0.5, 0.9]
+    assert sweep_figures(volts, [49.0, 49.5, 50.0])[0] == pytest.approx(1 / 49)
+    assert sweep_figures(volts, [50.0, 49.5, 49.0])[0] == pytest.approx(1 / 49)
+
+
+def test_sweep_values_are_interpolated():
+    spread, values = sweep_figures([0.25, 0.45, 0.9], [50.0, 52.0, 52.0])
+    assert values == pytest.approx([50.0, 51.0, 52.0])
+    assert spread == pytest.approx(0.04)
+
+
+@pytest.mark.parametrize("volts, current", [
+    ([0.3, 0.9], [50.0, 50.0]),
+    ([0.25, 0.8], [50.0, 50.0]),
+    ([0.25, 0.9], [0.0, 50.0]),
+    ([0.25, 0.9], [math.nan, 50.0]),
+    ([0.9, 0.25], [50.0, 50.0]),
+    ([0.25], [50.0]),
+])
+def test_sweep_rejects_short_or_garbled_input(volts, current):
+    with pytest.raises(StudyError):
+        sweep_figures(volts, current)
+
+
+# ---------------------------------------------------------------- trim room
+def test_trim_room_below_and_above_the_held_current():
+    assert trim_room([45.0, 50.0, 55.0], 50.0) == pytest.approx([0.1, 0.1])
+    assert trim_room([55.0, 50.0, 45.0], 50.0) == pytest.approx([0.1, 0.1])
+
+
+def test_trim_room_rejects_garbled_readings():
+    with pytest.raises(StudyError):
+        trim_room([45.0, math.nan], 50.0)
+    with pytest.raises(StudyError):
+        trim_room([45.0, 55.0], 0.0)
+
+
+# ---------------------------------------------------------------- design checks
+def passing_result():
+    return {"startup_ns": {"tt": {"0": 30.0, "max": 31.0, "held": 32.0},
+                           "ss_cold": {"0": 40.0, "max": 41.0, "held": 42.0}},
+            "startup_end_error": 0.001,
+            "ratio_hot": 1.02,
+            "supply_change": 0.01,
+            "largest_step": {"tt": 0.012, "ss": 0.013, "ff": 0.011},
+            "room": {"tt": [0.01, 0.01], "ss": [0.3, 0.12], "ff": [0.12, 0.5]},
+            "sweep_spread": {"tt": 0.006, "ss_cold": 0.007},
+            "supply_current_ua": {"tt": 36.0, "ff_85": 42.0}}
+
+
+def failing(result):
+    return [name for name, entry in checks(result).items() if not entry["pass"]]
+
+
+def test_passing_result_passes_every_check():
+    assert failing(passing_result()) == []
+
+
+@pytest.mark.parametrize("path, value, name", [
+    (("startup_ns", "ss_cold", "held"), 45.01, "startup_ns"),
+    (("startup_end_error",), 0.0201, "startup_end_error"),
+    (("ratio_hot",), 1.0251, "ratio_hot"),
+    (("supply_change",), -0.0201, "supply_change"),
+    (("largest_step", "ff"), 0.0151, "largest_step"),
+    (("room", "ff"), [0.0999, 0.5], "trim_room"),
+    (("room", "ss"), [0.5, 0.0999], "trim_room"),
+    (("sweep_spread", "tt"), 0.0101, "sweep_spread"),
+    (("supply_current_ua", "tt"), 45.01, "supply_current_ua"),
+])
+def test_value_just_past_each_limit_fails(path, value, name):
+    result = passing_result()
+    node = result
+    for key in path[:-1]:
+        node = node[key]
+    node[path[-1]] = value
+    assert failing(result) == [name]
+
+
+def test_values_at_the_limits_pass():
+    result = passing_result()
+    result["startup_ns"]["tt"]["0"] = 45.0
+    result["ratio_hot"] = 1.025
+    result["room"]["ss"] = [0.10, 0.10]
+    assert failing(result) == []
+
+
+def test_worst_corner_is_found_in_either_order():
+    for first, second in ((46.0, 30.0), (30.0, 46.0)):
+        result = passing_result()
+        result["startup_ns"]["tt"]["0"] = first
+        result["startup_ns"]["ss_cold"]["0"] = second
+        assert checks(result)["startup_ns"]["value"] == 46.0
+
+
+def test_unsettled_start_up_fails():
+    result = passing_result()
+    result["startup_ns"]["tt"]["max"] = None
+    assert checks(result)["startup_ns"]["pass"] is False
+
+
+def test_missing_or_garbled_figure_raises():
+    result = passing_result()
+    del result["sweep_spread"]
+    with pytest.raises(StudyError, match="no sweep_spread"):
+        checks(result)
+    result = passing_result()
+    result["ratio_hot"] = "1.02"
+    with pytest.raises(StudyError, match="ratio_hot"):
+        checks(result)
+    result = passing_result()
+    result["largest_step"] = {}
+    with pytest.raises(StudyError, match="garbled"):
+        checks(result)
+
+
 # ---------------------------------------------------------------- ngspice output
 LOG = """
 Doing analysis at TEMP = 70.000000 and TNOM = 27.000000
 iout_ua = 5.012345e+01
 iref_ua = 3.210000e+01
+iout_v = 2.500000e-01
 temp_c = 7.000000e+01
 """
 
 
 def test_prints_are_read():
-    values = parse_prints(LOG, ["iout_ua", "iref_ua", "temp_c"])
-    assert values == {"iout_ua": 50.12345, "iref_ua": 32.1, "temp_c": 70.0}
+    values = parse_prints(LOG, ["iout_ua", "iref_ua", "iout_v", "temp_c"])
+    assert values == {"iout_ua": 50.12345, "iref_ua": 32.1, "iout_v": 0.25, "temp_c": 70.0}
 
 
 def test_missing_print_raises():
@@ -111,6 +259,29 @@ def test_deck_drives_each_trim_bit_and_prints_its_temperature():
     assert "set num_threads=1" in text
 
 
+def test_deck_holds_the_mirror_input_with_its_fingers():
+    corner = {"process": "ss", "vdd": 1.14, "temp": -20.0}
+    text = reference.deck("cgm", corner, -20.0, 1.12, 1.14, 5)
+    assert text.count("sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1") == reference.MIRROR_FINGERS
+    text = reference.deck("cgm", corner, -20.0, 1.12, 1.14, 5, fingers=8)
+    assert "xmi8 mg mg ms VDDI" in text
+    with pytest.raises(StudyError):
+        reference.mirror_lines(0)
+
+
+def test_sweep_deck_steps_iout_without_the_mirror_input():
+    corner = {"process": "tt", "vdd": 1.2, "temp": 27.0}
+    text = reference.deck("cgm", corner, 27.0, 1.18, 1.2, 37, sweep=True)
+    assert "dc vio 0.25 0.9 0.01" in text and "xmi" not in text
+    assert "let iref_ua = -i(vsup) * 1e6" in text
+
+
+def test_slow_deck_ramps_vddi_over_a_microsecond():
+    corner = {"process": "tt", "vdd": 1.2, "temp": 27.0}
+    text = reference.deck("cgm", corner, 27.0, 1.18, 1.2, 37, transient=True, slow=True)
+    assert "pwl(0 0 1000n 1.18)" in text and "tran 0.5n 1500n" in text
+
+
 def test_untrimmed_deck_uses_the_mid_code_form():
     corner = {"process": "tt", "vdd": 1.2, "temp": 27.0}
     text = reference.deck("rdef", corner, 27.0, 1.18, 1.2, None)
@@ -124,13 +295,19 @@ def test_results_file_reads_back(tmp_path):
     corners = {"tt": {}, "ss_hot": {}}
     result = {"kind": "constant-gm", "bits": 6, "ratio_hot": 1.0165, "ratio_85": 1.02,
               "ratio_binding": 1.0165, "ratio_hot_untrimmed": 1.5, "supply_change": 0.01,
+              "startup_end_error": 0.002, "startup_end_worst": "startup_ns/tt/0",
               "untrimmed_ua": {"tt": 48.0, "ss_hot": 44.6},
+              "iout_v": {"tt": 0.26, "ss_hot": 0.15},
               "held_ua": {"tt": 50.0, "ss_hot": 54.8},
               "supply_current_ua": {"tt": 32.3, "ss_hot": 34.8},
               "supply_ua": {"1.12": 49.75, "1.24": 50.26},
               "largest_step": {"tt": 0.011}, "range_ua": {"tt": [38.4, 63.2]},
+              "room": {"tt": [0.23, 0.26]},
+              "sweep_spread": {"tt": 0.006}, "sweep_ua": {"tt": [49.8, 49.9, 50.1]},
+              "checks": {"ratio_hot": {"value": 1.0165, "limit": 1.025, "pass": True}},
               "search": {"tt": {"code": 37, "at_end": False, "iout_ua": 50.0}},
-              "startup_ns": {"tt": {"0": 40.8, "max": None, "held": 37.1}}}
+              "startup_ns": {"tt": {"0": 40.8, "max": None, "held": 37.1}},
+              "slow_startup_ns": {"tt": {"0": 900.5, "max": 950.0, "held": 930.0}}}
     path = tmp_path / "results.toml"
     reference.write_results({"cgm": result}, corners, path)
     text = path.read_text()
@@ -139,3 +316,6 @@ def test_results_file_reads_back(tmp_path):
     assert table["supply_ua"]["1.12"] == 49.75
     assert table["search"]["tt"]["code"] == 37
     assert table["startup_ns"]["tt"]["max"] == "not settled"
+    assert table["slow_startup_ns"]["tt"]["0"] == 900.5
+    assert table["sweep_ua"]["tt"] == [49.8, 49.9, 50.1]
+    assert table["checks"]["ratio_hot"] == {"value": 1.0165, "limit": 1.025, "pass": True}

@@ -28,7 +28,9 @@ The two set-up commands are listed below.
 | `make check` | builds, runs the unit tests (pytest) and then the same sign-off |
 
 `make build` (with `make layout` and `make netlist`) only builds. Built
-files go to `build/`. CI runs `.ci/run`, which installs the packages,
+files go to `build/`. `make sizing PYTHON=...` reruns the sizing study of
+the block (tens of minutes of ngspice, not part of CI) and rewrites its
+committed records and `design/lna_params.tcl`. CI runs `.ci/run`, which installs the packages,
 runs `make check` with an empty HOME and prints the open items.
 
 ## 2. Layout
@@ -36,9 +38,25 @@ runs `make check` with an empty HOME and prints the open items.
 | Folder | Contents |
 |---|---|
 | `layout/` | the library, its rule values and the test-cell scripts |
-| `netlist/` | schematic netlists and the script that types them out |
+| `netlist/` | schematic netlists and the scripts that type them out |
+| `design/` | the block's device sizes, written by the sizing study |
+| `sizing/` | the sizing, reference, power-switch and bias studies and their records |
+| `benches/` | ngspice benches of the block for `signoff` |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | unit tests, their inputs (`cases/`) and fault patches |
 | `doc/` | library manual and design review |
 
-The library manual is `doc/library.rst`.
+The library manual is `doc/library.rst`, and the sizing report
+`doc/sizing.rst`.
+
+## 3. Block ports
+
+The block `lna` has the ports below, in this order.
+
+| Port | Use |
+|---|---|
+| VDD, VSS | 1.2 V supply and ground |
+| RFIN, RFOUT | RF input (50 ohm, AC-coupled inside) and output |
+| PWR_N | power switch, low to turn the block on |
+| PRE | bias pre-charge, high for the pre-charge pulse |
+| TRIM0 to TRIM5 | reference trim code TRIM[5:0], static, searched once at 27 C and 1.20 V |
