@@ -32,7 +32,7 @@ will add it where it does not exist yet.
      - Sizing study (``doc/sizing.rst``, sections 3 and 7): ff_hot is the
        highest corner, at 2.453 mA predicted with half a trim step, and
        the constant-gm reference with a 6-bit trim is chosen. The supply
-       bench on the schematic gives 2.431 mA at ff_hot and 2.313 mA at
+       bench on the schematic gives 2.432 mA at ff_hot and 2.313 mA at
        ss_hot with the code held (``doc/sizing.rst``, section 8).
    * - R2
      - A schematic sized for 3.8 dB at tt lands near 5.4 dB at ss_hot.
@@ -41,8 +41,8 @@ will add it where it does not exist yet.
        0.5 dB for extraction.
      - Sizing study: 4.72 dB predicted at ss_hot and 4.75 dB at ff_hot,
        so the 4.5 dB schematic budget is not met (``doc/sizing.rst``,
-       section 7). The noise bench on the schematic gives 4.75 dB at
-       ss_hot and 4.81 dB at ff_hot (section 8); the extracted block
+       section 7). The noise bench on the schematic gives 4.74 dB at
+       ss_hot and 4.80 dB at ff_hot (section 8); the extracted block
        follows in step 5.
    * - R3
      - With the header's driver and n-well on VDDI, the header gate only

@@ -288,13 +288,10 @@ The block's schematic (``netlist/lna.spice``, typed out by
 the constant-gm reference with its trim, the bias path of
 ``sizing/bias.py`` and the power switch of ``sizing/switch.py``, all kit
 devices. The table below sets the sparam, noise and supply benches on it
-(``signoff run signoff/lna.toml``, the schematic items of the rows)
-beside the study's predictions. That run was made on the tree just before
-the bias study's last revision, which doubled CB and redrew the VCAS
-divider (VCAS 0.8571 of VDDI instead of 0.8557); the core and the
-reference were as committed. The supply
-current is the whole block's, the code held from its search at 27 C and
-1.20 V.
+beside the study's predictions. The bench figures are the schematic items
+of ``signoff run signoff/lna.toml`` in ``.ci/run`` on a clean clone of
+commit e6f1ca7. The supply current is the whole block's, with the code
+held from its search at 27 C and 1.20 V.
 
 .. list-table::
    :header-rows: 1
@@ -308,32 +305,38 @@ current is the whole block's, the code held from its search at 27 C and
    * - tt
      - 46
      - 2.129 / 2.129
-     - 21.48 / 21.46
-     - -13.17 / -13.04
+     - 21.50 / 21.46
+     - -13.09 / -13.04
      - 4.25 / 4.21
    * - ss_hot
      - 62
      - 2.313 / 2.318
-     - 21.88 / 21.85
-     - -10.86 / -11.27
-     - 4.75 / 4.72
+     - 21.92 / 21.85
+     - -10.83 / -11.27
+     - 4.74 / 4.72
    * - ff_cold
      - 23
-     - 1.905 / 1.899
+     - 1.906 / 1.899
      - 20.30 / 20.27
-     - -16.45 / -15.51
-     - 3.78 / 3.74
+     - -16.35 / -15.51
+     - 3.77 / 3.74
    * - ff_hot
      - 23
-     - 2.431 / 2.438
-     - 19.65 / 19.81
-     - -16.10 / -15.50
-     - 4.81 / 4.75
+     - 2.432 / 2.438
+     - 19.52 / 19.81
+     - -16.00 / -15.50
+     - 4.80 / 4.75
 
 Every figure lies within the study's tolerance (10 % on currents, 0.3 dB on
-NF); S11 at ss_hot reads 0.4 dB worse than predicted, as the harness had
-shown (section 2.2). The noise figure at ss_hot is 4.75 dB against the
-4.5 dB schematic budget (R2): not met, with 0.25 dB left to the 5 dB row
+NF); S11 at ss_hot reads 0.44 dB worse than predicted, as the harness had
+shown (section 2.2). The noise figure at ss_hot is 4.74 dB against the
+4.5 dB schematic budget (R2): not met, with 0.26 dB left to the 5 dB row
 for extraction. The supply current from ff_hot over ss_hot with the code
 held is 1.051 on the benches. The ss code of 62 lies one step from the top
 of the trim's range, so a slow mismatch sample at ss may stop at the end.
+At 85 C the supply current reaches 2.541 mA at ff_cold, so the stretch row
+idd_on_85c is missed; nf_85c is met at 4.93 dB.
+
+In the same run the halved_input fault (M1's fingers halved in the
+parameter file) made the noise bench read 5.03 dB, and the nf row's
+schematic item failed, as section 6 predicts.
