@@ -17,6 +17,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from corners import ROOT, all_corners, header  # noqa: E402
+import spice_io  # noqa: E402
 from trim import TrimError, search  # noqa: E402
 
 BUILD     = ROOT / "build" / "bias"
@@ -581,21 +582,7 @@ def corner_frequency(freqs, gain):
 # ---------------------------------------------------------------- ngspice output
 def parse_prints(text, names):
     """Values of `name = value` lines for every name asked for."""
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
-        if match and match.group(1) in names:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BiasError(f"garbled value for {match.group(1)}: {match.group(2)!r}") from None
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise BiasError(f"ngspice printed no {', '.join(missing)}")
-    bad = [name for name in names if not math.isfinite(values[name])]
-    if bad:
-        raise BiasError(f"ngspice printed a non-finite {', '.join(bad)}")
-    return values
+    return spice_io.parse_prints(text, names, BiasError)
 
 
 def read_waveform(path, names):

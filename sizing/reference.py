@@ -15,6 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from corners import ROOT, all_corners, header  # noqa: E402
+import spice_io  # noqa: E402
 from trim import TrimError, search  # noqa: E402
 
 NETLISTS = ROOT / "sizing" / "reference"
@@ -90,21 +91,7 @@ class StudyError(Exception):
 # ---------------------------------------------------------------- parsing
 def parse_prints(text, names):
     """Values of `name = value` lines for every name asked for."""
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$", line)
-        if match and match.group(1) in names:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise StudyError(f"garbled value for {match.group(1)}: {match.group(2)!r}") from None
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise StudyError(f"ngspice printed no {', '.join(missing)}")
-    bad = [name for name in names if not math.isfinite(values[name])]
-    if bad:
-        raise StudyError(f"ngspice printed a non-finite {', '.join(bad)}")
-    return values
+    return spice_io.parse_prints(text, names, StudyError)
 
 
 def _checked_wave(times, current):
