@@ -11,11 +11,11 @@ CONFIGS   = signoff/rfcells.toml signoff/lna.toml
 LIBRARY   = layout/rules.tcl layout/rfcells.tcl
 TESTCELLS = layout/cells/testcells.tcl
 
-.PHONY: all build layout netlist test ringrule signoff check clean sizing
+.PHONY: all build layout netlist cosim rtltest test ringrule signoff check clean sizing
 
 all: build signoff
 
-build: layout netlist
+build: layout netlist cosim
 
 # ---------------------------------------------------------------- views
 layout: build/gds/.stamp
@@ -29,6 +29,17 @@ netlist:
 	tclsh netlist/testcells.tcl
 	tclsh netlist/lna.tcl
 
+# The sequencer as a shared library for ngspice's d_cosim. vlnggen quits
+# with status 0 even when Verilator fails, so the library is tested for.
+cosim: build/cosim/sequencer.so
+
+build/cosim/sequencer.so: rtl/sequencer.v
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice -b vlnggen ../../rtl/sequencer.v >vlnggen.out 2>&1 \
+	    || { cat vlnggen.out; exit 1; }
+	@test -s $@ || { cat build/cosim/vlnggen.out; echo "cosim: $@ was not built" >&2; exit 1; }
+
 # ---------------------------------------------------------------- studies
 # Not part of build: the sizing study runs ngspice for tens of minutes and
 # its outputs are committed.
@@ -41,6 +52,12 @@ sizing:
 	$(PYTHON) sizing/write_params.py
 
 # ---------------------------------------------------------------- checks
+# The testbench also runs under pytest (tests/test_sequencer.py).
+rtltest:
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/sequencer_tb rtl/sequencer.v rtl/tb/sequencer_tb.v
+	vvp -n build/rtl/sequencer_tb
+
 test: build
 	$(PYTHON) -m pytest -q -p no:cacheprovider --junitxml=build/tests.xml tests
 

@@ -1,0 +1,318 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------
+# enable_post.py : enable time from the enable bench's waveforms
+# ------------------------------------------------------------------------
+# Reads run.log and enable_before.txt / enable_after.txt from SIGNOFF_DIR
+# (or the folder given as the only argument) and prints t_on_ns, t_ready_ns
+# and the pre-charge figures of each phase. Standard library only, so that
+# it runs under any python3 that signoff starts.
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+TONE_HZ    = 0.7e9
+WINDOW_NS  = 1000.0
+BAND_DB    = 1.0
+REF_BAND   = 0.02
+LOGIC_MID  = 0.6
+MIN_POINTS = 8
+PHASES     = ("before", "after")
+
+COLUMNS = {
+    "time":  "time",
+    "en":    "v(en)",
+    "out":   "v(rfout)",
+    "ready": "v(ready)",
+    "pre":   "v(pre)",
+    "pbias": "v(xdut.pbias)",
+    "ref":   "v(xdut.xbias.ref_s)",
+}
+
+
+class PostError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- inputs
+def read_prints(text, names):
+    """Last printed `name = value` of each name; a missing or garbled one is an error."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in names:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise PostError(f"garbled value for {match.group(1)}: {match.group(2)!r}") from None
+    for name in names:
+        if name not in values:
+            raise PostError(f"run.log has no {name}")
+        if not math.isfinite(values[name]):
+            raise PostError(f"run.log has a non-finite {name}")
+    return values
+
+
+def read_waveform(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise PostError(f"{path.name} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise PostError(f"{path.name} holds no samples")
+    header = [name.lower() for name in lines[0]]
+    wanted = list(COLUMNS.values())
+    missing = [name for name in wanted if name not in header]
+    if missing:
+        raise PostError(f"{path.name} has no column {', '.join(missing)}")
+    columns = {key: [] for key in COLUMNS}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise PostError(f"{path.name} line {number}: {len(fields)} fields, {len(header)} expected")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise PostError(f"{path.name} line {number}: not a number") from None
+        if not all(math.isfinite(value) for value in row):
+            raise PostError(f"{path.name} line {number}: non-finite value")
+        for key, name in COLUMNS.items():
+            columns[key].append(row[header.index(name)])
+    times = columns["time"]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise PostError(f"{path.name}: time does not increase")
+    return columns
+
+
+# ---------------------------------------------------------------- measures
+def crossing(times, values, level, rising, after=-math.inf):
+    """First time after `after` at which values cross level in the given sense, or None."""
+    for index in range(1, len(times)):
+        if times[index] <= after:
+            continue
+        low, high = values[index - 1], values[index]
+        crossed = (low < level <= high) if rising else (low > level >= high)
+        if crossed:
+            fraction = (level - low) / (high - low)
+            return times[index - 1] + fraction * (times[index] - times[index - 1])
+    return None
+
+
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting; a singular system is an error."""
+    size = len(vector)
+    rows = [list(matrix[i]) + [vector[i]] for i in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda r: abs(rows[r][column]))
+        if abs(rows[pivot][column]) < 1e-12:
+            raise PostError("envelope fit is singular")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            for k in range(column, size + 1):
+                rows[row][k] -= factor * rows[column][k]
+    result = [0.0] * size
+    for row in reversed(range(size)):
+        total = rows[row][size] - sum(rows[row][k] * result[k] for k in range(row + 1, size))
+        result[row] = total / rows[row][row]
+    return result
+
+
+def envelope(times, values, start, period, count):
+    """Tone amplitude in each of `count` periods from `start`.
+
+    Each period is fitted with an offset, a slope and the tone, so that the
+    output's DC settling does not read as amplitude.
+    """
+    amplitudes = []
+    omega = 2 * math.pi / period
+    index = 0
+    for window in range(count):
+        left = start + window * period
+        right = left + period
+        middle = left + period / 2
+        while index < len(times) and times[index] < left:
+            index += 1
+        normal = [[0.0] * 4 for _ in range(4)]
+        moment = [0.0] * 4
+        points = 0
+        scan = index
+        while scan < len(times) and times[scan] < right:
+            t = times[scan]
+            basis = (1.0, (t - middle) / period, math.cos(omega * t), math.sin(omega * t))
+            for i in range(4):
+                moment[i] += basis[i] * values[scan]
+                for j in range(4):
+                    normal[i][j] += basis[i] * basis[j]
+            points += 1
+            scan += 1
+        if points < MIN_POINTS:
+            raise PostError(f"period {window} from {left * 1e9:.3f} ns holds {points} samples, "
+                            f"fewer than {MIN_POINTS}")
+        fit = solve(normal, moment)
+        amplitudes.append(math.hypot(fit[2], fit[3]))
+    return amplitudes
+
+
+def settle_time(amplitudes, settled, period):
+    """End of the last period outside BAND_DB of `settled`, or None if the last one is."""
+    if settled <= 0:
+        raise PostError("settled amplitude is not positive")
+    last_outside = -1
+    for window, amplitude in enumerate(amplitudes):
+        outside = amplitude <= 0 or abs(20 * math.log10(amplitude / settled)) > BAND_DB
+        if outside:
+            last_outside = window
+    if last_outside == len(amplitudes) - 1:
+        return None
+    return (last_outside + 1) * period
+
+
+def band_entry(times, values, final, band, after):
+    """Time of the last sample after `after` outside band of final, or None if the last one is."""
+    if final == 0:
+        raise PostError("final value is zero")
+    if not times:
+        raise PostError("no sample to judge")
+    first = None
+    last_outside = None
+    for t, value in zip(times, values):
+        if t < after:
+            continue
+        if first is None:
+            first = t
+        if abs(value / final - 1) > band:
+            last_outside = t
+    if first is None:
+        raise PostError("no sample after EN")
+    if last_outside == times[-1]:
+        return None
+    return first if last_outside is None else last_outside
+
+
+def value_at(times, values, when):
+    for index in range(1, len(times)):
+        if times[index] >= when:
+            fraction = (when - times[index - 1]) / (times[index] - times[index - 1])
+            return values[index - 1] + fraction * (values[index] - values[index - 1])
+    raise PostError(f"waveform ends before {when * 1e9:.3f} ns")
+
+
+# ---------------------------------------------------------------- phases
+def measure_phase(columns, settled_v, pbias_final, ref_final):
+    times = columns["time"]
+    period = 1 / TONE_HZ
+    count = round(WINDOW_NS * 1e-9 / period)
+    t_en = crossing(times, columns["en"], LOGIC_MID, rising=True)
+    if t_en is None:
+        raise PostError("EN never rises")
+    if times[-1] < t_en + count * period - period / 2:
+        raise PostError(f"waveform ends {(times[-1] - t_en) * 1e9:.1f} ns after EN, "
+                        f"short of the {WINDOW_NS:g} ns window")
+
+    figures = {}
+    notes = []
+    amplitudes = envelope(times, columns["out"], t_en, period, count)
+    t_on = settle_time(amplitudes, settled_v, period)
+    if t_on is None:
+        figures["t_on_ns"] = WINDOW_NS
+        notes.append(f"envelope still outside {BAND_DB:g} dB at the end of the window; "
+                     f"t_on_ns set to {WINDOW_NS:g}")
+    else:
+        figures["t_on_ns"] = t_on * 1e9
+    figures["final_db"] = 20 * math.log10(max(amplitudes[-1], 1e-30) / settled_v)
+
+    t_ready = crossing(times, columns["ready"], LOGIC_MID, rising=True, after=t_en)
+    if t_ready is None:
+        figures["t_ready_ns"] = WINDOW_NS
+        notes.append(f"READY never rose; t_ready_ns set to {WINDOW_NS:g}")
+    else:
+        figures["t_ready_ns"] = (t_ready - t_en) * 1e9
+
+    pre_rise = crossing(times, columns["pre"], LOGIC_MID, rising=True, after=t_en - period)
+    pre_fall = None if pre_rise is None else crossing(times, columns["pre"], LOGIC_MID,
+                                                      rising=False, after=pre_rise)
+
+    # The reference's start-up is judged up to the end of PRE: the replica's
+    # removal then moves it for a few nanoseconds, which t_on_ns already sees.
+    until = pre_fall if pre_fall is not None else times[-1]
+    inside = [index for index, t in enumerate(times) if t <= until]
+    t_ref = band_entry([times[i] for i in inside], [columns["ref"][i] for i in inside],
+                       ref_final, REF_BAND, t_en)
+    if t_ref is None:
+        figures["ref_start_ns"] = WINDOW_NS
+        notes.append(f"reference outside {REF_BAND:.0%} at the end of "
+                     + ("PRE" if pre_fall is not None else "the window"))
+    else:
+        figures["ref_start_ns"] = max(0.0, (t_ref - t_en) * 1e9)
+
+    if pre_fall is None:
+        figures["pre_width_ns"] = 0.0
+        notes.append("PRE did not pulse, so no residue at its end")
+    else:
+        figures["pre_width_ns"] = (pre_fall - pre_rise) * 1e9
+        residue = value_at(times, columns["pbias"], pre_fall) - pbias_final
+        figures["pre_residue_mv"] = residue * 1e3
+    return figures, notes
+
+
+def measure(folder):
+    folder = Path(folder)
+    log = folder / "run.log"
+    if not log.is_file():
+        raise PostError("run.log is missing")
+    printed = read_prints(log.read_text(errors="replace"),
+                          ("settled_mv", "pbias_final_v", "ref_final_v"))
+    settled_v = printed["settled_mv"] * 1e-3
+    phases = {}
+    for phase in PHASES:
+        columns = read_waveform(folder / f"enable_{phase}.txt")
+        phases[phase] = measure_phase(columns, settled_v, printed["pbias_final_v"],
+                                      printed["ref_final_v"])
+    return phases
+
+
+def summary(phases):
+    """Figures to print: each phase's own, and the worst over both phases."""
+    lines = []
+    notes = []
+    for phase, (figures, phase_notes) in phases.items():
+        for name, value in figures.items():
+            stem = name[:-3] if name.endswith(("_ns", "_mv", "_db")) else name
+            unit = name[len(stem):]
+            lines.append((f"{stem}_{phase}{unit}", value))
+        notes += [f"phase {phase}: {note}" for note in phase_notes]
+    every = [figures for figures, _ in phases.values()]
+    t_on = max(figures["t_on_ns"] for figures in every)
+    t_ready = min(figures["t_ready_ns"] for figures in every)
+    lines.append(("t_on_ns", t_on))
+    lines.append(("t_ready_ns", t_ready))
+    lines.append(("ready_margin_ns", t_ready - t_on))
+    lines.append(("ref_start_ns", max(figures["ref_start_ns"] for figures in every)))
+    residues = [figures["pre_residue_mv"] for figures in every if "pre_residue_mv" in figures]
+    if len(residues) == len(every):
+        lines.append(("pre_residue_mv", max(abs(value) for value in residues)))
+    return lines, notes
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("enable_post: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        lines, notes = summary(measure(folder))
+    except PostError as error:
+        print(f"enable_post: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(f"enable_post: {note}")
+    for name, value in lines:
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,291 @@
+# ------------------------------------------------------------------------
+# test_enable_post.py : enable bench's envelope measure on synthetic runs
+# ------------------------------------------------------------------------
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import enable_long  # noqa: E402
+import enable_post  # noqa: E402
+
+PERIOD   = 1 / enable_post.TONE_HZ
+STEP     = PERIOD / 30
+EN_AT    = 60e-9
+SETTLED  = 30e-3
+PBIAS    = 0.48
+REF      = 0.09
+HEADER   = "time v(EN) v(RFOUT) v(READY) v(PRE) v(xdut.PBIAS) v(xdut.xbias.ref_s)"
+
+
+def run_log(settled_mv=SETTLED * 1e3, pbias=PBIAS, ref=REF):
+    return (f"trim_code = 4.6e+01\nsettled_mv = {settled_mv:.7e}\n"
+            f"pbias_final_v = {pbias:.7e}\nref_final_v = {ref:.7e}\n")
+
+
+def waveform(amplitude, en_at=EN_AT, end=None, ready_at=None, pre=(None, None),
+             pbias=lambda t: PBIAS, ref=lambda t: REF, offset=lambda t: 0.6):
+    """Rows of a bench waveform; amplitude(t) is the tone amplitude t after EN."""
+    end = end if end is not None else en_at + 1000e-9 + 5e-9
+    rows = [HEADER]
+    count = int(round(end / STEP))
+    pre_rise, pre_fall = pre
+    for index in range(count + 1):
+        t = index * STEP
+        after = t - en_at
+        en = 1.2 if after >= 0 else 0.0
+        tone = amplitude(after) if after >= 0 else 0.0
+        out = offset(t) + tone * math.sin(2 * math.pi * enable_post.TONE_HZ * t + 0.3)
+        ready = 1.2 if ready_at is not None and after >= ready_at else 0.0
+        pre_high = pre_rise is not None and after >= pre_rise and (pre_fall is None or after < pre_fall)
+        rows.append(f"{t:.9e} {en:.4f} {out:.9e} {ready:.4f} {1.2 if pre_high else 0.0:.4f} "
+                    f"{pbias(after):.9e} {ref(after):.9e}")
+    return "\n".join(rows) + "\n"
+
+
+def exponential(tau):
+    return lambda t: SETTLED * (1 - math.exp(-max(t, 0.0) / tau))
+
+
+def write_run(folder, before, after, log=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.log").write_text(log if log is not None else run_log())
+    if before is not None:
+        (folder / "enable_before.txt").write_text(before)
+    if after is not None:
+        (folder / "enable_after.txt").write_text(after)
+    return folder
+
+
+def figures_of(folder):
+    lines, notes = enable_post.summary(enable_post.measure(folder))
+    return dict(lines), notes
+
+
+# ---------------------------------------------------------------- settling
+def test_exponential_settles_at_hand_calculated_time(tmp_path):
+    # 1 - exp(-t/tau) = 10^(-1/20) at t = tau ln(1 / (1 - 10^(-1/20))) = 2.2186 tau
+    tau = 50e-9
+    expected_ns = tau * math.log(1 / (1 - 10 ** (-1 / 20))) * 1e9
+    wave = waveform(exponential(tau))
+    figures, _ = figures_of(write_run(tmp_path, wave, wave))
+    assert expected_ns <= figures["t_on_ns"] <= expected_ns + PERIOD * 1e9 + 1e-6
+    assert figures["t_on_ns"] == pytest.approx(110.93, abs=1.5)
+
+
+def test_dc_ramp_does_not_read_as_amplitude(tmp_path):
+    # a 10 mV/ns ramp on RFOUT for the first 40 ns, the tone settled from EN
+    ramp = lambda t: 0.2 + 1e7 * min(max(t - EN_AT, 0.0), 40e-9)
+    wave = waveform(lambda t: SETTLED, offset=ramp)
+    figures, _ = figures_of(write_run(tmp_path, wave, wave))
+    assert figures["t_on_ns"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("ratio_db, settles", [(0.98, True), (1.02, False)])
+def test_band_edge_at_one_decibel(tmp_path, ratio_db, settles):
+    level = SETTLED * 10 ** (-ratio_db / 20)
+    wave = waveform(lambda t: level)
+    figures, notes = figures_of(write_run(tmp_path, wave, wave))
+    if settles:
+        assert figures["t_on_ns"] == pytest.approx(0.0, abs=1e-9)
+    else:
+        assert figures["t_on_ns"] == enable_post.WINDOW_NS
+        assert any("still outside" in note for note in notes)
+
+
+def test_later_phase_wins_in_both_orders(tmp_path):
+    fast = waveform(exponential(30e-9))
+    slow = waveform(exponential(60e-9))
+    one, _ = figures_of(write_run(tmp_path / "a", fast, slow))
+    two, _ = figures_of(write_run(tmp_path / "b", slow, fast))
+    assert one["t_on_ns"] == two["t_on_ns"]
+    assert one["t_on_ns"] == pytest.approx(one["t_on_after_ns"])
+    assert two["t_on_ns"] == pytest.approx(two["t_on_before_ns"])
+    assert one["t_on_before_ns"] < one["t_on_after_ns"]
+
+
+def test_never_settling_gives_window_and_a_note(tmp_path):
+    wave = waveform(exponential(2000e-9))
+    figures, notes = figures_of(write_run(tmp_path, wave, wave))
+    assert figures["t_on_ns"] == 1000.0
+    assert notes and all("phase" in note for note in notes)
+    completed = subprocess.run([sys.executable, str(ROOT / "benches/enable_post.py"), str(tmp_path)],
+                               capture_output=True, text=True)
+    assert completed.returncode == 0
+    assert "t_on_ns = 1000.0000" in completed.stdout
+    assert "still outside" in completed.stdout
+
+
+def test_last_excursion_counts_not_the_first_entry(tmp_path):
+    # settled from 20 ns, a 3 dB dip between 200 and 210 ns
+    def dip(t):
+        if t < 20e-9:
+            return 0.0
+        return SETTLED * (0.7 if 200e-9 <= t < 210e-9 else 1.0)
+    wave = waveform(dip)
+    figures, _ = figures_of(write_run(tmp_path, wave, wave))
+    assert 210 <= figures["t_on_ns"] <= 210 + 2 * PERIOD * 1e9
+
+
+# ---------------------------------------------------------------- other figures
+def test_ready_reference_and_precharge(tmp_path):
+    ref = lambda t: REF * (1.5 if t < 30e-9 else 1.0)
+    pbias = lambda t: PBIAS + (2e-3 if t < 150e-9 else 0.0)
+    before = waveform(exponential(40e-9), ready_at=320e-9, pre=(0.0, 100e-9), ref=ref, pbias=pbias)
+    after = waveform(exponential(40e-9), ready_at=340e-9, pre=(0.0, 120e-9), ref=ref, pbias=pbias)
+    figures, notes = figures_of(write_run(tmp_path, before, after))
+    step_ns = STEP * 1e9
+    assert figures["t_ready_before_ns"] == pytest.approx(320, abs=step_ns)
+    assert figures["t_ready_after_ns"] == pytest.approx(340, abs=step_ns)
+    assert figures["t_ready_ns"] == pytest.approx(320, abs=step_ns)
+    assert figures["ready_margin_ns"] == pytest.approx(320 - figures["t_on_ns"], abs=step_ns)
+    assert figures["pre_width_before_ns"] == pytest.approx(100, abs=step_ns)
+    assert figures["pre_width_after_ns"] == pytest.approx(120, abs=step_ns)
+    assert figures["pre_residue_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["ref_start_ns"] == pytest.approx(30, abs=step_ns)
+    assert notes == []
+
+
+@pytest.mark.parametrize("excess, inside", [(0.019, True), (0.021, False)])
+def test_reference_band_edge(tmp_path, excess, inside):
+    wave = waveform(exponential(40e-9), ref=lambda t: REF * (1 + excess))
+    figures, notes = figures_of(write_run(tmp_path, wave, wave))
+    if inside:
+        assert figures["ref_start_ns"] == pytest.approx(0.0, abs=STEP * 1e9)
+    else:
+        assert figures["ref_start_ns"] == 1000.0
+        assert any("reference" in note for note in notes)
+
+
+def test_reference_kick_after_pre_is_not_start_up(tmp_path):
+    ref = lambda t: REF * (1.5 if t < 30e-9 or 100e-9 <= t < 110e-9 else 1.0)
+    wave = waveform(exponential(40e-9), ready_at=320e-9, pre=(0.0, 100e-9), ref=ref)
+    figures, _ = figures_of(write_run(tmp_path, wave, wave))
+    assert figures["ref_start_ns"] == pytest.approx(30, abs=STEP * 1e9)
+    stuck = waveform(exponential(40e-9), ready_at=320e-9, ref=ref)
+    figures, _ = figures_of(write_run(tmp_path / "stuck", stuck, stuck))
+    assert figures["ref_start_ns"] == pytest.approx(110, abs=STEP * 1e9)
+
+
+def test_stuck_precharge_gives_no_residue(tmp_path):
+    wave = waveform(exponential(40e-9), ready_at=320e-9)
+    figures, notes = figures_of(write_run(tmp_path, wave, wave))
+    assert figures["pre_width_before_ns"] == 0.0
+    assert "pre_residue_mv" not in figures
+    assert any("PRE did not pulse" in note for note in notes)
+
+
+def test_ready_never_rising_is_noted(tmp_path):
+    wave = waveform(exponential(40e-9))
+    figures, notes = figures_of(write_run(tmp_path, wave, wave))
+    assert figures["t_ready_ns"] == 1000.0
+    assert any("READY never rose" in note for note in notes)
+
+
+# ---------------------------------------------------------------- bad inputs
+def good(tmp_path):
+    return waveform(exponential(40e-9))
+
+
+@pytest.mark.parametrize("case", ["missing", "empty", "garbled", "short_row", "no_column",
+                                  "short_window", "sparse", "backwards", "nan"])
+def test_bad_waveform_fails(tmp_path, case):
+    wave = good(tmp_path)
+    lines = wave.splitlines()
+    if case == "missing":
+        wave = None
+    elif case == "empty":
+        wave = ""
+    elif case == "garbled":
+        lines[500] = lines[500].replace("e-", "x-", 1)
+        wave = "\n".join(lines)
+    elif case == "short_row":
+        lines[500] = " ".join(lines[500].split()[:-1])
+        wave = "\n".join(lines)
+    elif case == "no_column":
+        lines[0] = lines[0].replace("v(READY)", "v(READY_N)")
+        wave = "\n".join(lines)
+    elif case == "short_window":
+        wave = waveform(exponential(40e-9), end=EN_AT + 900e-9)
+    elif case == "sparse":
+        wave = "\n".join(lines[:1] + lines[1::40])
+    elif case == "backwards":
+        lines[500], lines[501] = lines[501], lines[500]
+        wave = "\n".join(lines)
+    elif case == "nan":
+        fields = lines[500].split()
+        fields[2] = "nan"
+        lines[500] = " ".join(fields)
+        wave = "\n".join(lines)
+    folder = write_run(tmp_path, good(tmp_path), wave)
+    with pytest.raises(enable_post.PostError):
+        enable_post.measure(folder)
+    completed = subprocess.run([sys.executable, str(ROOT / "benches/enable_post.py"), str(folder)],
+                               capture_output=True, text=True)
+    assert completed.returncode != 0
+    assert "t_on_ns" not in completed.stdout
+
+
+@pytest.mark.parametrize("log", ["", "settled_mv = 3.0e+01\npbias_final_v = 0.48\n",
+                                 "settled_mv = abc\npbias_final_v = 0.48\nref_final_v = 0.09\n",
+                                 "settled_mv = 0\npbias_final_v = 0.48\nref_final_v = 0.09\n"])
+def test_bad_run_log_fails(tmp_path, log):
+    wave = good(tmp_path)
+    folder = write_run(tmp_path, wave, wave, log=log)
+    with pytest.raises(enable_post.PostError):
+        enable_post.measure(folder)
+
+
+def test_no_en_edge_fails(tmp_path):
+    wave = waveform(exponential(40e-9), en_at=2e-6, end=1.1e-6)
+    folder = write_run(tmp_path, wave, wave)
+    with pytest.raises(enable_post.PostError, match="EN never rises"):
+        enable_post.measure(folder)
+
+
+def test_no_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert enable_post.main(["enable_post.py"]) == 2
+
+
+# ---------------------------------------------------------------- long run
+DECK = """* enable
+foreach phase before after
+  tran 10p 1.07u 0 100p
+  meas tran temp_tran_c avg v(lna_temp) from=0 to=1.07u
+end
+"""
+
+
+def test_long_deck_lengthens_window_and_keeps_one_phase():
+    text = enable_long.long_deck(DECK)
+    assert "tran 10p 10.07u 0 100p" in text
+    assert "to=10.07u" in text
+    assert "foreach phase before\n" in text
+    assert "1.07u" not in text
+
+
+@pytest.mark.parametrize("broken", [DECK.replace("1.07u 0", "2u 0"), DECK.replace("before after", "after"),
+                                    DECK + "  tran 10p 1.07u 0 100p\n"])
+def test_long_deck_refuses_an_unknown_deck(broken):
+    with pytest.raises(enable_long.LongRunError):
+        enable_long.long_deck(broken)
+
+
+def test_long_run_analysis_against_hand_values(tmp_path):
+    # settles to 0.5 dB above the AC amplitude with tau = 40 ns
+    level = SETTLED * 10 ** (0.5 / 20)
+    wave = waveform(lambda t: level * (1 - math.exp(-max(t, 0.0) / 40e-9)), end=EN_AT + 2.2e-6)
+    (tmp_path / "enable_before.txt").write_text(wave)
+    (tmp_path / "run.log").write_text(run_log() + "temp_c = 27\n")
+    figures = enable_long.analyse(tmp_path, window_us=2.0)
+    assert figures["difference_db"] == pytest.approx(0.5, abs=0.01)
+    # against the AC amplitude the band is entered at 1 - exp(-t/tau) = 10^(-1.5/20)
+    assert figures["t_on_ac_ns"] == pytest.approx(40 * math.log(1 / (1 - 10 ** (-1.5 / 20))), abs=1.5)
+    assert figures["t_on_long_ns"] == pytest.approx(40 * math.log(1 / (1 - 10 ** (-1 / 20))), abs=1.5)

@@ -14,8 +14,9 @@ generator or cell of the kit is called or copied.
 ## 1. Set-up
 
 The machine needs the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`),
-Magic, Netgen, ngspice, KLayout, tclsh, Python 3 and the sign-off command
-`signoff`. `signoff` is a tool the project needs but does not contain. It
+Magic, Netgen, ngspice with its XSPICE code models and `vlnggen` script,
+Verilator, Icarus Verilog, g++, KLayout, tclsh, Python 3 and the sign-off
+command `signoff`. `signoff` is a tool the project needs but does not contain. It
 judges the built views, and only a run whose last line is `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means that every failing item is on
 `signoff/pending`.
@@ -27,7 +28,10 @@ The two set-up commands are listed below.
 | `make` | builds every view and signs off both configurations |
 | `make check` | builds, runs the unit tests (pytest) and then the same sign-off |
 
-`make build` (with `make layout` and `make netlist`) only builds. Built
+`make build` (with `make layout`, `make netlist` and `make cosim`) only
+builds. `make cosim` compiles the sequencer with Verilator into
+`build/cosim/sequencer.so` for ngspice's d_cosim, and `make rtltest` runs
+its Icarus testbench (also part of the unit tests). Built
 files go to `build/`. `make sizing PYTHON=...` reruns the sizing study of
 the block (tens of minutes of ngspice, not part of CI) and rewrites its
 committed records and `design/lna_params.tcl`. CI runs `.ci/run`, which installs the packages,
@@ -41,13 +45,14 @@ runs `make check` with an empty HOME and prints the open items.
 | `netlist/` | schematic netlists and the scripts that type them out |
 | `design/` | the block's device sizes, written by the sizing study |
 | `sizing/` | the sizing, reference, power-switch and bias studies and their records |
-| `benches/` | ngspice benches of the block for `signoff` |
+| `rtl/` | the enable sequencer in Verilog and its testbench (`rtl/tb/`) |
+| `benches/` | ngspice benches of the block for `signoff`, and their post scripts |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | unit tests, their inputs (`cases/`) and fault patches |
 | `doc/` | library manual and design review |
 
-The library manual is `doc/library.rst`, and the sizing report
-`doc/sizing.rst`.
+The library manual is `doc/library.rst`, the sizing report
+`doc/sizing.rst`, and the sequencer and enable report `doc/enable.rst`.
 
 ## 3. Block ports
 
@@ -60,3 +65,16 @@ The block `lna` has the ports below, in this order.
 | PWR_N | power switch, low to turn the block on |
 | PRE | bias pre-charge, high for the pre-charge pulse |
 | TRIM0 to TRIM5 | reference trim code TRIM[5:0], static, searched once at 27 C and 1.20 V |
+
+The sequencer `sequencer` (rtl/sequencer.v) has the ports below.
+
+| Port | Use |
+|---|---|
+| CLK | 50 MHz clock |
+| RST_N | asynchronous reset, low holds the block off |
+| EN | enable, asynchronous to CLK |
+| PWR_N | low while EN is high and RST_N is high, without waiting for CLK |
+| PRE | high from EN's rise to the N_PRE-th (5th) clock edge after the first edge that sees EN |
+| READY | high from the N_READY-th (16th) such edge |
+
+A falling EN, or RST_N going low, ends PRE and READY at once.
