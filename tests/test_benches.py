@@ -38,8 +38,11 @@ def run(bench, corner, tmp_path, target_ma=2.0, params="", include=None):
     return out, values
 
 
-def current_ma(code, temp=27.0):
-    return 2.0 * (0.9 + 0.2 * code / 63) + 10e-3 * (temp - 27)
+STEP_MA = 2.0 * 0.2 / 63
+
+
+def current_ma(code, temp=27.0, dnl=0.0):
+    return 2.0 * (0.9 + 0.2 * code / 63) + 10e-3 * (temp - 27) + (dnl * STEP_MA if code >= 32 else 0.0)
 
 
 # ---------------------------------------------------------------- trim search
@@ -65,6 +68,57 @@ def test_target_just_inside_picks_an_inner_code(tmp_path):
     out, v = run("supply", "tt", tmp_path, target_ma=current_ma(62))
     assert v["trim_code"] == 62
     assert v["trim_at_end"] == 0
+
+
+@pytest.mark.parametrize("fraction, expected", [(0.4, 20), (0.6, 21)])
+def test_search_keeps_the_nearer_of_two_codes(tmp_path, fraction, expected):
+    out, v = run("supply", "tt", tmp_path, target_ma=current_ma(20) + fraction * STEP_MA)
+    assert v["trim_code"] == expected
+    assert v["trim_miss"] * current_ma(20) == pytest.approx(min(fraction, 1 - fraction) * STEP_MA, rel=0.05)
+
+
+@pytest.mark.parametrize("target_code", [31, 32])
+def test_search_across_the_top_bit(tmp_path, target_code):
+    out, v = run("supply", "tt", tmp_path, target_ma=current_ma(target_code))
+    assert v["trim_code"] == target_code
+
+
+def test_target_just_below_the_lowest_code_stops_at_zero(tmp_path):
+    out, v = run("supply", "tt", tmp_path, target_ma=current_ma(0) * 0.995)
+    assert out.returncode == 0, out.stdout[-2000:]
+    assert v["trim_code"] == 0
+    assert v["trim_at_end"] == 1
+
+
+@pytest.mark.parametrize("dnl, target, allowed", [
+    # the current drops 10 steps at code 32: codes above it repeat lower currents
+    (-10.0, 26.0, 0.5),
+    # the current jumps 10 steps at code 32: the target lies in the gap
+    (10.0, 36.0, None),
+])
+def test_search_with_a_step_at_the_top_bit(tmp_path, dnl, target, allowed):
+    target_ma = current_ma(0) + target * STEP_MA
+    out, v = run("supply", "tt", tmp_path, target_ma=target_ma, params=f".param fake_dnl={dnl}")
+    assert out.returncode == 0, out.stdout[-2000:]
+    misses = [abs(current_ma(code, dnl=dnl) - target_ma) for code in range(64)]
+    chosen = abs(current_ma(int(v["trim_code"]), dnl=dnl) - target_ma)
+    if allowed is not None:
+        assert chosen <= allowed * STEP_MA + 1e-9
+    else:
+        assert chosen == pytest.approx(min(misses))
+
+
+def test_search_costs_bits_plus_two_operating_points(tmp_path):
+    out, v = run("supply", "tt", tmp_path)
+    # one reset per trial, two for the candidates, one after the search, one in the bench
+    assert 0 < out.stdout.count("Reset re-loads circuit") <= 6 + 2 + 1 + 1
+
+
+def test_every_code_far_above_the_target_fails(tmp_path):
+    out, v = run("supply", "tt", tmp_path, target_ma=1.5)
+    assert out.returncode != 0
+    assert "trim search failed" in out.stdout
+    assert "idd_on_ma" not in v
 
 
 def test_every_code_far_below_the_target_fails(tmp_path):
