@@ -492,8 +492,8 @@ set lna_params {
         {i2p0 {pre_d pre_n VDDI VDDI} pfet_01v8 {w 2 l 0.15}}
         {sbn0 {mg PRE PBIAS VSS} nfet_01v8_lvt {w 5 l 0.15}}
         {sbn1 {mg PRE PBIAS VSS} nfet_01v8_lvt {w 5 l 0.15}}
-        {sbp0 {mg pre_n PBIAS VDDI} pfet_01v8 {w 5 l 0.15}}
-        {sbp1 {mg pre_n PBIAS VDDI} pfet_01v8 {w 5 l 0.15}}
+        {sbp0 {mg pre_n PBIAS VDDI} pfet_01v8_lvt {w 5 l 0.35}}
+        {sbp1 {mg pre_n PBIAS VDDI} pfet_01v8_lvt {w 5 l 0.35}}
         {sbd0 {PBIAS pre_n PBIAS VSS} nfet_01v8_lvt {w 5 l 0.15}}
         {mr0 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
         {mr1 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}

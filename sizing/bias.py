@@ -59,11 +59,16 @@ STAGE = {
 # the switch across RB carries the pre-charge into PBIAS. Both open on PRE
 # and PRE_N, and the replica's current stops one inverter later on PRE_D.
 # The dummy on PBIAS takes back most of the charge of the RB switch's nfet.
+# The RB switch's pfet is lvt: at ff and -20 C the filter node sits near
+# 0.58 V, where a standard pfet is off and the nfet has about 0.1 V of
+# overdrive, and with PRE at 1.20 V the node was still 105 mV high at the
+# end of PRE in the enable bench. An lvt pfet in the replica switch as
+# well leaks 0.56 mV into PBIAS at ff_hot, so that one stays standard.
 # The VCAS tap switch is a long lvt device because a standard one cannot
 # close at ss and -20 C, and a short lvt one leaks 3 mV into VCAS at ff_hot.
 SWITCHES = {
     "rb_n":     {"device": "nfet_01v8_lvt", "w": 5.0, "l": 0.15, "fingers": 2},
-    "rb_p":     {"device": "pfet_01v8",     "w": 5.0, "l": 0.15, "fingers": 2},
+    "rb_p":     {"device": "pfet_01v8_lvt", "w": 5.0, "l": 0.35, "fingers": 2},
     "rb_dummy": {"device": "nfet_01v8_lvt", "w": 5.0, "l": 0.15, "fingers": 1},
     "rep_n":    {"device": "nfet_01v8_lvt", "w": 5.0, "l": 0.15, "fingers": 4},
     "rep_p":    {"device": "pfet_01v8",     "w": 5.0, "l": 0.15, "fingers": 2},
