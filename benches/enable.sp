@@ -50,8 +50,9 @@ option numdgt=7
 op
 let temp_c = v(lna_temp)
 let pbias_final_v = v(xdut.PBIAS)
+let vddi_final_v = v(xdut.VDDI)
 let ref_final_v = v(xdut.xbias.ref_s)
-print temp_c pbias_final_v ref_final_v
+print temp_c pbias_final_v vddi_final_v ref_final_v
 ac lin 1 0.7e9 0.7e9
 let settled_mv = mag(v(RFOUT)) * 1e3
 print settled_mv
@@ -68,7 +69,7 @@ foreach phase before after
   reset
   tran 10p 1.07u 0 100p
   meas tran temp_tran_c avg v(lna_temp) from=0 to=1.07u
-  wrdata enable_{$phase}.txt v(EN) v(RFOUT) v(READY) v(PRE) v(xdut.PBIAS) v(xdut.xbias.ref_s)
+  wrdata enable_{$phase}.txt v(EN) v(RFOUT) v(READY) v(PRE) v(xdut.PBIAS) v(xdut.VDDI) v(xdut.xbias.ref_s)
 end
 .endc
 .end

@@ -28,6 +28,7 @@ COLUMNS = {
     "ready": "v(ready)",
     "pre":   "v(pre)",
     "pbias": "v(xdut.pbias)",
+    "vddi":  "v(xdut.vddi)",
     "ref":   "v(xdut.xbias.ref_s)",
 }
 
@@ -201,7 +202,7 @@ def value_at(times, values, when):
 
 
 # ---------------------------------------------------------------- phases
-def measure_phase(columns, settled_v, pbias_final, ref_final):
+def measure_phase(columns, settled_v, bias_final, ref_final):
     times = columns["time"]
     period = 1 / TONE_HZ
     count = round(WINDOW_NS * 1e-9 / period)
@@ -253,8 +254,11 @@ def measure_phase(columns, settled_v, pbias_final, ref_final):
         notes.append("PRE did not pulse, so no residue at its end")
     else:
         figures["pre_width_ns"] = (pre_fall - pre_rise) * 1e9
-        residue = value_at(times, columns["pbias"], pre_fall) - pbias_final
-        figures["pre_residue_mv"] = residue * 1e3
+        # CB and M3's source sit on VDDI, which rises by the replica's
+        # drop in the header when PRE falls, so the filter node is judged
+        # against VDDI.
+        bias = value_at(times, columns["vddi"], pre_fall) - value_at(times, columns["pbias"], pre_fall)
+        figures["pre_residue_mv"] = (bias_final - bias) * 1e3
     return figures, notes
 
 
@@ -264,13 +268,13 @@ def measure(folder):
     if not log.is_file():
         raise PostError("run.log is missing")
     printed = read_prints(log.read_text(errors="replace"),
-                          ("settled_mv", "pbias_final_v", "ref_final_v"))
+                          ("settled_mv", "pbias_final_v", "vddi_final_v", "ref_final_v"))
     settled_v = printed["settled_mv"] * 1e-3
+    bias_final = printed["vddi_final_v"] - printed["pbias_final_v"]
     phases = {}
     for phase in PHASES:
         columns = read_waveform(folder / f"enable_{phase}.txt")
-        phases[phase] = measure_phase(columns, settled_v, printed["pbias_final_v"],
-                                      printed["ref_final_v"])
+        phases[phase] = measure_phase(columns, settled_v, bias_final, printed["ref_final_v"])
     return phases
 
 

@@ -20,17 +20,19 @@ STEP     = PERIOD / 30
 EN_AT    = 60e-9
 SETTLED  = 30e-3
 PBIAS    = 0.48
+VDDI     = 1.18
 REF      = 0.09
-HEADER   = "time v(EN) v(RFOUT) v(READY) v(PRE) v(xdut.PBIAS) v(xdut.xbias.ref_s)"
+HEADER   = "time v(EN) v(RFOUT) v(READY) v(PRE) v(xdut.PBIAS) v(xdut.VDDI) v(xdut.xbias.ref_s)"
 
 
-def run_log(settled_mv=SETTLED * 1e3, pbias=PBIAS, ref=REF):
+def run_log(settled_mv=SETTLED * 1e3, pbias=PBIAS, ref=REF, vddi=VDDI):
     return (f"trim_code = 4.6e+01\nsettled_mv = {settled_mv:.7e}\n"
-            f"pbias_final_v = {pbias:.7e}\nref_final_v = {ref:.7e}\n")
+            f"pbias_final_v = {pbias:.7e}\nvddi_final_v = {vddi:.7e}\nref_final_v = {ref:.7e}\n")
 
 
 def waveform(amplitude, en_at=EN_AT, end=None, ready_at=None, pre=(None, None),
-             pbias=lambda t: PBIAS, ref=lambda t: REF, offset=lambda t: 0.6):
+             pbias=lambda t: PBIAS, ref=lambda t: REF, offset=lambda t: 0.6,
+             vddi=lambda t: VDDI):
     """Rows of a bench waveform; amplitude(t) is the tone amplitude t after EN."""
     end = end if end is not None else en_at + 1000e-9 + 5e-9
     rows = [HEADER]
@@ -45,7 +47,7 @@ def waveform(amplitude, en_at=EN_AT, end=None, ready_at=None, pre=(None, None),
         ready = 1.2 if ready_at is not None and after >= ready_at else 0.0
         pre_high = pre_rise is not None and after >= pre_rise and (pre_fall is None or after < pre_fall)
         rows.append(f"{t:.9e} {en:.4f} {out:.9e} {ready:.4f} {1.2 if pre_high else 0.0:.4f} "
-                    f"{pbias(after):.9e} {ref(after):.9e}")
+                    f"{pbias(after):.9e} {vddi(after):.9e} {ref(after):.9e}")
     return "\n".join(rows) + "\n"
 
 
@@ -152,6 +154,16 @@ def test_ready_reference_and_precharge(tmp_path):
     assert notes == []
 
 
+def test_residue_is_taken_against_vddi(tmp_path):
+    # the replica's drop in the header holds VDDI 4 mV low during PRE, and
+    # the filter node follows it through CB: no residue in M3's gate drive
+    vddi = lambda t: VDDI - (4e-3 if t < 101e-9 else 0.0)
+    pbias = lambda t: PBIAS - (4e-3 if t < 101e-9 else 0.0) + (1e-3 if t < 101e-9 else 0.0)
+    wave = waveform(exponential(40e-9), ready_at=320e-9, pre=(0.0, 100e-9), vddi=vddi, pbias=pbias)
+    figures, _ = figures_of(write_run(tmp_path, wave, wave))
+    assert figures["pre_residue_before_mv"] == pytest.approx(1.0, abs=1e-6)
+
+
 @pytest.mark.parametrize("excess, inside", [(0.019, True), (0.021, False)])
 def test_reference_band_edge(tmp_path, excess, inside):
     wave = waveform(exponential(40e-9), ref=lambda t: REF * (1 + excess))
@@ -233,8 +245,9 @@ def test_bad_waveform_fails(tmp_path, case):
 
 
 @pytest.mark.parametrize("log", ["", "settled_mv = 3.0e+01\npbias_final_v = 0.48\n",
-                                 "settled_mv = abc\npbias_final_v = 0.48\nref_final_v = 0.09\n",
-                                 "settled_mv = 0\npbias_final_v = 0.48\nref_final_v = 0.09\n"])
+                                 "settled_mv = 30\npbias_final_v = 0.48\nref_final_v = 0.09\n",
+                                 "settled_mv = abc\npbias_final_v = 0.48\nvddi_final_v = 1.18\nref_final_v = 0.09\n",
+                                 "settled_mv = 0\npbias_final_v = 0.48\nvddi_final_v = 1.18\nref_final_v = 0.09\n"])
 def test_bad_run_log_fails(tmp_path, log):
     wave = good(tmp_path)
     folder = write_run(tmp_path, wave, wave, log=log)

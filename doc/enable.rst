@@ -1,0 +1,225 @@
+=========================================
+Enable sequencer and enable time
+=========================================
+
+1. Sequencer
+============
+
+The sequencer (``rtl/sequencer.v``) turns the block on from the wake-up
+timer's EN. It drives the header through PWR_N at once, holds the bias
+pre-charge PRE for a counted number of clock edges, and raises READY when
+the gain is there. Its ports are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - 50 MHz clock of the receiver's timing domain
+   * - RST_N
+     - input
+     - asynchronous reset, active low; holds PWR_N high and PRE and
+       READY low
+   * - EN
+     - input
+     - enable, asynchronous to CLK
+   * - PWR_N
+     - output
+     - low while EN and RST_N are high, without a clock edge
+   * - PRE
+     - output
+     - high from the rising edge of EN to the N_PRE-th clock edge after
+       the first edge that sees EN high
+   * - READY
+     - output
+     - high from the N_READY-th clock edge after the first edge that sees
+       EN high
+
+The parameters are N_PRE = 5 and N_READY = 16, so PRE lasts 100 to 120 ns
+and READY rises 320 to 340 ns after EN, depending on where EN falls in the
+clock period. A falling EN, or RST_N going low, raises PWR_N and clears
+PRE and READY at once. An EN pulse shorter than the pre-charge therefore
+ends the pre-charge with it, and the next enable starts from a cleared
+count.
+
+EN clears the counter through the flops' asynchronous reset, and the
+outputs are gated with EN and RST_N as well, so that they are defined
+before the first clock edge. EN is not synchronised. An edge that comes
+within the flops' recovery time of EN's rise either counts as the first
+edge or leaves that to the next one, and both cases lie in the two phases
+that the enable bench runs. The model is synthesizable, and Verilator
+lints it without warnings.
+
+1.1 Testbench
+-------------
+
+``rtl/tb/sequencer_tb.v`` runs under Icarus Verilog and exits non-zero on
+any mismatch. It checks the outputs just before and just after each
+expected edge for EN 0.1 ns before and 0.1 ns after a clock edge, an enable
+repeated after a disable, a 5 ns pulse and a pulse of N_PRE - 2 periods,
+reset held over N_READY edges with EN high, reset applied during PRE and
+during READY, and the number of PRE pulses. ``tests/test_sequencer.py``
+runs it with the default parameters and with N_PRE = 3 and N_READY = 7,
+and applies the stuck_precharge patch to a copy to show that the bench
+fails on it. ``make rtltest`` runs the default case on its own.
+
+2. Enable bench
+===============
+
+2.1 Set-up
+----------
+
+``benches/enable.sp`` holds the block with 200 fF on RFOUT and a 50 ohm
+source of a -40 dBm tone at 0.7 GHz. The sequencer runs in ngspice's
+d_cosim from the Verilator library that ``make cosim`` builds, with a
+50 MHz clock made by a digital oscillator. A clock from an analog pulse
+source through an adc_bridge stopped the transient at one of its edges
+(timestep too small), so the clock stays in the digital domain. The
+sequencer's outputs switch between 0 and the corner's VDD, because its
+logic is supplied from the same rail.
+
+The bench runs in three stages.
+
+1. The trim search of ``netlist/lna_trim.inc`` at 27 C and 1.20 V, with
+   PWR_N and PRE held low by the bench (the sequencer's outputs are
+   multiplied by a parameter that is 0 here). The bench prints the code,
+   which must equal the supply bench's at the same process corner
+   (review case T3).
+2. The operating point and an AC run at 0.7 GHz with the block on and PRE
+   low. They give the settled output amplitude and the final values of
+   the filter node and of the reference.
+3. Two transients of 1.07 us, with EN crossing 0.1 ns before and then
+   0.1 ns after the clock edge at 60 ns, PWR_N and PRE released to the
+   sequencer, and VDDI starting at 0 V. The reference is supplied from
+   VDDI, so it starts up inside each transient.
+
+2.2 Measurement
+---------------
+
+``benches/enable_post.py`` reads each transient's waveform. It fits an
+offset, a slope and the tone to every RF period from EN on, so that the
+output's DC settling does not read as amplitude. t_on is the end of the
+last period whose amplitude lies more than 1 dB from the AC amplitude, and
+t_on_ns is the later of the two phases. When the last period of the 1 us
+window is still outside, the phase gets 1000 ns and the run log says so.
+
+The script prints the figures in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Figure
+     - Meaning
+   * - t_on_ns
+     - the later phase's enable time (rows t_enable and t_enable_cold)
+   * - t_ready_ns
+     - READY's rise after EN, the earlier phase
+   * - ready_margin_ns
+     - t_ready_ns minus t_on_ns (own row ready_after_gain, 0 or more)
+   * - ref_start_ns
+     - last time before PRE falls at which the reference's resistor node
+       lies more than 2 % from its final value, the later phase
+   * - pre_residue_mv
+     - the filter node's distance from its final value when PRE falls,
+       taken against VDDI, the larger phase (stretch row
+       precharge_target, 3 mV)
+   * - \*_before_\*, \*_after_\*
+     - each phase's own figures, with PRE's width
+
+The reference's resistor node is judged only up to the end of PRE: the
+replica's removal moves the reference by about 3 % for some 15 ns, which
+the envelope measure already sees. The filter node is judged against
+VDDI, because CB and M3's source sit on VDDI, and VDDI lies a few
+millivolts lower during PRE while the replica's 0.5 mA passes through the
+header. Taken against ground, the node read about 3 mV low at tt when PRE
+fell, while M3's gate drive was within a fraction of a millivolt.
+
+``tests/test_enable_post.py`` checks the script on synthetic waveforms: an
+exponential envelope settling at the hand-calculated 2.219 time constants,
+a DC ramp that must not read as amplitude, levels of 0.98 dB and 1.02 dB,
+two phases with unequal times in both orders, an envelope that never
+settles, a late excursion, and missing, empty, garbled, short or sparse
+waveform files and run logs, which must fail.
+
+2.3 Time step
+-------------
+
+The transient's largest step is 100 ps, 14 points per RF period. Three
+runs of the tt deck with the code held at 46 and EN after the clock edge,
+at largest steps of 20, 50 and 100 ps, gave the same t_on (60.0 ns) and a
+final amplitude of -0.061, -0.054 and -0.081 dB from the AC amplitude.
+One transient takes about 3.5 minutes at 100 ps on this machine.
+
+3. Results
+==========
+
+3.1 Every corner
+----------------
+
+.. include:: enable/corners.rst
+
+3.2 Settled amplitude against a long transient
+----------------------------------------------
+
+The settled amplitude is taken from the AC run. It is compared once, at
+tt and outside CI, with the mean envelope over the last microsecond of a
+10 us transient (review case R6, ``benches/enable_long.py``).
+
+.. include:: enable/long_run.rst
+
+3.3 Stuck pre-charge
+--------------------
+
+The stuck_precharge fault (``tests/faults/stuck_precharge.patch``) holds PRE
+low in the sequencer, and its entry rebuilds the d_cosim library with
+``make cosim``. Without the replica the filter node settles through RB CB
+alone. In a run of the tt deck with the patched library, the envelope was
+still 22.9 dB below its settled value at the end of the window, so t_on_ns
+was 1000 ns.
+
+4. Changes made from the bench
+==============================
+
+4.1 Switch across RB
+--------------------
+
+The first enable runs drove PRE to 1.20 V at every corner. At ff and
+-20 C the filter node was still 105 mV above its final value when PRE
+fell, and the envelope was 1.5 to 1.9 dB low at the end of the window, so
+t_on_ns was 1000 ns. The node sits near 0.58 V there, where the RB switch's
+standard pfet does not conduct and its nfet has about 0.1 V of overdrive.
+With PRE at the corner's 1.26 V the node came within 2 mV, so the design
+stood on 60 mV of gate drive. These runs were made with the sign-off
+command's enable decks at ff_cold and at ff_hot at -20 C, and with the
+ff_cold deck run again with the code held at 23.
+
+The RB switch's pfet is now pfet_01v8_lvt, two fingers of 5 by 0.35 um.
+With it, and PRE still at 1.20 V, the filter node at ff and -20 C lay
+within 0.5 mV of its final value when PRE fell (the same held-code deck).
+The bias study (``sizing/bias.py``, ``sizing/bias_results.toml``) meets
+every one of its budgets at every corner with this switch, including M3's
+current at 100 ns at ff and 85 C, which was 1.10 % against 1 % before and
+is 0.91 % now. An lvt pfet in the replica switch as well also pre-charged
+the node, but leaked 0.56 mV into PBIAS at ff_hot against the study's
+0.5 mV budget, so that switch keeps its standard pfet. The bench now
+drives PRE and PWR_N to the corner's VDD.
+
+4.2 Trim search
+---------------
+
+Each bench's search used to read all 64 codes, about 64 operating points
+of the whole block, which took 3 to 5 minutes of every run. The enable
+bench adds 12 runs to a sign-off (the four corners for t_enable, again at
+-20 C for t_enable_cold, and again for the stuck_precharge fault), each
+with two transients, so the search in ``netlist/lna_trim.inc``
+is now successive approximation from the top bit, followed by a reading of
+the code it ends on and of the one above, of which the nearer is kept.
+It costs 8 operating points. It relies on a supply current that rises
+with the code, and the neighbour check recovers from a single step of
+the wrong sign at the top bit (``tests/test_benches.py``: a 10-step drop
+and a 10-step jump at code 32 on the stand-in).
