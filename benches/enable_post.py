@@ -2,10 +2,7 @@
 # ------------------------------------------------------------------------
 # enable_post.py : enable time from the enable bench's waveforms
 # ------------------------------------------------------------------------
-# Reads run.log and enable_before.txt / enable_after.txt from SIGNOFF_DIR
-# (or the folder given as the only argument) and prints t_on_ns, t_ready_ns
-# and the pre-charge figures of each phase. Standard library only, so that
-# it runs under any python3 that signoff starts.
+# Standard library only: signoff starts it with whatever python3 it finds.
 
 import math
 import os
@@ -38,26 +35,29 @@ class PostError(Exception):
 
 
 # ---------------------------------------------------------------- inputs
-def read_prints(text, names):
+def read_prints(text, names, optional=(), source="run.log"):
     """Last printed `name = value` of each name; a missing or garbled one is an error."""
     values = {}
     for line in text.splitlines():
         match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
-        if match and match.group(1) in names:
+        if match and match.group(1) in (*names, *optional):
             try:
                 values[match.group(1)] = float(match.group(2))
             except ValueError:
-                raise PostError(f"garbled value for {match.group(1)}: {match.group(2)!r}") from None
+                raise PostError(f"{source}: garbled value for {match.group(1)}: "
+                                f"{match.group(2)!r}") from None
     for name in names:
         if name not in values:
-            raise PostError(f"run.log has no {name}")
-        if not math.isfinite(values[name]):
-            raise PostError(f"run.log has a non-finite {name}")
+            raise PostError(f"{source} has no {name}")
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise PostError(f"{source} has a non-finite {name}")
     return values
 
 
-def read_waveform(path):
+def read_waveform(path, keys=tuple(COLUMNS)):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    wanted_columns = {key: COLUMNS[key] for key in keys}
     path = Path(path)
     if not path.is_file():
         raise PostError(f"{path.name} is missing")
@@ -65,11 +65,10 @@ def read_waveform(path):
     if len(lines) < 2:
         raise PostError(f"{path.name} holds no samples")
     header = [name.lower() for name in lines[0]]
-    wanted = list(COLUMNS.values())
-    missing = [name for name in wanted if name not in header]
+    missing = [name for name in wanted_columns.values() if name not in header]
     if missing:
         raise PostError(f"{path.name} has no column {', '.join(missing)}")
-    columns = {key: [] for key in COLUMNS}
+    columns = {key: [] for key in wanted_columns}
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(header):
             raise PostError(f"{path.name} line {number}: {len(fields)} fields, {len(header)} expected")
@@ -79,7 +78,7 @@ def read_waveform(path):
             raise PostError(f"{path.name} line {number}: not a number") from None
         if not all(math.isfinite(value) for value in row):
             raise PostError(f"{path.name} line {number}: non-finite value")
-        for key, name in COLUMNS.items():
+        for key, name in wanted_columns.items():
             columns[key].append(row[header.index(name)])
     times = columns["time"]
     if any(later <= earlier for earlier, later in zip(times, times[1:])):

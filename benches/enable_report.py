@@ -8,12 +8,15 @@
 # process corner; a difference, or a missing or garbled figure, fails.
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import enable_post  # noqa: E402
+
 REPORT = ROOT / "doc/enable/corners.rst"
 
 RUN_FIGURES  = ("trim_code", "temp_c")
@@ -30,21 +33,10 @@ def printed(path, names, optional=()):
     """Last `name = value` of each name in a log; missing or garbled ones fail."""
     if not path.is_file():
         raise ReportError(f"{path} is missing")
-    values = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
-        if match and match.group(1) in (*names, *optional):
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise ReportError(f"{path}: garbled {match.group(1)}: {match.group(2)!r}") from None
-            if not math.isfinite(value):
-                raise ReportError(f"{path}: non-finite {match.group(1)}")
-            values[match.group(1)] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise ReportError(f"{path} has no {', '.join(missing)}")
-    return values
+    try:
+        return enable_post.read_prints(path.read_text(errors="replace"), names, optional, str(path))
+    except enable_post.PostError as error:
+        raise ReportError(str(error)) from None
 
 
 def process_corner(name):

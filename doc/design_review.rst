@@ -72,8 +72,15 @@ will add it where it does not exist yet.
      - PRE ends on the fifth clock edge after the first edge that sees EN,
        and a replica diode at ten times the reference current drives the
        filter node during PRE.
-     - Not built yet (step 4): enable bench at every corner with EN just
-       before and just after a clock edge.
+     - Enable bench (``benches/enable.sp``) on the schematic at every corner,
+       at 27 or 70 C and again at -20 C, with EN 0.1 ns before and 0.1 ns
+       after a clock edge, in the whole sign-off run of commit 7c8a9a2 on this machine
+       (``doc/enable.rst``, section 3.1): PRE lasts 100.1 and 119.9 ns,
+       the filter node lies within 1.9 mV of its final value (against
+       VDDI) when PRE falls, and the gain is within 1 dB after at most
+       67.1 ns (ss_hot at -20 C). The bench first found the node 105 mV
+       high at ff and -20 C with PRE at 1.20 V, and the RB switch's pfet
+       was changed to lvt (section 4.1).
    * - R6
      - With PRE stuck low the envelope settles only after 5 to 8 us, so a
        bench that fails its measure voids the run and the fault is not
@@ -82,8 +89,12 @@ will add it where it does not exist yet.
      - The enable bench runs a fixed 1 us window, takes the settled
        amplitude from the AC gain, and prints the window's length when
        the envelope never settles.
-     - Not built yet (step 4): stuck_precharge caught with t_on_ns above
-       300 ns, and one 10 us transient at tt outside CI.
+     - The stuck_precharge fault is caught by t_enable/schematic in
+       the whole sign-off run of commit 7c8a9a2 on this machine, with t_on_ns of 1000 ns printed at all
+       four corners. The AC-based settled amplitude lies 0.016 dB below
+       the mean envelope of a 10 us transient at tt, and t_on is 45.7 ns
+       against either (``benches/enable_long.py``, ``doc/enable.rst``,
+       section 3.2).
    * - R7
      - A planted fault's copy keeps the clean views in build/, so no fault
        would be caught.
@@ -91,8 +102,10 @@ will add it where it does not exist yet.
      - Build-only make targets (layout, netlist, later cosim and build),
        make check depending on build, and a build line in every fault
        entry.
-     - The make targets exist (step 1). The faults follow in steps 4 and
-       5, each shown caught by its named check in a whole sign-off run.
+     - Build-only targets ``layout``, ``netlist`` and ``cosim``, with
+       ``build`` making all three and ``make check`` depending on it.
+       halved_input (``make netlist``) and stuck_precharge (``make
+       cosim``) are each caught by their named check in the whole sign-off run of commit 7c8a9a2 on this machine; the layout faults follow in step 5.
    * - R8
      - Halving M1 lowers gm by only 7 to 29 %, so a design with margin may
        pass both rows with M1 halved.
@@ -109,8 +122,10 @@ will add it where it does not exist yet.
        where t_on lies between 240 and 300 ns.
      - low
      - N_READY is 16, and the enable bench prints t_ready_ns.
-     - Not built yet (step 4): enable bench showing t_on_ns no later than
-       t_ready_ns.
+     - READY rises 320.2 ns after EN before a clock edge and 340.0 ns after
+       EN just after one, at every corner, and at least 253 ns after the
+       later phase's t_on_ns (the whole sign-off run of commit 7c8a9a2 on this machine, own row
+       ready_after_gain, ``doc/enable.rst``, section 3.1).
    * - R10
      - A 38:1 mirror from a small reference device has 5 to 6.5 % current
        sigma, against a 5 % allowance.
@@ -133,7 +148,7 @@ will add it where it does not exist yet.
 ================
 
 A second reading of the plan raised the two cases below. Both hold for
-the plan, and neither part is built yet.
+the plan.
 
 .. list-table::
    :header-rows: 1
@@ -152,7 +167,10 @@ the plan, and neither part is built yet.
        t_enable_cold of ``signoff/lna.toml``, which includes ss at 1.14 V
        with high resistors and capacitors). The crossings study runs the
        enable bench at every crossing besides the shortest bench.
-     - Row t_enable_cold, pending until the enable bench exists (step 4).
+     - Row t_enable_cold on the schematic at -20 C at every corner, ss at
+       1.14 V with high resistors and capacitors among them: t_on_ns at
+       most 67.1 ns, at ss_hot at -20 C (the whole sign-off run of commit 7c8a9a2 on this machine). The
+       crossings study follows in step 7.
    * - S2
      - If a trim is added, a search at each corner gives a hot die a code
        of its own, which hides the over-current that the code chosen at
@@ -205,8 +223,13 @@ names what covers it now.
        current and lands steps away from the other benches' code.
      - The search runs with PWR_N and PRE held low, and every bench
        prints its code.
-     - The trim include ``netlist/lna_trim.inc`` in every bench; the
-       enable bench's code against the supply bench's follows in step 4.
+     - The enable bench holds PWR_N and PRE low by its own sources during
+       the search and prints its code. ``benches/enable_report.py`` fails
+       when that code differs from the supply bench's at the same process
+       corner; in the whole sign-off run of commit 7c8a9a2 on this machine both read 46, 62 and 23 at
+       tt, ss and ff (``doc/enable.rst``, section 3.1). A sweep of all 64
+       codes at the three process corners gives the same codes
+       (``benches/trim_sweep.py``, section 4.2).
    * - T4
      - Only the top cell had port labels, so no part could be checked on
        its own.
@@ -220,8 +243,12 @@ names what covers it now.
      - Reference start-up from VDDI at 0 V to within 2 % in 50 ns or less
        at every corner and code.
      - ``sizing/reference.py``: the chosen constant-gm reference starts in
-       at most 42 ns at every corner and code; the temperature-flat one
-       takes up to 116 ns and the resistor-defined one 68 ns.
+       at most 42 ns at every corner and code from an ideal 10 ns VDDI
+       ramp; the temperature-flat one takes up to 116 ns and the
+       resistor-defined one 68 ns. In the enable bench, counted from EN
+       through the header's turn-on, it starts in 37 to 49 ns at the four
+       corners and in 53.2 ns at ss_hot at -20 C, which misses the 50 ns
+       budget by 3 ns; t_on_ns there is 67.1 ns (the whole sign-off run of commit 7c8a9a2 on this machine).
    * - T6
      - The trim adds a block port.
      - The block has TRIM[5:0] (``TRIM0`` to ``TRIM5``), 6 bits for steps

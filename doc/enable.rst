@@ -136,8 +136,9 @@ replica's removal moves the reference by about 3 % for some 15 ns, which
 the envelope measure already sees. The filter node is judged against
 VDDI, because CB and M3's source sit on VDDI, and VDDI lies a few
 millivolts lower during PRE while the replica's 0.5 mA passes through the
-header. Taken against ground, the node read about 3 mV low at tt when PRE
-fell, while M3's gate drive was within a fraction of a millivolt.
+header. Taken against ground, the node read 3.1 mV low at tt when PRE fell
+(the whole sign-off run of commit 21d9eee), and taken against VDDI it lay
+0.06 mV from its final value (the run of section 3.1).
 
 ``tests/test_enable_post.py`` checks the script on synthetic waveforms: an
 exponential envelope settling at the hand-calculated 2.219 time constants,
@@ -161,7 +162,21 @@ One transient takes about 3.5 minutes at 100 ps on this machine.
 3.1 Every corner
 ----------------
 
+The table below gives each run of the enable bench in a whole sign-off
+run, with the code that the bench's search chose, each phase's t_on, the
+earlier READY, the later reference start-up, PRE's width in each phase
+and the filter node's residue against VDDI when PRE fell. It is written
+by ``benches/enable_report.py``, which also fails if a code differs from
+the supply bench's at the same process corner.
+
 .. include:: enable/corners.rst
+
+Every run meets t_enable and t_enable_cold with more than 230 ns to spare,
+the 200 ns design target with more than 130 ns, and the 3 mV pre-charge
+target. READY comes at least 253 ns after the gain. The reference's
+start-up, counted from EN through the header's turn-on, misses its 50 ns
+design target at ss_hot at -20 C by 3.2 ns, and the enable time there is
+still 67.1 ns.
 
 3.2 Settled amplitude against a long transient
 ----------------------------------------------
@@ -178,9 +193,10 @@ tt and outside CI, with the mean envelope over the last microsecond of a
 The stuck_precharge fault (``tests/faults/stuck_precharge.patch``) holds PRE
 low in the sequencer, and its entry rebuilds the d_cosim library with
 ``make cosim``. Without the replica the filter node settles through RB CB
-alone. In a run of the tt deck with the patched library, the envelope was
-still 22.9 dB below its settled value at the end of the window, so t_on_ns
-was 1000 ns.
+alone. In the sign-off run of section 3.1 the fault was caught by
+t_enable/schematic with t_on_ns of 1000 ns at all four corners. In an
+earlier run of the tt deck with the patched library, the envelope was
+still 22.9 dB below its settled value at the end of the window.
 
 4. Changes made from the bench
 ==============================
@@ -222,4 +238,12 @@ the code it ends on and of the one above, of which the nearer is kept.
 It costs 8 operating points. It relies on a supply current that rises
 with the code, and the neighbour check recovers from a single step of
 the wrong sign at the top bit (``tests/test_benches.py``: a 10-step drop
-and a 10-step jump at code 32 on the stand-in).
+and a 10-step jump at code 32 on the stand-in). A whole sign-off run of
+the block now takes about 20 minutes on this machine, faults included.
+
+The table below compares the search with a sweep of all 64 codes of the
+block at the three process corners (``benches/trim_sweep.py``, outside
+CI). Every step of the supply current rises with the code, and the nearest
+code equals the bench's.
+
+.. include:: enable/trim_sweep.rst

@@ -164,6 +164,22 @@ def test_residue_is_taken_against_vddi(tmp_path):
     assert figures["pre_residue_before_mv"] == pytest.approx(1.0, abs=1e-6)
 
 
+@pytest.mark.parametrize("swap", [False, True])
+def test_earliest_ready_latest_reference_largest_residue_in_both_orders(tmp_path, swap):
+    one = waveform(exponential(40e-9), ready_at=320e-9, pre=(0.0, 100e-9),
+                   ref=lambda t: REF * (1.5 if t < 30e-9 else 1.0),
+                   pbias=lambda t: PBIAS - (3e-3 if t < 101e-9 else 0.0))
+    two = waveform(exponential(40e-9), ready_at=340e-9, pre=(0.0, 120e-9),
+                   ref=lambda t: REF * (1.5 if t < 45e-9 else 1.0),
+                   pbias=lambda t: PBIAS + (2e-3 if t < 121e-9 else 0.0))
+    before, after = (two, one) if swap else (one, two)
+    figures, _ = figures_of(write_run(tmp_path, before, after))
+    step_ns = STEP * 1e9
+    assert figures["t_ready_ns"] == pytest.approx(320, abs=step_ns)
+    assert figures["ref_start_ns"] == pytest.approx(45, abs=step_ns)
+    assert figures["pre_residue_mv"] == pytest.approx(3.0, abs=1e-6)
+
+
 @pytest.mark.parametrize("excess, inside", [(0.019, True), (0.021, False)])
 def test_reference_band_edge(tmp_path, excess, inside):
     wave = waveform(exponential(40e-9), ref=lambda t: REF * (1 + excess))

@@ -34,7 +34,10 @@ builds. `make cosim` compiles the sequencer with Verilator into
 its Icarus testbench (also part of the unit tests). Built
 files go to `build/`. `make sizing PYTHON=...` reruns the sizing study of
 the block (tens of minutes of ngspice, not part of CI) and rewrites its
-committed records and `design/lna_params.tcl`. CI runs `.ci/run`, which installs the packages,
+committed records and `design/lna_params.tcl`. `benches/enable_long.py`,
+`benches/trim_sweep.py` and `benches/enable_report.py` read the run
+folders of a sign-off run and write the tables of `doc/enable.rst`; the
+first two run ngspice for tens of minutes and are not part of CI. CI runs `.ci/run`, which installs the packages,
 runs `make check` with an empty HOME and prints the open items.
 
 ## 2. Layout
