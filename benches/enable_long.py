@@ -63,15 +63,8 @@ def analyse(work, window_us=LONG_US):
     printed = enable_post.read_prints((work / "run.log").read_text(errors="replace"),
                                       ("settled_mv", "trim_code", "temp_c"))
     columns = enable_post.read_waveform(work / "enable_before.txt", ("time", "en", "out"))
-    times = columns["time"]
     period = 1 / enable_post.TONE_HZ
-    t_en = enable_post.crossing(times, columns["en"], enable_post.LOGIC_MID, rising=True)
-    if t_en is None:
-        raise LongRunError("EN never rises")
-    count = round(window_us * 1e-6 / period)
-    if times[-1] < t_en + count * period - period / 2:
-        raise LongRunError("waveform ends before the long window")
-    amplitudes = enable_post.envelope(times, columns["out"], t_en, period, count)
+    _, amplitudes = enable_post.envelope_after_en(columns, window_us * 1e3)
     tail = amplitudes[-round(TAIL_NS * 1e-9 / period):]
     settled_ac = printed["settled_mv"] * 1e-3
     settled_long = sum(tail) / len(tail)

@@ -201,20 +201,27 @@ def value_at(times, values, when):
 
 
 # ---------------------------------------------------------------- phases
-def measure_phase(columns, settled_v, bias_final, ref_final):
+def envelope_after_en(columns, window_ns=WINDOW_NS):
+    """EN's rising edge and the tone amplitude in every period of the window after it."""
     times = columns["time"]
     period = 1 / TONE_HZ
-    count = round(WINDOW_NS * 1e-9 / period)
+    count = round(window_ns * 1e-9 / period)
     t_en = crossing(times, columns["en"], LOGIC_MID, rising=True)
     if t_en is None:
         raise PostError("EN never rises")
     if times[-1] < t_en + count * period - period / 2:
         raise PostError(f"waveform ends {(times[-1] - t_en) * 1e9:.1f} ns after EN, "
-                        f"short of the {WINDOW_NS:g} ns window")
+                        f"short of the {window_ns:g} ns window")
+    return t_en, envelope(times, columns["out"], t_en, period, count)
+
+
+def measure_phase(columns, settled_v, bias_final, ref_final):
+    times = columns["time"]
+    period = 1 / TONE_HZ
+    t_en, amplitudes = envelope_after_en(columns)
 
     figures = {}
     notes = []
-    amplitudes = envelope(times, columns["out"], t_en, period, count)
     t_on = settle_time(amplitudes, settled_v, period)
     if t_on is None:
         figures["t_on_ns"] = WINDOW_NS
