@@ -29,15 +29,16 @@ netlist:
 	tclsh netlist/testcells.tcl
 	tclsh netlist/lna.tcl
 
-# The sequencer as a shared library for ngspice's d_cosim. vlnggen quits
-# with status 0 even when Verilator fails, so the library is tested for.
-cosim: build/cosim/sequencer.so
+# The sequencer, in the enable bench's wrapper, as a shared library for
+# ngspice's d_cosim. vlnggen quits with status 0 even when Verilator
+# fails, so the library is tested for.
+cosim: build/cosim/sequencer_cosim.so
 
-build/cosim/sequencer.so: rtl/sequencer.v
+build/cosim/sequencer_cosim.so: benches/sequencer_cosim.v rtl/sequencer.v
 	rm -rf build/cosim
 	mkdir -p build/cosim
-	cd build/cosim && ngspice -b vlnggen ../../rtl/sequencer.v >vlnggen.out 2>&1 \
-	    || { cat vlnggen.out; exit 1; }
+	cd build/cosim && ngspice -b vlnggen ../../benches/sequencer_cosim.v ../../rtl/sequencer.v \
+	    >vlnggen.out 2>&1 || { cat vlnggen.out; exit 1; }
 	@test -s $@ || { cat build/cosim/vlnggen.out; echo "cosim: $@ was not built" >&2; exit 1; }
 
 # ---------------------------------------------------------------- studies
@@ -57,6 +58,8 @@ rtltest:
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/sequencer_tb rtl/sequencer.v rtl/tb/sequencer_tb.v
 	vvp -n build/rtl/sequencer_tb
+	iverilog -g2012 -Wall -o build/rtl/sequencer_start_tb rtl/sequencer.v rtl/tb/sequencer_start_tb.v
+	vvp -n build/rtl/sequencer_start_tb
 
 test: build
 	$(PYTHON) -m pytest -q -p no:cacheprovider --junitxml=build/tests.xml tests

@@ -19,24 +19,30 @@ cl   RFOUT 0 200f
 * sequencer, with a 50 MHz digital clock rising at k 20 ns
 * An analog clock through adc_bridge stopped the transient at one of its
 * edges (timestep too small), so the clock is made in the digital domain.
+* A reset held low from time zero clears nothing in the Verilated model,
+* which takes its first value as the previous one, so RST_N falls at 2 ns
+* and spans the edges at 20 and 40 ns.
 vctl  osc_ctl 0 dc 0
 aclk  osc_ctl dclk clock
-vrst  RST_N 0 dc 1.2
+vrst  RST_N 0 pwl(0 1.2 2n 1.2 2.05n 0 45n 0 45.05n 1.2)
 ven   EN    0 pwl(0 0 {en_at} 0 {en_at + 50p} 1.2)
-ain   [RST_N EN] [drst_n den] tobits
-aseq  [dclk drst_n den] [dpwr_n dpre dready] sequencer
-aout  [dpwr_n dpre dready] [seq_pwr_n seq_pre READY] tolevels
+vhigh FORCE_HIGH 0 pwl(0 1.2 0.2n 1.2 0.25n 0)
+vlow  FORCE_LOW  0 pwl(0 1.2 0.4n 1.2 0.45n 0)
+ain   [RST_N EN FORCE_HIGH FORCE_LOW] [drst_n den dforce_high dforce_low] tobits
+aseq  [dclk drst_n den dforce_high dforce_low] [dpwr_n dpre dready] sequencer
+aout  [dpwr_n dpre dready] [seq_pwr_n seq_pre seq_ready] tolevels
 .model clock     d_osc(cntl_array=[-1 1] freq_array=[50e6 50e6] duty_cycle=0.5
 +                      init_phase=180 rise_delay=1p fall_delay=1p)
 .model tobits    adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
 .model tolevels  dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
-.model sequencer d_cosim simulation="$ROOT/build/cosim/sequencer.so" delay=10p
+.model sequencer d_cosim simulation="$ROOT/build/cosim/sequencer_cosim.so" delay=10p
 
-* The sequencer's logic is supplied from VDD. Its outputs read 0 until its
-* first evaluation at 10 ps, so the header is held off for the first
-* nanosecond.
-bpwr PWR_N 0 v = {release} * (time < 1n ? {vdd} : v(seq_pwr_n))
-bpre PRE   0 v = {release} * v(seq_pre)
+* The sequencer's logic is supplied from VDD. Its outputs are forced high,
+* then low, in the first half nanosecond (benches/sequencer_cosim.v), so
+* the block sees them only from 1 ns on.
+bpwr  PWR_N 0 v = {release} * (time < 1n ? {vdd} : v(seq_pwr_n))
+bpre  PRE   0 v = {release} * (time < 1n ? 0 : v(seq_pre))
+bredy READY 0 v = time < 1n ? 0 : v(seq_ready)
 .ic v(xdut.VDDI)=0
 
 .include $ROOT/netlist/lna_trim.inc

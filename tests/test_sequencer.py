@@ -11,22 +11,24 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "rtl/sequencer.v"
 BENCH = ROOT / "rtl/tb/sequencer_tb.v"
+START = ROOT / "rtl/tb/sequencer_start_tb.v"
 
 
-def run_bench(tmp_path, source, parameters=()):
+def run_bench(tmp_path, source, parameters=(), bench=BENCH):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed")
-    binary = tmp_path / "sequencer_tb"
-    options = [f"-Psequencer_tb.{name}={value}" for name, value in parameters]
-    subprocess.run(["iverilog", "-g2012", "-Wall", *options, "-o", str(binary), str(source), str(BENCH)],
+    binary = tmp_path / bench.stem
+    options = [f"-P{bench.stem}.{name}={value}" for name, value in parameters]
+    subprocess.run(["iverilog", "-g2012", "-Wall", *options, "-o", str(binary), str(source), str(bench)],
                    check=True, capture_output=True, text=True)
     return subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=120)
 
 
+@pytest.mark.parametrize("bench", [BENCH, START], ids=["reset", "no_reset_edge"])
 @pytest.mark.parametrize("parameters", [(), (("N_PRE", 3), ("N_READY", 7))])
-def test_sequencer_meets_its_timing(tmp_path, parameters):
-    completed = run_bench(tmp_path, SOURCE, parameters)
+def test_sequencer_meets_its_timing(tmp_path, parameters, bench):
+    completed = run_bench(tmp_path, SOURCE, parameters, bench)
     assert completed.returncode == 0, completed.stdout + completed.stderr
     assert "checks passed" in completed.stdout
     assert "FAIL" not in completed.stdout
@@ -38,13 +40,14 @@ def test_testbench_refuses_parameters_it_cannot_test(tmp_path):
     assert "N_PRE" in completed.stdout + completed.stderr
 
 
-def test_testbench_catches_stuck_precharge(tmp_path):
+@pytest.mark.parametrize("bench", [BENCH, START], ids=["reset", "no_reset_edge"])
+def test_testbench_catches_stuck_precharge(tmp_path, bench):
     patch = ROOT / "tests/faults/stuck_precharge.patch"
     assert patch.read_text().startswith("This is a deliberate test bug")
     copy = tmp_path / "copy"
     (copy / "rtl").mkdir(parents=True)
     shutil.copy(SOURCE, copy / "rtl/sequencer.v")
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
-    completed = run_bench(tmp_path, copy / "rtl/sequencer.v")
+    completed = run_bench(tmp_path, copy / "rtl/sequencer.v", bench=bench)
     assert completed.returncode != 0
     assert "FAIL" in completed.stdout

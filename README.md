@@ -29,15 +29,17 @@ The two set-up commands are listed below.
 | `make check` | builds, runs the unit tests (pytest) and then the same sign-off |
 
 `make build` (with `make layout`, `make netlist` and `make cosim`) only
-builds. `make cosim` compiles the sequencer with Verilator into
-`build/cosim/sequencer.so` for ngspice's d_cosim, and `make rtltest` runs
-its Icarus testbench (also part of the unit tests). Built
+builds. `make cosim` compiles the sequencer, inside the enable bench's
+wrapper `benches/sequencer_cosim.v`, with Verilator into
+`build/cosim/sequencer_cosim.so` for ngspice's d_cosim, and `make rtltest`
+runs its Icarus testbenches (also part of the unit tests). Built
 files go to `build/`. `make sizing PYTHON=...` reruns the sizing study of
 the block (tens of minutes of ngspice, not part of CI) and rewrites its
 committed records and `design/lna_params.tcl`. `benches/enable_long.py`,
-`benches/trim_sweep.py` and `benches/enable_report.py` read the run
-folders of a sign-off run and write the tables of `doc/enable.rst`; the
-first two run ngspice for tens of minutes and are not part of CI. CI runs `.ci/run`, which installs the packages,
+`benches/trim_sweep.py`, `benches/enable_repeat.py` and
+`benches/enable_report.py` read the run folders of a sign-off run and
+write the tables of `doc/enable.rst`; the first three run ngspice for tens
+of minutes and are not part of CI. CI runs `.ci/run`, which installs the packages,
 runs `make check` with an empty HOME and prints the open items.
 
 ## 2. Layout
