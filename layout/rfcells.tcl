@@ -193,20 +193,9 @@ proc rfcells::draw_row {spec} {
 
     # ---------------------------------------------------------- y plan
     set encl1     [r licon.diff.encl1]
-    set pc_space  [r [expr {$kind eq "n" ? "licon.poly.diff" : "licon.poly.pdiff"}]]
-    set pc_low    [expr {-$pc_space - $contact}]
-    set pc_high   [expr {$w + $pc_space}]
     set polyencl1 [r licon.poly.encl1]
-    set strap_bottom [expr {$pc_low - $polyencl1}]
-    set strap_top    [expr {$pc_high + $contact + $polyencl1}]
-    set dummy_top    [expr {$strap_bottom - [r poly.space]}]
-    set dummy_pc     [expr {$dummy_top - $polyencl1 - $contact}]
-    set dummy_bottom [expr {$dummy_pc - $polyencl1}]
-    set via_inset    [expr {max([r met1.via.encl1] - [r met1.via.encl], [r met2.via.encl1] - [r met2.via.encl])}]
-    set bar_height   [expr {$column + 2 * $via_inset}]
-    set source_bar_top [expr {$dummy_pc + $contact + [r met1.mcon.encl1]}]
-    set source_bar_bottom [expr {$source_bar_top - $bar_height}]
-    set drain_bar_bottom [expr {$w - $source_bar_top}]
+    set levels    [row_levels $kind $w [llength $drains]]
+    dict with levels {}
 
     # ---------------------------------------------------------- plan checks
     assure "finger width" $w diff.width
@@ -265,7 +254,6 @@ proc rfcells::draw_row {spec} {
         dict set ports $net [list metal2 $mx0 $bar0 $mx1 $bar1]
         incr level
     }
-    set top $bar1
 
     # ---------------------------------------------------------- finger groups
     # A group is a run of neighbouring fingers on one gate net.
@@ -365,6 +353,39 @@ proc rfcells::draw_row {spec} {
     }
 
     return [dict create bbox [list $xmin $source_bar_bottom $xmax $top] ports $ports]
+}
+
+# Heights of a row's straps, contacts and metal 2 bars, from the bottom
+# edge of its diffusion, for a finger width w and a number of drain bars.
+# top is the upper edge of the highest drain bar.
+proc rfcells::row_levels {kind w drains} {
+    set contact   [r licon.size]
+    set polyencl1 [r licon.poly.encl1]
+    set column    [r via.drawn]
+
+    set pc_space     [r [expr {$kind eq "n" ? "licon.poly.diff" : "licon.poly.pdiff"}]]
+    set pc_low       [expr {-$pc_space - $contact}]
+    set pc_high      [expr {$w + $pc_space}]
+    set strap_bottom [expr {$pc_low - $polyencl1}]
+    set strap_top    [expr {$pc_high + $contact + $polyencl1}]
+    set dummy_top    [expr {$strap_bottom - [r poly.space]}]
+    set dummy_pc     [expr {$dummy_top - $polyencl1 - $contact}]
+    set dummy_bottom [expr {$dummy_pc - $polyencl1}]
+
+    set via_inset    [expr {max([r met1.via.encl1] - [r met1.via.encl], [r met2.via.encl1] - [r met2.via.encl])}]
+    set bar_height   [expr {$column + 2 * $via_inset}]
+    set source_bar_top    [expr {$dummy_pc + $contact + [r met1.mcon.encl1]}]
+    set source_bar_bottom [expr {$source_bar_top - $bar_height}]
+    set drain_bar_bottom  [expr {$w - $source_bar_top}]
+    set top [expr {$drain_bar_bottom + $drains * $bar_height + ($drains - 1) * [r met2.space]}]
+
+    set levels [dict create]
+    foreach key {pc_space pc_low pc_high strap_bottom strap_top dummy_top dummy_pc
+                 dummy_bottom via_inset bar_height source_bar_top source_bar_bottom
+                 drain_bar_bottom top} {
+        dict set levels $key [set $key]
+    }
+    return $levels
 }
 
 # ========================================================================
