@@ -12,7 +12,8 @@ generator or cell of the kit is used. Each generator checks all of its
 parameters before it makes a cell, writes one cell with its ports
 labelled on metal, and returns a dictionary of the bounding box and the
 port rectangles in um, so that a caller can place and route without
-reading the layout back.
+reading the layout back. A transistor generator also returns the box of
+its diffusion strip.
 
 The library is loaded into Magic in batch mode::
 
@@ -51,15 +52,16 @@ below.
 Parameter  Meaning                                 Range
 =========  ======================================  ===================
 device     nfet_01v8_lvt or nfet_01v8              kit names only
-w          finger width, um                        0.42 to 100
+w          finger width, um                        0.42 to 27.18
 l          gate length, um                         0.15 to 100
 nf         number of fingers                       1 or more
 dummies    dummy fingers at each end               0 or more
 =========  ======================================  ===================
 
-Widths and lengths lie on the 0.005 um grid. With dummies, nf must be
-even, because a dummy beside a drain would be a live device between
-drain and source.
+Widths and lengths lie on the 0.005 um grid. The widest finger keeps the
+middle of the finger within latch-up reach of the ring (section 2.6).
+With dummies, nf must be even, because a dummy beside a drain would be a
+live device between drain and source.
 
 The ports are listed in the next table.
 
@@ -87,6 +89,7 @@ pattern, as listed in the table below.
 =========  ===================================  ===============================
 Parameter  Meaning                              Range
 =========  ===================================  ===============================
+w          finger width, um                     0.42 to 26.72
 nf         fingers of each device               2 or more, even for
                                                 interdigitated, a multiple of 4
                                                 for common centroid
@@ -121,7 +124,7 @@ device names below, and the well net.
 Parameter  Meaning                                     Range
 =========  ==========================================  ===================
 device     pfet_01v8_hvt, pfet_01v8 or pfet_01v8_lvt   kit names only
-w          finger width, um                            0.42 to 100
+w          finger width, um                            0.42 to 27.09
 l          gate length, um                             0.15 to 100, 0.35
                                                        to 100 for
                                                        pfet_01v8_lvt
@@ -131,10 +134,9 @@ well       net of the n-well and its ring              a net name other
                                                        than D, G or S
 =========  ==========================================  ===================
 
-The widest finger that the models bin is 100 um, and a large device
-should use it, because the extracted netlist then holds one device per
-finger. The 1 mm header-class test cell has 12 extracted devices (10
-fingers and 2 dummies).
+A large device should use the widest finger, 27.09 um, because the
+extracted netlist holds one device per finger. The 1 mm header-class test
+cell (38 fingers) has 40 extracted devices, its dummies included.
 
 The ports are D, G and S as for the nfet, and the well net on the ring's
 bottom side in metal 1.
@@ -154,7 +156,7 @@ be placed between the reference and the output.
 Parameter  Meaning                                     Range
 =========  ==========================================  ===================
 device     pfet_01v8_lvt                               that name only
-w          finger width, um                            0.42 to 100
+w          finger width, um                            0.42 to 26.63
 l          gate length, um                             0.35 to 100
 nf         reference fingers                           2 or more, even
 ratio      output fingers over reference fingers       1 or more
@@ -175,6 +177,69 @@ DO     met2    upper bar above the row
 GO     met1    pad at the right end, strapped above
 S      met2    bar below the row
 =====  ======  ==========================================
+
+2.6 Latch-up reach
+------------------
+
+The kit's latch-up rules keep every n+ diffusion less than 15 um from the
+centre of a p+ tap contact (LU.2), and every p+ diffusion in an n-well
+less than 15 um from an n+ tap contact in the same well (LU.3). Magic
+checks both by growing the tap contacts by 14.915 um. The kit's KLayout
+deck has no latch-up rule. The library keeps the 15 um in
+``layout/rules.tcl`` (``lu.tap.dist``) and counts the reach from the
+edge of the contact, half a contact (0.085 um) and one grid step short
+of the bound, which gives 14.91 um.
+
+The only taps of a row are the contacts of its ring, and they run along
+the whole row above and below the strip. The point farthest from them
+lies half-way up a finger, and its distance depends neither on the
+number of fingers nor on their length. The finger width is therefore
+limited so that this point stays within reach of the ring's top and
+bottom contacts, w <= 2 x 14.91 - b - t, where b and t are the distances
+from the lower and upper edge of the strip to those contacts. Each holds
+the bars and gate straps beyond the strip, the ring's clearance of
+0.27 um (``tap.diff.space``) and the 0.06 um from the ring's inner edge
+to its contacts. The generators compute the limit from the rule values
+when they check w, and ``rfcells::finger_max GENERATOR DEVICE`` returns
+it, also in tclsh. The limits are listed in the table below.
+
+============  =========================  ======  ======  ===============
+Generator     Devices                    b, um   t, um   Widest finger,
+                                                         um
+============  =========================  ======  ======  ===============
+nfet          nfet_01v8_lvt, nfet_01v8   1.32    1.32    27.18
+nfet_pair     nfet_01v8_lvt              1.32    1.78    26.72
+pfet          all three pfets            1.365   1.365   27.09
+pfet_mirror   pfet_01v8_lvt              1.365   1.825   26.63
+============  =========================  ======  ======  ===============
+
+The pair and the mirror carry a second drain bar above the row, and a
+pfet's gate contacts sit farther from its diffusion (``licon.poly.pdiff``).
+Tap strips across the row, between groups of fingers or at mid-finger,
+would allow wider fingers. They were not chosen, because they split the
+strip into islands with ends of their own, or into two strips, so the
+drain and source geometry (ad, as, pd, ps) would differ from finger to
+finger, and every island would need its own dummies and bars. A single
+strip of identical fingers keeps that geometry the same for every
+finger, and the narrower finger costs only row length. A 3.7 mm header
+in 27.09 um fingers takes 138 fingers, which with two dummies at a
+length of 0.15 um form a row about 60 um long.
+
+The nfet and nfet_pair draw no ring, and their limit holds for a ring at
+the least clearance around their bounding box (``rfcells::ring_box``
+with 0.27 um). A caller that draws the ring farther out, or around
+several devices, checks the reach with ``rfcells::check_reach``, which
+takes the diffusion box from the generator's result and the ring's inner
+box. The test-cell build does so. It keeps the ring 0.28 um
+(``met1.wide.space``) from a via stack only where the stack lies, so a
+stack no taller than the row leaves the limit unchanged.
+
+Note that Magic's tech file names a second, closer tap distance of 6 um
+for the parts of a chip outside the low-tap-density marker
+(``areaid.lowTapDensity``, 81/14), which Magic writes over the whole chip
+except a band of 250 um along its edge for the pads. A row placed within
+that band is held to the closer distance, which these limits do not
+cover and the library's checks do not test.
 
 3. Guard ring
 =============

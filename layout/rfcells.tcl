@@ -5,7 +5,10 @@
 source [file join [file dirname [info script]] rules.tcl]
 
 namespace eval rfcells {
-    namespace export nfet nfet_pair guard_ring pfet pfet_mirror via_stack res_array mim_cap
+    namespace export nfet nfet_pair guard_ring pfet pfet_mirror via_stack res_array mim_cap finger_max
+
+    # metal 2 drain bars above the row of each transistor generator
+    variable drain_bars {nfet 1 pfet 1 nfet_pair 2 pfet_mirror 2}
 }
 
 # ========================================================================
@@ -99,7 +102,7 @@ proc rfcells::check_device {generator key value kind} {
 proc rfcells::check_fet {generator params kind} {
     set limits [check_device $generator device [dict get $params device] $kind]
     check_number $generator w [dict get $params w] \
-        [dict get $limits wmin] [dict get $limits wmax]
+        [dict get $limits wmin] [finger_max $generator [dict get $params device]]
     check_number $generator l [dict get $params l] \
         [dict get $limits lmin] [dict get $limits lmax]
     return $limits
@@ -141,6 +144,69 @@ proc rfcells::new_cell {name} {
     select top cell
     edit
     snap internal
+}
+
+# ========================================================================
+# Latch-up reach
+# ========================================================================
+# LU.2 and LU.3 bound the distance from a diffusion to the centre of a tap
+# contact. The bound is strict, so the reach is one grid step short of it,
+# and it is counted from the contact's edge, as Magic grows the contacts.
+
+proc rfcells::tap_reach {} {
+    return [expr {[r lu.tap.dist] - [r licon.size] / 2 - 1}]
+}
+
+# from a ring's inner box out to the inner edge of its contacts
+proc rfcells::ring_inset {} {
+    return [r licon.diff.encl1]
+}
+
+# Farthest that a point of a diffusion box lies from the contacts of a
+# ring around the inner box. The contacts run along every side, so each
+# point's nearest contact lies straight across in x or in y.
+proc rfcells::reach_needed {diffusion inner} {
+    set inset [ring_inset]
+    set far {}
+    foreach low {0 1} {
+        set high [expr {$low + 2}]
+        set c0 [expr {[lindex $inner $low] - $inset}]
+        set c1 [expr {[lindex $inner $high] + $inset}]
+        set t [expr {min(max(($c0 + $c1) / 2.0, [lindex $diffusion $low]), [lindex $diffusion $high])}]
+        lappend far [expr {min($t - $c0, $c1 - $t)}]
+    }
+    return [expr {min([lindex $far 0], [lindex $far 1])}]
+}
+
+# Stops when a diffusion box lies beyond latch-up reach of the contacts
+# of a ring around the inner box, both in internal units. A caller that
+# draws a ring farther out than ring_box's least clearance, or around
+# several devices, checks each device with it.
+proc rfcells::check_reach {diffusion inner} {
+    set far [reach_needed $diffusion $inner]
+    if {$far > [tap_reach]} {
+        error "rfcells: a diffusion lies [format %g [expr {$far * [rules::get grid]}]] um from the ring's contacts, beyond the latch-up reach of [rules::um [tap_reach]] um"
+    }
+}
+
+# Widest finger of a row in a ring at the least clearance. The ring's
+# contacts run the whole length of the row above and below it, so the
+# limit holds for any number of fingers. The farthest point lies half-way
+# up a finger, and the bars and straps beyond the strip count against it.
+proc rfcells::reach_width {kind drains} {
+    set levels [row_levels $kind 0 $drains]
+    set ring   [expr {[r tap.diff.space] + [ring_inset]}]
+    set below  [expr {$ring - [dict get $levels source_bar_bottom]}]
+    set above  [expr {$ring + [dict get $levels top]}]
+    return [expr {2 * [tap_reach] - $below - $above}]
+}
+
+# widest finger, in um, that a transistor generator draws for a device
+proc rfcells::finger_max {generator device} {
+    variable drain_bars
+    set limits $rules::device($device)
+    set reach [reach_width [dict get $limits kind] [dict get $drain_bars $generator]]
+    return [rules::um [expr {min([rules::units [dict get $limits wmax]], $reach)}]]
 }
 
 # ========================================================================
@@ -352,7 +418,8 @@ proc rfcells::draw_row {spec} {
         set xmax [expr {max($xmax, $px0 + $pad)}]
     }
 
-    return [dict create bbox [list $xmin $source_bar_bottom $xmax $top] ports $ports]
+    return [dict create bbox [list $xmin $source_bar_bottom $xmax $top] ports $ports \
+        diffusion [list 0 0 $length $w]]
 }
 
 # Heights of a row's straps, contacts and metal 2 bars, from the bottom
@@ -404,6 +471,9 @@ proc rfcells::label_ports {result order} {
 # result in um, for callers that place and route
 proc rfcells::to_um {result} {
     set out [dict create bbox [lmap v [dict get $result bbox] {rules::um $v}]]
+    if {[dict exists $result diffusion]} {
+        dict set out diffusion [lmap v [dict get $result diffusion] {rules::um $v}]
+    }
     dict for {net shape} [dict get $result ports] {
         set layer [lindex $shape 0]
         dict set out ports $net [concat $layer [lmap v [lrange $shape 1 end] {rules::um $v}]]
@@ -548,7 +618,7 @@ proc rfcells::draw_ring {type net ix0 iy0 ix1 iy1} {
         set cut nsc
     }
     set contact [r licon.size]
-    set side    [r licon.diff.encl1]
+    set side    [ring_inset]
     set along   [expr {max([r licon.tap.encl1], $side + [r li.licon.encl1])}]
     set width   [expr {$contact + 2 * $side}]
     assure "ring width" $width tap.width
@@ -623,7 +693,11 @@ proc rfcells::ring_around {result type net {clear ""}} {
     if {$clear eq ""} {
         set clear [r tap.diff.space]
     }
-    set ring [draw_ring $type $net {*}[ring_box [dict get $result bbox] $type $clear]]
+    set inner [ring_box [dict get $result bbox] $type $clear]
+    if {[dict exists $result diffusion]} {
+        check_reach [dict get $result diffusion] $inner
+    }
+    set ring [draw_ring $type $net {*}$inner]
     dict set result bbox [dict get $ring bbox]
     dict set result ports $net [dict get $ring ports $net]
     return $result

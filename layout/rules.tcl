@@ -87,6 +87,15 @@ namespace eval rules {
         nwell.pdiff.encl   0.18
     }
 
+    # ------------------------------------------------------------ latch-up
+    # LU.2 and LU.3 keep every n+ diffusion less than this from the centre
+    # of a p+ tap contact, and every p+ diffusion in an n-well from an n+
+    # tap contact in the same well. Magic checks it by growing the contacts
+    # by 14.915 um.
+    array set value {
+        lu.tap.dist        15.00
+    }
+
     # ------------------------------------------------------------ devices
     # Finger limits of each device, in um, from the bins of the kit's models.
     # layer is Magic's transistor type.

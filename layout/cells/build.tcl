@@ -22,12 +22,13 @@ proc build_cell {name spec out} {
     }
     set device [rfcells::$generator ${name}_dev [dict get $spec params]]
     set parts [list ${name}_dev]
-    lassign [dict get $device bbox] x0 y0 x1 y1
+    set type [dict get $spec ring type]
+    set inner [rfcells::ring_box [lmap v [dict get $device bbox] {rules::units $v}] \
+        $type [rules::du tap.diff.space]]
 
     # A via stack left of the gate pad, joined to it by a metal 1 bridge.
-    # It stays clear of the pad's own contact, and of the device by the
-    # spacing that metal wider than 3 um needs.
-    set clear [rules::get tap.diff.space]
+    # It stays clear of the pad's own contact, and of the device and the
+    # ring by the spacing that metal wider than 3 um needs.
     set bridge {}
     if {[dict exists $spec gate_stack]} {
         set gate_stack [dict get $spec gate_stack]
@@ -37,7 +38,6 @@ proc build_cell {name spec out} {
         set gap [expr {[rules::get met1.wide.space] + [rules::get met1.space]}]
         set dx [expr {$px0 - $gap - $sx1}]
         set bridge [list [expr {$sx1 + $dx}] $py0 $px0 $py1]
-        set clear [expr {max($clear, [rules::get met1.wide.space])}]
         set dy [expr {($py0 + $py1) / 2.0 - ($sy0 + $sy1) / 2.0}]
         set dy [expr {round($dy / [rules::get grid]) * [rules::get grid]}]
         lappend parts [list ${name}_via $dx $dy]
@@ -53,14 +53,16 @@ proc build_cell {name spec out} {
         }
         dict set device ports G [concat [lindex [dict get $stack ports G] 0] \
             [expr {$sx0 + $dx}] [expr {$sy0 + $dy}] [expr {$sx1 + $dx}] [expr {$sy1 + $dy}]]
-        set x0 [expr {min($x0, $sx0 + $dx)}]
-        set y0 [expr {min($y0, $sy0 + $dy)}]
-        set y1 [expr {max($y1, $sy1 + $dy)}]
+        set around [rfcells::ring_box [lmap v [list [expr {$sx0 + $dx}] [expr {$sy0 + $dy}] \
+            [expr {$sx1 + $dx}] [expr {$sy1 + $dy}]] {rules::units $v}] $type [rules::du met1.wide.space]]
+        set inner [list {*}[lmap a [lrange $inner 0 1] b [lrange $around 0 1] {expr {min($a, $b)}}] \
+                        {*}[lmap a [lrange $inner 2 3] b [lrange $around 2 3] {expr {max($a, $b)}}]]
     }
 
-    # ring around the device, clear of every layer it draws
-    set inner [rfcells::ring_box [lmap v [list $x0 $y0 $x1 $y1] {rules::units $v}] \
-        [dict get $spec ring type] [rules::units $clear]]
+    # Ring around the device and its stack. A stack taller than the row
+    # pushes the ring past the latch-up reach that the generator's width
+    # limit allows for, so the reach is checked again.
+    rfcells::check_reach [lmap v [dict get $device diffusion] {rules::units $v}] $inner
     set box [lmap v $inner {rules::um $v}]
     set ring [rfcells::guard_ring ${name}_ring [dict merge [dict get $spec ring] [list box $box]]]
 

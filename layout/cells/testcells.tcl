@@ -39,7 +39,7 @@ set testcells {
     }
     tc_pfet_header {
         generator pfet
-        params    {device pfet_01v8_hvt w 100 l 0.15 nf 10 dummies 1 well VDD}
+        params    {device pfet_01v8_hvt w 27.09 l 0.15 nf 38 dummies 1 well VDD}
     }
     tc_pfet_std_min {
         generator pfet

@@ -17,10 +17,15 @@ set mim_ok {w 2 l 2 rows 1 columns 1}
 set generator_cases [list \
     nfet_at_minimum         nfet      $nfet_ok                                        draws \
     nfet_std_at_minimum     nfet      [dict replace $nfet_ok device nfet_01v8]       draws \
-    nfet_at_width_maximum   nfet      [dict replace $nfet_ok w 100]                  draws \
+    nfet_at_width_maximum   nfet      [dict replace $nfet_ok w 27.18]                draws \
+    nfet_long_at_width_maximum nfet   [dict replace $nfet_ok w 27.18 l 100 nf 40 dummies 1] draws \
+    nfet_std_at_width_maximum nfet    [dict replace $nfet_ok device nfet_01v8 w 27.18] draws \
     nfet_dummies_even       nfet      [dict replace $nfet_ok nf 2 dummies 1]         draws \
     nfet_width_below        nfet      [dict replace $nfet_ok w 0.415]                {parameter w = 0.415 is below the minimum 0.42} \
-    nfet_width_above        nfet      [dict replace $nfet_ok w 100.005]              {parameter w = 100.005 is above the maximum 100} \
+    nfet_width_above        nfet      [dict replace $nfet_ok w 27.185]               {parameter w = 27.185 is above the maximum 27.18} \
+    nfet_std_width_above    nfet      [dict replace $nfet_ok device nfet_01v8 w 27.185] {parameter w = 27.185 is above the maximum 27.18} \
+    nfet_width_model_maximum nfet     [dict replace $nfet_ok w 100]                  {parameter w = 100 is above the maximum 27.18} \
+    nfet_width_model_above  nfet      [dict replace $nfet_ok w 100.005]              {parameter w = 100.005 is above the maximum 27.18} \
     nfet_length_below       nfet      [dict replace $nfet_ok l 0.145]                {parameter l = 0.145 is below the minimum 0.15} \
     nfet_zero_fingers       nfet      [dict replace $nfet_ok nf 0]                   {parameter nf = 0 is below the minimum 1} \
     nfet_width_garbled      nfet      [dict replace $nfet_ok w abc]                  {parameter w = 'abc' is not a number} \
@@ -34,6 +39,9 @@ set generator_cases [list \
     nfet_unknown_parameter  nfet      [dict replace $nfet_ok m 2]                    {parameter m is not known} \
     pair_at_minimum         nfet_pair $pair_ok                                        draws \
     pair_centroid_minimum   nfet_pair [dict replace $pair_ok nf 4 pattern common_centroid] draws \
+    pair_at_width_maximum   nfet_pair [dict replace $pair_ok w 26.72]                draws \
+    pair_centroid_at_width_maximum nfet_pair [dict replace $pair_ok w 26.72 nf 8 dummies 1 pattern common_centroid] draws \
+    pair_width_above        nfet_pair [dict replace $pair_ok w 26.725]               {parameter w = 26.725 is above the maximum 26.72} \
     pair_fingers_below      nfet_pair [dict replace $pair_ok nf 1]                   {parameter nf = 1 is below the minimum 2} \
     pair_interdigitated_odd nfet_pair [dict replace $pair_ok nf 3]                   {parameter nf = 3 must be even} \
     pair_centroid_six       nfet_pair [dict replace $pair_ok nf 6 pattern common_centroid] {parameter nf = 6 must be a multiple of 4} \
@@ -50,9 +58,14 @@ set generator_cases [list \
     pfet_at_minimum         pfet      $pfet_ok                                        draws \
     pfet_std_at_minimum     pfet      [dict replace $pfet_ok device pfet_01v8]       draws \
     pfet_lvt_at_minimum     pfet      [dict replace $pfet_ok device pfet_01v8_lvt l 0.35] draws \
-    pfet_at_width_maximum   pfet      [dict replace $pfet_ok w 100 nf 2 dummies 1]   draws \
+    pfet_at_width_maximum   pfet      [dict replace $pfet_ok w 27.09 nf 2 dummies 1] draws \
+    pfet_long_at_width_maximum pfet   [dict replace $pfet_ok w 27.09 l 100 nf 40 dummies 1] draws \
+    pfet_lvt_at_width_maximum pfet    [dict replace $pfet_ok device pfet_01v8_lvt l 0.35 w 27.09] draws \
     pfet_width_below        pfet      [dict replace $pfet_ok w 0.415]                {parameter w = 0.415 is below the minimum 0.42} \
-    pfet_width_above        pfet      [dict replace $pfet_ok w 100.005]              {parameter w = 100.005 is above the maximum 100} \
+    pfet_width_above        pfet      [dict replace $pfet_ok w 27.095]               {parameter w = 27.095 is above the maximum 27.09} \
+    pfet_lvt_width_above    pfet      [dict replace $pfet_ok device pfet_01v8_lvt l 0.35 w 27.095] {parameter w = 27.095 is above the maximum 27.09} \
+    pfet_width_model_maximum pfet     [dict replace $pfet_ok w 100 nf 2 dummies 1]   {parameter w = 100 is above the maximum 27.09} \
+    pfet_width_model_above  pfet      [dict replace $pfet_ok w 100.005]              {parameter w = 100.005 is above the maximum 27.09} \
     pfet_length_below       pfet      [dict replace $pfet_ok l 0.145]                {parameter l = 0.145 is below the minimum 0.15} \
     pfet_lvt_length_below   pfet      [dict replace $pfet_ok device pfet_01v8_lvt l 0.345] {parameter l = 0.345 is below the minimum 0.35} \
     pfet_zero_fingers       pfet      [dict replace $pfet_ok nf 0]                   {parameter nf = 0 is below the minimum 1} \
@@ -67,6 +80,8 @@ set generator_cases [list \
     mirror_ratio_zero       pfet_mirror [dict replace $mirror_ok ratio 0]            {parameter ratio = 0 is below the minimum 1} \
     mirror_ratio_garbled    pfet_mirror [dict replace $mirror_ok ratio x]            {parameter ratio = 'x' is not an integer} \
     mirror_width_below      pfet_mirror [dict replace $mirror_ok w 0.415]            {parameter w = 0.415 is below the minimum 0.42} \
+    mirror_at_width_maximum pfet_mirror [dict replace $mirror_ok w 26.63 ratio 8 dummies 1] draws \
+    mirror_width_above      pfet_mirror [dict replace $mirror_ok w 26.635]           {parameter w = 26.635 is above the maximum 26.63} \
     mirror_fingers_odd      pfet_mirror [dict replace $mirror_ok nf 3]               {parameter nf = 3 must be even} \
     mirror_fingers_below    pfet_mirror [dict replace $mirror_ok nf 1]               {parameter nf = 1 is below the minimum 2} \
     mirror_wrong_kit        pfet_mirror [dict replace $mirror_ok device nokit_pfet]  {parameter device = 'nokit_pfet' is not a known p-channel device} \
@@ -105,6 +120,15 @@ set generator_cases [list \
     mim_unit_garbled        mim_cap   [dict replace $mim_ok w {}]                    {parameter w = '' is not a number} \
 ]
 
+# Cells of a seeded draw (seed 2412) that failed the kit's DRC before the
+# width limits were set.
+lappend generator_cases \
+    seed_nfet_lvt_81        nfet      {device nfet_01v8_lvt w 81 l 3.095 nf 18 dummies 1}      {parameter w = 81 is above the maximum 27.18} \
+    seed_nfet_lvt_29        nfet      {device nfet_01v8_lvt w 29.73 l 16.99 nf 25 dummies 0}   {parameter w = 29.73 is above the maximum 27.18} \
+    seed_nfet_std_84        nfet      {device nfet_01v8 w 84.905 l 18.82 nf 12 dummies 3}      {parameter w = 84.905 is above the maximum 27.18} \
+    seed_pair_33            nfet_pair {device nfet_01v8_lvt w 33.605 l 6.705 nf 10 dummies 1 pattern interdigitated} {parameter w = 33.605 is above the maximum 26.72} \
+    seed_nfet_stack_62      nfet      {device nfet_01v8_lvt w 62.355 l 3.54 nf 32 dummies 3}   {parameter w = 62.355 is above the maximum 27.18}
+
 # name, rule overrides, generator, params, expect: a rule value raised
 # just past what the drawing plan gives must stop the generator, and one
 # raised exactly to it must still draw.
@@ -115,4 +139,7 @@ set rule_cases [list \
     strap_space_past      {poly.space 0.225}     nfet $nfet_ok {gate strap to next finger is 0.22 um, below poly.space of 0.225 um} \
     ring_implant_at       {psdm.tap.encl 0.145}  pfet $pfet_ok draws \
     ring_implant_past     {psdm.tap.encl 0.15}   pfet $pfet_ok {ring clearance leaves no room for the nsdm and psdm edges} \
+    reach_at              {lu.tap.dist 14.995}   nfet [dict replace $nfet_ok w 27.17] draws \
+    reach_past            {lu.tap.dist 14.995}   nfet [dict replace $nfet_ok w 27.18] {parameter w = 27.18 is above the maximum 27.17} \
+    reach_pfet_past       {lu.tap.dist 14.995}   pfet [dict replace $pfet_ok w 27.09] {parameter w = 27.09 is above the maximum 27.08} \
 ]
