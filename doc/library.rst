@@ -257,8 +257,17 @@ Parameter  Meaning                                 Range
 =========  ======================================  ===================
 type       p or n                                  p, n
 net        net the ring is tied to                 a net name
-box        inner box x0 y0 x1 y1, um               not empty
+box        inner box x0 y0 x1 y1, um               each side 0.27 or
+                                                   more, 0.14 um2 or
+                                                   more
 =========  ======================================  ===================
+
+The inner box is the space between the ring's taps on opposite sides,
+which must be 0.27 um or more (``tap.space``, difftap.3), and the hole
+in its metal 1 must hold 0.14 um2 (``met1.hole.area``, met1.7). The li,
+contacts and metal 1 across the box need less. The least box with a
+side of 0.27 um is therefore 0.27 um by 0.52 um, and the least square
+box is 0.375 um on each side.
 
 A caller keeps every shape of the enclosed devices 0.27 um inside the
 inner box (``tap.diff.space``), which also clears the li and metal 1

@@ -622,6 +622,7 @@ proc rfcells::draw_ring {type net ix0 iy0 ix1 iy1} {
     set along   [expr {max([r licon.tap.encl1], $side + [r li.licon.encl1])}]
     set width   [expr {$contact + 2 * $side}]
     assure "ring width" $width tap.width
+    assure "ring hole" [expr {min($ix1 - $ix0, $iy1 - $iy0)}] tap.space
     set ox0 [expr {$ix0 - $width}]
     set oy0 [expr {$iy0 - $width}]
     set ox1 [expr {$ix1 + $width}]
@@ -718,6 +719,24 @@ proc rfcells::check_box {generator key box} {
     }
 }
 
+# The inner box is the space between the ring's taps, li, contacts and
+# metal 1 on opposite sides, and a hole in metal 1 has a least area.
+proc rfcells::check_hole {generator key box} {
+    lassign $box x0 y0 x1 y1
+    set inset [expr {2 * [ring_inset]}]
+    set least [rules::um [expr {max([r tap.space], [r met1.space], [r li.space] - $inset,
+        [r licon.space] - $inset, [r mcon.space] - $inset)}]]
+    foreach size [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]] side {wide tall} {
+        if {[rules::units $size] < [rules::units $least]} {
+            error "$generator: parameter $key = '$box' is [format %g $size] um $side, below the minimum [format %g $least] um"
+        }
+    }
+    set area [expr {($x1 - $x0) * ($y1 - $y0)}]
+    if {$area < [rules::get met1.hole.area] - 1e-9} {
+        error "$generator: parameter $key = '$box' holds [format %g $area] um2, below the minimum [format %g [rules::get met1.hole.area]] um2"
+    }
+}
+
 # ------------------------------------------------------------------------
 # guard_ring: closed tap ring around an inner box, tied to one net
 # ------------------------------------------------------------------------
@@ -730,6 +749,7 @@ proc rfcells::guard_ring {name params} {
     set net [dict get $params net]
     check_net guard_ring net $net
     check_box guard_ring box [dict get $params box]
+    check_hole guard_ring box [dict get $params box]
 
     guarded $name {
         set result [draw_ring $type $net {*}[lmap v [dict get $params box] {u $v}]]

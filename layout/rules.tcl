@@ -62,6 +62,7 @@ namespace eval rules {
         met1.width         0.14
         met1.space         0.14
         met1.area          0.083
+        met1.hole.area     0.14
         met1.wide.space    0.28
     }
 

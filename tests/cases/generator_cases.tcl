@@ -55,6 +55,13 @@ set generator_cases [list \
     ring_box_garbled        guard_ring [dict replace $ring_ok box {0 0 one 1}]       {parameter box = '0 0 one 1' is not four numbers} \
     ring_box_short          guard_ring [dict replace $ring_ok box {0 0 1}]           {parameter box = '0 0 1' is not four numbers} \
     ring_net_garbled        guard_ring [dict replace $ring_ok net {V SS}]            {parameter net = 'V SS' is not a net name} \
+    ring_at_least_width     guard_ring [dict replace $ring_ok box {0 0 0.27 1}]      draws \
+    ring_n_at_least_height  guard_ring [dict replace $ring_ok type n box {0 0 1 0.27}] draws \
+    ring_box_narrow         guard_ring [dict replace $ring_ok box {0 0 0.265 1}]     {parameter box = '0 0 0.265 1' is 0.265 um wide, below the minimum 0.27 um} \
+    ring_n_box_low          guard_ring [dict replace $ring_ok type n box {0 0 1 0.265}] {parameter box = '0 0 1 0.265' is 0.265 um tall, below the minimum 0.27 um} \
+    ring_at_least_area      guard_ring [dict replace $ring_ok box {0 0 0.28 0.5}]    draws \
+    ring_n_at_least_area    guard_ring [dict replace $ring_ok type n box {0 0 0.5 0.28}] draws \
+    ring_box_small_area     guard_ring [dict replace $ring_ok box {0 0 0.27 0.515}]  {parameter box = '0 0 0.27 0.515' holds 0.13905 um2, below the minimum 0.14 um2} \
     pfet_at_minimum         pfet      $pfet_ok                                        draws \
     pfet_std_at_minimum     pfet      [dict replace $pfet_ok device pfet_01v8]       draws \
     pfet_lvt_at_minimum     pfet      [dict replace $pfet_ok device pfet_01v8_lvt l 0.35] draws \
@@ -121,13 +128,14 @@ set generator_cases [list \
 ]
 
 # Cells of a seeded draw (seed 2412) that failed the kit's DRC before the
-# width limits were set.
+# width limits and the ring's least box were set.
 lappend generator_cases \
     seed_nfet_lvt_81        nfet      {device nfet_01v8_lvt w 81 l 3.095 nf 18 dummies 1}      {parameter w = 81 is above the maximum 27.18} \
     seed_nfet_lvt_29        nfet      {device nfet_01v8_lvt w 29.73 l 16.99 nf 25 dummies 0}   {parameter w = 29.73 is above the maximum 27.18} \
     seed_nfet_std_84        nfet      {device nfet_01v8 w 84.905 l 18.82 nf 12 dummies 3}      {parameter w = 84.905 is above the maximum 27.18} \
     seed_pair_33            nfet_pair {device nfet_01v8_lvt w 33.605 l 6.705 nf 10 dummies 1 pattern interdigitated} {parameter w = 33.605 is above the maximum 26.72} \
-    seed_nfet_stack_62      nfet      {device nfet_01v8_lvt w 62.355 l 3.54 nf 32 dummies 3}   {parameter w = 62.355 is above the maximum 27.18}
+    seed_nfet_stack_62      nfet      {device nfet_01v8_lvt w 62.355 l 3.54 nf 32 dummies 3}   {parameter w = 62.355 is above the maximum 27.18} \
+    seed_ring_thin          guard_ring {type n net VDD box {0 0 0.005 10.185}}                 {parameter box = '0 0 0.005 10.185' is 0.005 um wide, below the minimum 0.27 um}
 
 # name, rule overrides, generator, params, expect: a rule value raised
 # just past what the drawing plan gives must stop the generator, and one
@@ -142,4 +150,7 @@ set rule_cases [list \
     reach_at              {lu.tap.dist 14.995}   nfet [dict replace $nfet_ok w 27.17] draws \
     reach_past            {lu.tap.dist 14.995}   nfet [dict replace $nfet_ok w 27.18] {parameter w = 27.18 is above the maximum 27.17} \
     reach_pfet_past       {lu.tap.dist 14.995}   pfet [dict replace $pfet_ok w 27.09] {parameter w = 27.09 is above the maximum 27.08} \
+    hole_area_at          {met1.hole.area 1}     guard_ring $ring_ok draws \
+    hole_area_past        {met1.hole.area 1.005} guard_ring $ring_ok {parameter box = '0 0 1 1' holds 1 um2, below the minimum 1.005 um2} \
+    hole_space_past       {tap.space 1.005}      guard_ring $ring_ok {parameter box = '0 0 1 1' is 1 um wide, below the minimum 1.005 um} \
 ]
