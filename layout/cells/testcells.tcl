@@ -23,6 +23,11 @@ set testcells {
         params    {device nfet_01v8_lvt w 5 l 0.15 nf 24 dummies 2}
         ring      {type p net VSS}
     }
+    tc_nfet_edge {
+        generator nfet
+        params    {device nfet_01v8_lvt w 27.18 l 100 nf 2 dummies 1}
+        ring      {type p net VSS}
+    }
     tc_pair_inter {
         generator nfet_pair
         params    {device nfet_01v8_lvt w 1 l 0.5 nf 4 dummies 1 pattern interdigitated}
