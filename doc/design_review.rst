@@ -139,10 +139,12 @@ will add it where it does not exist yet.
      - medium
      - The header uses the widest fingers the rules allow, the enable
        window is 1 us, and CI is budgeted at 30 minutes on 8 cores.
-     - tc_pfet_header in the library sign-off of commit 3dca426: 1 mm of
-       pfet_01v8_hvt in 100 um fingers extracts to 12 devices (10 fingers
-       and 2 dummies). The whole sign-off of the block on 2 cores with its
-       wall time follows in step 5.
+     - tc_pfet_header in the library sign-off of commit e9bf381: 1.03 mm
+       of pfet_01v8_hvt in 27.09 um fingers, the widest that latch-up
+       reach allows (``doc/library.rst``, section 2.6), extracts to 40
+       devices (38 fingers and 2 dummies), so the 3.7 mm header will hold
+       about 140. The whole sign-off of the block on 2 cores with its wall
+       time follows in step 5.
 
 2. Second review
 ================

@@ -398,15 +398,25 @@ pad of a small nfet, joined to it by a metal 1 bridge, because a cell
 without a device leaves nothing for LVS to compare. A stack whose bottom
 layer lies above metal 1 is placed on a second via stack of the same
 size, drawn by ``via_stack`` from metal 1 up to that bottom layer, so the
-bridge reaches it. The cells are listed in ``layout/cells/testcells.tcl``,
+bridge reaches it. The ring keeps 0.27 um from the device and 0.28 um
+from the stack. The cells are listed in ``layout/cells/testcells.tcl``,
 drawn by ``layout/cells/build.tcl``, and their schematic netlists are
-typed out by ``netlist/testcells.tcl`` from the same list. The areas and wiring capacitances below come from
-the sign-off run of commit adf90d8 on 2026-12-23
-(``signoff run signoff/rfcells.toml``, signoff 1.6c), which passed drc,
-lvs and pex on every cell. The row of tc_via_met2_met4 comes from a later
-run of the same command on the tree after commit 219768d, with that cell
-added, which passed the same checks and gave the same figures for every
-other cell.
+typed out by ``netlist/testcells.tcl`` from the same list.
+
+tc_nfet_edge holds the widest nfet finger at the longest gate. Its row
+is about 401 um long, so the middle of its fingers lies far beyond the
+reach of the ring's ends, and only the ring's top and bottom contacts
+keep it within LU.2.
+
+The areas and wiring capacitances below come from the sign-off run of
+commit adf90d8 on 2026-12-23 (``signoff run signoff/rfcells.toml``,
+signoff 1.6c), which passed drc, lvs and pex on every cell. The row of
+tc_via_met2_met4 comes from a later run of the same command on the tree
+after commit 219768d, with that cell added. The rows of tc_nfet_edge,
+tc_pfet_header and the four via-stack cells come from a run of the same
+command on commit e9bf381 on 2026-12-24, with the limits of section 2.6.
+Both later runs passed the same checks and gave the same figures for
+every other cell.
 
 ==================  ==============================================  =========  ==========
 Cell                Device                                          Area, um2  Wiring, fF
@@ -414,21 +424,22 @@ Cell                Device                                          Area, um2  W
 tc_nfet_min         nfet_01v8_lvt, 0.42/0.15, 1 finger              9.39       1.28
 tc_nfet_std_min     nfet_01v8, 0.42/0.15, 2 fingers, 1 dummy        14.23      2.48
 tc_nfet_large       nfet_01v8_lvt, 5/0.15, 24 fingers, 2 dummies    117.69     36.92
+tc_nfet_edge        nfet_01v8_lvt, 27.18/100, 2 fingers, 1 dummy    12308.93   282.31
 tc_pair_inter       nfet_01v8_lvt pair, 1/0.5, 4 fingers each,      49.49      8.99
                     interdigitated, 1 dummy
 tc_pair_cc          nfet_01v8_lvt pair, 2/1, 8 fingers each,        163.20     27.42
                     common centroid, 2 dummies
 tc_pfet_hvt_min     pfet_01v8_hvt, 0.42/0.15, 1 finger, well VDD    10.32      3.35
-tc_pfet_header      pfet_01v8_hvt, 100/0.15, 10 fingers (1 mm),     758.50     357.59
-                    1 dummy, well VDD
+tc_pfet_header      pfet_01v8_hvt, 27.09/0.15, 38 fingers           593.34     317.96
+                    (1.03 mm), 1 dummy, well VDD
 tc_pfet_std_min     pfet_01v8, 0.42/0.15, 1 finger, well VDD        10.32      3.35
 tc_pfet_lvt_min     pfet_01v8_lvt, 0.42/0.35, 2 fingers, 1 dummy    18.60      6.27
 tc_mirror_min       mirror 1:1, 0.42/0.35, 2 fingers each           22.68      7.42
 tc_mirror_load      mirror 1:20, 2/0.5, 2 and 40 fingers, 1 dummy   221.89     77.76
-tc_via_met2_min     li to metal 2, 0.37 um square, on an nfet       12.51      1.41
-tc_via_met5_min     li to metal 5, 2 um square, on an nfet          18.69      3.49
-tc_via_met5_large   metal 1 to metal 5, 10 by 6 um, on an nfet      95.55      11.36
-tc_via_met2_met4    metal 2 to metal 4, 0.49 um square, on an nfet  12.96      1.57
+tc_via_met2_min     li to metal 2, 0.37 um square, on an nfet       12.40      1.41
+tc_via_met5_min     li to metal 5, 2 um square, on an nfet          18.55      3.50
+tc_via_met5_large   metal 1 to metal 5, 10 by 6 um, on an nfet      95.48      11.37
+tc_via_met2_met4    metal 2 to metal 4, 0.49 um square, on an nfet  12.86      1.58
 tc_res_min          res_high_po 0.35/0.51, 1 unit                   13.82      1.51
 tc_res_bias         res_high_po 0.35/9.2, 20 units in series,       296.49     15.74
                     1 dummy
