@@ -220,8 +220,9 @@ would allow wider fingers. They were not chosen, because they split the
 strip into islands with ends of their own, or into two strips, so the
 drain and source geometry (ad, as, pd, ps) would differ from finger to
 finger, and every island would need its own dummies and bars. A single
-strip of identical fingers keeps that geometry the same for every
-finger, and the narrower finger costs only row length. A 3.7 mm header
+strip of identical fingers keeps that geometry the same for every finger
+between the ends of the row, and the narrower finger costs only row
+length. A 3.7 mm header
 in 27.09 um fingers takes 138 fingers, which with two dummies at a
 length of 0.15 um form a row about 60 um long.
 
