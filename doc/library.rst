@@ -12,7 +12,8 @@ generator or cell of the kit is used. Each generator checks all of its
 parameters before it makes a cell, writes one cell with its ports
 labelled on metal, and returns a dictionary of the bounding box and the
 port rectangles in um, so that a caller can place and route without
-reading the layout back.
+reading the layout back. A transistor generator also returns the box of
+its diffusion strip.
 
 The library is loaded into Magic in batch mode::
 
@@ -51,15 +52,16 @@ below.
 Parameter  Meaning                                 Range
 =========  ======================================  ===================
 device     nfet_01v8_lvt or nfet_01v8              kit names only
-w          finger width, um                        0.42 to 100
+w          finger width, um                        0.42 to 27.18
 l          gate length, um                         0.15 to 100
 nf         number of fingers                       1 or more
 dummies    dummy fingers at each end               0 or more
 =========  ======================================  ===================
 
-Widths and lengths lie on the 0.005 um grid. With dummies, nf must be
-even, because a dummy beside a drain would be a live device between
-drain and source.
+Widths and lengths lie on the 0.005 um grid. The widest finger keeps the
+middle of the finger within latch-up reach of the ring (section 2.6).
+With dummies, nf must be even, because a dummy beside a drain would be a
+live device between drain and source.
 
 The ports are listed in the next table.
 
@@ -87,6 +89,7 @@ pattern, as listed in the table below.
 =========  ===================================  ===============================
 Parameter  Meaning                              Range
 =========  ===================================  ===============================
+w          finger width, um                     0.42 to 26.72
 nf         fingers of each device               2 or more, even for
                                                 interdigitated, a multiple of 4
                                                 for common centroid
@@ -121,7 +124,7 @@ device names below, and the well net.
 Parameter  Meaning                                     Range
 =========  ==========================================  ===================
 device     pfet_01v8_hvt, pfet_01v8 or pfet_01v8_lvt   kit names only
-w          finger width, um                            0.42 to 100
+w          finger width, um                            0.42 to 27.09
 l          gate length, um                             0.15 to 100, 0.35
                                                        to 100 for
                                                        pfet_01v8_lvt
@@ -131,10 +134,9 @@ well       net of the n-well and its ring              a net name other
                                                        than D, G or S
 =========  ==========================================  ===================
 
-The widest finger that the models bin is 100 um, and a large device
-should use it, because the extracted netlist then holds one device per
-finger. The 1 mm header-class test cell has 12 extracted devices (10
-fingers and 2 dummies).
+A large device should use the widest finger, 27.09 um, because the
+extracted netlist holds one device per finger. The 1 mm header-class test
+cell (38 fingers) has 40 extracted devices, its dummies included.
 
 The ports are D, G and S as for the nfet, and the well net on the ring's
 bottom side in metal 1.
@@ -154,7 +156,7 @@ be placed between the reference and the output.
 Parameter  Meaning                                     Range
 =========  ==========================================  ===================
 device     pfet_01v8_lvt                               that name only
-w          finger width, um                            0.42 to 100
+w          finger width, um                            0.42 to 26.63
 l          gate length, um                             0.35 to 100
 nf         reference fingers                           2 or more, even
 ratio      output fingers over reference fingers       1 or more
@@ -176,6 +178,70 @@ GO     met1    pad at the right end, strapped above
 S      met2    bar below the row
 =====  ======  ==========================================
 
+2.6 Latch-up reach
+------------------
+
+The kit's latch-up rules keep every n+ diffusion less than 15 um from the
+centre of a p+ tap contact (LU.2), and every p+ diffusion in an n-well
+less than 15 um from an n+ tap contact in the same well (LU.3). Magic
+checks both by growing the tap contacts by 14.915 um. The kit's KLayout
+deck has no latch-up rule. The library keeps the 15 um in
+``layout/rules.tcl`` (``lu.tap.dist``) and counts the reach from the
+edge of the contact, half a contact (0.085 um) and one grid step short
+of the bound, which gives 14.91 um.
+
+The only taps of a row are the contacts of its ring, and they run along
+the whole row above and below the strip. The point farthest from them
+lies half-way up a finger, and its distance depends neither on the
+number of fingers nor on their length. The finger width is therefore
+limited so that this point stays within reach of the ring's top and
+bottom contacts, w <= 2 x 14.91 - b - t, where b and t are the distances
+from the lower and upper edge of the strip to those contacts. Each holds
+the bars and gate straps beyond the strip, the ring's clearance of
+0.27 um (``tap.diff.space``) and the 0.06 um from the ring's inner edge
+to its contacts. The generators compute the limit from the rule values
+when they check w, and ``rfcells::finger_max GENERATOR DEVICE`` returns
+it, also in tclsh. The limits are listed in the table below.
+
+============  =========================  ======  ======  ===============
+Generator     Devices                    b, um   t, um   Widest finger,
+                                                         um
+============  =========================  ======  ======  ===============
+nfet          nfet_01v8_lvt, nfet_01v8   1.32    1.32    27.18
+nfet_pair     nfet_01v8_lvt              1.32    1.78    26.72
+pfet          all three pfets            1.365   1.365   27.09
+pfet_mirror   pfet_01v8_lvt              1.365   1.825   26.63
+============  =========================  ======  ======  ===============
+
+The pair and the mirror carry a second drain bar above the row, and a
+pfet's gate contacts sit farther from its diffusion (``licon.poly.pdiff``).
+Tap strips across the row, between groups of fingers or at mid-finger,
+would allow wider fingers. They were not chosen, because they split the
+strip into islands with ends of their own, or into two strips, so the
+drain and source geometry (ad, as, pd, ps) would differ from finger to
+finger, and every island would need its own dummies and bars. A single
+strip of identical fingers keeps that geometry the same for every finger
+between the ends of the row, and the narrower finger costs only row
+length. A 3.7 mm header
+in 27.09 um fingers takes 138 fingers, which with two dummies at a
+length of 0.15 um form a row about 60 um long.
+
+The nfet and nfet_pair draw no ring, and their limit holds for a ring at
+the least clearance around their bounding box (``rfcells::ring_box``
+with 0.27 um). A caller that draws the ring farther out, or around
+several devices, checks the reach with ``rfcells::check_reach``, which
+takes the diffusion box from the generator's result and the ring's inner
+box. The test-cell build does so. It keeps the ring 0.28 um
+(``met1.wide.space``) from a via stack only where the stack lies, so a
+stack no taller than the row leaves the limit unchanged.
+
+Note that Magic's tech file names a second, closer tap distance of 6 um
+for the parts of a chip outside the low-tap-density marker
+(``areaid.lowTapDensity``, 81/14), which Magic writes over the whole chip
+except a band of 250 um along its edge for the pads. A row placed within
+that band is held to the closer distance, which these limits do not
+cover and the library's checks do not test.
+
 3. Guard ring
 =============
 
@@ -192,8 +258,17 @@ Parameter  Meaning                                 Range
 =========  ======================================  ===================
 type       p or n                                  p, n
 net        net the ring is tied to                 a net name
-box        inner box x0 y0 x1 y1, um               not empty
+box        inner box x0 y0 x1 y1, um               each side 0.27 or
+                                                   more, 0.14 um2 or
+                                                   more
 =========  ======================================  ===================
+
+The inner box is the space between the ring's taps on opposite sides,
+which must be 0.27 um or more (``tap.space``, difftap.3), and the hole
+in its metal 1 must hold 0.14 um2 (``met1.hole.area``, met1.7). The li,
+contacts and metal 1 across the box need less. The least box with a
+side of 0.27 um is therefore 0.27 um by 0.52 um, and the least square
+box is 0.375 um on each side.
 
 A caller keeps every shape of the enclosed devices 0.27 um inside the
 inner box (``tap.diff.space``), which also clears the li and metal 1
@@ -324,15 +399,25 @@ pad of a small nfet, joined to it by a metal 1 bridge, because a cell
 without a device leaves nothing for LVS to compare. A stack whose bottom
 layer lies above metal 1 is placed on a second via stack of the same
 size, drawn by ``via_stack`` from metal 1 up to that bottom layer, so the
-bridge reaches it. The cells are listed in ``layout/cells/testcells.tcl``,
+bridge reaches it. The ring keeps 0.27 um from the device and 0.28 um
+from the stack. The cells are listed in ``layout/cells/testcells.tcl``,
 drawn by ``layout/cells/build.tcl``, and their schematic netlists are
-typed out by ``netlist/testcells.tcl`` from the same list. The areas and wiring capacitances below come from
-the sign-off run of commit adf90d8 on 2026-12-23
-(``signoff run signoff/rfcells.toml``, signoff 1.6c), which passed drc,
-lvs and pex on every cell. The row of tc_via_met2_met4 comes from a later
-run of the same command on the tree after commit 219768d, with that cell
-added, which passed the same checks and gave the same figures for every
-other cell.
+typed out by ``netlist/testcells.tcl`` from the same list.
+
+tc_nfet_edge holds the widest nfet finger at the longest gate. Its row
+is about 401 um long, so the middle of its fingers lies far beyond the
+reach of the ring's ends, and only the ring's top and bottom contacts
+keep it within LU.2.
+
+The areas and wiring capacitances below come from the sign-off run of
+commit adf90d8 on 2026-12-23 (``signoff run signoff/rfcells.toml``,
+signoff 1.6c), which passed drc, lvs and pex on every cell. The row of
+tc_via_met2_met4 comes from a later run of the same command on the tree
+after commit 219768d, with that cell added. The rows of tc_nfet_edge,
+tc_pfet_header and the four via-stack cells come from a run of the same
+command on commit e9bf381 on 2026-12-24, with the limits of section 2.6.
+Both later runs passed the same checks and gave the same figures for
+every other cell.
 
 ==================  ==============================================  =========  ==========
 Cell                Device                                          Area, um2  Wiring, fF
@@ -340,21 +425,22 @@ Cell                Device                                          Area, um2  W
 tc_nfet_min         nfet_01v8_lvt, 0.42/0.15, 1 finger              9.39       1.28
 tc_nfet_std_min     nfet_01v8, 0.42/0.15, 2 fingers, 1 dummy        14.23      2.48
 tc_nfet_large       nfet_01v8_lvt, 5/0.15, 24 fingers, 2 dummies    117.69     36.92
+tc_nfet_edge        nfet_01v8_lvt, 27.18/100, 2 fingers, 1 dummy    12308.93   282.31
 tc_pair_inter       nfet_01v8_lvt pair, 1/0.5, 4 fingers each,      49.49      8.99
                     interdigitated, 1 dummy
 tc_pair_cc          nfet_01v8_lvt pair, 2/1, 8 fingers each,        163.20     27.42
                     common centroid, 2 dummies
 tc_pfet_hvt_min     pfet_01v8_hvt, 0.42/0.15, 1 finger, well VDD    10.32      3.35
-tc_pfet_header      pfet_01v8_hvt, 100/0.15, 10 fingers (1 mm),     758.50     357.59
-                    1 dummy, well VDD
+tc_pfet_header      pfet_01v8_hvt, 27.09/0.15, 38 fingers           593.34     317.96
+                    (1.03 mm), 1 dummy, well VDD
 tc_pfet_std_min     pfet_01v8, 0.42/0.15, 1 finger, well VDD        10.32      3.35
 tc_pfet_lvt_min     pfet_01v8_lvt, 0.42/0.35, 2 fingers, 1 dummy    18.60      6.27
 tc_mirror_min       mirror 1:1, 0.42/0.35, 2 fingers each           22.68      7.42
 tc_mirror_load      mirror 1:20, 2/0.5, 2 and 40 fingers, 1 dummy   221.89     77.76
-tc_via_met2_min     li to metal 2, 0.37 um square, on an nfet       12.51      1.41
-tc_via_met5_min     li to metal 5, 2 um square, on an nfet          18.69      3.49
-tc_via_met5_large   metal 1 to metal 5, 10 by 6 um, on an nfet      95.55      11.36
-tc_via_met2_met4    metal 2 to metal 4, 0.49 um square, on an nfet  12.96      1.57
+tc_via_met2_min     li to metal 2, 0.37 um square, on an nfet       12.40      1.41
+tc_via_met5_min     li to metal 5, 2 um square, on an nfet          18.55      3.50
+tc_via_met5_large   metal 1 to metal 5, 10 by 6 um, on an nfet      95.48      11.37
+tc_via_met2_met4    metal 2 to metal 4, 0.49 um square, on an nfet  12.86      1.58
 tc_res_min          res_high_po 0.35/0.51, 1 unit                   13.82      1.51
 tc_res_bias         res_high_po 0.35/9.2, 20 units in series,       296.49     15.74
                     1 dummy

@@ -5,7 +5,10 @@
 source [file join [file dirname [info script]] rules.tcl]
 
 namespace eval rfcells {
-    namespace export nfet nfet_pair guard_ring pfet pfet_mirror via_stack res_array mim_cap
+    namespace export nfet nfet_pair guard_ring pfet pfet_mirror via_stack res_array mim_cap finger_max
+
+    # metal 2 drain bars above the row of each transistor generator
+    variable drain_bars {nfet 1 pfet 1 nfet_pair 2 pfet_mirror 2}
 }
 
 # ========================================================================
@@ -99,7 +102,7 @@ proc rfcells::check_device {generator key value kind} {
 proc rfcells::check_fet {generator params kind} {
     set limits [check_device $generator device [dict get $params device] $kind]
     check_number $generator w [dict get $params w] \
-        [dict get $limits wmin] [dict get $limits wmax]
+        [dict get $limits wmin] [finger_max $generator [dict get $params device]]
     check_number $generator l [dict get $params l] \
         [dict get $limits lmin] [dict get $limits lmax]
     return $limits
@@ -141,6 +144,69 @@ proc rfcells::new_cell {name} {
     select top cell
     edit
     snap internal
+}
+
+# ========================================================================
+# Latch-up reach
+# ========================================================================
+# LU.2 and LU.3 bound the distance from a diffusion to the centre of a tap
+# contact. The bound is strict, so the reach is one grid step short of it,
+# and it is counted from the contact's edge, as Magic grows the contacts.
+
+proc rfcells::tap_reach {} {
+    return [expr {[r lu.tap.dist] - [r licon.size] / 2 - 1}]
+}
+
+# from a ring's inner box out to the inner edge of its contacts
+proc rfcells::ring_inset {} {
+    return [r licon.diff.encl1]
+}
+
+# Farthest that a point of a diffusion box lies from the contacts of a
+# ring around the inner box. The contacts run along every side, so each
+# point's nearest contact lies straight across in x or in y.
+proc rfcells::reach_needed {diffusion inner} {
+    set inset [ring_inset]
+    set far {}
+    foreach low {0 1} {
+        set high [expr {$low + 2}]
+        set c0 [expr {[lindex $inner $low] - $inset}]
+        set c1 [expr {[lindex $inner $high] + $inset}]
+        set t [expr {min(max(($c0 + $c1) / 2.0, [lindex $diffusion $low]), [lindex $diffusion $high])}]
+        lappend far [expr {min($t - $c0, $c1 - $t)}]
+    }
+    return [expr {min([lindex $far 0], [lindex $far 1])}]
+}
+
+# Stops when a diffusion box lies beyond latch-up reach of the contacts
+# of a ring around the inner box, both in internal units. A caller that
+# draws a ring farther out than ring_box's least clearance, or around
+# several devices, checks each device with it.
+proc rfcells::check_reach {diffusion inner} {
+    set far [reach_needed $diffusion $inner]
+    if {$far > [tap_reach]} {
+        error "rfcells: a diffusion lies [format %g [expr {$far * [rules::get grid]}]] um from the ring's contacts, beyond the latch-up reach of [rules::um [tap_reach]] um"
+    }
+}
+
+# Widest finger of a row in a ring at the least clearance. The ring's
+# contacts run the whole length of the row above and below it, so the
+# limit holds for any number of fingers. The farthest point lies half-way
+# up a finger, and the bars and straps beyond the strip count against it.
+proc rfcells::reach_width {kind drains} {
+    set levels [row_levels $kind 0 $drains]
+    set ring   [expr {[r tap.diff.space] + [ring_inset]}]
+    set below  [expr {$ring - [dict get $levels source_bar_bottom]}]
+    set above  [expr {$ring + [dict get $levels top]}]
+    return [expr {2 * [tap_reach] - $below - $above}]
+}
+
+# widest finger, in um, that a transistor generator draws for a device
+proc rfcells::finger_max {generator device} {
+    variable drain_bars
+    set limits $rules::device($device)
+    set reach [reach_width [dict get $limits kind] [dict get $drain_bars $generator]]
+    return [rules::um [expr {min([rules::units [dict get $limits wmax]], $reach)}]]
 }
 
 # ========================================================================
@@ -193,20 +259,9 @@ proc rfcells::draw_row {spec} {
 
     # ---------------------------------------------------------- y plan
     set encl1     [r licon.diff.encl1]
-    set pc_space  [r [expr {$kind eq "n" ? "licon.poly.diff" : "licon.poly.pdiff"}]]
-    set pc_low    [expr {-$pc_space - $contact}]
-    set pc_high   [expr {$w + $pc_space}]
     set polyencl1 [r licon.poly.encl1]
-    set strap_bottom [expr {$pc_low - $polyencl1}]
-    set strap_top    [expr {$pc_high + $contact + $polyencl1}]
-    set dummy_top    [expr {$strap_bottom - [r poly.space]}]
-    set dummy_pc     [expr {$dummy_top - $polyencl1 - $contact}]
-    set dummy_bottom [expr {$dummy_pc - $polyencl1}]
-    set via_inset    [expr {max([r met1.via.encl1] - [r met1.via.encl], [r met2.via.encl1] - [r met2.via.encl])}]
-    set bar_height   [expr {$column + 2 * $via_inset}]
-    set source_bar_top [expr {$dummy_pc + $contact + [r met1.mcon.encl1]}]
-    set source_bar_bottom [expr {$source_bar_top - $bar_height}]
-    set drain_bar_bottom [expr {$w - $source_bar_top}]
+    set levels    [row_levels $kind $w [llength $drains]]
+    dict with levels {}
 
     # ---------------------------------------------------------- plan checks
     assure "finger width" $w diff.width
@@ -265,7 +320,6 @@ proc rfcells::draw_row {spec} {
         dict set ports $net [list metal2 $mx0 $bar0 $mx1 $bar1]
         incr level
     }
-    set top $bar1
 
     # ---------------------------------------------------------- finger groups
     # A group is a run of neighbouring fingers on one gate net.
@@ -364,7 +418,41 @@ proc rfcells::draw_row {spec} {
         set xmax [expr {max($xmax, $px0 + $pad)}]
     }
 
-    return [dict create bbox [list $xmin $source_bar_bottom $xmax $top] ports $ports]
+    return [dict create bbox [list $xmin $source_bar_bottom $xmax $top] ports $ports \
+        diffusion [list 0 0 $length $w]]
+}
+
+# Heights of a row's straps, contacts and metal 2 bars, from the bottom
+# edge of its diffusion, for a finger width w and a number of drain bars.
+# top is the upper edge of the highest drain bar.
+proc rfcells::row_levels {kind w drains} {
+    set contact   [r licon.size]
+    set polyencl1 [r licon.poly.encl1]
+    set column    [r via.drawn]
+
+    set pc_space     [r [expr {$kind eq "n" ? "licon.poly.diff" : "licon.poly.pdiff"}]]
+    set pc_low       [expr {-$pc_space - $contact}]
+    set pc_high      [expr {$w + $pc_space}]
+    set strap_bottom [expr {$pc_low - $polyencl1}]
+    set strap_top    [expr {$pc_high + $contact + $polyencl1}]
+    set dummy_top    [expr {$strap_bottom - [r poly.space]}]
+    set dummy_pc     [expr {$dummy_top - $polyencl1 - $contact}]
+    set dummy_bottom [expr {$dummy_pc - $polyencl1}]
+
+    set via_inset    [expr {max([r met1.via.encl1] - [r met1.via.encl], [r met2.via.encl1] - [r met2.via.encl])}]
+    set bar_height   [expr {$column + 2 * $via_inset}]
+    set source_bar_top    [expr {$dummy_pc + $contact + [r met1.mcon.encl1]}]
+    set source_bar_bottom [expr {$source_bar_top - $bar_height}]
+    set drain_bar_bottom  [expr {$w - $source_bar_top}]
+    set top [expr {$drain_bar_bottom + $drains * $bar_height + ($drains - 1) * [r met2.space]}]
+
+    set levels [dict create]
+    foreach key {pc_space pc_low pc_high strap_bottom strap_top dummy_top dummy_pc
+                 dummy_bottom via_inset bar_height source_bar_top source_bar_bottom
+                 drain_bar_bottom top} {
+        dict set levels $key [set $key]
+    }
+    return $levels
 }
 
 # ========================================================================
@@ -383,6 +471,9 @@ proc rfcells::label_ports {result order} {
 # result in um, for callers that place and route
 proc rfcells::to_um {result} {
     set out [dict create bbox [lmap v [dict get $result bbox] {rules::um $v}]]
+    if {[dict exists $result diffusion]} {
+        dict set out diffusion [lmap v [dict get $result diffusion] {rules::um $v}]
+    }
     dict for {net shape} [dict get $result ports] {
         set layer [lindex $shape 0]
         dict set out ports $net [concat $layer [lmap v [lrange $shape 1 end] {rules::um $v}]]
@@ -527,10 +618,11 @@ proc rfcells::draw_ring {type net ix0 iy0 ix1 iy1} {
         set cut nsc
     }
     set contact [r licon.size]
-    set side    [r licon.diff.encl1]
+    set side    [ring_inset]
     set along   [expr {max([r licon.tap.encl1], $side + [r li.licon.encl1])}]
     set width   [expr {$contact + 2 * $side}]
     assure "ring width" $width tap.width
+    assure "ring hole" [expr {min($ix1 - $ix0, $iy1 - $iy0)}] tap.space
     set ox0 [expr {$ix0 - $width}]
     set oy0 [expr {$iy0 - $width}]
     set ox1 [expr {$ix1 + $width}]
@@ -602,7 +694,11 @@ proc rfcells::ring_around {result type net {clear ""}} {
     if {$clear eq ""} {
         set clear [r tap.diff.space]
     }
-    set ring [draw_ring $type $net {*}[ring_box [dict get $result bbox] $type $clear]]
+    set inner [ring_box [dict get $result bbox] $type $clear]
+    if {[dict exists $result diffusion]} {
+        check_reach [dict get $result diffusion] $inner
+    }
+    set ring [draw_ring $type $net {*}$inner]
     dict set result bbox [dict get $ring bbox]
     dict set result ports $net [dict get $ring ports $net]
     return $result
@@ -623,6 +719,24 @@ proc rfcells::check_box {generator key box} {
     }
 }
 
+# The inner box is the space between the ring's taps, li, contacts and
+# metal 1 on opposite sides, and a hole in metal 1 has a least area.
+proc rfcells::check_hole {generator key box} {
+    lassign $box x0 y0 x1 y1
+    set inset [expr {2 * [ring_inset]}]
+    set least [rules::um [expr {max([r tap.space], [r met1.space], [r li.space] - $inset,
+        [r licon.space] - $inset, [r mcon.space] - $inset)}]]
+    foreach size [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]] side {wide tall} {
+        if {[rules::units $size] < [rules::units $least]} {
+            error "$generator: parameter $key = '$box' is [format %g $size] um $side, below the minimum [format %g $least] um"
+        }
+    }
+    set area [expr {($x1 - $x0) * ($y1 - $y0)}]
+    if {$area < [rules::get met1.hole.area] - 1e-9} {
+        error "$generator: parameter $key = '$box' holds [format %g $area] um2, below the minimum [format %g [rules::get met1.hole.area]] um2"
+    }
+}
+
 # ------------------------------------------------------------------------
 # guard_ring: closed tap ring around an inner box, tied to one net
 # ------------------------------------------------------------------------
@@ -635,6 +749,7 @@ proc rfcells::guard_ring {name params} {
     set net [dict get $params net]
     check_net guard_ring net $net
     check_box guard_ring box [dict get $params box]
+    check_hole guard_ring box [dict get $params box]
 
     guarded $name {
         set result [draw_ring $type $net {*}[lmap v [dict get $params box] {u $v}]]

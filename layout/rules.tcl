@@ -62,6 +62,7 @@ namespace eval rules {
         met1.width         0.14
         met1.space         0.14
         met1.area          0.083
+        met1.hole.area     0.14
         met1.wide.space    0.28
     }
 
@@ -85,6 +86,15 @@ namespace eval rules {
         psdm.tap.encl      0.125
         nwell.tap.encl     0.18
         nwell.pdiff.encl   0.18
+    }
+
+    # ------------------------------------------------------------ latch-up
+    # LU.2 and LU.3 keep every n+ diffusion less than this from the centre
+    # of a p+ tap contact, and every p+ diffusion in an n-well from an n+
+    # tap contact in the same well. Magic checks it by growing the contacts
+    # by 14.915 um.
+    array set value {
+        lu.tap.dist        15.00
     }
 
     # ------------------------------------------------------------ devices
