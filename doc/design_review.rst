@@ -257,3 +257,105 @@ names what covers it now.
        of 1.2 % or less over the reference's range of about 1.65.
      - ``doc/sizing.rst``, section 3; the bench include drives and
        searches all six bits.
+
+4. Review of the layout step
+============================
+
+A reading of steps 5a to 5d before the layout work, with a probe of the
+step 3 schematic given the diffusion that Magic extracts, a Magic
+extraction of two library row sections and a one-flop Verilator model in
+d_cosim, raised the four cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - No.
+     - Failing case
+     - Rule taken up
+     - Test or run
+   * - L1
+     - The library's rows extract about 0.6 to 0.8 fF of wiring per
+       finger, so M3 and M2 put about 130 fF on RFOUT and M1's gate row
+       60 to 80 fF, and the step 3 sizes fall to S11 of -5.6 dB at
+       ss_hot, which a diffusion-only check misses until the whole block
+       is extracted.
+     - The library returns each finger's junction geometry and each
+       terminal's wiring per finger from a table of its own extracted
+       rows; the sizing model and the study's harness carry both, and
+       RFOUT's total capacitance is part of the S11 constraint.
+     - Not built yet: step 5a (the layout-aware estimate at every corner)
+       and step 5b (the extracted core against the estimate per net).
+   * - L2
+     - A reset held low from time zero clears nothing in a Verilated flop
+       in d_cosim, because the first evaluated value is taken as the
+       previous one, and that does not explain the PRE pulse missing
+       once at ff_cold.
+     - RST_N starts high, falls at 2 ns and spans two clock edges before
+       EN; the bench prints PRE's width; the cause of the missing pulse
+       is found and mended (section 5, F1).
+     - ``tests/test_cosim.py``: the one-flop case
+       (``tests/cases/one_flop.v``) stays set with its clear low from
+       time zero and clears when the clear falls at 2 ns.
+       ``rtl/tb/sequencer_start_tb.v``: EN raised with RST_N high and no
+       edge of either. ``doc/enable.rst``, section 4.3: the enable deck
+       at ff_cold run 20 times before and 20 times after the mend.
+   * - L3
+     - A trim margin of 4 codes is about 1.2 sigma of the mirror alone,
+       so a slow part with its mirror 3 sigma low stops short of its
+       noise current at ss_hot.
+     - At every process corner the search lands with at least 6 % of
+       current to spare towards either end, and the range is centred.
+     - Not built yet: step 5a, with a case that scales the mirror ratio
+       by -6 % at ss and +6 % at ff.
+   * - L4
+     - M2's headroom is about 0 mV at ff_hot and negative at ff and 85 C,
+       but the budget was checked at ss_hot only.
+     - Headroom holds at every corner and at 85 C, with VCAS set so that
+       M1 and M2 share the margin at ff_hot.
+     - Not built yet: step 5a, the study's headroom table against .op at
+       ff_hot.
+
+5. Repairs
+==========
+
+Two faults were found in the landed project, one by a clean-clone CI run
+and one by a seeded random draw of library cells. Neither changed a
+limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - No.
+     - Failing case
+     - Mend
+     - Test or run
+   * - F1
+     - The enable run at ff_cold lost its PRE pulse in one clean-clone
+       CI run of commit 5c5ff62 (t_on_ns 1000 ns) and passed in the same
+       run at -20 C and in three later runs.
+     - ngspice's d_cosim drops the first change of an output that its
+       unwritten event memory happens to match. The bench's wrapper
+       ``benches/sequencer_cosim.v`` drives every output high, then low,
+       before the block reads it (``doc/enable.rst``, section 4.3).
+     - ``tests/test_cosim.py``: with realloc's new memory filled with
+       64-bit ones, the old bridges lose first edges and the mended ones
+       keep every edge. ``doc/enable.rst``, section 4.3: repeated runs
+       before and after the mend, with and without that fill.
+   * - F2
+     - Wide, long nfet rows break the kit's latch-up rule LU.2, and an n+
+       ring with a tiny inner box breaks six rules.
+     - Every transistor generator limits its finger width so that the
+       middle of a finger stays within 14.91 um of the ring's top and
+       bottom contacts for any row length (27.18 um for the nfet,
+       26.72 um for the pair, 27.09 um for the pfet and 26.63 um for the
+       mirror, ``doc/library.rst``, section 2.6). A ring pushed out by a
+       via stack is refused, and so is a guard-ring box under 0.27 um a
+       side or 0.14 um2.
+     - ``tests/cases/generator_cases.tcl``: a case at each new limit that
+       draws, one a grid step past it that is refused with its named
+       error, and the six cells of the draw, refused.
+       ``tc_nfet_edge`` (27.18 by 100 um, two fingers and a dummy each
+       side, about 401 um long) in the library sign-off, SIGNOFF PASS on
+       commit e9bf381 and in CI.

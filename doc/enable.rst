@@ -65,7 +65,13 @@ reset held over N_READY edges with EN high, reset applied during PRE and
 during READY, and the number of PRE pulses. ``tests/test_sequencer.py``
 runs it with the default parameters and with N_PRE = 3 and N_READY = 7,
 and applies the stuck_precharge patch to a copy to show that the bench
-fails on it. ``make rtltest`` runs the default case on its own.
+fails on it. ``rtl/tb/sequencer_start_tb.v`` starts the sequencer with EN
+low and RST_N high and no edge of either, lets four clock edges pass, then
+raises EN half a period before an edge, and checks that PRE rises at once,
+ends N_PRE edges after the first edge that sees EN, and that READY stays
+low until its count. The same test runs it with both parameter sets and
+on the stuck_precharge patch. ``make rtltest`` runs the default case of
+both testbenches.
 
 2. Enable bench
 ===============
@@ -81,6 +87,15 @@ source through an adc_bridge stopped the transient at one of its edges
 (timestep too small), so the clock stays in the digital domain. The
 sequencer's outputs switch between 0 and the corner's VDD, because its
 logic is supplied from the same rail.
+
+The library holds the sequencer inside ``benches/sequencer_cosim.v``,
+which adds two bench inputs that force every output high and then low in
+the first 0.45 ns of each transient (section 4.3). The block sees the
+outputs from 1 ns on. RST_N starts high, falls at 2 ns and rises at 45 ns,
+so it is low across the clock edges at 20 and 40 ns before EN rises at
+60 ns. A reset held low from time zero would clear nothing, because the
+Verilated model takes the first value it evaluates as the previous one
+and sees no falling edge (design review L2, ``tests/test_cosim.py``).
 
 The bench runs in three stages.
 
@@ -247,3 +262,89 @@ CI). Every step of the supply current rises with the code, and the nearest
 code equals the bench's.
 
 .. include:: enable/trim_sweep.rst
+
+4.3 Lost edges of the d_cosim outputs
+-------------------------------------
+
+In one clean-clone CI run of commit 5c5ff62 the enable run at ff_cold
+lost its PRE pulse: EN rose at 60.1 ns, PRE stayed at 0 V for the whole
+window, t_on_ns was 1000 ns, and the same deck at -20 C in the same run
+and in three later runs passed. The sequencer alone in d_cosim pulsed PRE
+in 80 of 80 transients.
+
+Cause. ngspice's d_cosim code model keeps each output's last value in
+XSPICE event memory, which it asks for with ``cm_event_alloc`` in its
+first call and never writes before its first comparison. On each call it
+compares the Verilated model's outputs with that memory and sends only
+those that differ. Event memory comes from ``realloc``, so it holds
+whatever the heap held before. When the bytes of an output's slot happen
+to read as state one with strong strength, the first rise of that output
+is taken for no change and never reaches the analog side; later changes
+compare against a value that is then right, so only the first edge is
+lost. PRE rises once per transient, so one lost edge is one missing pulse.
+Whether the slot holds such bytes depends on what the run allocated and
+freed before, which is why the miss came and went between runs of the
+same deck.
+
+Runs that showed it, all on this machine outside CI:
+
+* valgrind's memcheck on a deck with the sequencer alone in d_cosim
+  reported conditional jumps on uninitialised values in the compare loop
+  of d_cosim's output routine, with the values' origin in the
+  ``realloc`` of d_cosim's first call.
+* ``tests/cases/fill_realloc.c``, loaded with ``LD_PRELOAD``, fills every
+  block that ``realloc`` newly hands out with 64-bit ones, the bytes of
+  state one. With it the unmended enable deck at ff_cold lost PRE, READY
+  and PWR_N's first edges in 5 of 5 runs (t_on_ns 1000 ns), and the
+  one-flop and sequencer cases of ``tests/test_cosim.py`` lose first
+  edges in the same way.
+* Without the fill, the unmended deck ran 20 times in folders of
+  different name lengths, and twice more at CI-like paths with an empty
+  HOME, gave no miss and one set of figures. The natural miss was not
+  seen again here, so its rate is not known; the fill makes the same
+  loss happen in every run.
+
+The Verilator shim that ngspice builds with ``vlnggen`` also keeps its
+previous outputs in static memory across a ``reset`` and frees its
+Verilator context at the end of set-up. Neither explains the miss, and
+neither is touched.
+
+Mend. The mend is in the way the sequencer is simulated, not in the RTL
+or the post script. The bench no longer loads ``rtl/sequencer.v`` alone
+but ``benches/sequencer_cosim.v``, a wrapper with two bench inputs,
+FORCE_HIGH and FORCE_LOW, that drive every output of the sequencer to 1
+for the first 0.2 ns and to 0 until 0.45 ns of each transient, and then
+pass the sequencer's own outputs. Whatever the event memory holds, one
+of these two forced values differs from it, so d_cosim writes the memory
+and from then on compares against the real last value. The bridges that
+feed the block are held at 0 V until 1 ns, so the forced pulse never
+reaches the block. RST_N now starts high, falls at 2 ns and rises at
+45 ns, across the clock edges at 20 and 40 ns, before EN rises at 60 ns.
+The other ways out that were read and not taken: initialising the memory
+needs a change to ngspice's code model, which is the kit's tool, not the
+project's; an analog PRE from a pulse source would take the sequencer
+out of the bench that the stuck_precharge fault guards.
+
+Runs after the mend:
+
+* The mended deck at ff_cold, run 20 times in folders of different name
+  lengths, gave no miss and one set of figures: t_on_ns of 34.29 ns in
+  both phases and PRE widths of 100.10 and 119.90 ns.
+* The same deck with the fill loaded, run 5 times, gave no miss and the
+  same figures, where the unmended deck had missed in 5 of 5.
+
+The mended deck's PRE widths are 5 ps shorter than the unmended deck's,
+because the forced pulse at the start moves the digital time steps.
+
+.. include:: enable/repeat_unmended.rst
+
+.. include:: enable/repeat_unmended_filled.rst
+
+.. include:: enable/repeat_mended.rst
+
+.. include:: enable/repeat_mended_filled.rst
+
+``tests/test_cosim.py`` keeps the hazard and the mend in CI: with the fill
+loaded, the one-flop case without the forcing loses its first edge, and
+the sequencer bridge case without it loses edges while the mended one
+keeps every edge.
