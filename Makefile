@@ -69,7 +69,7 @@ ringrule: layout
 
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
-	    $(SIGNOFF) run $$config || status=1; \
+	    $(SIGNOFF) run $$config -v || status=1; \
 	done; exit $$status
 
 check: build test ringrule signoff
