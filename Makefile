@@ -48,6 +48,7 @@ sizing:
 	$(PYTHON) sizing/sweeps.py
 	$(PYTHON) sizing/fit_ekv.py
 	$(PYTHON) sizing/reference.py
+	$(PYTHON) sizing/fit_junction.py
 	$(PYTHON) sizing/study.py
 	$(PYTHON) sizing/check.py
 	$(PYTHON) sizing/write_params.py
