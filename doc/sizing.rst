@@ -147,6 +147,113 @@ table.
 
 .. include:: sizing/check.rst
 
+2.3 Junction capacitance
+------------------------
+
+The drain and source junction of every finger is carried from the
+geometry that the layout library gives that finger (ad, as, pd, ps). The
+kit's cards for nfet_01v8_lvt, pfet_01v8_lvt, nfet_01v8, pfet_01v8 and
+pfet_01v8_hvt all use perMod = 1, in which pd includes the edge along the
+gate. The cards charge that edge over the junction width at the gate-edge
+sidewall coefficient (cjswgs), and the rest of pd at the isolation
+sidewall coefficient (cjsws). Magic counts pd the same way, so its values
+for the library's rows (ad of 0.14 um times W and pd of W + 0.28 um for an
+inner finger of width W) go onto the instance unchanged. The cards set
+the isolation sidewall to nothing when pd is shorter than the junction
+width, so with the kit's default of ad = pd = 0 a finger keeps its gate
+edge alone.
+
+The junction of one finger at a reverse bias V is
+
+    C = area ad + perimeter (pd - w + loss) + edge (w - loss)
+
+where area, perimeter and edge each follow Cj0 / (1 + V/PB)^M, and loss is
+the junction width short of the drawn width (twice dwc, 0.052 um for
+nfet_01v8_lvt and none for the others). ``sizing/junction.py`` returns it
+in F as ``junction.capacitance(device, corner, w, ad, pd, v_reverse,
+terminal)``, with w, ad and pd in um and um2 as on the instance line and V
+from 0 to 1.3 V. A device, corner or terminal that the fit does not hold,
+a bias outside that range or a pd shorter than w raises
+``JunctionRangeError``. A missing, garbled or hand-written results file
+raises ``JunctionFileError``.
+
+``sizing/fit_junction.py`` runs one ngspice deck for each device at each
+of the ten corners of ``sizing/corners.py``. Four fingers 0.5 um long have
+their drains, sources and gates held by sources, and the bulk carries the
+reverse bias and a 1 MHz AC drive, so the current of each hold source is
+that terminal's capacitance to the bulk without the gate overlap. The gate
+sits 0.3 V past the bulk towards off, and the bias runs from 0 to 1.3 V in
+50 mV steps. Area and perimeter are the differences between a base finger
+(w 2 um, ad 0, pd 3 um) and fingers that differ from it only in ad (by
+4 um2) or only in pd (by 10 um). Edge and loss are taken from the kit's own
+junction capacitance (capbd, capbs) of the base finger and of one 6 um
+wide, because the AC currents of two widths also differ by the off
+channel's own drain-bulk capacitance, up to 8.5 % of the base finger.
+In area and perimeter the AC differences and capbd agree within 5e-8, and
+the form meets every point within 1e-7, being the cards' own. Drain and
+source are fitted apart and come out equal. The fit is in
+``sizing/junction_results.toml``, from the run of ``sizing/fit_junction.py``
+on commit 4533a54 with ngspice-45, which a second run on that commit
+reproduced byte for byte.
+
+The table below gives the fitted parts at tt (27 C) for every device.
+
+.. include:: sizing/junction_form.rst
+
+The table below gives the parts at 0.5 V of reverse bias at every corner
+for the core's two devices, from the same run. The other devices' values
+are in the results file.
+
+.. include:: sizing/junction_corners.rst
+
+The tt card of nfet_01v8_lvt has cjs of 1.21e-3 F/m2, mjs of 0.422, pbs of
+0.748 V, tcj of 7.92e-4 /K and tpb of 1.23e-3 V/K at a tnom of 30 C. At
+27 C this gives Cj0 = 1.21 (1 - 3 x 7.92e-4) = 1.207 fF/um2 and
+PB = 0.748 + 3 x 1.23e-3 = 0.751 V, and so 0.973 fF/um2 at 0.5 V. The
+isolation sidewall (cjsws 0.0323 fF/um, mjsws 0.001) stays flat, and the
+gate edge (cjswgs 0.1795 fF/um, mjswgs 0.8, pbswgs 0.796 V) falls to
+0.1216 fF/um at 0.5 V. All three are the fitted values, and
+``tests/test_junction.py`` repeats the calculation for nfet_01v8_lvt and
+pfet_01v8_lvt. A library inner finger of 5 um of nfet_01v8_lvt at tt and
+0.5 V carries 0.681 fF of area, 0.011 fF of isolation sidewall and
+0.602 fF of gate edge, 1.29 fF in all. The same finger of pfet_01v8_lvt
+carries 1.38 fF. Without its geometry either finger keeps the gate edge
+alone (0.60 and 0.91 fF).
+
+``sizing/core.py`` does not read these values yet. It carries a fixed
+0.14 fF/um (nfet_01v8_lvt) and 0.19 fF/um (pfet_01v8_lvt) of gate width,
+which lie close to the gate edge alone between 0.25 and 0.5 V.
+
+2.4 Junction check
+------------------
+
+A second deck for each device and corner, not used by the fit, measures
+the charge that fingers 5 um wide take over a transient ramp of the
+reverse bias from 0.1 to 1.2 V in 100 ns. The fit never saw these
+fingers: a plain finger (ad 0, pd 5 um), a library inner finger (ad
+0.7 um2, pd 5.28 um) and a strip (ad 0.7 um2, pd 13.28 um). In the on set
+the channel conducts at a gate drive of 0.8 V (L 0.15 um for the nfets and
+0.5 um for the pfets) while the drains ramp, and the inner finger and the
+strip are measured against the plain finger, which tests area and
+perimeter. In the off set the gate sits 0.3 V past off while the bulk
+ramps, and each finger's whole charge is measured, which adds the gate
+edge. The table below gives the worst relative error of the fit against
+those charges over the ten corners, from the same run. The generator
+writes no fit that misses any of them by more than 1 %.
+
+.. include:: sizing/junction_check.rst
+
+The on set reads up to 0.4 % low at the ff corners, because the kit places
+the junction behind the drain series resistance and the channel current
+lowers the junction's own bias by a few millivolts. The off set reads up
+to 0.64 % high at ff_85 from the off channel's own drain-bulk capacitance.
+The check resolves the mistakes that matter. At tt, with nfet_01v8_lvt,
+swapping the area and perimeter parts moves the inner finger's on figure
+by 133 %, and doubling the area, perimeter or edge part moves the inner
+finger's on figure, the strip's on figure or the plain finger's off figure
+by 50 %, 22 % and 50 %. ``tests/test_junction.py`` runs the check deck at
+tt for both lvt devices and holds each of these cases.
+
 3. Bias reference
 =================
 
