@@ -1012,6 +1012,24 @@ proc rfcells::res_array {name params} {
 # ------------------------------------------------------------------------
 # One metal 3 sheet is the bottom plate of every unit, with a tab below
 # the array for the BOT port. One metal 4 sheet joins the top plates.
+# The array's metal 3 plate, in internal units, with the units' lower
+# left corner at the origin. It carries the tab of the bottom-plate port.
+proc rfcells::mim_box {params} {
+    set uw      [u [dict get $params w]]
+    set ul      [u [dict get $params l]]
+    set space   [r capm.space]
+    set encl    [r met3.capm.encl]
+    set width   [expr {[dict get $params columns] * ($uw + $space) - $space}]
+    set height  [expr {[dict get $params rows] * ($ul + $space) - $space}]
+    set tab     [expr {$encl + [r capm.tab]}]
+    return [list [expr {-$encl}] [expr {-$tab}] [expr {$width + $encl}] [expr {$height + $encl}]]
+}
+
+# the bottom plate in um, for the sizing model's parasitic estimate
+proc rfcells::mim_plate {params} {
+    return [lmap value [mim_box $params] {rules::um $value}]
+}
+
 proc rfcells::mim_cap {name params} {
     need mim_cap $params {w l rows columns}
     foreach key {w l} {
@@ -1035,7 +1053,7 @@ proc rfcells::mim_cap {name params} {
     guarded $name {
 
         # ---------------------------------------------------------- plates
-        rect m3 [expr {-$encl}] [expr {-$tab}] [expr {$width + $encl}] [expr {$height + $encl}]
+        rect m3 {*}[mim_box $params]
         rect m4 0 0 $width $height
         for {set row 0} {$row < $rows} {incr row} {
             for {set column 0} {$column < $columns} {incr column} {

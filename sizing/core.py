@@ -23,12 +23,6 @@ BODY = 0.11
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
 
-# Junction capacitance of a drain or source per um of width, F. ngspice
-# gives 0.11 to 0.17 fF/um for nfet_01v8_lvt and 0.18 to 0.20 fF/um for
-# pfet_01v8_lvt at the core's bias, with the kit's default diffusion.
-JUNCTION = {NFET: 0.14e-15, PFET: 0.19e-15}
-
-
 @dataclass(frozen=True)
 class Sizes:
     """Device sizes of the core, in um, ohm and F."""
@@ -45,6 +39,7 @@ class Sizes:
     rf: float
     cc: float
     kcas: float
+    cshunt: float = 0.0
 
     def halved_input(self):
         return replace(self, nf1=max(1, self.nf1 // 2))
@@ -141,11 +136,12 @@ def _stamp(matrix, a, b, y):
             matrix[..., i, j] += sign * y
 
 
-def response(point, sizes, passives, temp, freqs=BAND):
+def response(point, sizes, passives, temp, caps, freqs=BAND):
     """Zin, S11, S21 and noise figure over freqs.
 
     Nodes: 0 RFIN, 1 gate of M1, 2 cascode node, 3 RFOUT. The gates of M2
-    and M3 are AC ground (the VCAS bypass and the bias filter).
+    and M3 are AC ground (the VCAS bypass and the bias filter). caps holds
+    the layout's capacitance at each node (layout_caps.NodeCaps).
     """
     w = 2 * np.pi * np.asarray(freqs)[:, None, None]
     m1, m2, m3 = point.m1, point.m2, point.m3
@@ -171,10 +167,12 @@ def response(point, sizes, passives, temp, freqs=BAND):
     _stamp(y, 3, None, jw[:, 0, 0] * m2["cgd"])
     # M3 and the load
     _stamp(y, 3, None, m3["gds"] + jw[:, 0, 0] * (m3["cgd"] + CLOAD))
-    # junctions: M1's drain and M2's source, M2's and M3's drains
-    w1, w2, w3 = sizes.wf1 * sizes.nf1, sizes.wf2 * sizes.nf2, sizes.wf3 * sizes.nf3
-    _stamp(y, 2, None, jw[:, 0, 0] * JUNCTION[NFET] * (w1 + w2))
-    _stamp(y, 3, None, jw[:, 0, 0] * (JUNCTION[NFET] * w2 + JUNCTION[PFET] * w3))
+    # the layout: junctions, row wiring, routes and Cc's bottom plate, and
+    # the MIM shunt at M1's gate
+    _stamp(y, 0, None, jw[:, 0, 0] * caps.rfin)
+    _stamp(y, 1, None, jw[:, 0, 0] * (caps.gate + sizes.cshunt * passives["c_factor"]))
+    _stamp(y, 2, None, jw[:, 0, 0] * caps.x)
+    _stamp(y, 3, None, jw[:, 0, 0] * caps.out)
 
     # input impedance without the source
     zin = np.linalg.inv(y)[:, 0, 0]

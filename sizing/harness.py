@@ -11,6 +11,7 @@ from pathlib import Path
 
 import core
 import corners
+import layout_caps
 import passives
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,8 +23,29 @@ class HarnessError(Exception):
 
 
 def device_lines(prefix, count, drain, gate, source, bulk, model, wf, l):
+    """Fingers with the drain and source geometry of an inner finger of a row."""
+    ad, pd = layout_caps.inner_finger(wf)
     return [f"x{prefix}_{i} {drain} {gate} {source} {bulk} sky130_fd_pr__{model} w={wf:g} l={l:g}"
+            f" ad={ad:.6g} as={ad:.6g} pd={pd:.6g} ps={pd:.6g}"
             for i in range(count)]
+
+
+def layout_lines(sizes, caps, fit):
+    """The layout's wiring, routes and bottom plate as capacitors, and the
+    MIM shunt at M1's gate as kit units. The junctions are in the fingers'
+    own geometry, so the kit's models give them."""
+    shares = caps.shares
+    lines = [
+        f"cwire_in in 0 {shares['rfin_plate']:.6e}",
+        f"cwire_g g 0 {shares['gate_wiring'] + shares['gate_route']:.6e}",
+        f"cwire_x x 0 {shares['x_wiring']:.6e}",
+        f"cwire_out out 0 {shares['out_wiring'] + shares['out_route']:.6e}",
+    ]
+    units = round(sizes.cshunt / fit["c_unit"])
+    side = passives.CAP_SIDE
+    lines += [f"xcs{i} g 0 sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}"
+              for i in range(units)]
+    return lines
 
 
 def passive_lines(sizes, fit):
@@ -41,7 +63,7 @@ def passive_lines(sizes, fit):
     return lines
 
 
-def deck(sizes, corner_name, ids, mirror_factor, fit):
+def deck(sizes, corner_name, ids, mirror_factor, fit, caps):
     corner = corners.all_corners()[corner_name]
     iref = ids / (sizes.ratio * mirror_factor)
     nf_ref = max(1, round(sizes.nf3 / sizes.ratio))
@@ -57,6 +79,7 @@ def deck(sizes, corner_name, ids, mirror_factor, fit):
         "btemp temp_c 0 v=temper",
     ]
     lines += passive_lines(sizes, fit)
+    lines += layout_lines(sizes, caps, fit)
     lines += device_lines("m1", sizes.nf1, "x", "g", "0", "0", core.NFET, sizes.wf1, sizes.l1)
     lines += device_lines("m2", sizes.nf2, "out", "cas", "x", "0", core.NFET, sizes.wf2, sizes.l2)
     lines += device_lines("m3", sizes.nf3, "out", "pg", "vddi", "vddi", core.PFET, sizes.wf3, sizes.l3)
@@ -133,11 +156,11 @@ def parse(text, sizes):
     return result
 
 
-def run(sizes, corner_name, ids, mirror_factor, fit, folder):
+def run(sizes, corner_name, ids, mirror_factor, fit, caps, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"harness_{corner_name}.sp"
-    path.write_text(deck(sizes, corner_name, ids, mirror_factor, fit))
+    path.write_text(deck(sizes, corner_name, ids, mirror_factor, fit, caps))
     out = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / f"harness_{corner_name}.log").write_text(out.stdout + out.stderr)
     if out.returncode != 0:

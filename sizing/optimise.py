@@ -13,6 +13,7 @@ import numpy as np
 from scipy.optimize import minimize
 
 import core
+import layout_caps
 import mismatch
 
 # ---------------------------------------------------------------- budgets
@@ -23,13 +24,16 @@ SIGMA_MAX    = 0.02
 SINK_MIN     = 0.25
 IOUT_RANGE   = (45e-6, 55e-6)
 WEIGHT       = 200.0
+INFEASIBLE   = 1e6
 
 SPEC_CORNERS = ("tt", "ss_hot", "ff_cold", "ff_hot")
-BIAS_CORNERS = ("ss_cold",)
+BIAS_CORNERS = ("ss_cold", "tt_85", "ss_85", "ff_85")
+TRIM_ROOM    = 0.06
+SHARE_CORNER = "ff_hot"
+SHARE_SPREAD = 0.01
 NOISE_CORNER = "ss_hot"
 TRIM_VDD     = 1.20
 DIVIDER      = 20e-6
-WF3          = 4.0
 L2           = 0.15
 
 # ---------------------------------------------------------------- variables
@@ -41,26 +45,33 @@ VARIABLES = (
     ("l1",      0.15,    0.35,    False),   # M1 length, um
     ("w2_w1",   0.2,     1.0,     False),   # M2 width over M1 width
     ("w3",      32.0,    1000.0,  True),    # M3 total width, um
+    ("wf3",     2.0,     8.0,     False),   # M3 finger width, um
     ("l3",      0.35,    1.0,     False),   # M3 length, um
     ("ratio",   24.0,    64.0,    True),    # M3 over the mirror input
     ("rf",      250.0,   2000.0,  True),    # feedback resistor at tt, ohm
     ("cc",      19.5e-12, 40e-12, True),    # coupling capacitor at tt, F
     ("kcas",    0.60,    0.95,    False),   # cascode gate over VDDI
+    ("cshunt",  0.0,     8e-12,   False),   # MIM shunt at M1's gate at tt, F
     ("itarget", 1.3e-3,  2.6e-3,  True),    # supply current that the trim sets
 )
 NAMES = [v[0] for v in VARIABLES]
 
 STARTS = (
-    {"w1": 1040, "wf1": 4, "l1": 0.15, "w2_w1": 0.2, "w3": 874, "l3": 1.0, "ratio": 46.6,
-     "rf": 445, "cc": 40e-12, "kcas": 0.848, "itarget": 2.145e-3},
-    {"w1": 500, "wf1": 4, "l1": 0.15, "w2_w1": 0.5, "w3": 600, "l3": 1.0, "ratio": 40,
-     "rf": 700, "cc": 20e-12, "kcas": 0.82, "itarget": 2.0e-3},
-    {"w1": 300, "wf1": 4, "l1": 0.15, "w2_w1": 0.5, "w3": 600, "l3": 1.0, "ratio": 30,
-     "rf": 700, "cc": 20e-12, "kcas": 0.82, "itarget": 2.0e-3},
-    {"w1": 700, "wf1": 6, "l1": 0.15, "w2_w1": 0.35, "w3": 500, "l3": 0.75, "ratio": 30,
-     "rf": 900, "cc": 30e-12, "kcas": 0.82, "itarget": 1.9e-3},
-    {"w1": 400, "wf1": 2, "l1": 0.18, "w2_w1": 0.7, "w3": 700, "l3": 0.9, "ratio": 25,
-     "rf": 600, "cc": 24e-12, "kcas": 0.80, "itarget": 2.1e-3},
+    {"w1": 1040, "wf1": 4, "l1": 0.15, "w2_w1": 0.2, "w3": 874, "wf3": 4, "l3": 1.0,
+     "ratio": 46.6, "rf": 445, "cc": 40e-12, "kcas": 0.848, "cshunt": 1e-12,
+     "itarget": 2.145e-3},
+    {"w1": 750, "wf1": 5, "l1": 0.15, "w2_w1": 0.2, "w3": 200, "wf3": 2.5, "l3": 0.37,
+     "ratio": 40, "rf": 570, "cc": 31e-12, "kcas": 0.86, "cshunt": 1e-12,
+     "itarget": 2.1e-3},
+    {"w1": 500, "wf1": 4, "l1": 0.15, "w2_w1": 0.5, "w3": 300, "wf3": 3, "l3": 0.5,
+     "ratio": 40, "rf": 700, "cc": 25e-12, "kcas": 0.82, "cshunt": 2e-12,
+     "itarget": 2.0e-3},
+    {"w1": 700, "wf1": 6, "l1": 0.15, "w2_w1": 0.35, "w3": 400, "wf3": 4, "l3": 0.75,
+     "ratio": 30, "rf": 900, "cc": 30e-12, "kcas": 0.82, "cshunt": 3e-12,
+     "itarget": 1.9e-3},
+    {"w1": 900, "wf1": 3, "l1": 0.15, "w2_w1": 0.25, "w3": 250, "wf3": 2, "l3": 0.4,
+     "ratio": 44, "rf": 600, "cc": 34e-12, "kcas": 0.86, "cshunt": 0.5e-12,
+     "itarget": 2.2e-3},
 )
 
 
@@ -116,14 +127,14 @@ def sizes_of(values, cap_unit=None):
     is whole, lengths and widths lie on 10 nm, and Cc is an even number of
     MIM units.
     """
-    wf1, l1, l3 = values["wf1"], values["l1"], values["l3"]
+    wf1, wf3, l1, l3 = values["wf1"], values["wf3"], values["l1"], values["l3"]
     nf1 = values["w1"] / wf1
     nf2 = values["w1"] * values["w2_w1"] / wf1
     ratio = values["ratio"]
-    nf3 = values["w3"] / WF3
-    cc = values["cc"]
+    nf3 = values["w3"] / wf3
+    cc, cshunt = values["cc"], values["cshunt"]
     if cap_unit is not None:
-        wf1 = round(wf1, 2)
+        wf1, wf3 = round(wf1, 2), round(wf3, 2)
         l1, l3 = round(l1, 2), round(l3, 2)
         nf1 = max(4, 4 * round(nf1 / 4))
         nf2 = max(2, 2 * round(nf2 / 2))
@@ -131,8 +142,10 @@ def sizes_of(values, cap_unit=None):
         nf_ref = max(2, 2 * round(nf3 / ratio / 2))
         nf3 = nf_ref * ratio
         cc = max(2, 2 * round(cc / cap_unit / 2)) * cap_unit
-    return core.Sizes(wf1=wf1, nf1=nf1, l1=l1, wf2=wf1, nf2=nf2, l2=L2, wf3=WF3, nf3=nf3,
-                      l3=l3, ratio=ratio, rf=values["rf"], cc=cc, kcas=values["kcas"])
+        cshunt = round(cshunt / cap_unit) * cap_unit
+    return core.Sizes(wf1=wf1, nf1=nf1, l1=l1, wf2=wf1, nf2=nf2, l2=L2, wf3=wf3, nf3=nf3,
+                      l3=l3, ratio=ratio, rf=values["rf"], cc=cc, kcas=values["kcas"],
+                      cshunt=cshunt)
 
 
 # ---------------------------------------------------------------- design context
@@ -144,6 +157,8 @@ class Context:
     reference: dict        # name -> ratio of I_out to its trim corner's, aux current
     step: float            # largest trim step, relative
     pelgrom: dict          # a_vt, a_beta of pfet_01v8_lvt
+    cap_unit: float        # one 29 um MIM unit at tt, F
+    trim_range: dict = None  # process -> lowest and highest reference output, A
     noise_current: float = None   # fixes the ss_hot branch current (current sweep)
     trimmed: bool = True   # False: no search, every corner scales from tt
 
@@ -225,11 +240,14 @@ def evaluate(ctx, sizes, itarget, names=SPEC_CORNERS, bias_only=BIAS_CORNERS):
         vdd = ctx.corners[name]["vdd"]
         point = core.bias(ctx.model, name, vdd, sizes, ids)
         vsg, gm_id = mirror_input(ctx, sizes, name, iout)
-        row = {"ids": ids, "idd": idd, "iout": iout, "point": point,
+        row = {"ids": ids, "idd": idd, "iout": iout, "point": point, "itarget": itarget,
                "sink": point.vddi - vsg, "gm_id_ref": gm_id}
         if name in names:
-            resp = core.response(point, sizes, ctx.passives[name], ctx.corners[name]["temp"])
+            caps = layout_caps.node_caps(sizes, name, point, ctx.cap_unit)
+            resp = core.response(point, sizes, ctx.passives[name], ctx.corners[name]["temp"],
+                                 caps)
             row.update({
+                "caps": caps,
                 "response": resp,
                 "s11_max_db": worst(resp.s11_db, "max")[1],
                 "s21_min_db": worst(resp.s21_db, "min")[1],
@@ -238,6 +256,20 @@ def evaluate(ctx, sizes, itarget, names=SPEC_CORNERS, bias_only=BIAS_CORNERS):
             })
         table[name] = row
     return table
+
+
+PROCESSES = {"tt": "tt", "ss": "ss_trim", "ff": "ff_trim"}
+
+
+def trim_room(ctx, sizes, itarget):
+    """Per process: fractions of current to spare below and above the
+    reference output that the search must find, within the trim's range."""
+    room = {}
+    for process, corner in PROCESSES.items():
+        iout = branch_current(ctx, sizes, corner, itarget)[2]
+        low, high = ctx.trim_range[process]
+        room[process] = (1 - low / iout, high / iout - 1)
+    return room
 
 
 def mirror_sigma(ctx, sizes, gm_id):
@@ -253,7 +285,10 @@ def summary(ctx, table, sizes):
     quantum = 1 + ctx.step / 2
     ratio = spec["ff_hot"]["ids"] / spec["ss_hot"]["ids"] * quantum / (1 - ctx.step / 2)
     sink_corner, sink = worst({k: v["sink"] for k, v in table.items()}, "min")
+    share = table[SHARE_CORNER]["point"].margins
     return {
+        "share_spread": abs(share["m1"] - share["m2"]),
+        "nf_ref": sizes.nf3 / sizes.ratio,
         "idd_high": idd_high * quantum, "idd_high_corner": high_corner,
         "ratio": ratio, "sink": sink, "sink_corner": sink_corner,
         "sigma": mirror_sigma(ctx, sizes, table["tt"]["gm_id_ref"]),
@@ -281,6 +316,12 @@ def penalty(ctx, table, sizes):
         iout = table[name]["iout"]
         total += squared_cutoff((IOUT_RANGE[0] - iout) / 5e-6)
         total += squared_cutoff((iout - IOUT_RANGE[1]) / 5e-6)
+    if ctx.trim_range is not None:
+        figures["trim_room"] = trim_room(ctx, sizes, table["tt"]["itarget"])
+        for spare in figures["trim_room"].values():
+            total += sum(squared_cutoff((TRIM_ROOM - s) / 0.02) for s in spare)
+    total += squared_cutoff((figures["share_spread"] - SHARE_SPREAD) / 0.05)
+    total += squared_cutoff((2 - figures["nf_ref"]) / 0.2)
     total += squared_cutoff((figures["sigma"] - SIGMA_MAX) / SIGMA_MAX)
     return total, figures
 
@@ -293,8 +334,8 @@ def cost(ctx, values, detail=False):
             itarget = itarget_for(ctx, sizes, ctx.noise_current)
         table = evaluate(ctx, sizes, itarget)
         spent, figures = penalty(ctx, table, sizes)
-    except core.BiasError as error:
-        return (1e3, str(error)) if detail else 1e3
+    except (core.BiasError, layout_caps.LayoutError) as error:
+        return (INFEASIBLE, str(error)) if detail else INFEASIBLE
     # ss_hot is the noise corner of the plan, but ff_hot, with its low RF,
     # can be as noisy, so the worst corner is minimised
     noisiest = worst({k: table[k]["nf_max_db"] for k in SPEC_CORNERS}, "max")[1]

@@ -24,12 +24,20 @@ STRETCH_CORNERS = ("tt_85", "ss_85", "ff_85")
 WORKERS = 4
 
 
+def trim_range(reference, candidate=CANDIDATE):
+    """Lowest and highest reference output of each process over all codes, A."""
+    return {process: [value * 1e-6 for value in span]
+            for process, span in reference[candidate]["range_ua"].items()}
+
+
 def context(noise_current=None, measured=None):
     measured = measured or measure()
     return optimise.Context(
         model=ekv.load(), corners=corners.all_corners(), passives=measured["passives"],
         reference=optimise.reference_table(measured["reference"], CANDIDATE),
-        step=measured["step"], pelgrom=measured["pelgrom"], noise_current=noise_current)
+        step=measured["step"], pelgrom=measured["pelgrom"],
+        cap_unit=measured["passives"]["tt"]["c_unit"],
+        trim_range=trim_range(measured["reference"]), noise_current=noise_current)
 
 
 def context_from(result):
@@ -38,7 +46,9 @@ def context_from(result):
     return optimise.Context(
         model=ekv.load(), corners=corners.all_corners(), passives=result["passives"],
         reference=optimise.reference_table(reference, result["candidate"]),
-        step=result["step"], pelgrom=result["pelgrom"])
+        step=result["step"], pelgrom=result["pelgrom"],
+        cap_unit=result["resistor"]["cap_unit_pf"] * 1e-12,
+        trim_range=trim_range(reference, result["candidate"]))
 
 
 def measure():
@@ -118,7 +128,7 @@ def sizes_row(sizes):
     return {"wf1": sizes.wf1, "nf1": sizes.nf1, "l1": sizes.l1, "wf2": sizes.wf2,
             "nf2": sizes.nf2, "l2": sizes.l2, "wf3": sizes.wf3, "nf3": sizes.nf3,
             "l3": sizes.l3, "ratio": sizes.ratio, "rf_ohm": sizes.rf,
-            "cc_pf": sizes.cc * 1e12, "kcas": sizes.kcas}
+            "cc_pf": sizes.cc * 1e12, "kcas": sizes.kcas, "cshunt_pf": sizes.cshunt * 1e12}
 
 
 def main():

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "sizing"))
 import check          # noqa: E402
 import core           # noqa: E402
 import harness        # noqa: E402
+import layout_caps    # noqa: E402
 import optimise       # noqa: E402
 import records        # noqa: E402
 import write_params   # noqa: E402
@@ -62,16 +63,18 @@ def fake_table(idd, sink):
     """A table with the keys that summary reads, one entry per corner."""
     table = {}
     for name in optimise.SPEC_CORNERS + optimise.BIAS_CORNERS:
+        point = core.Bias(ids=2e-3, vddi=1.18, vout=0.6, vx=0.3, m1={}, m2={}, m3={},
+                          margins={"m1": 0.02, "m2": 0.02, "m3": 0.02})
         table[name] = {"ids": 2e-3, "idd": idd.get(name, 2.0e-3), "sink": sink.get(name, 0.6),
                        "gm_id_ref": 6.0, "nf_max_db": 4.0, "s21_min_db": 20.0,
-                       "s11_max_db": -14.0}
+                       "s11_max_db": -14.0, "point": point}
     return table
 
 
 @pytest.mark.parametrize("order", [("ff_hot", "tt"), ("tt", "ff_hot")])
 def test_summary_picks_the_highest_current_and_lowest_sink(order):
     ctx = optimise.Context(model=None, corners={}, passives={}, reference={}, step=0.0,
-                           pelgrom={"a_vt": 0.01, "a_beta": 0.0})
+                           pelgrom={"a_vt": 0.01, "a_beta": 0.0}, cap_unit=1.7e-12)
     sizes = core.Sizes(wf1=4, nf1=100, l1=0.15, wf2=4, nf2=50, l2=0.15, wf3=4, nf3=80,
                        l3=1.0, ratio=40, rf=800, cc=20e-12, kcas=0.85)
     idd = {order[0]: 2.30e-3, order[1]: 2.20e-3}
@@ -139,9 +142,11 @@ def test_params_writer_fails_on_a_missing_result(tmp_path, monkeypatch):
 def test_response_of_a_passive_network_matches_the_hand_calculation():
     """With the devices turned into plain conductances the core is RS, Cc, RF and a load.
 
-    Zin = 1/(jwCc) + RF + 1/(G + jw(CL + Cj)), S21 = 2 Zload/(RS + Zin), and
-    at 290 K the noise factor is 1 + RF/RS, since only RF is noisy. Cj is
-    the junction capacitance of M2's and M3's drains on RFOUT.
+    Zin = 1/(jwCc) + RF + 1/(G + jw(CL + Cout)), S21 = 2 Zload/(RS + Zin),
+    and at 290 K the noise factor is 1 + RF/RS, since only RF is noisy.
+    Cout is the layout's capacitance on RFOUT. The layout's capacitance at
+    the cascode node hangs on a node that nothing drives, and the plate at
+    RFIN and the gate's share are given as zero.
     """
     dead = {"gm": 0.0, "gds": 1e-3, "cgg": 0.0, "cgd": 0.0, "gamma": 1.0}
     load = {"gm": 0.0, "gds": 2e-3, "cgg": 0.0, "cgd": 0.0, "gamma": 1.0}
@@ -151,13 +156,42 @@ def test_response_of_a_passive_network_matches_the_hand_calculation():
                        ratio=2, rf=100.0, cc=10e-12, kcas=0.85)
     passives = {"r_factor": 1.0, "c_factor": 1.0}
     freq = 0.5e9
-    resp = core.response(point, sizes, passives, core.T0 - 273.15, freqs=[freq])
+    cout = 150e-15
+    caps = layout_caps.NodeCaps(rfin=0.0, gate=0.0, x=80e-15, out=cout, shares={})
+    resp = core.response(point, sizes, passives, core.T0 - 273.15, caps, freqs=[freq])
     w = 2 * math.pi * freq
-    junction = core.JUNCTION[core.NFET] * 4 * 2 + core.JUNCTION[core.PFET] * 4 * 4
-    zload = 1 / (2e-3 + 1j * w * (core.CLOAD + junction))
+    zload = 1 / (2e-3 + 1j * w * (core.CLOAD + cout))
     zin = 1 / (1j * w * 10e-12) + 100.0 + zload
     s11 = abs((zin - core.RS) / (zin + core.RS))
     s21 = abs(2 * zload / (core.RS + zin))
     assert resp.s11_db[0] == pytest.approx(20 * math.log10(s11), abs=1e-6)
     assert resp.s21_db[0] == pytest.approx(20 * math.log10(s21), abs=1e-6)
     assert resp.nf_db[0] == pytest.approx(10 * math.log10(1 + 100.0 / core.RS), abs=1e-6)
+
+
+def test_layout_capacitance_lands_on_the_nodes_the_hand_calculation_puts_it():
+    """The plate at RFIN shunts the whole input, the gate's share and the MIM
+    shunt (scaled by the corner's capacitor factor) load M1's gate node.
+
+    Zin = 1/(jw Cin) || (1/(jw Cc) + (RF + Zload) || 1/(jw (Cg + k Csh))).
+    """
+    dead = {"gm": 0.0, "gds": 1e-3, "cgg": 0.0, "cgd": 0.0, "gamma": 1.0}
+    load = {"gm": 0.0, "gds": 2e-3, "cgg": 0.0, "cgd": 0.0, "gamma": 1.0}
+    point = core.Bias(ids=0, vddi=1.2, vout=0.6, vx=0.3, m1=dead, m2=dict(dead, gds=0.0),
+                      m3=load, margins={})
+    sizes = core.Sizes(wf1=4, nf1=2, l1=0.15, wf2=4, nf2=2, l2=0.15, wf3=4, nf3=4, l3=1.0,
+                       ratio=2, rf=100.0, cc=10e-12, kcas=0.85, cshunt=2e-12)
+    passives = {"r_factor": 1.0, "c_factor": 1.1}
+    caps = layout_caps.NodeCaps(rfin=300e-15, gate=60e-15, x=0.0, out=100e-15, shares={})
+    freq = 0.5e9
+    resp = core.response(point, sizes, passives, core.T0 - 273.15, caps, freqs=[freq])
+    w = 2 * math.pi * freq
+
+    def parallel(a, b):
+        return a * b / (a + b)
+
+    zload = 1 / (2e-3 + 1j * w * (core.CLOAD + 100e-15))
+    zgate = parallel(100.0 + zload, 1 / (1j * w * (60e-15 + 1.1 * 2e-12)))
+    zin = parallel(1 / (1j * w * 300e-15), 1 / (1j * w * 11e-12) + zgate)
+    s11 = abs((zin - core.RS) / (zin + core.RS))
+    assert resp.s11_db[0] == pytest.approx(20 * math.log10(s11), abs=1e-6)
