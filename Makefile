@@ -11,7 +11,7 @@ CONFIGS   = signoff/rfcells.toml signoff/lna.toml
 LIBRARY   = layout/rules.tcl layout/rfcells.tcl
 TESTCELLS = layout/cells/testcells.tcl
 
-.PHONY: all build layout netlist cosim rtltest test ringrule signoff check clean sizing
+.PHONY: all build layout netlist cosim rtltest test ringrule signoff check clean sizing wiring wiringcheck
 
 all: build signoff
 
@@ -51,6 +51,15 @@ sizing:
 	$(PYTHON) sizing/study.py
 	$(PYTHON) sizing/check.py
 	$(PYTHON) sizing/write_params.py
+
+# The wiring table of the transistor rows, extracted by Magic row by row
+# (tens of minutes) and committed. wiringcheck extracts rows between the
+# table's points and compares them with it.
+wiring:
+	$(MAGIC) layout/wiring_table.tcl </dev/null
+
+wiringcheck:
+	WIRING_CHECK=1 $(MAGIC) layout/wiring_table.tcl </dev/null
 
 # ---------------------------------------------------------------- checks
 # The testbench also runs under pytest (tests/test_sequencer.py).

@@ -5,10 +5,15 @@
 source [file join [file dirname [info script]] rules.tcl]
 
 namespace eval rfcells {
-    namespace export nfet nfet_pair guard_ring pfet pfet_mirror via_stack res_array mim_cap finger_max
+    namespace export nfet nfet_pair guard_ring pfet pfet_mirror via_stack res_array mim_cap finger_max \
+        finger_geometry finger_wiring
 
     # metal 2 drain bars above the row of each transistor generator
     variable drain_bars {nfet 1 pfet 1 nfet_pair 2 pfet_mirror 2}
+
+    # wiring table of the transistor rows, written by layout/wiring_table.tcl
+    variable wiring_table [file join [file dirname [file normalize [info script]]] row_wiring.tsv]
+    variable wiring_cache [dict create]
 }
 
 # ========================================================================
@@ -99,10 +104,16 @@ proc rfcells::check_device {generator key value kind} {
     return $rules::device($value)
 }
 
-proc rfcells::check_fet {generator params kind} {
+# The widest finger is the latch-up limit of the generator's row, or with
+# limit "model" the device's own bin limit, which finger_geometry allows.
+proc rfcells::check_fet {generator params kind {limit reach}} {
     set limits [check_device $generator device [dict get $params device] $kind]
-    check_number $generator w [dict get $params w] \
-        [dict get $limits wmin] [finger_max $generator [dict get $params device]]
+    if {$limit eq "model"} {
+        set wmax [dict get $limits wmax]
+    } else {
+        set wmax [finger_max $generator [dict get $params device]]
+    }
+    check_number $generator w [dict get $params w] [dict get $limits wmin] $wmax
     check_number $generator l [dict get $params l] \
         [dict get $limits lmin] [dict get $limits lmax]
     return $limits
@@ -242,8 +253,7 @@ proc rfcells::draw_row {spec} {
     # ---------------------------------------------------------- x plan
     set contact  [r licon.size]
     set gap      [r licon.gate.space]
-    set sd       [expr {$contact + 2 * $gap}]
-    set outer    [expr {max([r diff.gate.ext], $gap + $contact + [r licon.diff.encl])}]
+    lassign [region_widths] sd outer
     set pitch    [expr {$l + $sd}]
     set length   [expr {2 * $outer + $count * $pitch - $sd}]
     set column   [r via.drawn]
@@ -422,6 +432,16 @@ proc rfcells::draw_row {spec} {
         diffusion [list 0 0 $length $w]]
 }
 
+# Widths of a source or drain region between two fingers and at an end of
+# the strip, in internal units. Each holds one contact column.
+proc rfcells::region_widths {} {
+    set contact [r licon.size]
+    set gap     [r licon.gate.space]
+    set sd      [expr {$contact + 2 * $gap}]
+    set outer   [expr {max([r diff.gate.ext], $gap + $contact + [r licon.diff.encl])}]
+    return [list $sd $outer]
+}
+
 # Heights of a row's straps, contacts and metal 2 bars, from the bottom
 # edge of its diffusion, for a finger width w and a number of drain bars.
 # top is the upper edge of the highest drain bar.
@@ -511,22 +531,67 @@ proc rfcells::single_row {nf dummies} {
 }
 
 # ------------------------------------------------------------------------
-# nfet: one multi-finger device with dummies
+# row plans of the transistor generators
 # ------------------------------------------------------------------------
-proc rfcells::nfet {name params} {
-    need nfet $params {device w l nf dummies}
-    set plan [single_plan nfet $params n]
-
-    guarded $name {
-        set result [draw_single $params $plan]
-        label_ports $result {D G S}
+# The generators draw this plan and finger_geometry reads it, so the
+# drawing and the netlist geometry follow the same checks and rows.
+# limit "model" lets the finger be as wide as the device's bin allows.
+proc rfcells::row_plan {generator params {limit reach}} {
+    set well {}
+    switch -- $generator {
+        nfet {
+            need nfet $params {device w l nf dummies}
+            lassign [single_plan nfet $params n $limit] fingers regions
+            set gates {G {side both end left}}
+            set drains {D}
+            set ports {D G S}
+        }
+        pfet {
+            need pfet $params {device w l nf dummies well}
+            lassign [single_plan pfet $params p $limit] fingers regions
+            set well [dict get $params well]
+            check_net pfet well $well
+            if {$well in {D G S}} {
+                error "pfet: parameter well = '$well' names a device terminal"
+            }
+            set gates {G {side both end left}}
+            set drains {D}
+            set ports {D G S}
+        }
+        nfet_pair {
+            need nfet_pair $params {device w l nf dummies pattern}
+            lassign [pair_plan $params $limit] fingers regions
+            set gates {GA {side bottom end left} GB {side top end right}}
+            set drains {DA DB}
+            set ports {DA GA DB GB S}
+        }
+        pfet_mirror {
+            need pfet_mirror $params {device w l nf ratio dummies well}
+            lassign [mirror_plan $params $limit] fingers regions well
+            set gates {GR {side bottom end left} GO {side top end right}}
+            set drains {DR DO}
+            set ports {DR GR DO GO S}
+        }
+        default {
+            error "rfcells: generator '$generator' is not nfet, nfet_pair, pfet or pfet_mirror"
+        }
     }
-    return [to_um $result]
+    return [dict create \
+        device  [dict get $params device] \
+        w       [dict get $params w] \
+        l       [dict get $params l] \
+        fingers $fingers \
+        regions $regions \
+        gates   $gates \
+        source  S \
+        drains  $drains \
+        ports   $ports \
+        well    $well]
 }
 
 # checks of a one-device row, and its fingers and regions
-proc rfcells::single_plan {generator params kind} {
-    check_fet $generator $params $kind
+proc rfcells::single_plan {generator params kind limit} {
+    check_fet $generator $params $kind $limit
     check_count $generator nf [dict get $params nf] 1
     check_count $generator dummies [dict get $params dummies] 0
     set nf      [dict get $params nf]
@@ -540,32 +605,14 @@ proc rfcells::single_plan {generator params kind} {
     return [single_row $nf $dummies]
 }
 
-proc rfcells::draw_single {params plan} {
-    lassign $plan fingers regions
-    return [draw_row [dict create \
-        device  [dict get $params device] \
-        w       [dict get $params w] \
-        l       [dict get $params l] \
-        fingers $fingers \
-        regions $regions \
-        gates   {G {side both end left}} \
-        source  S \
-        drains  {D}]]
-}
-
-# ------------------------------------------------------------------------
-# nfet_pair: two matched devices on one strip with a shared source
-# ------------------------------------------------------------------------
 # A unit is two fingers of one device around its drain. Units follow
 # the pattern AB (interdigitated) or ABBA (common centroid).
-proc rfcells::nfet_pair {name params} {
-    need nfet_pair $params {device w l nf dummies pattern}
-    check_fet nfet_pair $params n
+proc rfcells::pair_plan {params limit} {
+    check_fet nfet_pair $params n $limit
     check_count nfet_pair nf [dict get $params nf] 2
     check_count nfet_pair dummies [dict get $params dummies] 0
 
     set nf      [dict get $params nf]
-    set dummies [dict get $params dummies]
     set pattern [dict get $params pattern]
     switch -- $pattern {
         interdigitated {
@@ -584,20 +631,60 @@ proc rfcells::nfet_pair {name params} {
             error "nfet_pair: parameter pattern = '$pattern' is not interdigitated or common_centroid"
         }
     }
+    return [unit_row $order [dict get $params dummies]]
+}
 
-    lassign [unit_row $order $dummies] fingers regions
+# nf counts the reference fingers and the output has ratio times as many.
+# Reference units are spread evenly among the output units.
+proc rfcells::mirror_plan {params limit} {
+    check_fet pfet_mirror $params p $limit
+    if {[dict get $params device] ne "pfet_01v8_lvt"} {
+        error "pfet_mirror: parameter device = '[dict get $params device]' is not pfet_01v8_lvt"
+    }
+    check_count pfet_mirror nf [dict get $params nf] 2
+    check_count pfet_mirror ratio [dict get $params ratio] 1
+    check_count pfet_mirror dummies [dict get $params dummies] 0
+    set well [dict get $params well]
+    check_net pfet_mirror well $well
+    if {$well in {DR GR DO GO S}} {
+        error "pfet_mirror: parameter well = '$well' names a device terminal"
+    }
+    set nf [dict get $params nf]
+    if {$nf % 2} {
+        error "pfet_mirror: parameter nf = $nf must be even"
+    }
+
+    set reference [expr {$nf / 2}]
+    set units [expr {$reference * (1 + [dict get $params ratio])}]
+    set order [lrepeat $units O]
+    for {set j 0} {$j < $reference} {incr j} {
+        lset order [expr {int(($j + 0.5) * $units / $reference)}] R
+    }
+    return [concat [unit_row $order [dict get $params dummies]] [list $well]]
+}
+
+# ------------------------------------------------------------------------
+# nfet: one multi-finger device with dummies
+# ------------------------------------------------------------------------
+proc rfcells::nfet {name params} {
+    set plan [row_plan nfet $params]
 
     guarded $name {
-        set result [draw_row [dict create \
-            device  [dict get $params device] \
-            w       [dict get $params w] \
-            l       [dict get $params l] \
-            fingers $fingers \
-            regions $regions \
-            gates   {GA {side bottom end left} GB {side top end right}} \
-            source  S \
-            drains  {DA DB}]]
-        label_ports $result {DA GA DB GB S}
+        set result [draw_row $plan]
+        label_ports $result [dict get $plan ports]
+    }
+    return [to_um $result]
+}
+
+# ------------------------------------------------------------------------
+# nfet_pair: two matched devices on one strip with a shared source
+# ------------------------------------------------------------------------
+proc rfcells::nfet_pair {name params} {
+    set plan [row_plan nfet_pair $params]
+
+    guarded $name {
+        set result [draw_row $plan]
+        label_ports $result [dict get $plan ports]
     }
     return [to_um $result]
 }
@@ -762,18 +849,13 @@ proc rfcells::guard_ring {name params} {
 # pfet: one multi-finger device in its own n-well inside an n+ ring
 # ------------------------------------------------------------------------
 proc rfcells::pfet {name params} {
-    need pfet $params {device w l nf dummies well}
-    set plan [single_plan pfet $params p]
-    set well [dict get $params well]
-    check_net pfet well $well
-    if {$well in {D G S}} {
-        error "pfet: parameter well = '$well' names a device terminal"
-    }
+    set plan [row_plan pfet $params]
+    set well [dict get $plan well]
 
     guarded $name {
-        set result [draw_single $params $plan]
+        set result [draw_row $plan]
         set result [ring_around $result n $well]
-        label_ports $result [list D G S $well]
+        label_ports $result [concat [dict get $plan ports] $well]
     }
     return [to_um $result]
 }
@@ -781,52 +863,259 @@ proc rfcells::pfet {name params} {
 # ------------------------------------------------------------------------
 # pfet_mirror: reference and output of a current mirror, interdigitated
 # ------------------------------------------------------------------------
-# nf counts the reference fingers and the output has ratio times as many.
-# Reference units are spread evenly among the output units. The gates
-# are left apart, so a filter can sit between them.
+# The gates are left apart, so a filter can sit between them.
 proc rfcells::pfet_mirror {name params} {
-    need pfet_mirror $params {device w l nf ratio dummies well}
-    check_fet pfet_mirror $params p
-    if {[dict get $params device] ne "pfet_01v8_lvt"} {
-        error "pfet_mirror: parameter device = '[dict get $params device]' is not pfet_01v8_lvt"
-    }
-    check_count pfet_mirror nf [dict get $params nf] 2
-    check_count pfet_mirror ratio [dict get $params ratio] 1
-    check_count pfet_mirror dummies [dict get $params dummies] 0
-    set well [dict get $params well]
-    check_net pfet_mirror well $well
-    if {$well in {DR GR DO GO S}} {
-        error "pfet_mirror: parameter well = '$well' names a device terminal"
-    }
-    set nf [dict get $params nf]
-    if {$nf % 2} {
-        error "pfet_mirror: parameter nf = $nf must be even"
-    }
-
-    set reference [expr {$nf / 2}]
-    set units [expr {$reference * (1 + [dict get $params ratio])}]
-    set order [lrepeat $units O]
-    for {set j 0} {$j < $reference} {incr j} {
-        lset order [expr {int(($j + 0.5) * $units / $reference)}] R
-    }
-
-    set dummies [dict get $params dummies]
-    lassign [unit_row $order $dummies] fingers regions
+    set plan [row_plan pfet_mirror $params]
+    set well [dict get $plan well]
 
     guarded $name {
-        set result [draw_row [dict create \
-            device  [dict get $params device] \
-            w       [dict get $params w] \
-            l       [dict get $params l] \
-            fingers $fingers \
-            regions $regions \
-            gates   {GR {side bottom end left} GO {side top end right}} \
-            source  S \
-            drains  {DR DO}]]
+        set result [draw_row $plan]
         set result [ring_around $result n $well]
-        label_ports $result [list DR GR DO GO S $well]
+        label_ports $result [concat [dict get $plan ports] $well]
     }
     return [to_um $result]
+}
+
+# ========================================================================
+# Finger geometry and wiring
+# ========================================================================
+# Both work in plain tclsh. Values are in um, um2 and fF.
+
+# Drain and source geometry of every finger of a transistor row, dummies
+# included, from left to right. Each finger is a dictionary of gate,
+# drain and source nets, dummy (0 or 1) and ad, as, pd, ps. An end region
+# belongs to its one finger; Magic splits a region between two fingers
+# into equal halves of its area and of its whole perimeter, the edges
+# along the gates included. A dummy's drain is the region on its right.
+# The finger may be as wide as the device's bin, past finger_max, because
+# the strip's plan does not depend on the latch-up limit.
+proc rfcells::finger_geometry {generator params} {
+    set plan    [row_plan $generator $params model]
+    set fingers [dict get $plan fingers]
+    set regions [dict get $plan regions]
+    set source  [dict get $plan source]
+    set w       [u [dict get $plan w]]
+    set count   [llength $fingers]
+    lassign [region_widths] sd outer
+
+    # ---------------------------------------------------------- region shares
+    set shares {}
+    for {set k 0} {$k <= $count} {incr k} {
+        if {$k == 0 || $k == $count} {
+            set width $outer
+            set share 1
+        } else {
+            set width $sd
+            set share 2
+        }
+        lappend shares [list [expr {double($width) * $w / $share}] [expr {2.0 * ($width + $w) / $share}]]
+    }
+
+    # ---------------------------------------------------------- fingers
+    set grid [rules::get grid]
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        set gate  [lindex $fingers $i]
+        set left  [lindex $regions $i]
+        set right [lindex $regions [expr {$i + 1}]]
+        if {$gate eq "dummy"} {
+            set finger [dict create gate $source drain $right source $left dummy 1]
+            set drain_side [expr {$i + 1}]
+            set source_side $i
+        } elseif {$left eq $source && $right ne $source} {
+            set finger [dict create gate $gate drain $right source $left dummy 0]
+            set drain_side [expr {$i + 1}]
+            set source_side $i
+        } elseif {$right eq $source && $left ne $source} {
+            set finger [dict create gate $gate drain $left source $right dummy 0]
+            set drain_side $i
+            set source_side [expr {$i + 1}]
+        } else {
+            error "rfcells: finger $i of the $generator row lies between $left and $right"
+        }
+        foreach {area perimeter side} [list ad pd $drain_side as ps $source_side] {
+            lassign [lindex $shares $side] units_area units_perimeter
+            dict set finger $area [format %.6g [expr {$units_area * $grid * $grid}]]
+            dict set finger $perimeter [format %.6g [expr {$units_perimeter * $grid}]]
+        }
+        lappend result $finger
+    }
+    return $result
+}
+
+# Wiring capacitance of each terminal of a transistor row, from the table
+# that layout/wiring_table.tcl extracts, as a dictionary of terminal to
+# {row fF finger fF}. row is the whole row's and finger is row over the
+# active fingers on that terminal (the reference or output fingers for a
+# mirror's gates and drains, both devices for a pair's source). Each value
+# is the terminal's capacitance to every other net of the row (the other
+# terminals, the ring, the well and the substrate), which a model takes as
+# AC ground; the diffusion is not in it, because it is in ad, as, pd, ps.
+#
+# A row's capacitance is fixed + finger x nf, or for a mirror fixed +
+# output x output fingers. Each coefficient is interpolated bilinearly in
+# w and l between the four table points around the row, for the row's
+# generator, device, dummies and variant (odd or even nf, the pair's
+# pattern, or the mirror's nf). A row outside the table's range of w or l
+# is an error, never an extrapolation. Rows wider than finger_max are
+# refused as the generator refuses them.
+proc rfcells::finger_wiring {generator params {table ""}} {
+    variable wiring_table
+    if {$table eq ""} {
+        set table $wiring_table
+    }
+    set plan [row_plan $generator $params]
+    set nf      [dict get $params nf]
+    set dummies [dict get $params dummies]
+    switch -- $generator {
+        nfet - pfet {
+            set variant [expr {$nf % 2 ? "odd" : "even"}]
+            set counts  [list $nf 0]
+            set per     [dict create D $nf G $nf S $nf]
+        }
+        nfet_pair {
+            set variant [dict get $params pattern]
+            set counts  [list $nf 0]
+            set per     [dict create DA $nf GA $nf DB $nf GB $nf S [expr {2 * $nf}]]
+        }
+        pfet_mirror {
+            set variant nf$nf
+            set output  [expr {$nf * [dict get $params ratio]}]
+            set counts  [list $nf $output]
+            set per     [dict create DR $nf GR $nf DO $output GO $output S [expr {$nf + $output}]]
+        }
+    }
+    set key [list $generator [dict get $params device] $dummies $variant]
+    set rows [wiring_rows $table]
+    if {![dict exists $rows $key]} {
+        error "finger_wiring: table $table has no rows for $generator [dict get $params device] with $dummies dummies ($variant)"
+    }
+    set grid [dict get $rows $key]
+
+    # ---------------------------------------------------------- bracketing points
+    set corners {}
+    foreach axis {w l} {
+        set value  [dict get $params $axis]
+        set points [dict get $grid $axis]
+        if {$value < [lindex $points 0] - 1e-9 || $value > [lindex $points end] + 1e-9} {
+            error "finger_wiring: $axis = $value um lies outside the table's range [lindex $points 0] to [lindex $points end] um for $generator [dict get $params device]"
+        }
+        set upper 1
+        while {$upper < [llength $points] - 1 && [lindex $points $upper] < $value - 1e-9} {
+            incr upper
+        }
+        set low  [lindex $points [expr {$upper - 1}]]
+        set high [lindex $points $upper]
+        lappend corners [list $low $high [expr {double($value - $low) / ($high - $low)}]]
+    }
+    lassign $corners wc lc
+    lassign $wc w0 w1 tw
+    lassign $lc l0 l1 tl
+
+    # ---------------------------------------------------------- interpolation
+    set result [dict create]
+    foreach terminal [dict get $plan ports] {
+        set row 0.0
+        foreach coefficient {0 1 2} factor [concat 1 $counts] {
+            set c00 [lindex [dict get $grid values [list $w0 $l0 $terminal]] $coefficient]
+            set c01 [lindex [dict get $grid values [list $w0 $l1 $terminal]] $coefficient]
+            set c10 [lindex [dict get $grid values [list $w1 $l0 $terminal]] $coefficient]
+            set c11 [lindex [dict get $grid values [list $w1 $l1 $terminal]] $coefficient]
+            set c [expr {(1 - $tw) * ((1 - $tl) * $c00 + $tl * $c01) + $tw * ((1 - $tl) * $c10 + $tl * $c11)}]
+            set row [expr {$row + $c * $factor}]
+        }
+        dict set result $terminal [dict create \
+            row    [format %.4g $row] \
+            finger [format %.4g [expr {$row / [dict get $per $terminal]}]]]
+    }
+    return $result
+}
+
+# The table, read once per file, as a dictionary of {generator device
+# dummies variant} to its w points, l points and values, the latter keyed
+# by {w l terminal} and holding fixed, finger and output in fF. Every
+# grid must be complete.
+proc rfcells::wiring_rows {table} {
+    variable wiring_cache
+    if {[dict exists $wiring_cache $table]} {
+        return [dict get $wiring_cache $table]
+    }
+    if {[catch {open $table r} file]} {
+        error "finger_wiring: the wiring table $table cannot be read"
+    }
+    set text [read $file]
+    close $file
+
+    set columns {generator device dummies variant w l terminal fixed_ff finger_ff output_ff}
+    set header {}
+    set values [dict create]
+    set points [dict create]
+    set rows [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [split $line \t]
+        if {$header eq ""} {
+            if {$fields ne $columns} {
+                error "finger_wiring: the wiring table $table has no header line of [join $columns {, }]"
+            }
+            set header $fields
+            continue
+        }
+        if {[llength $fields] != [llength $columns]} {
+            error "finger_wiring: line $number of the wiring table $table has [llength $fields] fields, not [llength $columns]"
+        }
+        lassign $fields generator device dummies variant w l terminal fixed finger output
+        foreach value [list $w $l $fixed $finger $output] {
+            if {![string is double -strict $value]} {
+                error "finger_wiring: line $number of the wiring table $table holds '$value' where a number belongs"
+            }
+        }
+        if {![string is integer -strict $dummies]} {
+            error "finger_wiring: line $number of the wiring table $table holds '$dummies' where the dummies belong"
+        }
+        set key [list $generator $device $dummies $variant]
+        set point [list [format %g $w] [format %g $l] $terminal]
+        dict set values $key $point [list $fixed $finger $output]
+        dict lappend points $key $point
+    }
+    if {$header eq ""} {
+        error "finger_wiring: the wiring table $table holds no rows"
+    }
+
+    # ---------------------------------------------------------- complete grids
+    dict for {key grid} $values {
+        set ws {}
+        set ls {}
+        set terminals {}
+        foreach point [dict get $points $key] {
+            lassign $point w l terminal
+            lappend ws $w
+            lappend ls $l
+            lappend terminals $terminal
+        }
+        set ws [lsort -real -unique $ws]
+        set ls [lsort -real -unique $ls]
+        set terminals [lsort -unique $terminals]
+        if {[llength $ws] < 2 || [llength $ls] < 2} {
+            error "finger_wiring: the wiring table $table has fewer than two w or l points for [join $key]"
+        }
+        foreach w $ws {
+            foreach l $ls {
+                foreach terminal $terminals {
+                    if {![dict exists $grid [list $w $l $terminal]]} {
+                        error "finger_wiring: the wiring table $table lacks w $w l $l $terminal for [join $key]"
+                    }
+                }
+            }
+        }
+        dict set rows $key [dict create w $ws l $ls values $grid]
+    }
+    dict set wiring_cache $table $rows
+    return $rows
 }
 
 # ------------------------------------------------------------------------

@@ -4,55 +4,66 @@
 # Each NAME_lines procedure gives the ports of one generator's cell and
 # its devices as SPICE lines, finger by finger or unit by unit as the
 # generator draws them. Dummies are left out, because their terminals are
-# all on one net.
+# all on one net, and every transistor finger carries the drain and source
+# area and perimeter of its place in the row.
 
-proc device_line {index drain gate source bulk params} {
+source [file join [file dirname [file normalize [info script]]] .. layout rfcells.tcl]
+
+proc device_line {index finger bulk params} {
     set model sky130_fd_pr__[dict get $params device]
-    return [format "XM%d %s %s %s %s %s w=%s l=%s" $index $drain $gate $source $bulk \
-        $model [dict get $params w] [dict get $params l]]
+    set line [list XM$index [dict get $finger drain] [dict get $finger gate] [dict get $finger source] \
+        $bulk $model w=[dict get $params w] l=[dict get $params l]]
+    foreach key {ad as pd ps} {
+        lappend line $key=[dict get $finger $key]
+    }
+    return [join $line]
 }
 
-# each finger as its own device, the drain and source sides swapped by finger
-proc nfet_lines {params bulk} {
+# the active fingers of a transistor row, left to right, each with the
+# drain and source geometry of its place in the row
+proc row_lines {generator params bulk} {
     set lines {}
-    for {set i 0} {$i < [dict get $params nf]} {incr i} {
-        if {$i % 2} {
-            lappend lines [device_line $i S G D $bulk $params]
-        } else {
-            lappend lines [device_line $i D G S $bulk $params]
+    set index 0
+    foreach finger [rfcells::finger_geometry $generator $params] {
+        if {[dict get $finger dummy]} {
+            continue
         }
+        lappend lines [device_line $index $finger $bulk $params]
+        incr index
     }
-    return [list {D G S} $lines]
+    return [list [dict get [rfcells::row_plan $generator $params model] ports] $lines]
+}
+
+proc nfet_lines {params bulk} {
+    return [row_lines nfet $params $bulk]
 }
 
 proc nfet_pair_lines {params bulk} {
-    set lines {}
-    set index 0
-    foreach side {A B} {
-        for {set i 0} {$i < [dict get $params nf]} {incr i} {
-            lappend lines [device_line $index D$side G$side S $bulk $params]
-            incr index
-        }
-    }
-    return [list {DA GA DB GB S} $lines]
+    return [row_lines nfet_pair $params $bulk]
 }
 
 proc pfet_lines {params bulk} {
-    return [nfet_lines $params $bulk]
+    return [row_lines pfet $params $bulk]
 }
 
 # the reference has nf fingers and the output ratio times as many
 proc pfet_mirror_lines {params bulk} {
-    set lines {}
-    set nf [dict get $params nf]
-    set index 0
-    foreach {side count} [list R $nf O [expr {$nf * [dict get $params ratio]}]] {
-        for {set i 0} {$i < $count} {incr i} {
-            lappend lines [device_line $index D$side G$side S $bulk $params]
-            incr index
-        }
+    return [row_lines pfet_mirror $params $bulk]
+}
+
+# A listed transistor has one finger and no row of its own yet, so it
+# gets the geometry of a one-finger row drawn alone, with an end region
+# on each side, until its layout is drawn.
+proc listed_geometry {model values bulk} {
+    if {![regexp {^([np])fet_} $model -> kind]} {
+        return {}
     }
-    return [list {DR GR DO GO S} $lines]
+    set params [dict create device $model w [dict get $values w] l [dict get $values l] nf 1 dummies 0]
+    if {$kind eq "p"} {
+        dict set params well $bulk
+    }
+    set finger [lindex [rfcells::finger_geometry ${kind}fet $params] 0]
+    return [lmap key {ad as pd ps} {string cat $key = [dict get $finger $key]}]
 }
 
 # units in a chain A, n1, n2, ... B for series, or all from A to B

@@ -37,6 +37,7 @@ proc listed_lines {prefix entry} {
         foreach {key value} $values {
             lappend line $key=$value
         }
+        lappend line {*}[listed_geometry $model $values [lindex $nodes end]]
         lappend lines [join $line]
     }
     return $lines
@@ -47,7 +48,8 @@ proc listed_lines {prefix entry} {
 # and not M1's gate.
 proc core_lines {} {
     set load [param load]
-    set m3 [dict merge $load [list nf [expr {[dict get $load nf] * [dict get $load ratio]}]]]
+    set m3 [dict merge [dict remove $load ratio] \
+        [list nf [expr {[dict get $load nf] * [dict get $load ratio]}] well VDDI]]
     set lines {}
     lappend lines {*}[placed_lines cc mim_cap [param cc] {} {G1 RFIN}]
     lappend lines {*}[placed_lines m1 nfet [param m1] VSS {X G1 VSS}]
@@ -60,6 +62,9 @@ proc core_lines {} {
 # ---------------------------------------------------------------- bias
 # The reference, the mirror input, the filter, the pre-charge path and the
 # VCAS divider with its bypass and pre-charge, as the bias study drew them.
+# No row is drawn for them yet, so each transistor, one finger, takes the
+# drain and source geometry of a one-finger library row drawn alone until
+# the bias layout draws it.
 proc bias_lines {} {
     return [listed_lines bias bias_path]
 }

@@ -33,7 +33,10 @@ builds. `make cosim` compiles the sequencer, inside the enable bench's
 wrapper `benches/sequencer_cosim.v`, with Verilator into
 `build/cosim/sequencer_cosim.so` for ngspice's d_cosim, and `make rtltest`
 runs its Icarus testbenches (also part of the unit tests). Built
-files go to `build/`. `make sizing PYTHON=...` reruns the sizing study of
+files go to `build/`. `make wiring` extracts the wiring table of the
+library's transistor rows, `layout/row_wiring.tsv` (tens of minutes of Magic,
+not part of CI), and `make wiringcheck` compares it with rows between its
+points. `make sizing PYTHON=...` reruns the sizing study of
 the block (tens of minutes of ngspice, not part of CI) and rewrites its
 committed records and `design/lna_params.tcl`. `benches/enable_long.py`,
 `benches/trim_sweep.py`, `benches/enable_repeat.py` and
@@ -46,7 +49,7 @@ runs `make check` with an empty HOME and prints the open items.
 
 | Folder | Contents |
 |---|---|
-| `layout/` | the library, its rule values and the test-cell scripts |
+| `layout/` | the library, its rule values, its wiring table and the test-cell scripts |
 | `netlist/` | schematic netlists and the scripts that type them out |
 | `design/` | the block's device sizes, written by the sizing study |
 | `sizing/` | the sizing, reference, power-switch and bias studies and their records |
