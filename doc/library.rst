@@ -487,3 +487,262 @@ extracted 21.29 pF adds the fringe of the metal 4 sheet and the tab. The
 capacitor row is held at tt only, because the block's budget for it is a
 nominal value and the low MIM corner (18.9 pF extracted) is counted in
 the S11 budget.
+
+10. Finger geometry and wiring
+==============================
+
+The schematic of a block holds one transistor per finger, as the
+extraction does, and every finger carries the drain and source area and
+perimeter (ad, as, pd, ps) of its place in the row. Two procedures give
+a netlist writer or a sizing model what a row holds as its generator
+draws it. Both take a transistor generator's name (nfet, nfet_pair,
+pfet or pfet_mirror) and its parameter dictionary, run the generator's
+own parameter checks, and work in plain tclsh as well as in Magic::
+
+    source layout/rfcells.tcl
+    rfcells::finger_geometry nfet {device nfet_01v8_lvt w 4 l 0.15 nf 236 dummies 2}
+    rfcells::finger_wiring pfet_mirror {device pfet_01v8_lvt w 4 l 0.66 nf 4 ratio 38 dummies 2 well VDDI}
+
+10.1 Drain and source geometry
+------------------------------
+
+``rfcells::finger_geometry GENERATOR PARAMS`` returns one dictionary for
+every finger of the row, dummies included, from left to right. Its keys
+are listed in the table below.
+
+=========  ============================================================
+Key        Value
+=========  ============================================================
+gate       gate net, the source net for a dummy
+drain      drain net, for a dummy the region on its right
+source     source net
+dummy      1 for a dummy finger, 0 otherwise
+ad, pd     area (um2) and perimeter (um) of the finger's drain side
+as, ps     area (um2) and perimeter (um) of the finger's source side
+=========  ============================================================
+
+The strip is cut into regions of two widths, each holding one contact
+column (section 2.1). A region between two fingers is 0.28 um wide
+(``licon.size`` plus twice ``licon.gate.space``), and a region at an end
+of the strip 0.265 um (``licon.gate.space``, ``licon.size`` and
+``licon.diff.encl``, at least ``diff.gate.ext``). An end region belongs
+to its one finger. Magic splits a region between two fingers into equal
+halves of its area and of its whole perimeter, the edges along both
+gates included, which the extractions of tc_pair_inter, tc_mirror_min
+and tc_pfet_header showed finger by finger. A finger of width w
+therefore gets the shares in the next table on each side.
+
+=======================  ============  ===============
+Region                   Area, um2     Perimeter, um
+=======================  ============  ===============
+between two fingers      0.14 w        w + 0.28
+end of the strip         0.265 w       2 w + 0.53
+=======================  ============  ===============
+
+Only the end fingers of a row without dummies have an end region. The
+active finger next to a dummy shares the region between them, so it has
+the same geometry as every finger inside the row (0.56 um2 and 4.28 um
+on each side at w = 4 um), and the end regions fall to the dummies.
+
+A finger wider than ``finger_max`` (section 2.6) is accepted up to the
+device's own bin limit of 100 um and gets the geometry of the same
+plan, because the widths of the strip's regions do not depend on the
+latch-up limit. The generators refuse to draw such a finger, and
+``finger_wiring`` refuses it as well. The block's header entry (36
+fingers of 100 um) is therefore typed with 14 um2 and 100.28 um on each
+side until the sizing study re-sizes it within 27.09 um.
+
+10.2 Netlists
+-------------
+
+``netlist/devices.tcl`` writes every active finger of a generator's row
+as one device, drain first, with its ad, as, pd and ps, and leaves the
+dummies out as before. ``netlist/testcells.tcl`` uses it for every test
+cell, and ``netlist/lna.tcl`` for the RF core and the power switch. The
+bias part's transistors are listed one finger each in
+``design/lna_params.tcl``, and no row is drawn for them yet. Until the
+bias layout draws them, each takes the geometry of a one-finger library
+row drawn alone, with an end region on either side (ad = as = 0.265 w
+and pd = ps = 2 w + 0.53). The netlists hold no capacitor that the
+layout does not draw.
+
+Signoff's LVS compares every transistor's W and L within 1 %, but not
+ad, as, pd or ps. A trial run of ``signoff run signoff/rfcells.toml
+--only lvs`` with ad = 999 um2 in tc_nfet_min's netlist passed, so the
+geometry is held by the unit tests of section 10.5 alone.
+
+10.3 Wiring capacitance
+-----------------------
+
+``rfcells::finger_wiring GENERATOR PARAMS ?TABLE?`` returns a dictionary
+with one entry for every terminal of the row (D, G and S, or DA, GA,
+DB, GB and S, or DR, GR, DO, GO and S). Each entry holds ``row``, the
+whole row's wiring capacitance in fF, and ``finger``, that value over
+the active fingers on the terminal. Those are nf for every terminal of
+an nfet or pfet and for a pair's drains and gates, 2 nf for a pair's
+source, nf for a mirror's reference drain and gate, nf x ratio for its
+output, and all active fingers for its source. TABLE defaults to
+``layout/row_wiring.tsv``.
+
+A terminal's wiring capacitance is all the capacitance that Magic
+extracts between its net and every other net of the row, which are the
+other terminals, the guard ring, the n-well and the substrate. A model
+takes it to AC ground. The diffusion is not part of it, because the
+kit's Magic tech file has no area or perimeter capacitance for source
+and drain diffusion and puts that diffusion in the devices' ad, as, pd
+and ps instead. The gate's value holds the poly beyond the gates, the
+straps, the li spine and the pad, and the drain's and source's hold the
+contact columns and the metal 2 bars.
+
+A row's value is fixed + finger x nf. Both coefficients are taken from
+the table for the row's generator, device, number of dummies and
+variant, and interpolated bilinearly in w and l between the four table
+points around the row, so a row at a table point gets its extracted
+coefficients exactly. The variant is the parity of nf for an nfet or
+pfet, because an odd row has one drain column more than the even trend,
+and the pattern for a pair. A mirror has a variant for every nf,
+because its reference gate strap runs from the end of the row to the
+farthest reference unit, and its value is fixed + output x nf x ratio.
+
+The procedure never extrapolates in w or l. In the finger count the
+model is linear by construction, which holds to 0.17 % at 236 fingers
+(section 10.5). The errors that it raises are listed in the table
+below. The parameter checks are the generator's own, so
+an unknown device, a width above ``finger_max`` or any other value that
+the generator refuses is refused with the generator's message.
+
+========================================  ====================================================
+Condition                                 Error message contains
+========================================  ====================================================
+table missing or unreadable               the wiring table FILE cannot be read
+no header line                            has no header line of generator, device, ...
+field that is no number                   holds 'VALUE' where a number belongs
+row with the wrong number of fields       has N fields, not 10
+incomplete grid                           lacks w W l L TERMINAL for KEY
+generator not in the library              generator 'NAME' is not nfet, nfet_pair, pfet or
+                                          pfet_mirror
+device, dummies or variant not in table   has no rows for GENERATOR DEVICE with N dummies
+                                          (VARIANT)
+w or l outside the table                  w = W um lies outside the table's range A to B um
+========================================  ====================================================
+
+10.4 Wiring table
+-----------------
+
+``layout/row_wiring.tsv`` is written by ``layout/wiring_table.tcl``
+(``make wiring``, 18 minutes of Magic on one core) and committed with
+it. The script draws every row with its generator, an nfet or pair row
+inside a p+ ring at the least clearance as the test cells are drawn,
+writes the row to GDS, reads it back and flattens it, and extracts it
+with signoff's own commands (``extract do local``, no resistance,
+``ext2spice cthresh 0``). The GDS round trip is needed, because a row
+extracted straight from the drawing gave tc_nfet_large's drain 1.305 fF
+to VSS where signoff's pex gives 1.387 fF. After the round trip the
+capacitors of tc_nfet_large and tc_mirror_load equal those of
+``signoff extract`` in every printed digit. Each row is drawn at two
+finger counts, and the two coefficients of every terminal are solved
+from them. The grid is listed in the table below.
+
+============  =====================  ===========================  ==========================  ========  ==============================
+Generator     Devices                w, um                        l, um                       Dummies   Variants (rows drawn)
+============  =====================  ===========================  ==========================  ========  ==============================
+nfet          nfet_01v8_lvt,         0.42, 1, 2, 3, 4, 5, 6, 8,   0.15, 0.18, 0.25, 0.35,     0, 1, 2   even (nf 2, 12), odd (nf 1,
+              nfet_01v8              12, 16, 20, 27.18            0.42, 0.5, 0.58, 0.66,                11, no dummies)
+                                                                  0.8, 1
+pfet          pfet_01v8_lvt,         as nfet, to 27.09            as nfet, from 0.35 for      0, 1, 2   as nfet
+              pfet_01v8,                                          pfet_01v8_lvt
+              pfet_01v8_hvt
+nfet_pair     nfet_01v8_lvt          0.42, 1, 2, 4, 8, 16, 26.72  0.15, 0.25, 0.5, 1          0, 1, 2   interdigitated (nf 2, 10),
+                                                                                                        common centroid (nf 4, 12)
+pfet_mirror   pfet_01v8_lvt          as nfet, to 26.63            0.35 to 1, as nfet          0, 1, 2   nf 2, 4, 6 and 8 (ratio 4,
+                                                                                                        16)
+============  =====================  ===========================  ==========================  ========  ==============================
+
+The table is tab-separated. Its first lines say that it is generated and
+by which script, and name the extraction and the finger counts. The
+columns are listed in the next table.
+
+=========  ==========================================================
+Column     Content
+=========  ==========================================================
+generator  nfet, pfet, nfet_pair or pfet_mirror
+device     kit device name
+dummies    dummy fingers at each end
+variant    even or odd, the pair's pattern, or nf2 to nf8 for a mirror
+w, l       finger width and gate length, um
+terminal   port of the generator's cell
+fixed_ff   the row's constant, fF
+finger_ff  slope per finger (nf), fF, 0 for a mirror
+output_ff  slope per output finger (nf x ratio), fF, 0 but for a mirror
+=========  ==========================================================
+
+The table gives the block's present rows the values below, each as the
+whole row's value with the value per finger in parentheses. The load is
+listed as ``netlist/lna.tcl`` types it, a pfet row of 152 fingers, and
+as the mirror that ``design/lna_params.tcl`` describes, whose output
+drain and gate are given.
+
+=========================================================  =============  =============  =============
+Row                                                        Drain, fF      Gate, fF       Source, fF
+=========================================================  =============  =============  =============
+M1, nfet_01v8_lvt 4/0.15, 236 fingers, 2 dummies           204.8 (0.868)  88.06 (0.373)  207.5 (0.879)
+M2, nfet_01v8_lvt 4/0.15, 48 fingers, 2 dummies            41.92 (0.873)  18.81 (0.392)  44.32 (0.923)
+M3 as a pfet row, pfet_01v8_lvt 4/0.66, 152 fingers        105.7 (0.696)  133.0 (0.875)  109.5 (0.721)
+M3 as a mirror, nf 4, ratio 38, output drain and gate      124.1 (0.817)  109.7 (0.722)  110.0 (0.705)
+=========================================================  =============  =============  =============
+
+10.5 Measured agreement
+-----------------------
+
+The figures below come from the tree of commit be75e60. The unit tests
+(``tests/test_row_geometry.py``) draw their cells with ``make layout``
+and run the extraction themselves.
+
+The geometry was compared with Magic's extraction of tc_nfet_large,
+tc_mirror_min and tc_pfet_header (``tests/row_extract.tcl``, signoff's
+commands on the flattened GDS). Every active finger's ad, as, pd and ps,
+in the row's order, and every net's whole diffusion area and perimeter
+were equal to the extraction. The net totals carry the dummies' shares,
+which Magic does not give finger by finger, because it merges the two
+terminals of a shorted dummy into one. The tests hold 0.1 %.
+
+The table was compared with ``signoff extract signoff/rfcells.toml
+tc_nfet_large tc_mirror_load``, whose finger counts (24, and 2 with 40)
+are not among those the table was filled from. The results are listed
+in the table below, and the tests hold 3 %.
+
+===============  ========  ===========  ===============  ===========
+Cell             Terminal  Table, fF    Extracted, fF    Difference
+===============  ========  ===========  ===============  ===========
+tc_nfet_large    D         25.62        25.62            0.01 %
+tc_nfet_large    G         10.78        10.77            0.05 %
+tc_nfet_large    S         28.26        28.24            0.07 %
+tc_mirror_load   DR        7.646        7.647            -0.01 %
+tc_mirror_load   GR        3.487        3.486            0.02 %
+tc_mirror_load   DO        22.28        22.28            -0.01 %
+tc_mirror_load   GO        18.13        18.13            0.01 %
+tc_mirror_load   S         19.81        19.81            -0.01 %
+===============  ========  ===========  ===============  ===========
+
+``make wiringcheck`` extracts 13 rows that lie between the table's
+points or at the block's finger counts and compares each terminal with
+the table (``build/wiring/check.tsv``). The nfet and pfet rows between
+points are 3.5/0.2, 1.5/0.3, 10/0.9, 5.5/0.4 and 4/0.2, the header-class
+row is pfet_01v8_hvt 24/0.15 with 36 fingers, and the mirrors are
+4/0.66 with nf 4 and ratio 38, 2.5/0.37 with nf 2 and ratio 20, and
+7.5/0.9 with nf 4 and ratio 6. The largest differences are listed in
+the table below.
+
+==================================================  ==========  ==========
+Rows                                                Terminals   Largest
+                                                                difference
+==================================================  ==========  ==========
+M1 and M2 as drawn, 236 and 48 fingers at 4/0.15    D, G, S     0.17 %
+M3 as a pfet row, 152 fingers at 4/0.66             D, G, S     0.15 %
+nfet and pfet rows between points, header class     D, G, S     0.63 %
+mirrors                                             all five    0.77 %
+common-centroid pair 3/0.3, 8 fingers each          all five    1.11 %
+==================================================  ==========  ==========
+
+The pair's grid is coarser than the others, because the block uses no
+pair yet.
