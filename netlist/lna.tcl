@@ -45,7 +45,8 @@ proc listed_lines {prefix entry} {
 
 # ---------------------------------------------------------------- RF core
 # Cc's bottom plate faces RFIN, so its parasitic loads the 50 ohm source
-# and not M1's gate.
+# and not M1's gate. The shunt at M1's gate, where the sizing chose one,
+# has its bottom plate on VSS.
 proc core_lines {} {
     set load [param load]
     set m3 [dict merge [dict remove $load ratio] \
@@ -56,6 +57,9 @@ proc core_lines {} {
     lappend lines {*}[placed_lines m2 nfet [param m2] VSS {RFOUT VCAS X}]
     lappend lines {*}[placed_lines m3 pfet $m3 VDDI {RFOUT PBIAS VDDI}]
     lappend lines {*}[placed_lines rf res_array [param rf] VSS {RFOUT G1}]
+    if {[dict exists $::lna_params cshunt]} {
+        lappend lines {*}[placed_lines cs mim_cap [param cshunt] {} {G1 VSS}]
+    }
     return $lines
 }
 

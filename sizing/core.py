@@ -73,33 +73,38 @@ class BiasError(Exception):
 
 
 # ---------------------------------------------------------------- operating point
-def bias(model, corner, vdd, sizes, ids):
+def bias(model, corner, vdd, sizes, ids, strict=True):
     """Node voltages and small-signal values at branch current ids.
 
     RFOUT sits at Vgs of M1 because RF carries no DC current. M2's Vgs
-    rises with its source voltage through the body effect.
+    rises with its source voltage through the body effect. A stack that
+    leaves a device with less |Vds| than the fit holds is an error, unless
+    strict is false: the search then reads the devices at the fit's edge
+    and lets the negative headroom steer it back.
     """
     vddi = vdd - HEADER_DROP
     vx = 0.25
     try:
-        for _ in range(30):
+        for _ in range(200):
             m1 = model.op(NFET, corner, sizes.wf1, sizes.l1, sizes.nf1, ids, max(vx, VDS_LOW))
             vout = m1["vgs"]
             m2 = model.op(NFET, corner, sizes.wf2, sizes.l2, sizes.nf2, ids,
                           max(vout - vx, VDS_LOW))
             vx_new = sizes.kcas * vddi - m2["vgs"] - BODY * vx
-            if abs(vx_new - vx) < 1e-5:
+            if abs(vx_new - vx) < 1e-10:
                 vx = vx_new
                 break
             vx = 0.5 * vx + 0.5 * vx_new
         else:
             raise BiasError(f"cascode node did not settle at {corner}")
-        if vx < VDS_LOW or vout - vx < VDS_LOW or vddi - vout < VDS_LOW:
+        if strict and (vx < VDS_LOW or vout - vx < VDS_LOW or vddi - vout < VDS_LOW):
             raise BiasError(f"stack out of the fitted range at {corner}: "
                             f"vx {vx:.3f}, vout {vout:.3f}")
-        m1 = model.op(NFET, corner, sizes.wf1, sizes.l1, sizes.nf1, ids, vx)
-        m2 = model.op(NFET, corner, sizes.wf2, sizes.l2, sizes.nf2, ids, vout - vx)
-        m3 = model.op(PFET, corner, sizes.wf3, sizes.l3, sizes.nf3, ids, vddi - vout)
+        m1 = model.op(NFET, corner, sizes.wf1, sizes.l1, sizes.nf1, ids, max(vx, VDS_LOW))
+        m2 = model.op(NFET, corner, sizes.wf2, sizes.l2, sizes.nf2, ids,
+                      max(vout - vx, VDS_LOW))
+        m3 = model.op(PFET, corner, sizes.wf3, sizes.l3, sizes.nf3, ids,
+                      max(vddi - vout, VDS_LOW))
     except ValueError as error:
         raise BiasError(f"{corner}: {error}") from None
     margins = {

@@ -122,7 +122,7 @@ def fit_cell(dc, noise, device, corner, wf, l, isq, ut):
     """Parameters of one finger width and length at one corner."""
     spec = DEVICES[device]
     ispec = isq * wf / l
-    reference = sweep(dc, (device, corner, wf, l, spec["vds"][-1]))
+    reference = sweep(dc, (device, corner, wf, l, spec["shape_vds"]))
     n, _, iccrit = fit_shape(reference, ut, ispec)
     n_weak = 1.0 / (ut * np.max(reference["gm"] / reference["id"]))
 
@@ -180,7 +180,7 @@ def fit_all(dc, noise, corners):
             # One I_spec per square for every width and length, taken from
             # the widest and longest device, keeps IC a current density.
             wf, l = spec["widths"][-1], spec["lengths"][-1]
-            _, ispec, _ = fit_shape(sweep(dc, (device, corner, wf, l, spec["vds"][-1])), ut)
+            _, ispec, _ = fit_shape(sweep(dc, (device, corner, wf, l, spec["shape_vds"])), ut)
             isq = ispec * l / wf
 
             cells = [[fit_cell(dc, noise, device, corner, wf, l, isq, ut)
@@ -267,7 +267,7 @@ def residuals(model, dc, noise, params):
                             errors["gm_id"].append(op["gm_id"] / gm_id - 1)
                             errors["gds"].append(op["gds"] / points["gds"][k] - 1)
                             errors["cgg"].append(op["cgg"] / points["cgg"][k] - 1)
-                            if vds == spec["vds"][-1]:
+                            if vds == spec["shape_vds"]:
                                 formula = model.gm_id(device, corner, wf, l, op["ic"])
                                 errors["formula"].append(formula / gm_id - 1)
                     for vds in spec["noise_vds"]:

@@ -43,7 +43,7 @@ class LayoutError(Exception):
 def library(script):
     """Output of a Tcl script run in tclsh after the library is sourced."""
     text = f"source {{{LIBRARY}}}\n{script}\n"
-    run = subprocess.run(["tclsh"], input=text, capture_output=True, text=True)
+    run = subprocess.run(["tclsh", "/dev/stdin"], input=text, capture_output=True, text=True)
     if run.returncode != 0:
         raise LayoutError(f"the library refused: {run.stderr.strip()[-300:]}")
     return run.stdout.strip()

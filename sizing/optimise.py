@@ -7,7 +7,7 @@
 # supply current, headroom, mirror matching and the held-code ratio.
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.optimize import minimize
@@ -161,6 +161,7 @@ class Context:
     trim_range: dict = None  # process -> lowest and highest reference output, A
     noise_current: float = None   # fixes the ss_hot branch current (current sweep)
     trimmed: bool = True   # False: no search, every corner scales from tt
+    strict: bool = True    # False while searching: a stack past the fit is penalised
 
 
 def held_from(ctx, name):
@@ -206,14 +207,14 @@ def branch_current(ctx, sizes, name, itarget):
     iout = (itarget - aux_trim) / (sizes.ratio + 1.0)
     for _ in range(3):
         ids = sizes.ratio * iout
-        point = core.bias(ctx.model, trim, trim_vdd, sizes, ids)
+        point = core.bias(ctx.model, trim, trim_vdd, sizes, ids, ctx.strict)
         factor = core.mirror_factor(ctx.model, trim, sizes, iout, point.vddi - point.vout)
         iout = (itarget - aux_trim) / (sizes.ratio * factor + 1.0)
     iout *= ctx.reference[name]["ratio"]
     vdd = ctx.corners[name]["vdd"]
     ids = sizes.ratio * iout
     for _ in range(3):
-        point = core.bias(ctx.model, name, vdd, sizes, ids)
+        point = core.bias(ctx.model, name, vdd, sizes, ids, ctx.strict)
         ids = sizes.ratio * iout * core.mirror_factor(ctx.model, name, sizes, iout,
                                                       point.vddi - point.vout)
     idd = ids + iout + ctx.reference[name]["aux"] + DIVIDER * vdd / TRIM_VDD
@@ -238,7 +239,7 @@ def evaluate(ctx, sizes, itarget, names=SPEC_CORNERS, bias_only=BIAS_CORNERS):
     for name in list(names) + list(bias_only):
         ids, idd, iout = branch_current(ctx, sizes, name, itarget)
         vdd = ctx.corners[name]["vdd"]
-        point = core.bias(ctx.model, name, vdd, sizes, ids)
+        point = core.bias(ctx.model, name, vdd, sizes, ids, ctx.strict)
         vsg, gm_id = mirror_input(ctx, sizes, name, iout)
         row = {"ids": ids, "idd": idd, "iout": iout, "point": point, "itarget": itarget,
                "sink": point.vddi - vsg, "gm_id_ref": gm_id}
@@ -307,7 +308,7 @@ def penalty(ctx, table, sizes):
         total += squared_cutoff((S21_MIN_DB - table[name]["s21_min_db"]) / 3.0)
     total += squared_cutoff((figures["idd_high"] - IDD_MAX) / 0.1e-3)
     for name in SPEC_CORNERS + BIAS_CORNERS:
-        total += sum(squared_cutoff(-m / 0.05) for m in table[name]["point"].margins.values())
+        total += sum(squared_cutoff(-m / 0.01) for m in table[name]["point"].margins.values())
     # The held-code ratio is reported against its budget but not penalised:
     # its purpose, the nf row at ss_hot with the current budget at ff_hot,
     # is held by the objective and the current penalty themselves.
@@ -316,10 +317,12 @@ def penalty(ctx, table, sizes):
         iout = table[name]["iout"]
         total += squared_cutoff((IOUT_RANGE[0] - iout) / 5e-6)
         total += squared_cutoff((iout - IOUT_RANGE[1]) / 5e-6)
+    # the room past 6 % holds one more step, so that a search that needs 6 %
+    # more or less current still lands inside the end codes
     if ctx.trim_range is not None:
         figures["trim_room"] = trim_room(ctx, sizes, table["tt"]["itarget"])
         for spare in figures["trim_room"].values():
-            total += sum(squared_cutoff((TRIM_ROOM - s) / 0.02) for s in spare)
+            total += sum(squared_cutoff((TRIM_ROOM + ctx.step - s) / 0.01) for s in spare)
     total += squared_cutoff((figures["share_spread"] - SHARE_SPREAD) / 0.05)
     total += squared_cutoff((2 - figures["nf_ref"]) / 0.2)
     total += squared_cutoff((figures["sigma"] - SIGMA_MAX) / SIGMA_MAX)
@@ -365,14 +368,30 @@ def itarget_for(ctx, sizes, ids_noise):
     return target
 
 
-def search(ctx, starts=STARTS, iterations=300):
-    """BFGS from each fixed start; the lowest end point wins."""
+def search(ctx, starts=STARTS, iterations=300, restarts=4):
+    """BFGS from each fixed start; the lowest end point wins.
+
+    BFGS is started again from where it stopped, with a fresh Hessian,
+    until a run gains less than a millionth of the cost, because its line
+    search stops early where the squared cutoffs bend."""
     ends = []
+    loose = replace(ctx, strict=False)
     for start in starts:
-        fit = minimize(lambda x: cost(ctx, decode(x)), encode(start), method="BFGS",
-                       options={"maxiter": iterations, "gtol": 1e-6, "eps": 1e-4})
-        values = decode(fit.x)
-        ends.append({"cost": cost(ctx, values), "values": values, "iterations": int(fit.nit),
-                     "evaluations": int(fit.nfev)})
+        x, runs, iterations_done, evaluations = encode(start), 0, 0, 0
+        best = cost(loose, decode(x))
+        while runs <= restarts:
+            fit = minimize(lambda u: cost(loose, decode(u)), x, method="BFGS",
+                           options={"maxiter": iterations, "gtol": 1e-6, "eps": 1e-4})
+            runs += 1
+            iterations_done += int(fit.nit)
+            evaluations += int(fit.nfev)
+            gain = best - float(fit.fun)
+            if fit.fun < best:
+                x, best = fit.x, float(fit.fun)
+            if gain <= 1e-6 * abs(best):
+                break
+        values = decode(x)
+        ends.append({"cost": cost(ctx, values), "values": values, "iterations": iterations_done,
+                     "evaluations": evaluations, "runs": runs})
     best = worst({i: e["cost"] for i, e in enumerate(ends)}, "min")[0]
     return ends[best], ends

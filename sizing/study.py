@@ -195,7 +195,8 @@ def main():
                    "mirror_sigma": figures["sigma"], "s21_low_db": figures["s21_low"],
                    "s11_high_db": figures["s11_high"], "penalty": spent},
         "starts": {str(i): {"cost": e["cost"], "iterations": e["iterations"],
-                            "evaluations": e["evaluations"]} for i, e in enumerate(ends)},
+                            "evaluations": e["evaluations"], "runs": e["runs"]}
+                   for i, e in enumerate(ends)},
         "predicted": {**corner_rows(table), **stretch},
         "halved_input": halved,
         "sweep": sweep,

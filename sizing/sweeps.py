@@ -21,21 +21,25 @@ BOLTZMANN = 1.380649e-23
 KELVIN    = 273.15
 
 # Finger widths and lengths in um. Each width is swept on its own, because
-# the kit's models are binned by W and L. The pfet sweep starts below 0 V,
+# the kit's models are binned by W and L. The shape of the EKV law is
+# fitted at shape_vds, and the sweeps reach past it so that the core's
+# cascode at the cold corners stays inside the fit. The pfet sweep starts below 0 V,
 # because at ff_hot the shortest pfet is already in moderate inversion at
 # Vgs = 0.
 DEVICES = {
     "nfet_01v8_lvt": {
         "widths":    (1, 2, 4, 8),
         "lengths":   (0.15, 0.18, 0.25, 0.35, 0.5),
-        "vds":       (0.1, 0.15, 0.2, 0.3, 0.45, 0.6),
+        "vds":       (0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.75, 0.9),
+        "shape_vds": 0.6,
         "noise_vds": (0.2, 0.45),
         "vgs_start": 0.0,
     },
     "pfet_01v8_lvt": {
         "widths":    (1, 2, 4, 8),
         "lengths":   (0.35, 0.5, 0.75, 1.0),
-        "vds":       (0.1, 0.2, 0.3, 0.45, 0.6, 0.75),
+        "vds":       (0.1, 0.2, 0.3, 0.45, 0.6, 0.75, 0.9),
+        "shape_vds": 0.75,
         "noise_vds": (0.3, 0.6),
         "vgs_start": -0.3,
     },

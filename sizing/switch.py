@@ -15,6 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from corners import ROOT, all_corners, header  # noqa: E402
+import layout_caps  # noqa: E402
 import spice_io  # noqa: E402
 
 BUILD   = ROOT / "build" / "switch"
@@ -24,7 +25,9 @@ RULES   = ROOT / "layout" / "rules.tcl"
 # ---------------------------------------------------------------- sizes
 # Every device is written finger by finger. The header's dummies have all
 # their terminals on VDD, so they appear in the layout only.
-HEADER = {"device": "pfet_01v8_hvt", "w": 100.0, "l": 0.15, "fingers": 36, "dummies": 1}
+# The header keeps the 3.6 mm of the first sizing in fingers of the
+# widest width that the pfet generator draws within latch-up reach.
+HEADER = {"device": "pfet_01v8_hvt", "w": 27.09, "l": 0.15, "fingers": 134, "dummies": 1}
 
 # The second inverter's pfet is on whenever the block is off, so its
 # leakage never counts, and it is standard-threshold to raise the gate
@@ -95,9 +98,10 @@ def check_sizes(header_size, chain, limits):
         if device not in limits:
             raise SwitchError(f"{name}: device {device} has no limits in the rules")
         bounds = limits[device]
-        if not bounds["wmin"] <= size["w"] <= bounds["wmax"]:
+        widest = min(bounds["wmax"], finger_max(device))
+        if not bounds["wmin"] <= size["w"] <= widest:
             raise SwitchError(f"{name}: finger width {size['w']} outside "
-                              f"{bounds['wmin']:g} to {bounds['wmax']:g} um")
+                              f"{bounds['wmin']:g} to {widest:g} um")
         if not bounds["lmin"] <= size["l"] <= bounds["lmax"]:
             raise SwitchError(f"{name}: length {size['l']} outside "
                               f"{bounds['lmin']:g} to {bounds['lmax']:g} um")
@@ -238,14 +242,54 @@ def read_waveform(path, names):
 
 
 # ---------------------------------------------------------------- decks
+def generator_of(device):
+    return "nfet" if device.startswith("nfet") else "pfet"
+
+
+def library_params(size):
+    well = " well VDD" if size["device"].startswith("pfet") else ""
+    return (f"device {size['device']} w {size['w']:g} l {size['l']:g} "
+            f"nf {size['fingers']} dummies {size['dummies']}{well}")
+
+
+def finger_max(device):
+    """Widest finger, um, that the library draws for the device."""
+    text = layout_caps.library(f"puts [rfcells::finger_max {generator_of(device)} {device}]")
+    try:
+        return float(text)
+    except ValueError:
+        raise SwitchError(f"finger_max of {device} read {text!r}") from None
+
+
+def finger_shares(size):
+    """ad, as, pd, ps of each active finger as the library's row draws it."""
+    text = layout_caps.library(
+        f"foreach finger [rfcells::finger_geometry {generator_of(size['device'])} "
+        f"{{{library_params(size)}}}] {{\n"
+        "    if {![dict get $finger dummy]} {\n"
+        "        puts [join [lmap key {ad as pd ps} {dict get $finger $key}]]\n"
+        "    }\n"
+        "}")
+    shares = [tuple(float(v) for v in line.split()) for line in text.splitlines()]
+    if len(shares) != size["fingers"] or any(len(s) != 4 for s in shares):
+        raise SwitchError(f"the library gave {len(shares)} fingers for {library_params(size)}")
+    return shares
+
+
 def finger_lines(name, size, drain, gate, source, bulk):
-    """One instance per finger, drain and source sides swapped by finger."""
+    """One instance per finger, drain and source sides swapped by finger,
+    each with its drain and source geometry from the library. A swapped
+    finger's drain terminal lies on the source net, so it takes the
+    source side's geometry."""
     model = f"sky130_fd_pr__{size['device']}"
     lines = []
-    for i in range(size["fingers"]):
+    for i, (ad, as_, pd, ps) in enumerate(finger_shares(size)):
         left, right = (source, drain) if i % 2 else (drain, source)
+        if i % 2:
+            ad, as_, pd, ps = as_, ad, ps, pd
         lines.append(f"x{name}_{i} {left} {gate} {right} {bulk} {model} "
-                     f"w={size['w']:g} l={size['l']:g} nf=1")
+                     f"w={size['w']:g} l={size['l']:g} nf=1 "
+                     f"ad={ad:g} as={as_:g} pd={pd:g} ps={ps:g}")
     return lines
 
 

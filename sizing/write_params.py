@@ -127,6 +127,16 @@ def bias_entry(load, path=BIAS):
     return "\n        " + "\n        ".join(records) + "\n    "
 
 
+def shunt_entry(sizes, resistor):
+    """The MIM shunt at M1's gate in whole units of Cc's size, if any."""
+    units = round(sizes.get("cshunt_pf", 0.0) / resistor["cap_unit_pf"])
+    if units == 0:
+        return []
+    columns = 2 if units % 2 == 0 else 1
+    side = resistor["cap_side"]
+    return [("cshunt", f"w {side:g} l {side:g} rows {units // columns} columns {columns}")]
+
+
 def switch_entries(switch):
     """The header in its own n-well on VDD, and the driver's four devices."""
     entries = []
@@ -155,6 +165,7 @@ def params_text(result, switch):
         ("rf", f"w {resistor['width']:g} l {length:g} units {units} connect parallel "
                f"dummies 1 body VSS"),
         ("cc", f"w {side:g} l {side:g} rows {rows} columns {columns}"),
+    ] + shunt_entry(s, resistor) + [
         ("vcas", f"fraction {s['kcas']:.4f}"),
         ("trim", f"reference {result['candidate']} bits {result['bits']} "
                  f"target_ma {result['itarget_ma']:.4f}"),
