@@ -5,14 +5,14 @@
 # sizing/switch_results.toml; do not edit.
 
 set lna_params {
-    m1        {device nfet_01v8_lvt w 4 l 0.15 nf 236 dummies 2}
-    m2        {device nfet_01v8_lvt w 4 l 0.15 nf 48 dummies 2}
-    load      {device pfet_01v8_lvt w 4 l 0.66 nf 4 ratio 38 dummies 2}
-    rf        {w 1.41 l 1.2 units 1 connect parallel dummies 1 body VSS}
+    m1        {device nfet_01v8_lvt w 4 l 0.18 nf 136 dummies 2}
+    m2        {device nfet_01v8_lvt w 4 l 0.15 nf 106 dummies 2}
+    load      {device pfet_01v8_lvt w 2.02 l 0.63 nf 6 ratio 41 dummies 2}
+    rf        {w 1.41 l 1.07 units 2 connect parallel dummies 1 body VSS}
     cc        {w 29 l 29 rows 6 columns 4}
-    vcas      {fraction 0.8557}
-    trim      {reference cgm bits 6 target_ma 2.1281}
-    header    {device pfet_01v8_hvt w 100 l 0.15 nf 36 dummies 1 well VDD}
+    vcas      {fraction 0.7493}
+    trim      {reference cgm bits 6 target_ma 2.1240}
+    header    {device pfet_01v8_hvt w 27.09 l 0.15 nf 134 dummies 1 well VDD}
     inv1_n    {device nfet_01v8 w 1 l 0.15 nf 2 dummies 0}
     inv1_p    {device pfet_01v8_hvt w 2 l 0.15 nf 2 dummies 0 well VDD}
     inv2_n    {device nfet_01v8 w 4 l 0.15 nf 2 dummies 0}
@@ -470,10 +470,12 @@ set lna_params {
         {ref_psp1 {ref_pq ref_pn ref_pg VDDI} pfet_01v8_lvt {w 4 l 0.35}}
         {ref_psg0 {ref_pq ref_pn VSS VSS} nfet_01v8_lvt {w 4 l 0.15}}
         {ref_psg1 {ref_pq ref_pn VSS VSS} nfet_01v8_lvt {w 4 l 0.15}}
-        {mi0 {mg mg VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mi1 {mg mg VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mi2 {mg mg VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mi3 {mg mg VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mi0 {mg mg VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mi1 {mg mg VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mi2 {mg mg VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mi3 {mg mg VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mi4 {mg mg VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mi5 {mg mg VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
         {rb0 {mg rb1 VSS} res_high_po_0p35 {l 40}}
         {rb1 {rb1 rb2 VSS} res_high_po_0p35 {l 40}}
         {rb2 {rb2 rb3 VSS} res_high_po_0p35 {l 40}}
@@ -495,46 +497,66 @@ set lna_params {
         {sbp0 {mg pre_n PBIAS VDDI} pfet_01v8_lvt {w 5 l 0.35}}
         {sbp1 {mg pre_n PBIAS VDDI} pfet_01v8_lvt {w 5 l 0.35}}
         {sbd0 {PBIAS pre_n PBIAS VSS} nfet_01v8_lvt {w 5 l 0.15}}
-        {mr0 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr1 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr2 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr3 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr4 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr5 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr6 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr7 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr8 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr9 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr10 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr11 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr12 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr13 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr14 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr15 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr16 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr17 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr18 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr19 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr20 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr21 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr22 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr23 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr24 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr25 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr26 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr27 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr28 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr29 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr30 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr31 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr32 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr33 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr34 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr35 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr36 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr37 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr38 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
-        {mr39 {rep rep VDDI VDDI} pfet_01v8_lvt {w 4 l 0.66}}
+        {mr0 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr1 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr2 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr3 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr4 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr5 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr6 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr7 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr8 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr9 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr10 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr11 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr12 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr13 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr14 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr15 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr16 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr17 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr18 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr19 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr20 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr21 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr22 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr23 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr24 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr25 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr26 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr27 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr28 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr29 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr30 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr31 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr32 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr33 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr34 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr35 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr36 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr37 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr38 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr39 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr40 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr41 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr42 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr43 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr44 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr45 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr46 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr47 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr48 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr49 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr50 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr51 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr52 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr53 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr54 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr55 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr56 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr57 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr58 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr59 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
         {srn0 {rep PRE mg VSS} nfet_01v8_lvt {w 5 l 0.15}}
         {srn1 {rep PRE mg VSS} nfet_01v8_lvt {w 5 l 0.15}}
         {srn2 {rep PRE mg VSS} nfet_01v8_lvt {w 5 l 0.15}}
@@ -544,20 +566,14 @@ set lna_params {
         {rvt0 {VDDI VCAS VSS} res_high_po_1p41 {l 36}}
         {rvb0 {VCAS rvb1 VSS} res_high_po_1p41 {l 36}}
         {rvb1 {rvb1 rvb2 VSS} res_high_po_1p41 {l 36}}
-        {rvb2 {rvb2 rvb3 VSS} res_high_po_1p41 {l 36}}
-        {rvb3 {rvb3 rvb4 VSS} res_high_po_1p41 {l 36}}
-        {rvb4 {rvb4 rvb5 VSS} res_high_po_1p41 {l 36}}
-        {rvb5 {rvb5 VSS VSS} res_high_po_1p41 {l 36}}
+        {rvb2 {rvb2 VSS VSS} res_high_po_1p41 {l 36}}
         {cv0 {VCAS VSS} cap_mim_m3_1 {w 29 l 29}}
         {cv1 {VCAS VSS} cap_mim_m3_1 {w 29 l 29}}
         {cv2 {VCAS VSS} cap_mim_m3_1 {w 29 l 29}}
         {rpt0 {VDDI ptap VSS} res_high_po_5p73 {l 29.5}}
         {rpb0 {ptap rpb1 VSS} res_high_po_5p73 {l 29.5}}
         {rpb1 {rpb1 rpb2 VSS} res_high_po_5p73 {l 29.5}}
-        {rpb2 {rpb2 rpb3 VSS} res_high_po_5p73 {l 29.5}}
-        {rpb3 {rpb3 rpb4 VSS} res_high_po_5p73 {l 29.5}}
-        {rpb4 {rpb4 rpb5 VSS} res_high_po_5p73 {l 29.5}}
-        {rpb5 {rpb5 pvb VSS} res_high_po_5p73 {l 29.5}}
+        {rpb2 {rpb2 pvb VSS} res_high_po_5p73 {l 29.5}}
         {spb0 {pvb pre_d VSS VSS} nfet_01v8 {w 5 l 0.15}}
         {spb1 {pvb pre_d VSS VSS} nfet_01v8 {w 5 l 0.15}}
         {spb2 {pvb pre_d VSS VSS} nfet_01v8 {w 5 l 0.15}}

@@ -21,10 +21,13 @@ the integral of the same expression. The model's parameters are fitted to
 ngspice DC, operating-point and noise sweeps of single fingers of the kit's
 models at every corner (``sizing/sweeps.py``, ``sizing/fit_ekv.py``), at
 finger widths of 1 to 8 um, lengths of 0.15 to 0.5 um (nfet) and 0.35 to
-1.0 um (pfet) and |Vds| of 0.1 to 0.6 or 0.75 V. Low-order polynomials in
+1.0 um (pfet) and |Vds| of 0.1 to 0.9 V. Low-order polynomials in
 ln IC correct gm, Vgs, gds, the gate capacitances and the channel noise
 factor at each |Vds|. The fitted values are in ``sizing/ekv_params.toml``
-and the residuals in ``sizing/ekv_residuals.txt`` (section 2).
+and the residuals in ``sizing/ekv_residuals.txt`` (section 2). The shape
+of the law (n, IC_crit and the specific current) is fitted at |Vds| of
+0.6 V (nfet) and 0.75 V (pfet); the sweeps reach 0.9 V so that M2 at the
+cold corners, where VCAS is low, stays inside the fit.
 
 The kit's nfet_01v8_lvt gives a channel noise factor of 1.3 even in weak
 inversion and 1.7 to 1.9 at the core's bias, well above the long-channel
@@ -53,8 +56,44 @@ and the noise factor
     F = 1 + sum(S_k |Z_out,k|^2) / (4 k T0 / RS |Z_out,in|^2)
 
 with the drain noise of M1, M2 and M3 (4 k T gamma gm each) and the thermal
-noise of RF at the corner's temperature, and T0 = 290 K. Junction
-capacitances and gate resistance are not in the model.
+noise of RF at the corner's temperature, and T0 = 290 K. Gate resistance
+is not in the model.
+
+The layout adds capacitance to ground at each node (``sizing/layout_caps.py``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 42
+
+   * - Node
+     - Source
+     - How the model takes it
+   * - RFIN
+     - Cc's bottom plate
+     - the mim_cap generator's metal 3 plate (``rfcells::mim_plate``) at
+       Magic's metal 3 coefficients of the first ngspice extraction style
+       (12.37 aF/um2, 40.99 aF/um)
+   * - M1's gate
+     - M1's gate row, route, MIM shunt
+     - the library's wiring table (``rfcells::finger_wiring``), 30 fF of
+       route, and the shunt's units at the corner's MIM factor
+   * - cascode node
+     - M1's drains, M2's sources
+     - junctions of the library's finger geometry at the node's voltage,
+       and the table's drain and source wiring
+   * - RFOUT
+     - M2's and M3's drains, route
+     - junctions at each device's reverse bias, the table's drain wiring,
+       and 40 fF of route
+
+Every finger of M1, M2 and M3 lies between two others, because each row
+has two dummies at each end, so each drain or source side is half an inner
+region: ad = 0.14 um x W and pd = W + 0.28 um, as ``rfcells::finger_geometry``
+gives it and Magic extracts it. The junction of each side comes from the fit
+of section 2.3 at the node's reverse bias and the corner. The wiring table
+gives each terminal's capacitance to every other net of the row, which the
+model takes as AC ground. The route allowances stand until the extracted
+block gives its own.
 
 1.3 Currents and the trim
 -------------------------
@@ -84,36 +123,51 @@ The objective is the worst noise factor over 0.4 to 0.95 GHz and over the
 four corners (ss_hot in the plan, but ff_hot with its low RF is as noisy),
 plus a weighted sum of squared-cutoff penalties, the penalty function of
 chapter 2 of the dissertation abstract (f(x) = x squared for x above zero,
-and zero below). The penalties hold these budgets:
+and zero below). The penalties hold these budgets, all on the
+layout-aware estimate of section 1.2:
 
-* |S11| at or below -12 dB at every corner and frequency of the band;
+* |S11| at or below -12 dB at every corner and frequency of the band, so
+  RFOUT's whole capacitance is part of the match;
 * S21 at or above 14 dB at every corner;
 * the supply current at the highest binding corner at or below 2.45 mA;
-* |Vds| at least |Vdsat| plus 50 mV for M1, M2 and M3 at every corner
-  and at ss with -20 C;
+* |Vds| at least |Vdsat| plus 50 mV for M1, M2 and M3 at every corner, at
+  ss with -20 C and at tt, ss and ff with 85 C;
+* M1's and M2's headroom at ff_hot within 10 mV of each other, so that
+  VCAS shares the margin between them;
 * the mirror's one-sigma mismatch at or below 2 %;
+* the mirror input's drain, where the reference sinks its current, at or
+  above 0.25 V at every corner;
+* the reference's output at the search point between 45 and 55 uA, the
+  range its trim is built for;
+* at each process's search point, at least 6 % of the reference's output
+  to spare below and above within the trim's range, plus one trim step,
+  so that a search that needs 6 % more or less current still lands inside
+  the end codes;
+* at least two mirror input fingers.
 
 The held-code ratio of ff_hot over ss_hot branch current is reported
 against its budget of 1.05 but carries no penalty. Its purpose, the nf
 row at ss_hot held together with the current budget at ff_hot, is the
-objective and the current penalty themselves, and with the chosen
-reference's own ratio of 1.02 a penalty on it cost more noise figure than
-the ratio was meant to save.
-* the mirror input's drain, where the reference sinks its current, at or
-  above 0.25 V at every corner;
-* the reference's output at the search point between 45 and 55 uA, the
-  range its trim is built for.
+objective and the current penalty themselves.
 
 The variables are M1's width, finger width and length, M2's width, M3's
-width and length, the mirror ratio, RF, Cc, VCAS over VDDI and the trim
-target. Each is mapped onto its range by a logistic function, so the search
-is unconstrained. The search is BFGS from SciPy, the quasi-Newton successor
-of the Fletcher-Powell method that the dissertation abstract names, started
-from four fixed points. The best end point is put on the drawing grid (even
-finger counts, a whole mirror ratio, an even number of 29 um MIM units) and
-evaluated again. ``make sizing`` runs the whole study, and
-``sizing/write_params.py`` types the chosen point into
-``design/lna_params.tcl``.
+width, finger width and length, the mirror ratio, RF, Cc, a MIM shunt from
+M1's gate to VSS, VCAS over VDDI and the trim target. Each is mapped onto
+its range by a logistic function, so the search is unconstrained. The
+search is BFGS from SciPy, the quasi-Newton successor of the
+Fletcher-Powell method that the dissertation abstract names, started from
+five fixed points. BFGS's line search stops early where the squared
+cutoffs bend, so each run is started again from its end with a fresh
+Hessian until it gains less than a millionth of the cost, four times at
+most. While it searches, a stack that leaves a device below the fit's
+0.1 V is read at the fit's edge and its negative headroom is penalised;
+the chosen point is evaluated again with that case an error. The cascode
+node is solved to 1e-10 V, because a looser solve made the cost noisy on
+the scale of BFGS's finite differences. The best end point is put on the
+drawing grid (even finger counts, a whole mirror ratio, an even number of
+29 um MIM units, the shunt in whole units) and evaluated again.
+``make sizing`` runs the whole study, and ``sizing/write_params.py``
+types the chosen point into ``design/lna_params.tcl``.
 
 2. Model against the kit
 ========================

@@ -106,12 +106,17 @@ def main():
         run = harness.run(LANDED, name, ids, factor, fit, caps,
                           ROOT / "build" / "sizing" / "harness_landed")
         spice = spice_figures(run)
+        keys = [key for key in model if key.startswith("s11_db")]
         rows = {key: {"model": model[key], "ngspice": spice[key],
-                      "difference_db": spice[key] - model[key]}
-                for key in model if key.startswith("s11_db")}
+                      "difference_db": spice[key] - model[key]} for key in keys}
+        # the row's figure is the band's greatest S11, so that is judged
+        highest = {"model": max(model[key] for key in keys),
+                   "ngspice": max(spice[key] for key in keys)}
+        highest["difference_db"] = highest["ngspice"] - highest["model"]
+        rows["s11_max_db"] = highest
         landed[name] = rows
-        landed_misses[name] = [key for key, row in rows.items()
-                               if abs(row["difference_db"]) > S11_TOLERANCE_DB]
+        landed_misses[name] = (["s11_max_db"] if abs(highest["difference_db"]) > S11_TOLERANCE_DB
+                               else [])
     text = records.dumps({"misses": misses, "corners": table,
                           "landed_misses": landed_misses, "landed": landed}, [
         "check.toml : sizing model against ngspice at the chosen point",

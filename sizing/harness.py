@@ -49,15 +49,17 @@ def layout_lines(sizes, caps, fit):
 
 
 def passive_lines(sizes, fit):
-    """RF as one 1.41 um res_high_po unit, Cc as 29 um MIM units.
+    """RF as parallel 1.41 um res_high_po units, Cc as 29 um MIM units.
 
-    The unit's length comes from the tt fit of head and body resistance, so
-    the harness holds the resistor and capacitor that the model uses.
+    The units are those that write_params lays out for the block, from the
+    tt fit of head and body resistance, so the harness holds the resistor
+    and capacitor that the model uses.
     """
-    r_l = passives.resistor_length(sizes.rf, fit)
+    import write_params
+    units, r_l = write_params.feedback_resistor(sizes.rf, fit)
     cap_units = max(1, round(sizes.cc / fit["c_unit"]))
     side = passives.CAP_SIDE
-    lines = [f"xrf out g 0 {passives.RES_MODEL} l={r_l:.3f}"]
+    lines = [f"xrf{i} out g 0 {passives.RES_MODEL} l={r_l:.3f}" for i in range(units)]
     lines += [f"xcc{i} g in sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}"
               for i in range(cap_units)]
     return lines

@@ -12,6 +12,7 @@ SPEC = ("tt", "ss_hot", "ff_cold", "ff_hot")
 STRETCH = ("tt_85", "ss_85", "ff_85")
 ROW_S21_DB = 12.0
 ROW_NF_DB = 5.0
+ROW_S11_DB = -10.0
 JUNCTION_TERMS = ("area", "perimeter", "edge")
 JUNCTION_SHOWN = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 JUNCTION_CHECKS = ("on_inner", "on_strip", "off_plain", "off_inner", "off_strip")
@@ -89,6 +90,7 @@ def sizes(result):
          f"{s['l3']:g}", f"{s['nf3'] / s['ratio'] * s['wf3']:.0f}"],
         ["RF", "res_high_po", f"{s['rf_ohm']:.0f} ohm at tt", "", ""],
         ["Cc", "cap_mim_m3_1", f"{s['cc_pf']:.2f} pF at tt", "", ""],
+        ["shunt at M1's gate", "cap_mim_m3_1", f"{s.get('cshunt_pf', 0.0):.2f} pF at tt", "", ""],
         ["VCAS", "divider", f"{s['kcas']:.3f} of VDDI", "", ""],
         ["trim target", "", f"{result['itarget_ma']:.3f} mA at 27 C, 1.20 V", "", ""],
     ]
@@ -129,6 +131,8 @@ def budgets(result):
          verdict(b["s21_low_db"] >= 14)],
         ["S11 at the highest corner", "-12 dB or less", number(b["s11_high_db"], 1),
          verdict(b["s11_high_db"] <= -12)],
+        ["S11 at the highest corner", "-10 dB or less (the row)", number(b["s11_high_db"], 1),
+         verdict(b["s11_high_db"] <= -10)],
         ["ff_hot over ss_hot branch current, code held", "1.05 or less", number(b["ratio"], 3),
          verdict(b["ratio"] <= 1.05)],
         ["mirror current mismatch, one sigma before the trim", "2 % or less",
@@ -178,13 +182,44 @@ def halved(result):
         if p is None or "error" in p:
             rows.append([name, "out of the model's range", "", "", "", ""])
             continue
-        broken = [row for row, bad in (("s21", p["s21_min_db"] < ROW_S21_DB),
-                                       ("nf", p["nf_max_db"] > ROW_NF_DB)) if bad]
+        def broken(entry):
+            return [row for row, bad in (("s21", entry["s21_min_db"] < ROW_S21_DB),
+                                         ("s11", entry["s11_max_db"] > ROW_S11_DB),
+                                         ("nf", entry["nf_max_db"] > ROW_NF_DB)) if bad]
         rows.append([name, number(full["s21_min_db"], 1), number(p["s21_min_db"], 1),
+                     number(full["s11_max_db"], 1), number(p["s11_max_db"], 1),
                      number(full["nf_max_db"]), number(p["nf_max_db"]),
-                     ", ".join(broken) or "neither"])
-    return table(["Corner", "S21, dB", "S21 halved, dB", "NF, dB", "NF halved, dB",
-                  "Row broken"], rows)
+                     ", ".join(broken(full)) or "none", ", ".join(broken(p)) or "none"])
+    return table(["Corner", "S21, dB", "S21 halved, dB", "S11, dB", "S11 halved, dB", "NF, dB",
+                  "NF halved, dB", "Rows missed", "Rows missed, halved"], rows)
+
+
+def capacitance(estimate):
+    """RFOUT's, the cascode node's, M1's gate's and RFIN's capacitance by source."""
+    rows = []
+    for name, n in estimate["nodes"].items():
+        out = n["rfout_junction_ff"] + n["rfout_wiring_ff"] + n["rfout_route_ff"] + \
+            n["rfout_load_ff"]
+        rows.append([name, number(n["rfout_junction_ff"], 0), number(n["rfout_wiring_ff"], 0),
+                     number(n["rfout_route_ff"], 0), number(n["rfout_load_ff"], 0),
+                     number(out, 0), number(n["x_junction_ff"] + n["x_wiring_ff"], 0),
+                     number(n["gate_wiring_ff"] + n["gate_route_ff"], 0),
+                     number(n["rfin_plate_ff"], 0)])
+    return table(["Corner", "RFOUT junction", "RFOUT row wiring", "RFOUT route", "RFOUT load",
+                  "RFOUT total", "cascode node", "M1's gate", "RFIN plate"], rows)
+
+
+def room(estimate):
+    rows = [[process, f"{entry['below'] * 100:.1f}", f"{entry['below_codes']:.1f}",
+             f"{entry['above'] * 100:.1f}", f"{entry['above_codes']:.1f}"]
+            for process, entry in estimate["trim_room"].items()]
+    return table(["Process", "Below, %", "Below, steps", "Above, %", "Above, steps"], rows)
+
+
+def headroom(estimate):
+    rows = [[name, *(number(entry[device], 1) for device in ("m1", "m2", "m3"))]
+            for name, entry in estimate["headroom_mv"].items()]
+    return table(["Corner", "M1, mV", "M2, mV", "M3, mV"], rows)
 
 
 def junction_value(row, term, volt):
@@ -231,6 +266,7 @@ def main():
     result, check_data, reference = read("result.toml"), read("check.toml"), \
         read("reference_results.toml")
     junction = read("junction_results.toml")
+    estimate = read("estimate.toml")
     TABLES.mkdir(parents=True, exist_ok=True)
     for title, lines in (("fit", residuals()), ("candidates", candidates(result, reference)),
                          ("sizes", sizes(result)), ("corners", corners(result)),
@@ -238,7 +274,9 @@ def main():
                          ("check", check(check_data)), ("halved", halved(result)),
                          ("junction_form", junction_form(junction)),
                          ("junction_corners", junction_corners(junction)),
-                         ("junction_check", junction_check(junction))):
+                         ("junction_check", junction_check(junction)),
+                         ("capacitance", capacitance(estimate)), ("room", room(estimate)),
+                         ("headroom", headroom(estimate))):
         head = [f".. {title}.rst : a table of the sizing report",
                 ".. Generated by sizing/report.py from the study's records in sizing/;"
                 " do not edit.", ""]

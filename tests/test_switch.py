@@ -11,7 +11,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "sizing"))
 import switch  # noqa: E402
-from switch import (SwitchError, charge, check_sizes, crossing, device_rules,  # noqa: E402
+from switch import (SwitchError, charge, check_sizes, crossing, device_rules, finger_max,  # noqa: E402
                     edge_delay, finger_lines, gate_capacitance, judge, parse_prints,
                     read_waveform, settle_time)
 
@@ -236,7 +236,7 @@ def test_missing_waveform_file_raises(tmp_path):
 # ---------------------------------------------------------------- sizes and decks
 LIMITS = {"pfet_01v8_hvt": {"wmin": 0.42, "wmax": 100.0, "lmin": 0.15, "lmax": 100.0},
           "nfet_01v8":     {"wmin": 0.42, "wmax": 100.0, "lmin": 0.15, "lmax": 100.0}}
-HEADER = {"device": "pfet_01v8_hvt", "w": 100.0, "l": 0.15, "fingers": 36, "dummies": 1}
+HEADER = {"device": "pfet_01v8_hvt", "w": 27.09, "l": 0.15, "fingers": 36, "dummies": 1}
 CHAIN = {"inv_n": {"device": "nfet_01v8", "w": 1.0, "l": 0.15, "fingers": 1, "dummies": 0}}
 
 
@@ -260,8 +260,14 @@ def test_header_at_the_widest_finger_passes():
     check_sizes(HEADER, CHAIN, LIMITS)
 
 
+def test_widest_finger_is_the_library_latch_up_width():
+    assert finger_max("pfet_01v8_hvt") == pytest.approx(27.09)
+    assert finger_max("nfet_01v8") == pytest.approx(27.18)
+
+
 @pytest.mark.parametrize("change, message", [
-    ({"w": 100.01}, "finger width"),
+    ({"w": 27.1}, "finger width"),
+    ({"w": 100.0}, "finger width"),
     ({"l": 0.149}, "length"),
     ({"fingers": 35}, "must be even"),
     ({"dummies": 0}, "dummies must be drawn"),
@@ -285,6 +291,18 @@ def test_every_finger_is_its_own_instance():
     assert all(" nf=1" in line and " m=" not in line for line in lines)
     assert lines[0].split()[1:5] == ["vddi", "gate", "src", "well"]
     assert lines[1].split()[1:5] == ["src", "gate", "vddi", "well"]
+
+
+def test_a_swapped_finger_takes_the_geometry_of_the_side_on_its_drain():
+    """Two fingers without dummies: the ends are source, the middle drain.
+    The second finger's drain terminal is on the source net, so its ad is
+    the end region's (0.265 um x W) and its as the shared one's."""
+    lines = finger_lines("inv", {**CHAIN["inv_n"], "fingers": 2}, "d", "g", "s", "b")
+    first = dict(word.split("=") for word in lines[0].split() if "=" in word)
+    second = dict(word.split("=") for word in lines[1].split() if "=" in word)
+    assert (float(first["ad"]), float(first["as"])) == pytest.approx((0.14, 0.265))
+    assert (float(second["ad"]), float(second["as"])) == pytest.approx((0.265, 0.14))
+    assert (float(second["pd"]), float(second["ps"])) == pytest.approx((2.53, 1.28))
 
 
 def test_chosen_sizes_pass_the_rules():
