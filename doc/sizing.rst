@@ -189,10 +189,15 @@ the study does not use.
 ---------------------------
 
 ``sizing/check.py`` holds the chosen sizes in a harness deck at tt and
-ss_hot: the core's kit devices finger by finger, RF as res_high_po, Cc as
+ss_hot: the core's kit devices finger by finger with the library's drain
+and source geometry, RF as the block's parallel res_high_po units, Cc as
 MIM units, 200 fF on RFOUT, and ideal sources for the mirror's input
-current and for VCAS, at the currents the model predicts. The harness and
-its ideal sources belong to the study only. The table below compares the
+current and for VCAS, at the currents the model predicts. The rows'
+wiring, the route allowances and Cc's bottom plate are added to the
+harness as capacitors, with the model's values; the junctions come from
+the kit's models through the fingers' geometry, so they are a second
+computation of the fit of section 2.3. The harness, its capacitors and
+its ideal sources belong to the study only, never to the block's netlist. The table below compares the
 model with ngspice's operating point and its AC and noise analyses
 (``sizing/check.toml``, from the same run). Gate capacitances include the
 overlaps in both. The study's own tolerance is 10 % on currents and gm and
@@ -200,6 +205,17 @@ overlaps in both. The study's own tolerance is 10 % on currents and gm and
 table.
 
 .. include:: sizing/check.rst
+
+The same harness is run at the step 3 sizes (M1 236 by 4 um, M2 48 by
+4 um, M3 152 by 4 um at 0.66 um, RF 555 ohm, Cc 40.8 pF), where the
+layout moves S11 most, and the band's greatest S11 of the model is
+compared with ngspice's over the three check frequencies
+(``sizing/check.toml``, section ``landed``). The model gives -6.78 dB at
+tt and -5.21 dB at ss_hot, ngspice -6.40 and -4.95 dB: within 0.37 and
+0.26 dB, inside the 0.5 dB that the check allows. At 0.4 GHz and tt,
+where S11 is about -17 dB, the two differ by 0.59 dB. The probe of the
+step 3 schematic with the same kinds of capacitance read -7.6 dB at tt and
+-5.6 dB at ss_hot, against -10.8 dB at ss_hot without them.
 
 2.3 Junction capacitance
 ------------------------
@@ -354,29 +370,87 @@ resistance need a range of about 1.6.
 4. Chosen point
 ===============
 
+All figures of this section come from the run of ``make sizing`` on the
+layout-aware model (``sizing/study.py``, ``sizing/check.py``,
+``sizing/estimate.py``) whose records are committed in ``sizing/``
+(``result.toml``, ``check.toml``, ``estimate.toml``). Starts 0, 1 and 2
+ended at costs of 10.98, 11.07 and 13.37, near one point; starts 3 and 4
+stopped at 216 and 5624, where BFGS found no way down after two runs.
+
 4.1 Sizes
 ---------
 
-The sizes below are the best end point of the four starts, put on the
+The sizes below are the best end point of the five starts, put on the
 drawing grid (``sizing/result.toml``, sections ``variables`` and
 ``sizes``); ``design/lna_params.tcl`` holds them in the library's terms.
+The search chose no MIM shunt at M1's gate: the shunt lowers the input's
+inductive part only where RFOUT's pole lies inside the band, and here RF
+at 262 ohm holds the pole above it.
 
 .. include:: sizing/sizes.rst
 
-4.2 Predictions per corner
---------------------------
+4.2 Layout-aware estimate per corner
+------------------------------------
 
 The table below gives the model's predictions at the chosen point, at the
-four binding corners and at the three corners of the 85 C stretch rows.
-Headroom is |Vds| less |Vdsat| less 50 mV.
+four binding corners and at the three corners of the 85 C stretch rows,
+with every capacitance of section 1.2. Headroom is |Vds| less |Vdsat|
+less 50 mV.
 
 .. include:: sizing/corners.rst
 
-4.3 Budgets
+Against the rows, S11 is -10.1 dB at ss_hot (row -10 dB, met by 0.1 dB)
+and NF is 6.64 dB at ss_hot and 6.52 dB at ff_hot (row 5 dB, **not met**
+by 1.6 dB). S21 is 13.8 dB or more (row 12 dB, met). Against the section 4
+targets of the architecture, S11 misses -12 dB at ss_hot, NF misses 4.5 dB
+at every corner, and S21 misses 14 dB at ff_cold and ff_hot by 0.2 dB.
+
+4.3 Capacitance by source
+-------------------------
+
+The table below splits the capacitance at each node of the core by source
+(``sizing/estimate.toml``), in fF. RFOUT carries 684 fF at tt and 715 fF
+at ss_hot, of which the junctions of M2 and M3 are 241 and 272 fF and the
+rows' wiring 203 fF.
+
+.. include:: sizing/capacitance.rst
+
+4.4 Headroom
+------------
+
+The table below gives each device's headroom past |Vdsat| plus 50 mV at
+every corner and at 85 C (``sizing/estimate.toml``). M1 is the device on
+the edge: 0.0 mV at ss_hot, 4.6 mV at ss with -20 C, and -1.6 mV at ss
+and 85 C (**not met** by 1.6 mV). At ff_hot, M1 has 153 mV and M2 141 mV,
+so VCAS at 0.749 of VDDI shares the margin between them within the 10 mV
+of section 1.4 after the grid (12.7 mV).
+
+.. include:: sizing/headroom.rst
+
+4.5 Trim room
+-------------
+
+The table below gives, for each process at its search point, the
+reference output to spare below and above the current that the search must
+find, within the trim's range, as a fraction and in steps of the largest
+step (1.27 %). Every process keeps more than 6 %: ss has 7.0 % (5.5
+steps) above and ff 11.8 % (9.2 steps) below.
+
+.. include:: sizing/room.rst
+
+``tests/test_trim_room.py`` runs the block's own search
+(``netlist/lna_trim.inc``, ``benches/trim_room.py``) with M3's fingers
+scaled so that the mirror ratio moves 6.1 % down at ss and 6.1 % up at
+ff. The search landed at code 61 at ss and 7 at ff, without its
+end-of-range flag, against 56 and 14 unscaled; with the ratio 14 % down at
+ss it stops at 63 with the flag. These codes are from runs of the bench on
+the committed netlist on this machine, outside the sign-off.
+
+4.6 Budgets
 -----------
 
 The table below holds the chosen point against the budgets of the
-architecture's section 4.
+architecture's section 4, on the layout-aware estimate.
 
 .. include:: sizing/budgets.rst
 
@@ -395,51 +469,48 @@ other penalties against it.
 ======================
 
 The table below gives the chosen point with M1's fingers halved at the same
-trim target, at every corner, and the row of the specification (S21 of
-12 dB or more, NF of 5 dB or less) that each corner breaks. Halving M1
-doubles its inversion coefficient at the same current, so gm falls and the
-noise figure rises, while S21 keeps most of its margin.
+trim target, at every corner, and the rows of the specification (S21 of
+12 dB or more, S11 of -10 dB or less, NF of 5 dB or less) that each corner
+misses before and after. The nf row is already missed at every corner but
+ff_cold, so halving M1 breaks no row of the two that the halved_input fault
+may name (s21 or nf) that the full design meets; it breaks s11 at ss_hot
+(-8.9 dB) and nf at ff_cold (5.88 dB).
 
 .. include:: sizing/halved.rst
 
 7. Findings
 ===========
 
-The figures below come from the run of ``make sizing`` whose records are
-committed in ``sizing/`` (``result.toml``, ``check.toml``,
-``reference_results.toml``), and from the tables above.
-
-* The predicted noise figure at ss_hot is 4.72 dB against the schematic
-  budget of 4.5 dB: **not met**. The worst corner is ff_hot at 4.75 dB,
-  where RF is 15 % low. The input device's noise is about two thirds of
-  the excess noise at every corner, with the kit's channel noise factor of
-  1.7 to 1.9 at its bias.
-* The predicted supply current at the highest corner (ff_hot) is 2.453 mA
-  with half a trim step, against the budget of 2.45 mA: **not met** by
-  3 uA, within the 2.5 mA row. It is the constraint that holds the
-  current back, and ss_hot gets 2.20 mA.
-* The held-code ratio of ff_hot over ss_hot branch current is 1.067
-  against 1.05: **not met**. M3 (0.66 um long) moves with VDDI through its
-  drain, and the reference adds 1.02. A mirror input that sees M3's
-  source-drain voltage (a replica of the M2 and M1 stack, as the plan
-  allows) would take M3's part out, and would let M3 shed the width whose
-  drain junction (about 115 fF) loads RFOUT.
-* S11 reaches -11.3 dB at the worst corner against the -12 dB budget:
-  **not met**, with 1.3 dB to the -10 dB row. The model reads S11 up to
-  2 dB optimistic at ss_hot (section 2.2), so the schematic benches decide.
-* The mirror's one-sigma mismatch before the trim is 1.98 % (met), and the
-  reference's sink sees 0.274 V at ss with -20 C (met).
-* The junction capacitances use the kit's default diffusion of a lone
-  finger, which is smaller than the layout's will be, so the schematic's
-  figures are not a bound on the extracted block's.
-* With M1 halved the study predicts the nf row to break at ss_hot only
-  (5.01 dB), and S21 to keep 7 dB of margin. The halved_input fault
-  therefore names the nf row, with almost no margin in the prediction.
-* The model agrees with ngspice within 2 % on currents and gm and within
-  0.05 dB on NF at tt and ss_hot (section 2.2).
-* The constant-gm reference with a 6-bit trim is chosen (section 3). Its
-  start-up from VDDI at 0 V takes at most 42 ns (met). The block gains the
-  port TRIM[5:0].
+* **Attempt 1 of the out-of-reach record for the nf row.** No point of the
+  search meets NF of 5 dB or less at every corner on the layout-aware
+  estimate within the current budget. The best point gives 6.64 dB at
+  ss_hot with S11 of -10.1 dB there. S11 of -10 dB or less is met on the
+  estimate by 0.1 dB, and the -12 dB target is not.
+* What holds it is the load mirror. Its input is a few fingers of M3's own
+  size, and the reference's output is about 50 uA, so the ratio is about
+  41 and M3 has at least 82 fingers. The 2 % matching budget then sets the
+  input's area, and with it M3's: 246 fingers of 2.02 by 0.63 um. Their
+  drains and wiring put 445 to 475 fF on RFOUT, and the match at ss_hot
+  then needs RF of 262 ohm, whose noise and the gain it gives up cost the
+  noise figure. In the same model the probe's point of the architecture
+  (M3 of 28 fingers of 5 by 0.37 um at an ideal branch current) reads
+  NF 4.80 dB and S11 -9.5 dB at ss_hot, but its mirror would need about
+  150 uA from the reference.
+* The levers left for attempt 2 are a mirror input sized apart from M3's
+  fingers, a reference with about three times the output, a load cascode
+  that hides M3's drain from RFOUT, and a mirror input that sees M3's
+  source-drain voltage, which would bring the held-code ratio (1.077 here)
+  towards the reference's 1.02 and give ss_hot about 5 % more current.
+* The supply current at ff_hot with half a step is 2.453 mA against the
+  2.45 mA budget (**not met** by 3 uA), the held-code ratio 1.077 against
+  1.05 (**not met**), and the mirror's one-sigma mismatch 2.13 % against
+  2 % (**not met**), all after the drawing grid moved the point.
+* The model agrees with ngspice at the chosen point within the study's
+  tolerance (section 2.2, ``sizing/check.toml``), and at the step 3 sizes
+  it gives S11 within 0.37 dB at tt and 0.26 dB at ss_hot of the harness
+  with the same layout capacitance (section 2.2).
+* The EKV fit now reaches |Vds| of 0.9 V; with VCAS at 0.749 of VDDI, M2
+  sees up to 0.58 V at ss with -20 C, which lay outside the earlier fit.
 
 8. Schematic against the study
 ==============================
