@@ -51,6 +51,7 @@ sizing:
 	$(PYTHON) sizing/fit_junction.py
 	$(PYTHON) sizing/study.py
 	$(PYTHON) sizing/check.py
+	$(PYTHON) sizing/estimate.py
 	$(PYTHON) sizing/write_params.py
 
 # The wiring table of the transistor rows, extracted by Magic row by row

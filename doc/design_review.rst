@@ -142,9 +142,11 @@ will add it where it does not exist yet.
      - tc_pfet_header in the library sign-off of commit e9bf381: 1.03 mm
        of pfet_01v8_hvt in 27.09 um fingers, the widest that latch-up
        reach allows (``doc/library.rst``, section 2.6), extracts to 40
-       devices (38 fingers and 2 dummies), so the 3.7 mm header will hold
-       about 140. The whole sign-off of the block on 2 cores with its wall
-       time follows in step 5.
+       devices (38 fingers and 2 dummies). The block's header is now 134
+       fingers of 27.09 um (3.63 mm) in its schematic; the whole schematic
+       sign-off of the block with them took 14.3 minutes of wall time on
+       8 cores (``signoff run signoff/lna.toml -v`` on the study branch,
+       faults included). The run on 2 cores follows in step 5d.
 
 2. Second review
 ================
@@ -284,8 +286,14 @@ d_cosim, raised the four cases below.
        terminal's wiring per finger from a table of its own extracted
        rows; the sizing model and the study's harness carry both, and
        RFOUT's total capacitance is part of the S11 constraint.
-     - Not built yet: step 5a (the layout-aware estimate at every corner)
-       and step 5b (the extracted core against the estimate per net).
+     - ``rfcells::finger_geometry`` and ``rfcells::finger_wiring`` with
+       ``layout/row_wiring.tsv`` (``tests/test_row_geometry.py``: three
+       test cells against Magic within 1 %, the table against a second
+       extraction); the layout-aware estimate at every corner in
+       ``doc/sizing.rst``, sections 4.2 and 4.3, and the harness at the
+       step 3 sizes within 0.37 dB of the model's S11 (section 2.2,
+       ``sizing/check.toml``). Not built yet: step 5b, the extracted core
+       against the estimate per net.
    * - L2
      - A reset held low from time zero clears nothing in a Verilated flop
        in d_cosim, because the first evaluated value is taken as the
@@ -306,15 +314,22 @@ d_cosim, raised the four cases below.
        noise current at ss_hot.
      - At every process corner the search lands with at least 6 % of
        current to spare towards either end, and the range is centred.
-     - Not built yet: step 5a, with a case that scales the mirror ratio
-       by -6 % at ss and +6 % at ff.
+     - ``tests/test_trim_room.py``: the block's own search with M3's
+       fingers scaled 6.1 % down at ss lands at code 61, and 6.1 % up at
+       ff at code 7, both without the end-of-range flag; 14 % down at ss
+       it flags the end. The study's trim room per process is in
+       ``doc/sizing.rst``, section 4.5 (ss 7.0 % above, ff 11.8 %
+       below).
    * - L4
      - M2's headroom is about 0 mV at ff_hot and negative at ff and 85 C,
        but the budget was checked at ss_hot only.
      - Headroom holds at every corner and at 85 C, with VCAS set so that
        M1 and M2 share the margin at ff_hot.
-     - Not built yet: step 5a, the study's headroom table against .op at
-       ff_hot.
+     - ``doc/sizing.rst``, section 4.4: the headroom of M1, M2 and M3 at
+       the four corners, at ss with -20 C and at 85 C, with M1 and M2 at
+       153 and 141 mV at ff_hot; ``sizing/check.toml`` compares RFOUT and
+       the cascode node with ngspice's .op at ff_hot (within 0.3 % and
+       2.2 %). Not met: M1 at ss and 85 C is 1.6 mV short.
 
 5. Repairs
 ==========

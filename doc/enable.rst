@@ -188,10 +188,11 @@ the supply bench's at the same process corner.
 
 Every run meets t_enable and t_enable_cold with more than 230 ns to spare,
 the 200 ns design target with more than 130 ns, and the 3 mV pre-charge
-target. READY comes at least 253 ns after the gain. The reference's
+target. READY comes at least 264 ns after the gain. The reference's
 start-up, counted from EN through the header's turn-on, misses its 50 ns
-design target at ss_hot at -20 C by 3.2 ns, and the enable time there is
-still 67.1 ns.
+design target at ss_hot at -20 C by 2.3 ns, and the enable time there is
+still 68.6 ns. These runs are of the layout-aware schematic of step 5a,
+with the header in 134 fingers of 27.09 um.
 
 3.2 Settled amplitude against a long transient
 ----------------------------------------------

@@ -548,9 +548,10 @@ A finger wider than ``finger_max`` (section 2.6) is accepted up to the
 device's own bin limit of 100 um and gets the geometry of the same
 plan, because the widths of the strip's regions do not depend on the
 latch-up limit. The generators refuse to draw such a finger, and
-``finger_wiring`` refuses it as well. The block's header entry (36
-fingers of 100 um) is therefore typed with 14 um2 and 100.28 um on each
-side until the sizing study re-sizes it within 27.09 um.
+``finger_wiring`` refuses it as well. The block's header is now 134
+fingers of 27.09 um (``sizing/switch.py``), within ``finger_max``, and
+every finger lies between two others, so each side has 3.79 um2 and
+27.37 um.
 
 10.2 Netlists
 -------------

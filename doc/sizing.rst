@@ -516,14 +516,17 @@ may name (s21 or nf) that the full design meets; it breaks s11 at ss_hot
 ==============================
 
 The block's schematic (``netlist/lna.spice``, typed out by
-``netlist/lna.tcl`` from ``design/lna_params.tcl``) holds the chosen core,
-the constant-gm reference with its trim, the bias path of
-``sizing/bias.py`` and the power switch of ``sizing/switch.py``, all kit
-devices. The table below sets the sparam, noise and supply benches on it
-beside the study's predictions. The bench figures are the schematic items
-of ``signoff run signoff/lna.toml`` in ``.ci/run`` on a clean clone of
-commit e6f1ca7. The supply current is the whole block's, with the code
-held from its search at 27 C and 1.20 V.
+``netlist/lna.tcl`` from ``design/lna_params.tcl``) holds the chosen core
+with the library's drain and source geometry on every finger, the
+constant-gm reference with its trim, the bias path of ``sizing/bias.py``
+and the power switch of ``sizing/switch.py``, all kit devices. It holds no
+wiring, route or bottom-plate capacitance, because the layout draws none of
+it as a device, so its benches read S11 and NF without those parts of the
+estimate. The table below sets the sparam, noise and supply benches on it
+beside the study's layout-aware estimate. The bench figures are the
+schematic items of ``signoff run signoff/lna.toml -v`` on commit 8ab7ee7 on
+this machine. The supply current is the whole
+block's, with the code held from its search at 27 C and 1.20 V.
 
 .. list-table::
    :header-rows: 1
@@ -535,40 +538,40 @@ held from its search at 27 C and 1.20 V.
      - S11 max, dB, bench / study
      - NF max, dB, bench / study
    * - tt
-     - 46
-     - 2.129 / 2.129
-     - 21.50 / 21.46
-     - -13.09 / -13.04
-     - 4.25 / 4.21
+     - 39
+     - 2.125 / 2.126
+     - 14.98 / 14.82
+     - -13.10 / -12.11
+     - 5.76 / 5.87
    * - ss_hot
-     - 62
-     - 2.313 / 2.318
-     - 21.92 / 21.85
-     - -10.83 / -11.27
-     - 4.74 / 4.72
+     - 56
+     - 2.292 / 2.297
+     - 15.16 / 14.81
+     - -12.69 / -10.11
+     - 6.32 / 6.64
    * - ff_cold
-     - 23
-     - 1.906 / 1.899
-     - 20.30 / 20.27
-     - -16.35 / -15.51
-     - 3.77 / 3.74
+     - 15
+     - 1.913 / 1.901
+     - 13.85 / 13.82
+     - -12.19 / -12.46
+     - 5.35 / 5.32
    * - ff_hot
-     - 23
-     - 2.432 / 2.438
-     - 19.52 / 19.81
-     - -16.00 / -15.50
-     - 4.80 / 4.75
+     - 15
+     - 2.435 / 2.438
+     - 13.87 / 13.88
+     - -13.19 / -13.41
+     - 6.64 / 6.52
 
-Every figure lies within the study's tolerance (10 % on currents, 0.3 dB on
-NF); S11 at ss_hot reads 0.44 dB worse than predicted, as the harness had
-shown (section 2.2). The noise figure at ss_hot is 4.74 dB against the
-4.5 dB schematic budget (R2): not met, with 0.26 dB left to the 5 dB row
-for extraction. The supply current from ff_hot over ss_hot with the code
-held is 1.051 on the benches. The ss code of 62 lies one step from the top
-of the trim's range, so a slow mismatch sample at ss may stop at the end.
-At 85 C the supply current reaches 2.541 mA at ff_cold, so the stretch row
-idd_on_85c is missed; nf_85c is met at 4.93 dB.
+The supply currents agree within 0.6 %. S11 at ss_hot is 2.6 dB better on
+the schematic than on the estimate, and NF 0.3 dB better, which is what the
+wiring, routes and bottom plate of section 4.3 cost; at ff_hot, where RF is
+lowest, the bench reads NF 0.12 dB above the estimate. The nf row is
+**missed** on the schematic at every corner (5.35 to 6.64 dB), and the
+s21, s11, idd_on, idd_off, t_enable and mismatch rows are met. The codes
+lie 15 to 56 of 63, so the ss code has 7 codes to the top where the step 3
+schematic had 1. At 85 C the supply current reaches 2.545 mA at ff_cold,
+so the stretch row idd_on_85c is missed, and so is nf_85c (6.80 dB).
 
-In the same run the halved_input fault (M1's fingers halved in the
-parameter file) made the noise bench read 5.03 dB, and the nf row's
-schematic item failed, as section 6 predicts.
+In the same run the halved_input fault could not name a row that it
+breaks: its nf row is missed without it (section 6), so the entry stays
+and the miss is on ``signoff/pending``.

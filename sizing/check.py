@@ -15,7 +15,7 @@ import study
 
 ROOT = Path(__file__).resolve().parent.parent
 CHECK = ROOT / "sizing" / "check.toml"
-CORNERS = ("tt", "ss_hot")
+CORNERS = ("tt", "ss_hot", "ff_hot")
 
 # The study's own tolerance: currents and gm within 10 %, NF within 0.3 dB.
 TOLERANCE = {"id": 0.10, "gm": 0.10}

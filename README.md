@@ -42,7 +42,12 @@ committed records and `design/lna_params.tcl`. `benches/enable_long.py`,
 `benches/trim_sweep.py`, `benches/enable_repeat.py` and
 `benches/enable_report.py` read the run folders of a sign-off run and
 write the tables of `doc/enable.rst`; the first three run ngspice for tens
-of minutes and are not part of CI. CI runs `.ci/run`, which installs the packages,
+of minutes and are not part of CI. `benches/trim_room.py CORNER SCALE` runs the
+block's trim search with M3's fingers scaled, which `tests/test_trim_room.py`
+uses at ss and ff. `sizing/switch.py` and `sizing/bias.py` size the power
+switch and the bias path from `design/lna_params.tcl`; after a sizing run
+`sizing/bias.py` and then `sizing/write_params.py` are run again, because the
+bias path takes the mirror input's size from the load. CI runs `.ci/run`, which installs the packages,
 runs `make check` with an empty HOME and prints the open items.
 
 ## 2. Layout
