@@ -21,10 +21,13 @@ the integral of the same expression. The model's parameters are fitted to
 ngspice DC, operating-point and noise sweeps of single fingers of the kit's
 models at every corner (``sizing/sweeps.py``, ``sizing/fit_ekv.py``), at
 finger widths of 1 to 8 um, lengths of 0.15 to 0.5 um (nfet) and 0.35 to
-1.0 um (pfet) and |Vds| of 0.1 to 0.6 or 0.75 V. Low-order polynomials in
+1.0 um (pfet) and |Vds| of 0.1 to 0.9 V. Low-order polynomials in
 ln IC correct gm, Vgs, gds, the gate capacitances and the channel noise
 factor at each |Vds|. The fitted values are in ``sizing/ekv_params.toml``
-and the residuals in ``sizing/ekv_residuals.txt`` (section 2).
+and the residuals in ``sizing/ekv_residuals.txt`` (section 2). The shape
+of the law (n, IC_crit and the specific current) is fitted at |Vds| of
+0.6 V (nfet) and 0.75 V (pfet); the sweeps reach 0.9 V so that M2 at the
+cold corners, where VCAS is low, stays inside the fit.
 
 The kit's nfet_01v8_lvt gives a channel noise factor of 1.3 even in weak
 inversion and 1.7 to 1.9 at the core's bias, well above the long-channel
@@ -53,8 +56,44 @@ and the noise factor
     F = 1 + sum(S_k |Z_out,k|^2) / (4 k T0 / RS |Z_out,in|^2)
 
 with the drain noise of M1, M2 and M3 (4 k T gamma gm each) and the thermal
-noise of RF at the corner's temperature, and T0 = 290 K. Junction
-capacitances and gate resistance are not in the model.
+noise of RF at the corner's temperature, and T0 = 290 K. Gate resistance
+is not in the model.
+
+The layout adds capacitance to ground at each node (``sizing/layout_caps.py``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 42
+
+   * - Node
+     - Source
+     - How the model takes it
+   * - RFIN
+     - Cc's bottom plate
+     - the mim_cap generator's metal 3 plate (``rfcells::mim_plate``) at
+       Magic's metal 3 coefficients of the first ngspice extraction style
+       (12.37 aF/um2, 40.99 aF/um)
+   * - M1's gate
+     - M1's gate row, route, MIM shunt
+     - the library's wiring table (``rfcells::finger_wiring``), 30 fF of
+       route, and the shunt's units at the corner's MIM factor
+   * - cascode node
+     - M1's drains, M2's sources
+     - junctions of the library's finger geometry at the node's voltage,
+       and the table's drain and source wiring
+   * - RFOUT
+     - M2's and M3's drains, route
+     - junctions at each device's reverse bias, the table's drain wiring,
+       and 40 fF of route
+
+Every finger of M1, M2 and M3 lies between two others, because each row
+has two dummies at each end, so each drain or source side is half an inner
+region: ad = 0.14 um x W and pd = W + 0.28 um, as ``rfcells::finger_geometry``
+gives it and Magic extracts it. The junction of each side comes from the fit
+of section 2.3 at the node's reverse bias and the corner. The wiring table
+gives each terminal's capacitance to every other net of the row, which the
+model takes as AC ground. The route allowances stand until the extracted
+block gives its own.
 
 1.3 Currents and the trim
 -------------------------
@@ -84,36 +123,51 @@ The objective is the worst noise factor over 0.4 to 0.95 GHz and over the
 four corners (ss_hot in the plan, but ff_hot with its low RF is as noisy),
 plus a weighted sum of squared-cutoff penalties, the penalty function of
 chapter 2 of the dissertation abstract (f(x) = x squared for x above zero,
-and zero below). The penalties hold these budgets:
+and zero below). The penalties hold these budgets, all on the
+layout-aware estimate of section 1.2:
 
-* |S11| at or below -12 dB at every corner and frequency of the band;
+* |S11| at or below -12 dB at every corner and frequency of the band, so
+  RFOUT's whole capacitance is part of the match;
 * S21 at or above 14 dB at every corner;
 * the supply current at the highest binding corner at or below 2.45 mA;
-* |Vds| at least |Vdsat| plus 50 mV for M1, M2 and M3 at every corner
-  and at ss with -20 C;
+* |Vds| at least |Vdsat| plus 50 mV for M1, M2 and M3 at every corner, at
+  ss with -20 C and at tt, ss and ff with 85 C;
+* M1's and M2's headroom at ff_hot within 10 mV of each other, so that
+  VCAS shares the margin between them;
 * the mirror's one-sigma mismatch at or below 2 %;
+* the mirror input's drain, where the reference sinks its current, at or
+  above 0.25 V at every corner;
+* the reference's output at the search point between 45 and 55 uA, the
+  range its trim is built for;
+* at each process's search point, at least 6 % of the reference's output
+  to spare below and above within the trim's range, plus one trim step,
+  so that a search that needs 6 % more or less current still lands inside
+  the end codes;
+* at least two mirror input fingers.
 
 The held-code ratio of ff_hot over ss_hot branch current is reported
 against its budget of 1.05 but carries no penalty. Its purpose, the nf
 row at ss_hot held together with the current budget at ff_hot, is the
-objective and the current penalty themselves, and with the chosen
-reference's own ratio of 1.02 a penalty on it cost more noise figure than
-the ratio was meant to save.
-* the mirror input's drain, where the reference sinks its current, at or
-  above 0.25 V at every corner;
-* the reference's output at the search point between 45 and 55 uA, the
-  range its trim is built for.
+objective and the current penalty themselves.
 
 The variables are M1's width, finger width and length, M2's width, M3's
-width and length, the mirror ratio, RF, Cc, VCAS over VDDI and the trim
-target. Each is mapped onto its range by a logistic function, so the search
-is unconstrained. The search is BFGS from SciPy, the quasi-Newton successor
-of the Fletcher-Powell method that the dissertation abstract names, started
-from four fixed points. The best end point is put on the drawing grid (even
-finger counts, a whole mirror ratio, an even number of 29 um MIM units) and
-evaluated again. ``make sizing`` runs the whole study, and
-``sizing/write_params.py`` types the chosen point into
-``design/lna_params.tcl``.
+width, finger width and length, the mirror ratio, RF, Cc, a MIM shunt from
+M1's gate to VSS, VCAS over VDDI and the trim target. Each is mapped onto
+its range by a logistic function, so the search is unconstrained. The
+search is BFGS from SciPy, the quasi-Newton successor of the
+Fletcher-Powell method that the dissertation abstract names, started from
+five fixed points. BFGS's line search stops early where the squared
+cutoffs bend, so each run is started again from its end with a fresh
+Hessian until it gains less than a millionth of the cost, four times at
+most. While it searches, a stack that leaves a device below the fit's
+0.1 V is read at the fit's edge and its negative headroom is penalised;
+the chosen point is evaluated again with that case an error. The cascode
+node is solved to 1e-10 V, because a looser solve made the cost noisy on
+the scale of BFGS's finite differences. The best end point is put on the
+drawing grid (even finger counts, a whole mirror ratio, an even number of
+29 um MIM units, the shunt in whole units) and evaluated again.
+``make sizing`` runs the whole study, and ``sizing/write_params.py``
+types the chosen point into ``design/lna_params.tcl``.
 
 2. Model against the kit
 ========================
@@ -135,10 +189,15 @@ the study does not use.
 ---------------------------
 
 ``sizing/check.py`` holds the chosen sizes in a harness deck at tt and
-ss_hot: the core's kit devices finger by finger, RF as res_high_po, Cc as
+ss_hot: the core's kit devices finger by finger with the library's drain
+and source geometry, RF as the block's parallel res_high_po units, Cc as
 MIM units, 200 fF on RFOUT, and ideal sources for the mirror's input
-current and for VCAS, at the currents the model predicts. The harness and
-its ideal sources belong to the study only. The table below compares the
+current and for VCAS, at the currents the model predicts. The rows'
+wiring, the route allowances and Cc's bottom plate are added to the
+harness as capacitors, with the model's values; the junctions come from
+the kit's models through the fingers' geometry, so they are a second
+computation of the fit of section 2.3. The harness, its capacitors and
+its ideal sources belong to the study only, never to the block's netlist. The table below compares the
 model with ngspice's operating point and its AC and noise analyses
 (``sizing/check.toml``, from the same run). Gate capacitances include the
 overlaps in both. The study's own tolerance is 10 % on currents and gm and
@@ -146,6 +205,124 @@ overlaps in both. The study's own tolerance is 10 % on currents and gm and
 table.
 
 .. include:: sizing/check.rst
+
+The same harness is run at the step 3 sizes (M1 236 by 4 um, M2 48 by
+4 um, M3 152 by 4 um at 0.66 um, RF 555 ohm, Cc 40.8 pF), where the
+layout moves S11 most, and the band's greatest S11 of the model is
+compared with ngspice's over the three check frequencies
+(``sizing/check.toml``, section ``landed``). The model gives -6.78 dB at
+tt and -5.21 dB at ss_hot, ngspice -6.40 and -4.95 dB: within 0.37 and
+0.26 dB, inside the 0.5 dB that the check allows. At 0.4 GHz and tt,
+where S11 is about -17 dB, the two differ by 0.59 dB. The probe of the
+step 3 schematic with the same kinds of capacitance read -7.6 dB at tt and
+-5.6 dB at ss_hot, against -10.8 dB at ss_hot without them.
+
+2.3 Junction capacitance
+------------------------
+
+The drain and source junction of every finger is carried from the
+geometry that the layout library gives that finger (ad, as, pd, ps). The
+kit's cards for nfet_01v8_lvt, pfet_01v8_lvt, nfet_01v8, pfet_01v8 and
+pfet_01v8_hvt all use perMod = 1, in which pd includes the edge along the
+gate. The cards charge that edge over the junction width at the gate-edge
+sidewall coefficient (cjswgs), and the rest of pd at the isolation
+sidewall coefficient (cjsws). Magic counts pd the same way, so its values
+for the library's rows (ad of 0.14 um times W and pd of W + 0.28 um for an
+inner finger of width W) go onto the instance unchanged. The cards set
+the isolation sidewall to nothing when pd is shorter than the junction
+width, so with the kit's default of ad = pd = 0 a finger keeps its gate
+edge alone.
+
+The junction of one finger at a reverse bias V is
+
+    C = area ad + perimeter (pd - w + loss) + edge (w - loss)
+
+where area, perimeter and edge each follow Cj0 / (1 + V/PB)^M, and loss is
+the junction width short of the drawn width (twice dwc, 0.052 um for
+nfet_01v8_lvt and none for the others). ``sizing/junction.py`` returns it
+in F as ``junction.capacitance(device, corner, w, ad, pd, v_reverse,
+terminal)``, with w, ad and pd in um and um2 as on the instance line and V
+from 0 to 1.3 V. A device, corner or terminal that the fit does not hold,
+a bias outside that range or a pd shorter than w raises
+``JunctionRangeError``. A missing, garbled or hand-written results file
+raises ``JunctionFileError``.
+
+``sizing/fit_junction.py`` runs one ngspice deck for each device at each
+of the ten corners of ``sizing/corners.py``. Four fingers 0.5 um long have
+their drains, sources and gates held by sources, and the bulk carries the
+reverse bias and a 1 MHz AC drive, so the current of each hold source is
+that terminal's capacitance to the bulk without the gate overlap. The gate
+sits 0.3 V past the bulk towards off, and the bias runs from 0 to 1.3 V in
+50 mV steps. Area and perimeter are the differences between a base finger
+(w 2 um, ad 0, pd 3 um) and fingers that differ from it only in ad (by
+4 um2) or only in pd (by 10 um). Edge and loss are taken from the kit's own
+junction capacitance (capbd, capbs) of the base finger and of one 6 um
+wide, because the AC currents of two widths also differ by the off
+channel's own drain-bulk capacitance, up to 8.5 % of the base finger.
+In area and perimeter the AC differences and capbd agree within 5e-8, and
+the form meets every point within 1e-7, being the cards' own. Drain and
+source are fitted apart and come out equal. The fit is in
+``sizing/junction_results.toml``, from the run of ``sizing/fit_junction.py``
+on commit 4533a54 with ngspice-45, which a second run on that commit
+reproduced byte for byte.
+
+The table below gives the fitted parts at tt (27 C) for every device.
+
+.. include:: sizing/junction_form.rst
+
+The table below gives the parts at 0.5 V of reverse bias at every corner
+for the core's two devices, from the same run. The other devices' values
+are in the results file.
+
+.. include:: sizing/junction_corners.rst
+
+The tt card of nfet_01v8_lvt has cjs of 1.21e-3 F/m2, mjs of 0.422, pbs of
+0.748 V, tcj of 7.92e-4 /K and tpb of 1.23e-3 V/K at a tnom of 30 C. At
+27 C this gives Cj0 = 1.21 (1 - 3 x 7.92e-4) = 1.207 fF/um2 and
+PB = 0.748 + 3 x 1.23e-3 = 0.751 V, and so 0.973 fF/um2 at 0.5 V. The
+isolation sidewall (cjsws 0.0323 fF/um, mjsws 0.001) stays flat, and the
+gate edge (cjswgs 0.1795 fF/um, mjswgs 0.8, pbswgs 0.796 V) falls to
+0.1216 fF/um at 0.5 V. All three are the fitted values, and
+``tests/test_junction.py`` repeats the calculation for nfet_01v8_lvt and
+pfet_01v8_lvt. A library inner finger of 5 um of nfet_01v8_lvt at tt and
+0.5 V carries 0.681 fF of area, 0.011 fF of isolation sidewall and
+0.602 fF of gate edge, 1.29 fF in all. The same finger of pfet_01v8_lvt
+carries 1.38 fF. Without its geometry either finger keeps the gate edge
+alone (0.60 and 0.91 fF).
+
+``sizing/core.py`` does not read these values yet. It carries a fixed
+0.14 fF/um (nfet_01v8_lvt) and 0.19 fF/um (pfet_01v8_lvt) of gate width,
+which lie close to the gate edge alone between 0.25 and 0.5 V.
+
+2.4 Junction check
+------------------
+
+A second deck for each device and corner, not used by the fit, measures
+the charge that fingers 5 um wide take over a transient ramp of the
+reverse bias from 0.1 to 1.2 V in 100 ns. The fit never saw these
+fingers: a plain finger (ad 0, pd 5 um), a library inner finger (ad
+0.7 um2, pd 5.28 um) and a strip (ad 0.7 um2, pd 13.28 um). In the on set
+the channel conducts at a gate drive of 0.8 V (L 0.15 um for the nfets and
+0.5 um for the pfets) while the drains ramp, and the inner finger and the
+strip are measured against the plain finger, which tests area and
+perimeter. In the off set the gate sits 0.3 V past off while the bulk
+ramps, and each finger's whole charge is measured, which adds the gate
+edge. The table below gives the worst relative error of the fit against
+those charges over the ten corners, from the same run. The generator
+writes no fit that misses any of them by more than 1 %.
+
+.. include:: sizing/junction_check.rst
+
+The on set reads up to 0.4 % low at the ff corners, because the kit places
+the junction behind the drain series resistance and the channel current
+lowers the junction's own bias by a few millivolts. The off set reads up
+to 0.64 % high at ff_85 from the off channel's own drain-bulk capacitance.
+The check resolves the mistakes that matter. At tt, with nfet_01v8_lvt,
+swapping the area and perimeter parts moves the inner finger's on figure
+by 133 %, and doubling the area, perimeter or edge part moves the inner
+finger's on figure, the strip's on figure or the plain finger's off figure
+by 50 %, 22 % and 50 %. ``tests/test_junction.py`` runs the check deck at
+tt for both lvt devices and holds each of these cases.
 
 3. Bias reference
 =================
@@ -193,29 +370,87 @@ resistance need a range of about 1.6.
 4. Chosen point
 ===============
 
+All figures of this section come from the run of ``make sizing`` on the
+layout-aware model (``sizing/study.py``, ``sizing/check.py``,
+``sizing/estimate.py``) whose records are committed in ``sizing/``
+(``result.toml``, ``check.toml``, ``estimate.toml``). Starts 0, 1 and 2
+ended at costs of 10.98, 11.07 and 13.37, near one point; starts 3 and 4
+stopped at 216 and 5624, where BFGS found no way down after two runs.
+
 4.1 Sizes
 ---------
 
-The sizes below are the best end point of the four starts, put on the
+The sizes below are the best end point of the five starts, put on the
 drawing grid (``sizing/result.toml``, sections ``variables`` and
 ``sizes``); ``design/lna_params.tcl`` holds them in the library's terms.
+The search chose no MIM shunt at M1's gate: the shunt lowers the input's
+inductive part only where RFOUT's pole lies inside the band, and here RF
+at 262 ohm holds the pole above it.
 
 .. include:: sizing/sizes.rst
 
-4.2 Predictions per corner
---------------------------
+4.2 Layout-aware estimate per corner
+------------------------------------
 
 The table below gives the model's predictions at the chosen point, at the
-four binding corners and at the three corners of the 85 C stretch rows.
-Headroom is |Vds| less |Vdsat| less 50 mV.
+four binding corners and at the three corners of the 85 C stretch rows,
+with every capacitance of section 1.2. Headroom is |Vds| less |Vdsat|
+less 50 mV.
 
 .. include:: sizing/corners.rst
 
-4.3 Budgets
+Against the rows, S11 is -10.1 dB at ss_hot (row -10 dB, met by 0.1 dB)
+and NF is 6.64 dB at ss_hot and 6.52 dB at ff_hot (row 5 dB, **not met**
+by 1.6 dB). S21 is 13.8 dB or more (row 12 dB, met). Against the section 4
+targets of the architecture, S11 misses -12 dB at ss_hot, NF misses 4.5 dB
+at every corner, and S21 misses 14 dB at ff_cold and ff_hot by 0.2 dB.
+
+4.3 Capacitance by source
+-------------------------
+
+The table below splits the capacitance at each node of the core by source
+(``sizing/estimate.toml``), in fF. RFOUT carries 684 fF at tt and 715 fF
+at ss_hot, of which the junctions of M2 and M3 are 241 and 272 fF and the
+rows' wiring 203 fF.
+
+.. include:: sizing/capacitance.rst
+
+4.4 Headroom
+------------
+
+The table below gives each device's headroom past |Vdsat| plus 50 mV at
+every corner and at 85 C (``sizing/estimate.toml``). M1 is the device on
+the edge: 0.0 mV at ss_hot, 4.6 mV at ss with -20 C, and -1.6 mV at ss
+and 85 C (**not met** by 1.6 mV). At ff_hot, M1 has 153 mV and M2 141 mV,
+so VCAS at 0.749 of VDDI shares the margin between them within the 10 mV
+of section 1.4 after the grid (12.7 mV).
+
+.. include:: sizing/headroom.rst
+
+4.5 Trim room
+-------------
+
+The table below gives, for each process at its search point, the
+reference output to spare below and above the current that the search must
+find, within the trim's range, as a fraction and in steps of the largest
+step (1.27 %). Every process keeps more than 6 %: ss has 7.0 % (5.5
+steps) above and ff 11.8 % (9.2 steps) below.
+
+.. include:: sizing/room.rst
+
+``tests/test_trim_room.py`` runs the block's own search
+(``netlist/lna_trim.inc``, ``benches/trim_room.py``) with M3's fingers
+scaled so that the mirror ratio moves 6.1 % down at ss and 6.1 % up at
+ff. The search landed at code 61 at ss and 7 at ff, without its
+end-of-range flag, against 56 and 14 unscaled; with the ratio 14 % down at
+ss it stops at 63 with the flag. These codes are from runs of the bench on
+the committed netlist on this machine, outside the sign-off.
+
+4.6 Budgets
 -----------
 
 The table below holds the chosen point against the budgets of the
-architecture's section 4.
+architecture's section 4, on the layout-aware estimate.
 
 .. include:: sizing/budgets.rst
 
@@ -234,64 +469,64 @@ other penalties against it.
 ======================
 
 The table below gives the chosen point with M1's fingers halved at the same
-trim target, at every corner, and the row of the specification (S21 of
-12 dB or more, NF of 5 dB or less) that each corner breaks. Halving M1
-doubles its inversion coefficient at the same current, so gm falls and the
-noise figure rises, while S21 keeps most of its margin.
+trim target, at every corner, and the rows of the specification (S21 of
+12 dB or more, S11 of -10 dB or less, NF of 5 dB or less) that each corner
+misses before and after. The nf row is already missed at every corner but
+ff_cold, so halving M1 breaks no row of the two that the halved_input fault
+may name (s21 or nf) that the full design meets; it breaks s11 at ss_hot
+(-8.9 dB) and nf at ff_cold (5.88 dB).
 
 .. include:: sizing/halved.rst
 
 7. Findings
 ===========
 
-The figures below come from the run of ``make sizing`` whose records are
-committed in ``sizing/`` (``result.toml``, ``check.toml``,
-``reference_results.toml``), and from the tables above.
-
-* The predicted noise figure at ss_hot is 4.72 dB against the schematic
-  budget of 4.5 dB: **not met**. The worst corner is ff_hot at 4.75 dB,
-  where RF is 15 % low. The input device's noise is about two thirds of
-  the excess noise at every corner, with the kit's channel noise factor of
-  1.7 to 1.9 at its bias.
-* The predicted supply current at the highest corner (ff_hot) is 2.453 mA
-  with half a trim step, against the budget of 2.45 mA: **not met** by
-  3 uA, within the 2.5 mA row. It is the constraint that holds the
-  current back, and ss_hot gets 2.20 mA.
-* The held-code ratio of ff_hot over ss_hot branch current is 1.067
-  against 1.05: **not met**. M3 (0.66 um long) moves with VDDI through its
-  drain, and the reference adds 1.02. A mirror input that sees M3's
-  source-drain voltage (a replica of the M2 and M1 stack, as the plan
-  allows) would take M3's part out, and would let M3 shed the width whose
-  drain junction (about 115 fF) loads RFOUT.
-* S11 reaches -11.3 dB at the worst corner against the -12 dB budget:
-  **not met**, with 1.3 dB to the -10 dB row. The model reads S11 up to
-  2 dB optimistic at ss_hot (section 2.2), so the schematic benches decide.
-* The mirror's one-sigma mismatch before the trim is 1.98 % (met), and the
-  reference's sink sees 0.274 V at ss with -20 C (met).
-* The junction capacitances use the kit's default diffusion of a lone
-  finger, which is smaller than the layout's will be, so the schematic's
-  figures are not a bound on the extracted block's.
-* With M1 halved the study predicts the nf row to break at ss_hot only
-  (5.01 dB), and S21 to keep 7 dB of margin. The halved_input fault
-  therefore names the nf row, with almost no margin in the prediction.
-* The model agrees with ngspice within 2 % on currents and gm and within
-  0.05 dB on NF at tt and ss_hot (section 2.2).
-* The constant-gm reference with a 6-bit trim is chosen (section 3). Its
-  start-up from VDDI at 0 V takes at most 42 ns (met). The block gains the
-  port TRIM[5:0].
+* **Attempt 1 of the out-of-reach record for the nf row.** No point of the
+  search meets NF of 5 dB or less at every corner on the layout-aware
+  estimate within the current budget. The best point gives 6.64 dB at
+  ss_hot with S11 of -10.1 dB there. S11 of -10 dB or less is met on the
+  estimate by 0.1 dB, and the -12 dB target is not.
+* What holds it is the load mirror. Its input is a few fingers of M3's own
+  size, and the reference's output is about 50 uA, so the ratio is about
+  41 and M3 has at least 82 fingers. The 2 % matching budget then sets the
+  input's area, and with it M3's: 246 fingers of 2.02 by 0.63 um. Their
+  drains and wiring put 445 to 475 fF on RFOUT, and the match at ss_hot
+  then needs RF of 262 ohm, whose noise and the gain it gives up cost the
+  noise figure. In the same model the probe's point of the architecture
+  (M3 of 28 fingers of 5 by 0.37 um at an ideal branch current) reads
+  NF 4.80 dB and S11 -9.5 dB at ss_hot, but its mirror would need about
+  150 uA from the reference.
+* The levers left for attempt 2 are a mirror input sized apart from M3's
+  fingers, a reference with about three times the output, a load cascode
+  that hides M3's drain from RFOUT, and a mirror input that sees M3's
+  source-drain voltage, which would bring the held-code ratio (1.077 here)
+  towards the reference's 1.02 and give ss_hot about 5 % more current.
+* The supply current at ff_hot with half a step is 2.453 mA against the
+  2.45 mA budget (**not met** by 3 uA), the held-code ratio 1.077 against
+  1.05 (**not met**), and the mirror's one-sigma mismatch 2.13 % against
+  2 % (**not met**), all after the drawing grid moved the point.
+* The model agrees with ngspice at the chosen point within the study's
+  tolerance (section 2.2, ``sizing/check.toml``), and at the step 3 sizes
+  it gives S11 within 0.37 dB at tt and 0.26 dB at ss_hot of the harness
+  with the same layout capacitance (section 2.2).
+* The EKV fit now reaches |Vds| of 0.9 V; with VCAS at 0.749 of VDDI, M2
+  sees up to 0.58 V at ss with -20 C, which lay outside the earlier fit.
 
 8. Schematic against the study
 ==============================
 
 The block's schematic (``netlist/lna.spice``, typed out by
-``netlist/lna.tcl`` from ``design/lna_params.tcl``) holds the chosen core,
-the constant-gm reference with its trim, the bias path of
-``sizing/bias.py`` and the power switch of ``sizing/switch.py``, all kit
-devices. The table below sets the sparam, noise and supply benches on it
-beside the study's predictions. The bench figures are the schematic items
-of ``signoff run signoff/lna.toml`` in ``.ci/run`` on a clean clone of
-commit e6f1ca7. The supply current is the whole block's, with the code
-held from its search at 27 C and 1.20 V.
+``netlist/lna.tcl`` from ``design/lna_params.tcl``) holds the chosen core
+with the library's drain and source geometry on every finger, the
+constant-gm reference with its trim, the bias path of ``sizing/bias.py``
+and the power switch of ``sizing/switch.py``, all kit devices. It holds no
+wiring, route or bottom-plate capacitance, because the layout draws none of
+it as a device, so its benches read S11 and NF without those parts of the
+estimate. The table below sets the sparam, noise and supply benches on it
+beside the study's layout-aware estimate. The bench figures are the
+schematic items of ``signoff run signoff/lna.toml -v`` on commit 8ab7ee7 on
+this machine. The supply current is the whole
+block's, with the code held from its search at 27 C and 1.20 V.
 
 .. list-table::
    :header-rows: 1
@@ -303,40 +538,40 @@ held from its search at 27 C and 1.20 V.
      - S11 max, dB, bench / study
      - NF max, dB, bench / study
    * - tt
-     - 46
-     - 2.129 / 2.129
-     - 21.50 / 21.46
-     - -13.09 / -13.04
-     - 4.25 / 4.21
+     - 39
+     - 2.125 / 2.126
+     - 14.98 / 14.82
+     - -13.10 / -12.11
+     - 5.76 / 5.87
    * - ss_hot
-     - 62
-     - 2.313 / 2.318
-     - 21.92 / 21.85
-     - -10.83 / -11.27
-     - 4.74 / 4.72
+     - 56
+     - 2.292 / 2.297
+     - 15.16 / 14.81
+     - -12.69 / -10.11
+     - 6.32 / 6.64
    * - ff_cold
-     - 23
-     - 1.906 / 1.899
-     - 20.30 / 20.27
-     - -16.35 / -15.51
-     - 3.77 / 3.74
+     - 15
+     - 1.913 / 1.901
+     - 13.85 / 13.82
+     - -12.19 / -12.46
+     - 5.35 / 5.32
    * - ff_hot
-     - 23
-     - 2.432 / 2.438
-     - 19.52 / 19.81
-     - -16.00 / -15.50
-     - 4.80 / 4.75
+     - 15
+     - 2.435 / 2.438
+     - 13.87 / 13.88
+     - -13.19 / -13.41
+     - 6.64 / 6.52
 
-Every figure lies within the study's tolerance (10 % on currents, 0.3 dB on
-NF); S11 at ss_hot reads 0.44 dB worse than predicted, as the harness had
-shown (section 2.2). The noise figure at ss_hot is 4.74 dB against the
-4.5 dB schematic budget (R2): not met, with 0.26 dB left to the 5 dB row
-for extraction. The supply current from ff_hot over ss_hot with the code
-held is 1.051 on the benches. The ss code of 62 lies one step from the top
-of the trim's range, so a slow mismatch sample at ss may stop at the end.
-At 85 C the supply current reaches 2.541 mA at ff_cold, so the stretch row
-idd_on_85c is missed; nf_85c is met at 4.93 dB.
+The supply currents agree within 0.6 %. S11 at ss_hot is 2.6 dB better on
+the schematic than on the estimate, and NF 0.3 dB better, which is what the
+wiring, routes and bottom plate of section 4.3 cost; at ff_hot, where RF is
+lowest, the bench reads NF 0.12 dB above the estimate. The nf row is
+**missed** on the schematic at every corner (5.35 to 6.64 dB), and the
+s21, s11, idd_on, idd_off, t_enable and mismatch rows are met. The codes
+lie 15 to 56 of 63, so the ss code has 7 codes to the top where the step 3
+schematic had 1. At 85 C the supply current reaches 2.545 mA at ff_cold,
+so the stretch row idd_on_85c is missed, and so is nf_85c (6.80 dB).
 
-In the same run the halved_input fault (M1's fingers halved in the
-parameter file) made the noise bench read 5.03 dB, and the nf row's
-schematic item failed, as section 6 predicts.
+In the same run the halved_input fault could not name a row that it
+breaks: its nf row is missed without it (section 6), so the entry stays
+and the miss is on ``signoff/pending``.

@@ -23,12 +23,6 @@ BODY = 0.11
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
 
-# Junction capacitance of a drain or source per um of width, F. ngspice
-# gives 0.11 to 0.17 fF/um for nfet_01v8_lvt and 0.18 to 0.20 fF/um for
-# pfet_01v8_lvt at the core's bias, with the kit's default diffusion.
-JUNCTION = {NFET: 0.14e-15, PFET: 0.19e-15}
-
-
 @dataclass(frozen=True)
 class Sizes:
     """Device sizes of the core, in um, ohm and F."""
@@ -45,6 +39,7 @@ class Sizes:
     rf: float
     cc: float
     kcas: float
+    cshunt: float = 0.0
 
     def halved_input(self):
         return replace(self, nf1=max(1, self.nf1 // 2))
@@ -78,33 +73,38 @@ class BiasError(Exception):
 
 
 # ---------------------------------------------------------------- operating point
-def bias(model, corner, vdd, sizes, ids):
+def bias(model, corner, vdd, sizes, ids, strict=True):
     """Node voltages and small-signal values at branch current ids.
 
     RFOUT sits at Vgs of M1 because RF carries no DC current. M2's Vgs
-    rises with its source voltage through the body effect.
+    rises with its source voltage through the body effect. A stack that
+    leaves a device with less |Vds| than the fit holds is an error, unless
+    strict is false: the search then reads the devices at the fit's edge
+    and lets the negative headroom steer it back.
     """
     vddi = vdd - HEADER_DROP
     vx = 0.25
     try:
-        for _ in range(30):
+        for _ in range(200):
             m1 = model.op(NFET, corner, sizes.wf1, sizes.l1, sizes.nf1, ids, max(vx, VDS_LOW))
             vout = m1["vgs"]
             m2 = model.op(NFET, corner, sizes.wf2, sizes.l2, sizes.nf2, ids,
                           max(vout - vx, VDS_LOW))
             vx_new = sizes.kcas * vddi - m2["vgs"] - BODY * vx
-            if abs(vx_new - vx) < 1e-5:
+            if abs(vx_new - vx) < 1e-10:
                 vx = vx_new
                 break
             vx = 0.5 * vx + 0.5 * vx_new
         else:
             raise BiasError(f"cascode node did not settle at {corner}")
-        if vx < VDS_LOW or vout - vx < VDS_LOW or vddi - vout < VDS_LOW:
+        if strict and (vx < VDS_LOW or vout - vx < VDS_LOW or vddi - vout < VDS_LOW):
             raise BiasError(f"stack out of the fitted range at {corner}: "
                             f"vx {vx:.3f}, vout {vout:.3f}")
-        m1 = model.op(NFET, corner, sizes.wf1, sizes.l1, sizes.nf1, ids, vx)
-        m2 = model.op(NFET, corner, sizes.wf2, sizes.l2, sizes.nf2, ids, vout - vx)
-        m3 = model.op(PFET, corner, sizes.wf3, sizes.l3, sizes.nf3, ids, vddi - vout)
+        m1 = model.op(NFET, corner, sizes.wf1, sizes.l1, sizes.nf1, ids, max(vx, VDS_LOW))
+        m2 = model.op(NFET, corner, sizes.wf2, sizes.l2, sizes.nf2, ids,
+                      max(vout - vx, VDS_LOW))
+        m3 = model.op(PFET, corner, sizes.wf3, sizes.l3, sizes.nf3, ids,
+                      max(vddi - vout, VDS_LOW))
     except ValueError as error:
         raise BiasError(f"{corner}: {error}") from None
     margins = {
@@ -141,11 +141,12 @@ def _stamp(matrix, a, b, y):
             matrix[..., i, j] += sign * y
 
 
-def response(point, sizes, passives, temp, freqs=BAND):
+def response(point, sizes, passives, temp, caps, freqs=BAND):
     """Zin, S11, S21 and noise figure over freqs.
 
     Nodes: 0 RFIN, 1 gate of M1, 2 cascode node, 3 RFOUT. The gates of M2
-    and M3 are AC ground (the VCAS bypass and the bias filter).
+    and M3 are AC ground (the VCAS bypass and the bias filter). caps holds
+    the layout's capacitance at each node (layout_caps.NodeCaps).
     """
     w = 2 * np.pi * np.asarray(freqs)[:, None, None]
     m1, m2, m3 = point.m1, point.m2, point.m3
@@ -171,10 +172,12 @@ def response(point, sizes, passives, temp, freqs=BAND):
     _stamp(y, 3, None, jw[:, 0, 0] * m2["cgd"])
     # M3 and the load
     _stamp(y, 3, None, m3["gds"] + jw[:, 0, 0] * (m3["cgd"] + CLOAD))
-    # junctions: M1's drain and M2's source, M2's and M3's drains
-    w1, w2, w3 = sizes.wf1 * sizes.nf1, sizes.wf2 * sizes.nf2, sizes.wf3 * sizes.nf3
-    _stamp(y, 2, None, jw[:, 0, 0] * JUNCTION[NFET] * (w1 + w2))
-    _stamp(y, 3, None, jw[:, 0, 0] * (JUNCTION[NFET] * w2 + JUNCTION[PFET] * w3))
+    # the layout: junctions, row wiring, routes and Cc's bottom plate, and
+    # the MIM shunt at M1's gate
+    _stamp(y, 0, None, jw[:, 0, 0] * caps.rfin)
+    _stamp(y, 1, None, jw[:, 0, 0] * (caps.gate + sizes.cshunt * passives["c_factor"]))
+    _stamp(y, 2, None, jw[:, 0, 0] * caps.x)
+    _stamp(y, 3, None, jw[:, 0, 0] * caps.out)
 
     # input impedance without the source
     zin = np.linalg.inv(y)[:, 0, 0]

@@ -33,20 +33,28 @@ builds. `make cosim` compiles the sequencer, inside the enable bench's
 wrapper `benches/sequencer_cosim.v`, with Verilator into
 `build/cosim/sequencer_cosim.so` for ngspice's d_cosim, and `make rtltest`
 runs its Icarus testbenches (also part of the unit tests). Built
-files go to `build/`. `make sizing PYTHON=...` reruns the sizing study of
+files go to `build/`. `make wiring` extracts the wiring table of the
+library's transistor rows, `layout/row_wiring.tsv` (tens of minutes of Magic,
+not part of CI), and `make wiringcheck` compares it with rows between its
+points. `make sizing PYTHON=...` reruns the sizing study of
 the block (tens of minutes of ngspice, not part of CI) and rewrites its
 committed records and `design/lna_params.tcl`. `benches/enable_long.py`,
 `benches/trim_sweep.py`, `benches/enable_repeat.py` and
 `benches/enable_report.py` read the run folders of a sign-off run and
 write the tables of `doc/enable.rst`; the first three run ngspice for tens
-of minutes and are not part of CI. CI runs `.ci/run`, which installs the packages,
+of minutes and are not part of CI. `benches/trim_room.py CORNER SCALE` runs the
+block's trim search with M3's fingers scaled, which `tests/test_trim_room.py`
+uses at ss and ff. `sizing/switch.py` and `sizing/bias.py` size the power
+switch and the bias path from `design/lna_params.tcl`; after a sizing run
+`sizing/bias.py` and then `sizing/write_params.py` are run again, because the
+bias path takes the mirror input's size from the load. CI runs `.ci/run`, which installs the packages,
 runs `make check` with an empty HOME and prints the open items.
 
 ## 2. Layout
 
 | Folder | Contents |
 |---|---|
-| `layout/` | the library, its rule values and the test-cell scripts |
+| `layout/` | the library, its rule values, its wiring table and the test-cell scripts |
 | `netlist/` | schematic netlists and the scripts that type them out |
 | `design/` | the block's device sizes, written by the sizing study |
 | `sizing/` | the sizing, reference, power-switch and bias studies and their records |
