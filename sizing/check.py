@@ -56,6 +56,22 @@ def compare(model, spice):
     return rows, misses
 
 
+def compare_s11(model, spice):
+    """Rows of S11 at each check frequency and of the band's greatest, which
+    is the row's figure and so the one judged against the tolerance."""
+    keys = [key for key in model if key.startswith("s11_db")]
+    if not keys:
+        raise ValueError("the model gives no S11")
+    rows = {key: {"model": model[key], "ngspice": spice[key],
+                  "difference_db": spice[key] - model[key]} for key in keys}
+    highest = {"model": max(model[key] for key in keys),
+               "ngspice": max(spice[key] for key in keys)}
+    highest["difference_db"] = highest["ngspice"] - highest["model"]
+    rows["s11_max_db"] = highest
+    missed = ["s11_max_db"] if abs(highest["difference_db"]) > S11_TOLERANCE_DB else []
+    return rows, missed
+
+
 def model_figures(ctx, sizes, name, itarget):
     ids, _, iout = optimise.branch_current(ctx, sizes, name, itarget)
     point = core.bias(ctx.model, name, ctx.corners[name]["vdd"], sizes, ids)
@@ -105,18 +121,7 @@ def main():
         model, ids, factor, caps = model_figures(ctx, LANDED, name, LANDED_ITARGET)
         run = harness.run(LANDED, name, ids, factor, fit, caps,
                           ROOT / "build" / "sizing" / "harness_landed")
-        spice = spice_figures(run)
-        keys = [key for key in model if key.startswith("s11_db")]
-        rows = {key: {"model": model[key], "ngspice": spice[key],
-                      "difference_db": spice[key] - model[key]} for key in keys}
-        # the row's figure is the band's greatest S11, so that is judged
-        highest = {"model": max(model[key] for key in keys),
-                   "ngspice": max(spice[key] for key in keys)}
-        highest["difference_db"] = highest["ngspice"] - highest["model"]
-        rows["s11_max_db"] = highest
-        landed[name] = rows
-        landed_misses[name] = (["s11_max_db"] if abs(highest["difference_db"]) > S11_TOLERANCE_DB
-                               else [])
+        landed[name], landed_misses[name] = compare_s11(model, spice_figures(run))
     text = records.dumps({"misses": misses, "corners": table,
                           "landed_misses": landed_misses, "landed": landed}, [
         "check.toml : sizing model against ngspice at the chosen point",

@@ -195,3 +195,20 @@ def test_layout_capacitance_lands_on_the_nodes_the_hand_calculation_puts_it():
     zin = parallel(1 / (1j * w * 300e-15), 1 / (1j * w * 11e-12) + zgate)
     s11 = abs((zin - core.RS) / (zin + core.RS))
     assert resp.s11_db[0] == pytest.approx(20 * math.log10(s11), abs=1e-6)
+
+
+# ---------------------------------------------------------------- S11 at the step 3 sizes
+@pytest.mark.parametrize("order", [(-6.0, -12.0), (-12.0, -6.0)])
+def test_landed_check_judges_the_band_greatest_s11_in_either_order(order):
+    model = {"s11_db_0.40": order[0], "s11_db_0.95": order[1]}
+    spice = {"s11_db_0.40": order[0] + 0.49, "s11_db_0.95": order[1] + 0.49}
+    rows, missed = check.compare_s11(model, spice)
+    assert rows["s11_max_db"]["model"] == -6.0
+    assert missed == []
+    spice = {key: value + 0.51 for key, value in model.items()}
+    assert check.compare_s11(model, spice)[1] == ["s11_max_db"]
+
+
+def test_landed_check_fails_without_s11():
+    with pytest.raises(ValueError):
+        check.compare_s11({"nf_db_0.40": 5.0}, {"nf_db_0.40": 5.0})
