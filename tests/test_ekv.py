@@ -81,7 +81,7 @@ def test_bad_file(tmp_path, name):
     ((NFET, "tt", 0.99, 0.25, 1, 1e-4, 0.3), "wf ="),
     ((NFET, "tt", 8.01, 0.25, 1, 1e-4, 0.3), "wf ="),
     ((NFET, "tt", 4, 0.25, 1, 1e-4, 0.099), "vds ="),
-    ((NFET, "tt", 4, 0.25, 1, 1e-4, 0.601), "vds ="),
+    ((NFET, "tt", 4, 0.25, 1, 1e-4, 0.901), "vds ="),
     ((NFET, "tt", 4, 0.25, 1, 1e-9, 0.3), "ids ="),
     ((NFET, "tt", 4, 0.25, 1, 5e-3, 0.3), "ids ="),
     ((NFET, "tt", 4, 0.25, 0, 1e-4, 0.3), "nf ="),
@@ -95,7 +95,7 @@ def test_outside_range(model, arguments, name):
 
 def test_range_ends_accepted(model):
     for l in (0.15, 0.5):
-        for vds in (0.1, 0.6):
+        for vds in (0.1, 0.9):
             assert model.op(NFET, "tt", 8, l, 1, 8e-6, vds)["vgs"] > 0
 
 
