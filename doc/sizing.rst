@@ -383,9 +383,8 @@ stopped at 216 and 5624, where BFGS found no way down after two runs.
 The sizes below are the best end point of the five starts, put on the
 drawing grid (``sizing/result.toml``, sections ``variables`` and
 ``sizes``); ``design/lna_params.tcl`` holds them in the library's terms.
-The search chose no MIM shunt at M1's gate: the shunt lowers the input's
-inductive part only where RFOUT's pole lies inside the band, and here RF
-at 262 ohm holds the pole above it.
+The search ended with a MIM shunt of 0.44 pF at M1's gate, which the grid
+of whole 29 um units (1.70 pF) rounds to none, so the block has no shunt.
 
 .. include:: sizing/sizes.rst
 
