@@ -244,8 +244,9 @@ in F as ``junction.capacitance(device, corner, w, ad, pd, v_reverse,
 terminal)``, with w, ad and pd in um and um2 as on the instance line and V
 from 0 to 1.3 V. A device, corner or terminal that the fit does not hold,
 a bias outside that range or a pd shorter than w raises
-``JunctionRangeError``. A missing, garbled or hand-written results file
-raises ``JunctionFileError``.
+``JunctionRangeError``. A missing or garbled results file, or one that
+does not begin with the generator's first line, raises
+``JunctionFileError``.
 
 ``sizing/fit_junction.py`` runs one ngspice deck for each device at each
 of the ten corners of ``sizing/corners.py``. Four fingers 0.5 um long have

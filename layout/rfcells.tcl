@@ -849,7 +849,12 @@ proc rfcells::guard_ring {name params} {
 # pfet: one multi-finger device in its own n-well inside an n+ ring
 # ------------------------------------------------------------------------
 proc rfcells::pfet {name params} {
-    set plan [row_plan pfet $params]
+    return [well_row pfet $name $params]
+}
+
+# a pfet row of either generator in its n-well and n+ ring on the well's net
+proc rfcells::well_row {generator name params} {
+    set plan [row_plan $generator $params]
     set well [dict get $plan well]
 
     guarded $name {
@@ -865,15 +870,7 @@ proc rfcells::pfet {name params} {
 # ------------------------------------------------------------------------
 # The gates are left apart, so a filter can sit between them.
 proc rfcells::pfet_mirror {name params} {
-    set plan [row_plan pfet_mirror $params]
-    set well [dict get $plan well]
-
-    guarded $name {
-        set result [draw_row $plan]
-        set result [ring_around $result n $well]
-        label_ports $result [concat [dict get $plan ports] $well]
-    }
-    return [to_um $result]
+    return [well_row pfet_mirror $name $params]
 }
 
 # ========================================================================

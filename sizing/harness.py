@@ -13,6 +13,7 @@ import core
 import corners
 import layout_caps
 import passives
+import write_params
 
 ROOT = Path(__file__).resolve().parent.parent
 CHECK_FREQS = (0.4e9, 0.7e9, 0.95e9)
@@ -55,7 +56,6 @@ def passive_lines(sizes, fit):
     tt fit of head and body resistance, so the harness holds the resistor
     and capacitor that the model uses.
     """
-    import write_params
     units, r_l = write_params.feedback_resistor(sizes.rf, fit)
     cap_units = max(1, round(sizes.cc / fit["c_unit"]))
     side = passives.CAP_SIDE

@@ -17,6 +17,8 @@ from pathlib import Path
 
 import core
 import junction
+import passives
+import write_params
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "layout" / "rfcells.tcl"
@@ -254,8 +256,6 @@ def plate(cc, cap_unit, side=None):
     Between whole units, as the search moves, it is interpolated between
     arrays of four columns.
     """
-    import passives
-    import write_params
     side = side or passives.CAP_SIDE
     count = cc / cap_unit
     if abs(count - round(count)) < 1e-6:

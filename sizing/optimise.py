@@ -89,7 +89,8 @@ def decode(x):
 def encode(values):
     x = []
     for name, low, high, log in VARIABLES:
-        v = min(max(values[name], low * 1.0001), high * 0.9999)
+        margin = 1e-4 * (high - low)
+        v = min(max(values[name], low + margin), high - margin)
         s = math.log(v / low) / math.log(high / low) if log else (v - low) / (high - low)
         x.append(math.log(s / (1 - s)))
     return np.array(x)

@@ -212,3 +212,10 @@ def test_landed_check_judges_the_band_greatest_s11_in_either_order(order):
 def test_landed_check_fails_without_s11():
     with pytest.raises(ValueError):
         check.compare_s11({"nf_db_0.40": 5.0}, {"nf_db_0.40": 5.0})
+
+
+def test_encode_takes_a_variable_at_its_zero_lower_bound():
+    values = dict(optimise.STARTS[0], cshunt=0.0)
+    decoded = optimise.decode(optimise.encode(values))
+    assert 0.0 < decoded["cshunt"] < 1e-15
+    assert decoded["w1"] == pytest.approx(values["w1"], rel=1e-6)
