@@ -114,7 +114,11 @@ at the search point is trimmed out with the reference's. The highest
 corner's current is taken half a trim step high, and the held-code ratio
 of ff_hot over ss_hot a whole step worse. The mirror's one-sigma mismatch
 before the trim is estimated by Pelgrom's law from kit mismatch samples of
-pfet_01v8_lvt pairs (``sizing/mismatch.py``).
+pfet_01v8_lvt pairs (``sizing/mismatch.py``). The pairs reach from weak
+inversion to 150 uA per finger, and the samples, the fit and the sigma of
+the reference's own output current at code 32 are kept in
+``sizing/mismatch_results.toml``. The trim's range must hold three sigma
+of the mirror and the reference together.
 
 1.4 Optimiser
 -------------
