@@ -10,7 +10,6 @@ import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
@@ -80,12 +79,30 @@ SWITCHES = {
     "pre_b":    {"device": "nfet_01v8",     "w": 5.0, "l": 0.15, "fingers": 4},
 }
 
-# VCAS divider, about 20 uA, and its pre-charge string at about 100 uA
-DIVIDER            = {"w": 1.41, "l": 36.0}
-PRE_DIVIDER        = {"w": 5.73, "l": 29.5}
-VCAS_CAP           = {"side": 29.0, "units": 3}
-DIVIDER_MOST_UNITS = 40
-DIVIDER_TOLERANCE  = 2e-3
+# Amplifier that holds the mirror input's drain at the RFOUT replica. Its
+# nfet pair takes the input's drain and the replica, and its output drives
+# the mirror's gate; the tail is one output unit of the reference.
+AMPLIFIER = {
+    "pair": {"device": "nfet_01v8_lvt", "w": 4.0, "l": 0.5},
+    "load": {"device": "pfet_01v8_lvt", "w": 2.0, "l": 0.5},
+}
+
+# VCAS replica: a finger of M2's unit fed by one copy of the reference's
+# pfet units, on a res_high_po drop, filtered to VCAS by the same units as
+# RB into a MIM bypass. While PRE is high the filter is shorted and a
+# replica of nine times the current on a ninth of the drop charges VCAS.
+VCAS_FILTER    = {"w": 0.35, "l": 40.0, "units": 13}
+VCAS_CAP       = {"side": 29.0, "units": 2}
+DROP           = {"w": 1.41, "most_l": 40.0}
+VCAS_PRE       = 9
+VCAS_SWITCHES = {
+    "pre_feed": {"device": "pfet_01v8_lvt", "w": 5.0, "l": 0.15, "fingers": 4},
+    "join_n":   {"device": "nfet_01v8_lvt", "w": 5.0, "l": 0.15, "fingers": 1},
+    "join_p":   {"device": "pfet_01v8_lvt", "w": 5.0, "l": 0.35, "fingers": 1},
+    "filter_n": {"device": "nfet_01v8_lvt", "w": 5.0, "l": 0.15, "fingers": 1},
+    "filter_p": {"device": "pfet_01v8_lvt", "w": 5.0, "l": 0.35, "fingers": 2},
+}
+NARROWEST = 0.42
 
 # ---------------------------------------------------------------- conditions
 HEADER_DROP   = 0.02
@@ -149,7 +166,8 @@ def read_params(path=PARAMS):
     needed = {"m1": ("w", "l", "nf"), "m2": ("w", "l", "nf"),
               "load": ("device", "w", "l", "nf", "ratio"),
               "rf": ("w", "l", "units"), "cc": ("w", "l", "rows", "columns"),
-              "vcas": ("fraction",), "trim": ("reference", "bits", "target_ma")}
+              "replica": ("m1_w", "m1_l", "m2_w", "m2_l"),
+              "drop": ("w", "l", "units"), "trim": ("reference", "bits", "target_ma", "units")}
     for name, keys in needed.items():
         if name not in entries:
             raise BiasError(f"{path} has no entry {name}")
@@ -158,23 +176,18 @@ def read_params(path=PARAMS):
             raise BiasError(f"entry {name} of {path} has no {', '.join(missing)}")
     if entries["load"]["device"] != "pfet_01v8_lvt":
         raise BiasError(f"load device {entries['load']['device']} is not pfet_01v8_lvt")
-    if not 0 < entries["vcas"]["fraction"] < 1:
-        raise BiasError(f"VCAS fraction {entries['vcas']['fraction']} is not between 0 and 1")
+    for key in ("m1_w", "m2_w"):
+        if not entries["replica"][key] >= NARROWEST:
+            raise BiasError(f"replica {key} {entries['replica'][key]} um is below "
+                            f"{NARROWEST} um")
+    if not (isinstance(entries["trim"]["units"], int) and entries["trim"]["units"] >= 1):
+        raise BiasError(f"reference output units {entries['trim']['units']!r} "
+                        f"is not a whole number of one or more")
+    if not (isinstance(entries["drop"]["units"], int) and entries["drop"]["units"] >= 1
+            and entries["drop"]["units"] % VCAS_PRE == 0):
+        raise BiasError(f"drop units {entries['drop']['units']!r} are not a whole "
+                        f"multiple of {VCAS_PRE}, the pre-charge replica's share")
     return entries
-
-
-def divider_split(fraction, most=DIVIDER_MOST_UNITS, tolerance=DIVIDER_TOLERANCE):
-    """Fewest equal units, as (top, bottom), whose tap lies within tolerance of fraction."""
-    if isinstance(fraction, bool) or not isinstance(fraction, (int, float)) \
-            or not 0 < fraction < 1:
-        raise BiasError(f"divider fraction {fraction!r} is not between 0 and 1")
-    for total in range(2, most + 1):
-        bottom = round(fraction * total)
-        if 0 < bottom < total and abs(bottom / total - fraction) <= tolerance:
-            return total - bottom, bottom
-    best = Fraction(fraction).limit_denominator(most)
-    raise BiasError(f"no divider of {most} units or fewer gives {fraction} within "
-                    f"{tolerance:g} (nearest {best})")
 
 
 # ---------------------------------------------------------------- reference copy
@@ -240,21 +253,28 @@ def output_stage(body):
     return {"cascodes": cascodes, "units": units, "feeds": feeds, "supplies": supplies}
 
 
-def reference_copy(text, source=CGM):
-    """ref_cgm_pre: ref_cgm with PRE and IREP, IREP sinking ten times IOUT during PRE.
+def reference_copy(text, source=CGM, units=None):
+    """ref_cgm_pre: ref_cgm with the pre-charge current IREP and the copies the bias path uses.
 
-    Ten more output units like the reference's own would load its output
-    diode tenfold and delay its start-up by hundreds of nanoseconds, so the
-    replica's current comes from a mirror of its own (see STAGE).
+    IREP sinks ten times IOUT while PRE is high. Ten more output units like
+    the reference's own would load its output diode tenfold and delay its
+    start-up by hundreds of nanoseconds, so the replica's current comes from
+    a mirror of its own (see STAGE). RREP and VREP each source one copy of
+    the cascoded pfet branch that feeds the output diode, VPRE sources
+    VCAS_PRE uncascoded copies of its units while PRE is high, and OTAIL
+    sinks one output unit.
     """
     ports, body = reference_block(text)
     stage = output_stage(body)
+    if units is not None:
+        body = output_units(body, stage, units)
     digest = hashlib.sha256(text.encode()).hexdigest()[:16]
     relative = Path(source).resolve().relative_to(ROOT) if Path(source).is_absolute() else source
     _, _, _, ground, bulk, _, _ = stage["units"][0]
     lines = [f"* Copy of ref_cgm from {relative} (sha256 {digest})",
-             "* with PRE and IREP added, IREP sinking ten times IOUT while PRE is high.",
-             f".subckt ref_cgm_pre {' '.join(ports)} PRE IREP"]
+             "* with PRE, IREP and the bias path's copies added"
+             + (f", and {units} output units." if units is not None else "."),
+             f".subckt ref_cgm_pre {' '.join(ports)} PRE IREP RREP VREP VPRE OTAIL"]
     lines += body
     lines += ["", "* pre-charge feed"]
     for copy in range(STAGE["copies"]):
@@ -283,8 +303,48 @@ def reference_copy(text, source=CGM):
     lines += finger_lines("psn", STAGE["gate_switch"], "pq", "PRE", "pg", bulk)
     lines += finger_lines("psp", STAGE["gate_pfet"], "pq", "pn", "pg", "VDDI")
     lines += finger_lines("psg", STAGE["gate_switch"], "pq", "pn", ground, bulk)
+
+    lines += ["", "* RFOUT replica feed"]
+    for i, (_, _, gate, node, well, model, size) in enumerate(stage["supplies"]):
+        lines.append(f"xrfs{i} rfa {gate} {node} {well} {model} {size}")
+    for i, (_, _, gate, _, well, model, size) in enumerate(stage["feeds"]):
+        lines.append(f"xrfc{i} RREP {gate} rfa {well} {model} {size}")
+
+    # VCAS sits within about 0.15 V of VDDI at ss and -20 C, which leaves
+    # no room for a cascode, so this feed is the units alone.
+    lines += ["", "* VCAS replica feed"]
+    for i, (_, _, gate, node, well, model, size) in enumerate(stage["supplies"]):
+        lines.append(f"xvfs{i} VREP {gate} {node} {well} {model} {size}")
+
+    lines += ["", "* VCAS pre-charge feed, on while PRE is high"]
+    for copy in range(VCAS_PRE):
+        for i, (_, _, gate, node, well, model, size) in enumerate(stage["supplies"]):
+            lines.append(f"xvp{copy}_{i} vpa {gate} {node} {well} {model} {size}")
+    lines += finger_lines("vps", VCAS_SWITCHES["pre_feed"], "VPRE", "pn", "vpa", "VDDI")
+
+    (_, _, qgate, _, qbulk, qmodel, qsize), = stage["cascodes"][:1]
+    (_, _, ugate, _, ubulk, umodel, usize), = stage["units"][:1]
+    lines += ["", "* amplifier tail"]
+    lines.append(f"xtq OTAIL {qgate} ots {qbulk} {qmodel} {qsize}")
+    lines.append(f"xtu ots {ugate} {ground} {ubulk} {umodel} {usize}")
     lines.append(".ends ref_cgm_pre")
     return "\n".join(lines), ports[3:]
+
+
+def output_units(body, stage, units):
+    """The reference's body with its output units and their cascodes repeated units times."""
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise BiasError(f"output units {units!r} is not a whole number of one or more")
+    drawn = {device[0] for device in stage["units"] + stage["cascodes"]}
+    kept = [line for line in body if not line.split() or line.split()[0] not in drawn]
+    (_, udrain, ugate, usource, ubulk, umodel, usize), = stage["units"][:1]
+    (_, qdrain, qgate, qsource, qbulk, qmodel, qsize), = stage["cascodes"][:1]
+    kept.append("* output units, as many as the bias path's current needs")
+    for k in range(units):
+        kept.append(f"xo{k + 1} {udrain} {ugate} {usource} {ubulk} {umodel} {usize}")
+    for k in range(units):
+        kept.append(f"xq{k + 1} {qdrain} {qgate} {qsource} {qbulk} {qmodel} {qsize}")
+    return kept
 
 
 # ---------------------------------------------------------------- netlist
@@ -307,21 +367,38 @@ def cap_lines(name, count, top, bottom, side):
 
 
 def bias_subckt(params, trims, name="lna_bias_path", precharge=True):
-    load = params["load"]
-    top, bottom = divider_split(params["vcas"]["fraction"])
+    load, replica, drop = params["load"], params["replica"], params["drop"]
     mirror = {"device": load["device"], "w": load["w"], "l": load["l"], "fingers": load["nf"]}
-    replica = dict(mirror, fingers=REPLICA_FACTOR * load["nf"])
+    pre_replica = dict(mirror, fingers=REPLICA_FACTOR * load["nf"])
+    m1r = {"device": "nfet_01v8_lvt", "w": replica["m1_w"], "l": replica["m1_l"], "fingers": 1}
+    m2r = {"device": "nfet_01v8_lvt", "w": replica["m2_w"], "l": replica["m2_l"], "fingers": 1}
+    unit = {"w": drop["w"], "l": drop["l"]}
     pins = " ".join(trims)
     lines = [f".subckt {name} VDDI VSS PBIAS VCAS PRE {pins}"]
 
     lines += ["", "* reference"]
     if precharge:
-        lines.append(f"xref VDDI VSS mg {pins} pre_d rep ref_cgm_pre")
+        lines.append(f"xref VDDI VSS md {pins} pre_d rep rrep vrep vpre otail ref_cgm_pre")
     else:
-        lines.append(f"xref VDDI VSS mg {pins} ref_cgm")
+        lines.append(f"xref VDDI VSS md {pins} VSS nirep rrep vrep nvpre otail ref_cgm_pre")
 
+    # The amplifier holds the input's drain md at the replica of RFOUT, so
+    # the input sees M3's source-drain voltage and the reference sinks its
+    # current at about 0.6 V.
     lines += ["", "* mirror input"]
-    lines += finger_lines("mi", mirror, "mg", "mg", "VDDI", "VDDI")
+    lines += finger_lines("mi", mirror, "md", "mg", "VDDI", "VDDI")
+
+    lines += ["", "* RFOUT replica, M2's and M1's fingers at their current densities"]
+    lines += finger_lines("rr2_", m2r, "rrep", "VCAS", "rrx", "VSS")
+    lines += finger_lines("rr1_", m1r, "rrx", "rrep", "VSS", "VSS")
+
+    lines += ["", "* amplifier"]
+    pair = dict(AMPLIFIER["pair"], fingers=1)
+    active = dict(AMPLIFIER["load"], fingers=1)
+    lines += finger_lines("oa", pair, "oa", "md", "otail", "VSS")
+    lines += finger_lines("ob", pair, "mg", "rrep", "otail", "VSS")
+    lines += finger_lines("ola", active, "oa", "oa", "VDDI", "VDDI")
+    lines += finger_lines("olb", active, "mg", "oa", "VDDI", "VDDI")
 
     lines += ["", "* filter"]
     lines += string_lines("rb", RB["units"], "mg", "PBIAS", RB)
@@ -340,24 +417,28 @@ def bias_subckt(params, trims, name="lna_bias_path", precharge=True):
         lines += finger_lines("sbd", SWITCHES["rb_dummy"], "PBIAS", "pre_n", "PBIAS", "VSS")
 
         lines += ["", "* replica"]
-        lines += finger_lines("mr", replica, "rep", "rep", "VDDI", "VDDI")
+        lines += finger_lines("mr", pre_replica, "rep", "rep", "VDDI", "VDDI")
         lines += finger_lines("srn", SWITCHES["rep_n"], "rep", "PRE", "mg", "VSS")
         lines += finger_lines("srp", SWITCHES["rep_p"], "rep", "pre_n", "mg", "VDDI")
 
-    lines += ["", "* VCAS divider"]
-    lines += string_lines("rvt", top, "VDDI", "VCAS", DIVIDER)
-    lines += string_lines("rvb", bottom, "VCAS", "VSS", DIVIDER)
+    lines += ["", "* VCAS replica, a finger of M2's unit on the drop"]
+    lines += finger_lines("vr", m2r, "vrep", "vrep", "vdr", "VSS")
+    lines += string_lines("rd", drop["units"], "vdr", "VSS", unit)
+
+    lines += ["", "* VCAS filter and bypass"]
+    lines += string_lines("rvf", VCAS_FILTER["units"], "vrep", "VCAS", VCAS_FILTER)
     lines += cap_lines("cv", VCAS_CAP["units"], "VCAS", "VSS", VCAS_CAP["side"])
 
     if precharge:
-        # The tap switch carries no current once both strings agree, and
-        # the bottom switch adds under 1 % to its string, so only the top
-        # string stays tied to VDDI.
-        lines += ["", "* VCAS pre-charge string"]
-        lines += string_lines("rpt", top, "VDDI", "ptap", PRE_DIVIDER)
-        lines += string_lines("rpb", bottom, "ptap", "pvb", PRE_DIVIDER)
-        lines += finger_lines("spb", SWITCHES["pre_b"], "pvb", "pre_d", "VSS", "VSS")
-        lines += finger_lines("spv", SWITCHES["pre_tap"], "VCAS", "pre_n", "ptap", "VDDI")
+        lines += ["", "* VCAS pre-charge replica on a ninth of the drop"]
+        lines += finger_lines("vq", dict(m2r, fingers=VCAS_PRE), "vpre", "vpre", "vqd", "VSS")
+        lines += string_lines("rq", drop["units"] // VCAS_PRE, "vqd", "VSS", unit)
+        lines += finger_lines("sjn", VCAS_SWITCHES["join_n"], "vpre", "PRE", "vrep", "VSS")
+        lines += finger_lines("sjp", VCAS_SWITCHES["join_p"], "vpre", "pre_n", "vrep", "VDDI")
+
+        lines += ["", "* switch across the VCAS filter"]
+        lines += finger_lines("sfn", VCAS_SWITCHES["filter_n"], "vrep", "PRE", "VCAS", "VSS")
+        lines += finger_lines("sfp", VCAS_SWITCHES["filter_p"], "vrep", "pre_n", "VCAS", "VDDI")
 
     lines += ["", f".ends {name}"]
     return "\n".join(lines)
@@ -365,7 +446,7 @@ def bias_subckt(params, trims, name="lna_bias_path", precharge=True):
 
 def netlist_text(params, cgm_text, source=CGM):
     """The committed bias.spice: the reference copy and the bias path."""
-    copy, trims = reference_copy(cgm_text, source)
+    copy, trims = reference_copy(cgm_text, source, params["trim"]["units"])
     if len(trims) != params["trim"]["bits"]:
         raise BiasError(f"ref_cgm has {len(trims)} trim bits but the parameter file "
                         f"asks for {params['trim']['bits']}")
@@ -381,9 +462,11 @@ def netlist_text(params, cgm_text, source=CGM):
 
 
 def bare_text(params, cgm_text):
-    """The bias path without its pre-charge parts, for the leakage check."""
-    ports, _ = reference_block(cgm_text)
-    return bias_subckt(params, ports[3:], "lna_bias_bare", precharge=False) + "\n"
+    """The bias path without its pre-charge switches and replicas, for the leakage check.
+
+    The reference copy is the same as the bias path's, with PRE held low."""
+    copy, trims = reference_copy(cgm_text, units=params["trim"]["units"])
+    return copy + "\n\n" + bias_subckt(params, trims, "lna_bias_bare", precharge=False) + "\n"
 
 
 # ---------------------------------------------------------------- decks
@@ -777,8 +860,7 @@ FIGURES = (
 
 
 def sizes_table(params):
-    load = params["load"]
-    top, bottom = divider_split(params["vcas"]["fraction"])
+    load, replica, drop = params["load"], params["replica"], params["drop"]
     rows = [
         ("mirror",   {"device": load["device"], "w": load["w"], "l": load["l"],
                       "fingers": load["nf"]}),
@@ -787,14 +869,20 @@ def sizes_table(params):
         ("rb",       {"device": "res_high_po", "w": RB["w"], "l": RB["l"], "units": RB["units"]}),
         ("cb",       {"device": "cap_mim_m3_1", "w": CB["side"], "l": CB["side"],
                       "units": CB["units"]}),
-        ("divider",  {"device": "res_high_po", "w": DIVIDER["w"], "l": DIVIDER["l"],
-                      "top": top, "bottom": bottom}),
-        ("pre_divider", {"device": "res_high_po", "w": PRE_DIVIDER["w"], "l": PRE_DIVIDER["l"],
-                         "top": top, "bottom": bottom}),
+        ("rfout_replica", {"device": "nfet_01v8_lvt", "m1_w": replica["m1_w"],
+                           "m1_l": replica["m1_l"], "m2_w": replica["m2_w"],
+                           "m2_l": replica["m2_l"]}),
+        ("drop",     {"device": "res_high_po", "w": drop["w"], "l": drop["l"],
+                      "units": drop["units"], "pre_units": drop["units"] // VCAS_PRE}),
+        ("vcas_filter", {"device": "res_high_po", **VCAS_FILTER}),
         ("vcas_cap", {"device": "cap_mim_m3_1", "w": VCAS_CAP["side"], "l": VCAS_CAP["side"],
                       "units": VCAS_CAP["units"]}),
+        ("vcas_pre", {"copies": VCAS_PRE}),
+        ("amplifier_pair", dict(AMPLIFIER["pair"])),
+        ("amplifier_load", dict(AMPLIFIER["load"])),
     ]
     rows += [(name, dict(size)) for name, size in SWITCHES.items()]
+    rows += [(f"vcas_{name}", dict(size)) for name, size in VCAS_SWITCHES.items()]
     rows.append(("stage", {key: STAGE[key] for key in ("copies", "diode", "outputs")}))
     rows += [(f"stage_{key}", dict(value)) for key, value in STAGE.items()
              if isinstance(value, dict)]
@@ -803,15 +891,13 @@ def sizes_table(params):
 
 def write_results(results, held, params, path=RESULTS):
     load = params["load"]
-    top, bottom = divider_split(params["vcas"]["fraction"])
     lines = ["# Generated by sizing/bias.py; do not edit.",
              "# Sizes in um. Figures per corner, units in the key names.",
              "",
              f"mirror_fingers = {load['nf']}",
              f"mirror_length  = {toml_value(float(load['l']))}",
              f"ratio          = {load['ratio']}",
-             f"kcas           = {toml_value(float(params['vcas']['fraction']))}",
-             f"kcas_drawn     = {toml_value(bottom / (top + bottom))}",
+             f"output_units   = {params['trim']['units']}",
              f"target_ma      = {toml_value(float(params['trim']['target_ma']))}",
              f"header_drop    = {toml_value(HEADER_DROP)}",
              f"ramp_ns        = {toml_value(RAMP_NS)}",
@@ -881,7 +967,13 @@ def main(argv=None):
     parser.add_argument("corners", nargs="*", help="corners to run (every one when none is given)")
     parser.add_argument("--no-write", action="store_true",
                         help="print the table without rewriting the results and the netlist")
+    parser.add_argument("--netlist-only", action="store_true",
+                        help="rewrite the netlist from the parameter file and run nothing")
     args = parser.parse_args(argv)
+    if args.netlist_only:
+        NETLIST.write_text(write_netlists(read_params())["text"])
+        print(f"wrote {NETLIST.relative_to(ROOT)}")
+        return 0
     table = all_corners()
     names = args.corners or list(table)
     unknown = [name for name in names if name not in table]

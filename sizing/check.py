@@ -2,6 +2,7 @@
 # check.py : the study's model against ngspice at the chosen point
 # ------------------------------------------------------------------------
 
+import dataclasses
 import sys
 import tomllib
 from pathlib import Path
@@ -25,7 +26,7 @@ S11_TOLERANCE_DB = 0.5
 # The step 3 sizes (sizing/result.toml of commit 096e348), at which the
 # layout-aware S11 is checked against the harness as well.
 LANDED = core.Sizes(wf1=4.0, nf1=236, l1=0.15, wf2=4.0, nf2=48, l2=0.15, wf3=4.0, nf3=152,
-                    l3=0.66, ratio=38, rf=554.725, cc=40.7867e-12, kcas=0.85572)
+                    l3=0.66, ratio=38, rf=554.725, cc=40.7867e-12, vdrop=0.2, kcas=0.85572)
 LANDED_ITARGET = 2.12813e-3
 
 
@@ -33,7 +34,7 @@ def sizes_from(result):
     s = result["sizes"]
     return core.Sizes(wf1=s["wf1"], nf1=s["nf1"], l1=s["l1"], wf2=s["wf2"], nf2=s["nf2"],
                       l2=s["l2"], wf3=s["wf3"], nf3=s["nf3"], l3=s["l3"], ratio=s["ratio"],
-                      rf=s["rf_ohm"], cc=s["cc_pf"] * 1e-12, kcas=s["kcas"],
+                      rf=s["rf_ohm"], cc=s["cc_pf"] * 1e-12, vdrop=s["vdrop"],
                       cshunt=s.get("cshunt_pf", 0.0) * 1e-12)
 
 
@@ -73,9 +74,13 @@ def compare_s11(model, spice):
 
 
 def model_figures(ctx, sizes, name, itarget):
-    ids, _, iout = optimise.branch_current(ctx, sizes, name, itarget)
-    point = core.bias(ctx.model, name, ctx.corners[name]["vdd"], sizes, ids)
-    factor = core.mirror_factor(ctx.model, name, sizes, iout, point.vddi - point.vout)
+    """The model's figures, and the ideal sources that put the harness at its bias.
+
+    The harness's mirror input is a diode, so its current is the branch
+    current over the ratio and that diode's own factor."""
+    ids, _, iout, point = optimise.branch_current(ctx, sizes, name, itarget)
+    factor = core.mirror_factor(ctx.model, name, sizes, ids / sizes.ratio,
+                                point.vddi - point.vout)
     caps = layout_caps.node_caps(sizes, name, point, ctx.cap_unit)
     resp = core.response(point, sizes, ctx.passives[name], ctx.corners[name]["temp"], caps,
                          freqs=harness.CHECK_FREQS)
@@ -88,7 +93,7 @@ def model_figures(ctx, sizes, name, itarget):
         figures[f"nf_db_{f / 1e9:.2f}"] = float(nf)
         figures[f"s21_db_{f / 1e9:.2f}"] = float(s21)
         figures[f"s11_db_{f / 1e9:.2f}"] = float(s11)
-    return figures, ids, factor, caps
+    return figures, ids, factor, caps, point.vcas
 
 
 def spice_figures(run):
@@ -108,8 +113,8 @@ def main():
            "c_unit": result["resistor"]["cap_unit_pf"] * 1e-12}
     table, misses = {}, {}
     for name in CORNERS:
-        model, ids, factor, caps = model_figures(ctx, sizes, name, itarget)
-        run = harness.run(sizes, name, ids, factor, fit, caps,
+        model, ids, factor, caps, vcas = model_figures(ctx, sizes, name, itarget)
+        run = harness.run(sizes, name, ids, factor, fit, caps, vcas,
                           ROOT / "build" / "sizing" / "harness")
         rows, missed = compare(model, spice_figures(run))
         table[name] = {"temp_c": run["temp_c"], **rows}
@@ -117,9 +122,10 @@ def main():
 
     # the step 3 sizes, where the layout moves S11 most
     landed, landed_misses = {}, {}
+    landed_ctx = dataclasses.replace(ctx, matched=False, vcas="divider")
     for name in CORNERS:
-        model, ids, factor, caps = model_figures(ctx, LANDED, name, LANDED_ITARGET)
-        run = harness.run(LANDED, name, ids, factor, fit, caps,
+        model, ids, factor, caps, vcas = model_figures(landed_ctx, LANDED, name, LANDED_ITARGET)
+        run = harness.run(LANDED, name, ids, factor, fit, caps, vcas,
                           ROOT / "build" / "sizing" / "harness_landed")
         landed[name], landed_misses[name] = compare_s11(model, spice_figures(run))
     text = records.dumps({"misses": misses, "corners": table,

@@ -38,11 +38,17 @@ class Sizes:
     ratio: float
     rf: float
     cc: float
-    kcas: float
+    vdrop: float
     cshunt: float = 0.0
+    kcas: float = 0.0
 
     def halved_input(self):
         return replace(self, nf1=max(1, self.nf1 // 2))
+
+    @property
+    def nin(self):
+        """Fingers of the load mirror's input, each one of M3's unit."""
+        return self.nf3 / self.ratio
 
 
 @dataclass
@@ -52,6 +58,7 @@ class Bias:
     vddi: float
     vout: float
     vx: float
+    vcas: float
     m1: dict
     m2: dict
     m3: dict
@@ -73,34 +80,23 @@ class BiasError(Exception):
 
 
 # ---------------------------------------------------------------- operating point
-def bias(model, corner, vdd, sizes, ids, strict=True):
+def bias(model, corner, vdd, sizes, ids, vx, strict=True):
     """Node voltages and small-signal values at branch current ids.
 
-    RFOUT sits at Vgs of M1 because RF carries no DC current. M2's Vgs
-    rises with its source voltage through the body effect. A stack that
-    leaves a device with less |Vds| than the fit holds is an error, unless
-    strict is false: the search then reads the devices at the fit's edge
-    and lets the negative headroom steer it back.
+    M1's drain sits at vx, the drop under the VCAS replica, because the
+    replica is a finger of M2's unit at M2's current density with its
+    source on that drop. RFOUT sits at Vgs of M1 because RF carries no DC
+    current. A stack that leaves a device with less |Vds| than the fit
+    holds is an error, unless strict is false: the search then reads the
+    devices at the fit's edge and lets the negative headroom steer it back.
     """
     vddi = vdd - HEADER_DROP
-    vx = 0.25
     try:
-        for _ in range(200):
-            m1 = model.op(NFET, corner, sizes.wf1, sizes.l1, sizes.nf1, ids, max(vx, VDS_LOW))
-            vout = m1["vgs"]
-            m2 = model.op(NFET, corner, sizes.wf2, sizes.l2, sizes.nf2, ids,
-                          max(vout - vx, VDS_LOW))
-            vx_new = sizes.kcas * vddi - m2["vgs"] - BODY * vx
-            if abs(vx_new - vx) < 1e-10:
-                vx = vx_new
-                break
-            vx = 0.5 * vx + 0.5 * vx_new
-        else:
-            raise BiasError(f"cascode node did not settle at {corner}")
+        m1 = model.op(NFET, corner, sizes.wf1, sizes.l1, sizes.nf1, ids, max(vx, VDS_LOW))
+        vout = m1["vgs"]
         if strict and (vx < VDS_LOW or vout - vx < VDS_LOW or vddi - vout < VDS_LOW):
             raise BiasError(f"stack out of the fitted range at {corner}: "
                             f"vx {vx:.3f}, vout {vout:.3f}")
-        m1 = model.op(NFET, corner, sizes.wf1, sizes.l1, sizes.nf1, ids, max(vx, VDS_LOW))
         m2 = model.op(NFET, corner, sizes.wf2, sizes.l2, sizes.nf2, ids,
                       max(vout - vx, VDS_LOW))
         m3 = model.op(PFET, corner, sizes.wf3, sizes.l3, sizes.nf3, ids,
@@ -112,15 +108,42 @@ def bias(model, corner, vdd, sizes, ids, strict=True):
         "m2": vout - vx - m2["vdsat"] - 0.05,
         "m3": vddi - vout - m3["vdsat"] - 0.05,
     }
-    return Bias(ids, vddi, vout, vx, m1, m2, m3, margins)
+    vcas = vx + m2["vgs"] + BODY * vx
+    return Bias(ids, vddi, vout, vx, vcas, m1, m2, m3, margins)
+
+
+def divider_drain(model, corner, vdd, sizes, ids):
+    """M1's drain voltage under a VCAS that is kcas of VDDI, a divider.
+
+    M2's Vgs rises with its source voltage through the body effect, so the
+    cascode node is solved to 1e-10 V; a looser solve makes the search's
+    cost noisy on the scale of its finite differences.
+    """
+    vddi = vdd - HEADER_DROP
+    vx = 0.25
+    try:
+        for _ in range(200):
+            m1 = model.op(NFET, corner, sizes.wf1, sizes.l1, sizes.nf1, ids, max(vx, VDS_LOW))
+            vout = m1["vgs"]
+            m2 = model.op(NFET, corner, sizes.wf2, sizes.l2, sizes.nf2, ids,
+                          max(vout - vx, VDS_LOW))
+            vx_new = sizes.kcas * vddi - m2["vgs"] - BODY * vx
+            if abs(vx_new - vx) < 1e-10:
+                return vx_new
+            vx = 0.5 * vx + 0.5 * vx_new
+    except ValueError as error:
+        raise BiasError(f"{corner}: {error}") from None
+    raise BiasError(f"cascode node did not settle at {corner}")
 
 
 def mirror_factor(model, corner, sizes, iref, vsd_out):
-    """M3's current over ratio times the input current of the load mirror.
+    """M3's current over ratio times the input current of a diode-connected input.
 
-    The input device is diode-connected, so it sits at its own Vsg while
-    M3 sees VDDI - RFOUT. The difference moves M3's current through its
-    output conductance, taken midway between the two and within the fit.
+    Such an input sits at its own Vsg while M3 sees VDDI - RFOUT. The
+    difference moves M3's current through its output conductance, taken
+    midway between the two and within the fit. The block's own input sees
+    M3's source-drain voltage and has a factor of one; this one serves the
+    comparison with a diode input.
     """
     nf_ref = sizes.nf3 / sizes.ratio
     out_current = iref * sizes.ratio

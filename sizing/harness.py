@@ -65,7 +65,7 @@ def passive_lines(sizes, fit):
     return lines
 
 
-def deck(sizes, corner_name, ids, mirror_factor, fit, caps):
+def deck(sizes, corner_name, ids, mirror_factor, fit, caps, vcas):
     corner = corners.all_corners()[corner_name]
     iref = ids / (sizes.ratio * mirror_factor)
     nf_ref = max(1, round(sizes.nf3 / sizes.ratio))
@@ -74,7 +74,7 @@ def deck(sizes, corner_name, ids, mirror_factor, fit, caps):
         f"vsup vddi 0 dc {{vdd - {core.HEADER_DROP}}}",
         "vs src 0 dc 0 ac 1",
         f"rs src in {core.RS}",
-        f"vcas cas 0 dc {{{sizes.kcas:.4f} * (vdd - {core.HEADER_DROP})}}",
+        f"vcas cas 0 dc {vcas:.5f}",
         f"iref pg 0 dc {iref:.6e}",
         "cpg pg vddi 1",
         f"cl out 0 {core.CLOAD}",
@@ -158,11 +158,11 @@ def parse(text, sizes):
     return result
 
 
-def run(sizes, corner_name, ids, mirror_factor, fit, caps, folder):
+def run(sizes, corner_name, ids, mirror_factor, fit, caps, vcas, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"harness_{corner_name}.sp"
-    path.write_text(deck(sizes, corner_name, ids, mirror_factor, fit, caps))
+    path.write_text(deck(sizes, corner_name, ids, mirror_factor, fit, caps, vcas))
     out = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / f"harness_{corner_name}.log").write_text(out.stdout + out.stderr)
     if out.returncode != 0:

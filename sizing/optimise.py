@@ -13,6 +13,7 @@ import numpy as np
 from scipy.optimize import minimize
 
 import core
+import feed
 import layout_caps
 import mismatch
 
@@ -20,21 +21,37 @@ import mismatch
 S11_MAX_DB   = -12.0
 S21_MIN_DB   = 14.0
 IDD_MAX      = 2.45e-3
-SIGMA_MAX    = 0.02
+SIGMA_MAX    = 0.04
 SINK_MIN     = 0.25
-IOUT_RANGE   = (45e-6, 55e-6)
+VCAS_ROOM    = 0.15
 WEIGHT       = 200.0
 INFEASIBLE   = 1e6
 
 SPEC_CORNERS = ("tt", "ss_hot", "ff_cold", "ff_hot")
 BIAS_CORNERS = ("ss_cold", "tt_85", "ss_85", "ff_85")
-TRIM_ROOM    = 0.06
 SHARE_CORNER = "ff_hot"
 SHARE_SPREAD = 0.01
 NOISE_CORNER = "ss_hot"
 TRIM_VDD     = 1.20
-DIVIDER      = 20e-6
 L2           = 0.15
+
+# Bias currents beside the reference and the mirror input, at the trim
+# point: the amplifier that holds the input's drain (tail), the RFOUT
+# replica and the VCAS replica, each drawn from the reference's own units.
+AMPLIFIER      = 10e-6
+RFOUT_REPLICA  = 10e-6
+VCAS_REPLICA   = 10e-6
+DIVIDER        = 20e-6
+
+# One sigma of the trimmed current's drift from 27 C and 1.20 V to a hot
+# corner: a third of the 1.2 % that a 3 sigma mirror sample drifted in the
+# review's probe, until the hot-corner samples give their own.
+DRIFT_SIGMA  = 0.004
+
+# Reference's output stage: whole units of its output mirror, and the
+# relative sigma of its output before the trim.
+REFERENCE_UNIT  = 10e-6
+REFERENCE_SIGMA = 0.01
 
 # ---------------------------------------------------------------- variables
 # name, low, high, log scale. Each variable is mapped onto its range by a
@@ -43,35 +60,40 @@ VARIABLES = (
     ("w1",      64.0,    1600.0,  True),    # M1 total width, um
     ("wf1",     1.0,     8.0,     False),   # M1 finger width, um
     ("l1",      0.15,    0.35,    False),   # M1 length, um
-    ("w2_w1",   0.2,     1.0,     False),   # M2 width over M1 width
+    ("w2_w1",   0.1,     1.0,     False),   # M2 width over M1 width
     ("w3",      32.0,    1000.0,  True),    # M3 total width, um
     ("wf3",     2.0,     8.0,     False),   # M3 finger width, um
     ("l3",      0.35,    1.0,     False),   # M3 length, um
-    ("ratio",   24.0,    64.0,    True),    # M3 over the mirror input
+    ("ratio",   8.0,     64.0,    True),    # M3 over the mirror input
     ("rf",      250.0,   2000.0,  True),    # feedback resistor at tt, ohm
     ("cc",      19.5e-12, 40e-12, True),    # coupling capacitor at tt, F
-    ("kcas",    0.60,    0.95,    False),   # cascode gate over VDDI
+    ("vdrop",   0.12,    0.40,    False),   # M1's drain at tt, V
+    ("kcas",    0.60,    0.95,    False),   # divider VCAS over VDDI (lever table only)
     ("cshunt",  0.0,     8e-12,   False),   # MIM shunt at M1's gate at tt, F
     ("itarget", 1.3e-3,  2.6e-3,  True),    # supply current that the trim sets
+    ("units",   2.0,     15.0,    True),    # reference output units of 10 uA
 )
 NAMES = [v[0] for v in VARIABLES]
 
+# The probe's region of the plan (M3 about 38 fingers of 5 by 0.38 um on a
+# one-finger input) first, the first layout-aware attempt's end point
+# second, then three spread points.
 STARTS = (
-    {"w1": 1040, "wf1": 4, "l1": 0.15, "w2_w1": 0.2, "w3": 874, "wf3": 4, "l3": 1.0,
-     "ratio": 46.6, "rf": 445, "cc": 40e-12, "kcas": 0.848, "cshunt": 1e-12,
-     "itarget": 2.145e-3},
-    {"w1": 750, "wf1": 5, "l1": 0.15, "w2_w1": 0.2, "w3": 200, "wf3": 2.5, "l3": 0.37,
-     "ratio": 40, "rf": 570, "cc": 31e-12, "kcas": 0.86, "cshunt": 1e-12,
-     "itarget": 2.1e-3},
-    {"w1": 500, "wf1": 4, "l1": 0.15, "w2_w1": 0.5, "w3": 300, "wf3": 3, "l3": 0.5,
-     "ratio": 40, "rf": 700, "cc": 25e-12, "kcas": 0.82, "cshunt": 2e-12,
-     "itarget": 2.0e-3},
-    {"w1": 700, "wf1": 6, "l1": 0.15, "w2_w1": 0.35, "w3": 400, "wf3": 4, "l3": 0.75,
-     "ratio": 30, "rf": 900, "cc": 30e-12, "kcas": 0.82, "cshunt": 3e-12,
-     "itarget": 1.9e-3},
-    {"w1": 900, "wf1": 3, "l1": 0.15, "w2_w1": 0.25, "w3": 250, "wf3": 2, "l3": 0.4,
-     "ratio": 44, "rf": 600, "cc": 34e-12, "kcas": 0.86, "cshunt": 0.5e-12,
-     "itarget": 2.2e-3},
+    {"w1": 800, "wf1": 4, "l1": 0.15, "w2_w1": 0.16, "w3": 190, "wf3": 5, "l3": 0.38,
+     "ratio": 38, "rf": 559, "cc": 30e-12, "vdrop": 0.20, "kcas": 0.86, "cshunt": 0.5e-12,
+     "itarget": 2.30e-3, "units": 5},
+    {"w1": 551, "wf1": 4, "l1": 0.18, "w2_w1": 0.78, "w3": 427, "wf3": 2.02, "l3": 0.63,
+     "ratio": 41.3, "rf": 262, "cc": 40e-12, "vdrop": 0.20, "kcas": 0.749, "cshunt": 0.44e-12,
+     "itarget": 2.124e-3, "units": 5},
+    {"w1": 750, "wf1": 5, "l1": 0.15, "w2_w1": 0.2, "w3": 200, "wf3": 5, "l3": 0.4,
+     "ratio": 20, "rf": 570, "cc": 31e-12, "vdrop": 0.22, "kcas": 0.86, "cshunt": 1e-12,
+     "itarget": 2.25e-3, "units": 5},
+    {"w1": 896, "wf1": 4, "l1": 0.15, "w2_w1": 0.25, "w3": 240, "wf3": 6, "l3": 0.5,
+     "ratio": 30, "rf": 600, "cc": 30e-12, "vdrop": 0.20, "kcas": 0.82, "cshunt": 2e-12,
+     "itarget": 2.2e-3, "units": 5},
+    {"w1": 650, "wf1": 3, "l1": 0.15, "w2_w1": 0.31, "w3": 160, "wf3": 4, "l3": 0.35,
+     "ratio": 40, "rf": 520, "cc": 28e-12, "vdrop": 0.18, "kcas": 0.86, "cshunt": 0.5e-12,
+     "itarget": 2.3e-3, "units": 5},
 )
 
 
@@ -120,13 +142,13 @@ def worst(values, sense):
 
 
 # ---------------------------------------------------------------- sizes
-def sizes_of(values, cap_unit=None):
+def sizes_of(values, cap_unit=None, min_input=1):
     """Device sizes from the variables; with cap_unit they are put on the drawing grid.
 
     On the grid, finger counts are even for the dummies (M1's a multiple of
-    four, so that half of it is still even), the mirror's ratio
-    is whole, lengths and widths lie on 10 nm, and Cc is an even number of
-    MIM units.
+    four, so that half of it is still even), the mirror's input is whole
+    fingers of M3's unit at a whole ratio, lengths and widths lie on 10 nm,
+    and Cc is an even number of MIM units.
     """
     wf1, wf3, l1, l3 = values["wf1"], values["wf3"], values["l1"], values["l3"]
     nf1 = values["w1"] / wf1
@@ -139,14 +161,21 @@ def sizes_of(values, cap_unit=None):
         l1, l3 = round(l1, 2), round(l3, 2)
         nf1 = max(4, 4 * round(nf1 / 4))
         nf2 = max(2, 2 * round(nf2 / 2))
+        nin = max(min_input, round(nf3 / ratio))
         ratio = max(2, round(ratio))
-        nf_ref = max(2, 2 * round(nf3 / ratio / 2))
-        nf3 = nf_ref * ratio
+        if nin * ratio % 2:
+            ratio += 1 if ratio < values["ratio"] else -1
+        nf3 = nin * ratio
         cc = max(2, 2 * round(cc / cap_unit / 2)) * cap_unit
         cshunt = round(cshunt / cap_unit) * cap_unit
     return core.Sizes(wf1=wf1, nf1=nf1, l1=l1, wf2=wf1, nf2=nf2, l2=L2, wf3=wf3, nf3=nf3,
-                      l3=l3, ratio=ratio, rf=values["rf"], cc=cc, kcas=values["kcas"],
-                      cshunt=cshunt)
+                      l3=l3, ratio=ratio, rf=values["rf"], cc=cc, vdrop=values["vdrop"],
+                      cshunt=cshunt, kcas=values["kcas"])
+
+
+def units_of(values, grid=False):
+    """Output units of the reference, whole on the drawing grid."""
+    return max(1, round(values["units"])) if grid else values["units"]
 
 
 # ---------------------------------------------------------------- design context
@@ -163,6 +192,19 @@ class Context:
     noise_current: float = None   # fixes the ss_hot branch current (current sweep)
     trimmed: bool = True   # False: no search, every corner scales from tt
     strict: bool = True    # False while searching: a stack past the fit is penalised
+    matched: bool = True   # False: a diode-connected mirror input, for comparison
+    reference_sigma: float = REFERENCE_SIGMA
+    study_units: int = 5   # output units of the reference as the study drew it
+    # The first layout-aware attempt's choices, which the lever table turns
+    # back one at a time: the mirror budget (2 % with 6 % of trim room), an
+    # input of at least two fingers, the reference's output held at 45 to
+    # 55 uA from five units, and the divider VCAS.
+    sigma_max: float = SIGMA_MAX
+    room_rule: str = "sigma"     # "sigma": 3 sigma and a step; "fixed": 6 % and a step
+    min_input: int = 1
+    fixed_reference: bool = False
+    vcas: str = "replica"        # or "divider"
+    feed: dict = None            # corner -> VCAS replica feed ratios (sizing/feed.py)
 
 
 def held_from(ctx, name):
@@ -194,56 +236,165 @@ def reference_table(results, candidate, trimmed=True):
     return {name: {"ratio": free[name] / free["tt"], "aux": own[name] * 1e-6} for name in free}
 
 
-def branch_current(ctx, sizes, name, itarget):
-    """Branch, supply and reference output current at a corner.
+def bias_aux(ctx, name):
+    """Current of the reference, the input's amplifier, the RFOUT replica and
+    the VCAS replica or divider, at the trim point's supply."""
+    copies = (AMPLIFIER + RFOUT_REPLICA if ctx.matched else 0.0) \
+        + (VCAS_REPLICA if ctx.vcas == "replica" else 0.0)
+    return ctx.reference[name]["aux"] + copies * ctx.reference[name]["ratio"] \
+        + (DIVIDER if ctx.vcas == "divider" else 0.0)
+
+
+def drain_voltage(ctx, sizes, name, vdd, ids, iout, iout_tt):
+    if ctx.vcas == "divider":
+        return core.divider_drain(ctx.model, name, vdd, sizes, ids)
+    return replica_drain(ctx, sizes, name, vdd, ids, iout, iout_tt)
+
+
+def replica_gate(ctx, sizes, name, current):
+    """Gate voltage of the diode-connected VCAS replica, from M2's rows
+    scaled to the replica's current (the replica is M2's density at tt)."""
+    vgs = 0.6
+    try:
+        for _ in range(3):
+            vgs = ctx.model.op(core.NFET, name, sizes.wf2, sizes.l2, sizes.nf2, current,
+                               min(max(vgs, core.VDS_LOW), ctx.model.vds_range(core.NFET)[1]))["vgs"]
+    except ValueError as error:
+        raise core.BiasError(f"{name}: {error}") from None
+    return vgs
+
+
+def feed_ratio(ctx, name, vcas, vdd):
+    """The VCAS replica feed's current over one output unit's at its headroom.
+
+    Past the table's lowest point (a feed near VDDI), the search reads the
+    lowest point and the headroom penalty steers it back; the chosen point
+    is evaluated with that case an error."""
+    room = vdd - core.HEADER_DROP - vcas
+    if room < feed.VSD[0] and not ctx.strict:
+        room = feed.VSD[0]
+    try:
+        return feed.ratio_at(ctx.feed, name, room)
+    except feed.FeedError as error:
+        raise core.BiasError(f"{name}: {error}") from None
+
+
+def replica_drain(ctx, sizes, name, vdd, ids, iout, iout_tt):
+    """M1's drain under VCAS from the replica, at the corner.
+
+    The replica's current is a copy of the reference's output unit, so it
+    follows iout, scaled by the uncascoded feed's loss at VCAS's headroom.
+    The drop follows that current and the corner's resistor factor, and is
+    vdrop at tt. The replica's width puts it at M2's density at tt.
+    """
+    if ctx.feed is None:
+        return drop(ctx, sizes, name, iout, iout_tt)
+    ids_tt = sizes.ratio * iout_tt
+    tt_vdd = ctx.corners["tt"]["vdd"]
+    gate_tt = replica_gate(ctx, sizes, "tt", ids_tt)
+    share_tt = feed_ratio(ctx, "tt", sizes.vdrop * (1 + core.BODY) + gate_tt, tt_vdd)
+    r_factor = ctx.passives[name]["r_factor"] / ctx.passives["tt"]["r_factor"]
+    share = share_tt
+    for _ in range(8):
+        scale = iout / iout_tt * share / share_tt
+        drop_c = sizes.vdrop * scale * r_factor
+        vcas = drop_c * (1 + core.BODY) + replica_gate(ctx, sizes, name, ids_tt * scale)
+        share_new = feed_ratio(ctx, name, vcas, vdd)
+        if abs(share_new - share) < 1e-9:
+            break
+        share = 0.5 * (share + share_new)
+    # M1's drain sits Vgs of M2 below VCAS, with M2's own body effect
+    vx = drop_c
+    try:
+        for _ in range(50):
+            m1 = ctx.model.op(core.NFET, name, sizes.wf1, sizes.l1, sizes.nf1, ids,
+                              max(vx, core.VDS_LOW))
+            m2 = ctx.model.op(core.NFET, name, sizes.wf2, sizes.l2, sizes.nf2, ids,
+                              max(m1["vgs"] - vx, core.VDS_LOW))
+            vx_new = (vcas - m2["vgs"]) / (1 + core.BODY)
+            if abs(vx_new - vx) < 1e-10:
+                return vx_new
+            vx = 0.5 * (vx + vx_new)
+    except ValueError as error:
+        raise core.BiasError(f"{name}: {error}") from None
+    raise core.BiasError(f"M1's drain did not settle at {name}")
+
+
+def drop(ctx, sizes, name, iout, iout_tt):
+    """M1's drain voltage: the replica's current, a copy of the reference's,
+    through the drop resistor, at the corner's resistor factor."""
+    r_factor = ctx.passives[name]["r_factor"] / ctx.passives["tt"]["r_factor"]
+    return sizes.vdrop * iout / iout_tt * r_factor
+
+
+def factor_at(ctx, sizes, name, iout, point):
+    if ctx.matched:
+        return 1.0
+    return core.mirror_factor(ctx.model, name, sizes, iout, point.vddi - point.vout)
+
+
+def branch_current(ctx, sizes, name, itarget, scale=1.0):
+    """Branch, supply and reference output current at a corner, and the bias point.
 
     The code search sets the supply current at 27 C and 1.20 V to itarget.
     From there the reference's output moves by its ratio to the trim corner,
-    and M3 by its drain voltage against the mirror input's. Untrimmed,
-    itarget is the supply current that the design sets at tt.
+    and M3 follows it through the mirror. The input sees M3's source-drain
+    voltage, so the mirror's factor is one; with a diode input it moves with
+    M3's drain voltage against the input's. Untrimmed, itarget is the supply
+    current that the design sets at tt. scale multiplies the branch current,
+    for a sample trimmed high.
     """
+    iout_tt = (itarget - bias_aux(ctx, "tt")) / (sizes.ratio + 1.0)
     trim = held_from(ctx, name)
     trim_vdd = ctx.corners[trim]["vdd"] if trim == "tt" else TRIM_VDD
-    aux_trim = ctx.reference[trim]["aux"] + DIVIDER
+    aux_trim = bias_aux(ctx, trim)
     iout = (itarget - aux_trim) / (sizes.ratio + 1.0)
-    for _ in range(3):
-        ids = sizes.ratio * iout
-        point = core.bias(ctx.model, trim, trim_vdd, sizes, ids, ctx.strict)
-        factor = core.mirror_factor(ctx.model, trim, sizes, iout, point.vddi - point.vout)
-        iout = (itarget - aux_trim) / (sizes.ratio * factor + 1.0)
+    if not ctx.matched:
+        for _ in range(3):
+            ids = sizes.ratio * iout
+            point = core.bias(ctx.model, trim, trim_vdd, sizes, ids,
+                              drain_voltage(ctx, sizes, trim, trim_vdd, ids, iout, iout_tt),
+                              ctx.strict)
+            factor = factor_at(ctx, sizes, trim, iout, point)
+            iout = (itarget - aux_trim) / (sizes.ratio * factor + 1.0)
     iout *= ctx.reference[name]["ratio"]
     vdd = ctx.corners[name]["vdd"]
-    ids = sizes.ratio * iout
-    for _ in range(3):
-        point = core.bias(ctx.model, name, vdd, sizes, ids, ctx.strict)
-        ids = sizes.ratio * iout * core.mirror_factor(ctx.model, name, sizes, iout,
-                                                      point.vddi - point.vout)
-    idd = ids + iout + ctx.reference[name]["aux"] + DIVIDER * vdd / TRIM_VDD
-    return ids, idd, iout
+    ids = sizes.ratio * iout * scale
+    point = core.bias(ctx.model, name, vdd, sizes, ids,
+                      drain_voltage(ctx, sizes, name, vdd, ids, iout, iout_tt), ctx.strict)
+    if not ctx.matched:
+        for _ in range(3):
+            ids = sizes.ratio * iout * scale * factor_at(ctx, sizes, name, iout, point)
+            point = core.bias(ctx.model, name, vdd, sizes, ids,
+                              drain_voltage(ctx, sizes, name, vdd, ids, iout, iout_tt),
+                              ctx.strict)
+    idd = ids + iout + bias_aux(ctx, name) * vdd / TRIM_VDD
+    return ids, idd, iout, point
 
 
 def mirror_input(ctx, sizes, name, iout):
-    """Vsg and gm/Id of the mirror's input device."""
-    nf_ref = sizes.nf3 / sizes.ratio
+    """Vsg and gm/Id of the mirror's input device, at M3's source-drain voltage."""
     try:
-        op = ctx.model.op(core.PFET, name, sizes.wf3, sizes.l3, nf_ref, iout, 0.5)
-        op = ctx.model.op(core.PFET, name, sizes.wf3, sizes.l3, nf_ref, iout,
-                          min(op["vgs"], ctx.model.vds_range(core.PFET)[1]))
+        op = ctx.model.op(core.PFET, name, sizes.wf3, sizes.l3, sizes.nin, iout, 0.5)
     except ValueError as error:
         raise core.BiasError(f"{name}: {error}") from None
     return op["vgs"], op["gm_id"]
+
+
+def high_scale(ctx):
+    """A trimmed sample at the top of its half step with 3 sigma of drift."""
+    return (1 + ctx.step / 2) * (1 + 3 * DRIFT_SIGMA)
 
 
 def evaluate(ctx, sizes, itarget, names=SPEC_CORNERS, bias_only=BIAS_CORNERS):
     """Predictions at each corner: currents, headroom, S11, S21 and NF."""
     table = {}
     for name in list(names) + list(bias_only):
-        ids, idd, iout = branch_current(ctx, sizes, name, itarget)
-        vdd = ctx.corners[name]["vdd"]
-        point = core.bias(ctx.model, name, vdd, sizes, ids, ctx.strict)
+        ids, idd, iout, point = branch_current(ctx, sizes, name, itarget)
+        high = branch_current(ctx, sizes, name, itarget, high_scale(ctx))[3]
         vsg, gm_id = mirror_input(ctx, sizes, name, iout)
-        row = {"ids": ids, "idd": idd, "iout": iout, "point": point, "itarget": itarget,
-               "sink": point.vddi - vsg, "gm_id_ref": gm_id}
+        row = {"ids": ids, "idd": idd, "iout": iout, "point": point, "point_high": high,
+               "itarget": itarget, "sink": point.vddi - vsg, "gm_id_ref": gm_id}
         if name in names:
             caps = layout_caps.node_caps(sizes, name, point, ctx.cap_unit)
             resp = core.response(point, sizes, ctx.passives[name], ctx.corners[name]["temp"],
@@ -263,21 +414,29 @@ def evaluate(ctx, sizes, itarget, names=SPEC_CORNERS, bias_only=BIAS_CORNERS):
 PROCESSES = {"tt": "tt", "ss": "ss_trim", "ff": "ff_trim"}
 
 
-def trim_room(ctx, sizes, itarget):
+def trim_room(ctx, sizes, itarget, units):
     """Per process: fractions of current to spare below and above the
-    reference output that the search must find, within the trim's range."""
+    reference output that the search must find, within the trim's range.
+    The range scales with the reference's output units."""
     room = {}
+    scale = units / ctx.study_units
     for process, corner in PROCESSES.items():
         iout = branch_current(ctx, sizes, corner, itarget)[2]
-        low, high = ctx.trim_range[process]
+        low, high = (value * scale for value in ctx.trim_range[process])
         room[process] = (1 - low / iout, high / iout - 1)
     return room
 
 
+def room_needed(ctx, sigma):
+    """Room towards either end: 3 sigma of mirror and reference, and one step."""
+    if ctx.room_rule == "fixed":
+        return 0.06 + ctx.step
+    return 3 * math.hypot(sigma, ctx.reference_sigma) + ctx.step
+
+
 def mirror_sigma(ctx, sizes, gm_id):
-    nf_ref = sizes.nf3 / sizes.ratio
-    return mismatch.mirror_sigma(ctx.pelgrom, gm_id, nf_ref * sizes.wf3, sizes.nf3 * sizes.wf3,
-                                 sizes.l3)
+    return mismatch.mirror_sigma(ctx.pelgrom, gm_id, sizes.nin * sizes.wf3,
+                                 sizes.nf3 * sizes.wf3, sizes.l3)
 
 
 def summary(ctx, table, sizes):
@@ -287,11 +446,15 @@ def summary(ctx, table, sizes):
     quantum = 1 + ctx.step / 2
     ratio = spec["ff_hot"]["ids"] / spec["ss_hot"]["ids"] * quantum / (1 - ctx.step / 2)
     sink_corner, sink = worst({k: v["sink"] for k, v in table.items()}, "min")
+    room_corner, vcas_room = worst({k: v["point"].vddi - v["point"].vcas
+                                    for k, v in table.items()}, "min")
     share = table[SHARE_CORNER]["point"].margins
     return {
+        "vcas_room": vcas_room, "vcas_room_corner": room_corner,
         "share_spread": abs(share["m1"] - share["m2"]),
-        "nf_ref": sizes.nf3 / sizes.ratio,
-        "idd_high": idd_high * quantum, "idd_high_corner": high_corner,
+        "nin": sizes.nin,
+        "idd_high": idd_high * quantum * (1 + 2 * DRIFT_SIGMA),
+        "idd_high_corner": high_corner,
         "ratio": ratio, "sink": sink, "sink_corner": sink_corner,
         "sigma": mirror_sigma(ctx, sizes, table["tt"]["gm_id_ref"]),
         "nf_noise": spec[NOISE_CORNER]["nf_max_db"],
@@ -301,7 +464,7 @@ def summary(ctx, table, sizes):
     }
 
 
-def penalty(ctx, table, sizes):
+def penalty(ctx, table, sizes, units):
     figures = summary(ctx, table, sizes)
     total = 0.0
     for name in SPEC_CORNERS:
@@ -309,35 +472,42 @@ def penalty(ctx, table, sizes):
         total += squared_cutoff((S21_MIN_DB - table[name]["s21_min_db"]) / 3.0)
     total += squared_cutoff((figures["idd_high"] - IDD_MAX) / 0.1e-3)
     for name in SPEC_CORNERS + BIAS_CORNERS:
-        total += sum(squared_cutoff(-m / 0.01) for m in table[name]["point"].margins.values())
+        for point in (table[name]["point"], table[name]["point_high"]):
+            total += sum(squared_cutoff(-m / 0.01) for m in point.margins.values())
     # The held-code ratio is reported against its budget but not penalised:
     # its purpose, the nf row at ss_hot with the current budget at ff_hot,
     # is held by the objective and the current penalty themselves.
     total += squared_cutoff((SINK_MIN - figures["sink"]) / 0.05)
-    for name in ("tt",):
-        iout = table[name]["iout"]
-        total += squared_cutoff((IOUT_RANGE[0] - iout) / 5e-6)
-        total += squared_cutoff((iout - IOUT_RANGE[1]) / 5e-6)
-    # the room past 6 % holds one more step, so that a search that needs 6 %
-    # more or less current still lands inside the end codes
+    # the VCAS replica's feed is a pfet from VDDI without a cascode
+    if ctx.vcas == "replica":
+        total += squared_cutoff((VCAS_ROOM - figures["vcas_room"]) / 0.05)
+    if ctx.fixed_reference:
+        iout = table["tt"]["iout"]
+        total += squared_cutoff((45e-6 - iout) / 5e-6) + squared_cutoff((iout - 55e-6) / 5e-6)
     if ctx.trim_range is not None:
-        figures["trim_room"] = trim_room(ctx, sizes, table["tt"]["itarget"])
+        figures["trim_room"] = trim_room(ctx, sizes, table["tt"]["itarget"], units)
+        figures["room_needed"] = room_needed(ctx, figures["sigma"])
         for spare in figures["trim_room"].values():
-            total += sum(squared_cutoff((TRIM_ROOM + ctx.step - s) / 0.01) for s in spare)
-    total += squared_cutoff((figures["share_spread"] - SHARE_SPREAD) / 0.05)
-    total += squared_cutoff((2 - figures["nf_ref"]) / 0.2)
-    total += squared_cutoff((figures["sigma"] - SIGMA_MAX) / SIGMA_MAX)
+            total += sum(squared_cutoff((figures["room_needed"] - s) / 0.01) for s in spare)
+    # A divider VCAS is set so that M1 and M2 share the margin at ff_hot.
+    # The replica holds M1's drain on its drop at every corner, and the
+    # headroom penalties above hold both devices.
+    if ctx.vcas == "divider":
+        total += squared_cutoff((figures["share_spread"] - SHARE_SPREAD) / 0.05)
+    total += squared_cutoff((ctx.min_input - figures["nin"]) / 0.2)
+    total += squared_cutoff((figures["sigma"] - ctx.sigma_max) / ctx.sigma_max)
     return total, figures
 
 
-def cost(ctx, values, detail=False):
-    sizes = sizes_of(values)
+def cost(ctx, values, detail=False, grid=None):
+    sizes = sizes_of(values, grid, ctx.min_input)
+    units = ctx.study_units if ctx.fixed_reference else units_of(values, grid is not None)
     itarget = values["itarget"]
     try:
         if ctx.noise_current is not None:
             itarget = itarget_for(ctx, sizes, ctx.noise_current)
         table = evaluate(ctx, sizes, itarget)
-        spent, figures = penalty(ctx, table, sizes)
+        spent, figures = penalty(ctx, table, sizes, units)
     except (core.BiasError, layout_caps.LayoutError) as error:
         return (INFEASIBLE, str(error)) if detail else INFEASIBLE
     # ss_hot is the noise corner of the plan, but ff_hot, with its low RF,

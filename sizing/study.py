@@ -2,6 +2,7 @@
 # study.py : runs the sizing study and records the chosen point
 # ------------------------------------------------------------------------
 
+import dataclasses
 import sys
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
@@ -10,6 +11,7 @@ from pathlib import Path
 import core
 import corners
 import ekv
+import feed
 import mismatch
 import optimise
 import passives
@@ -21,7 +23,21 @@ REFERENCE = ROOT / "sizing" / "reference_results.toml"
 CANDIDATE = "cgm"
 SWEEP = (1.6e-3, 1.8e-3, 2.0e-3, 2.2e-3, 2.4e-3)
 STRETCH_CORNERS = ("tt_85", "ss_85", "ff_85")
-WORKERS = 4
+WORKERS = 6
+
+# The lever table: the first layout-aware attempt's choices, then each
+# change of the second attempt alone, then all of them together.
+FIRST = {"matched": False, "vcas": "divider", "sigma_max": 0.02, "room_rule": "fixed",
+         "min_input": 2, "fixed_reference": True}
+LEVERS = (
+    ("first attempt's choices", {}),
+    ("mirror budget of 4 % with 3 sigma of trim room", {"sigma_max": 0.04, "room_rule": "sigma"}),
+    ("input of one finger or more", {"min_input": 1}),
+    ("reference output free", {"fixed_reference": False}),
+    ("VCAS replica", {"vcas": "replica"}),
+    ("input at M3's source-drain voltage", {"matched": True}),
+)
+LEVER_STARTS = (1, 0)
 
 
 def trim_range(reference, candidate=CANDIDATE):
@@ -37,7 +53,8 @@ def context(noise_current=None, measured=None):
         reference=optimise.reference_table(measured["reference"], CANDIDATE),
         step=measured["step"], pelgrom=measured["pelgrom"],
         cap_unit=measured["passives"]["tt"]["c_unit"],
-        trim_range=trim_range(measured["reference"]), noise_current=noise_current)
+        trim_range=trim_range(measured["reference"]), noise_current=noise_current,
+        reference_sigma=measured["reference_sigma"], feed=feed.load())
 
 
 def context_from(result):
@@ -48,20 +65,60 @@ def context_from(result):
         reference=optimise.reference_table(reference, result["candidate"]),
         step=result["step"], pelgrom=result["pelgrom"],
         cap_unit=result["resistor"]["cap_unit_pf"] * 1e-12,
-        trim_range=trim_range(reference, result["candidate"]))
+        trim_range=trim_range(reference, result["candidate"]),
+        reference_sigma=result["reference_sigma"], feed=feed.load())
 
 
 def measure():
-    """The study's ngspice inputs: passives, Pelgrom coefficients, reference results."""
+    """The study's inputs: passives from ngspice, and the committed Pelgrom
+    fit, reference sigma and reference results."""
     reference = tomllib.loads(REFERENCE.read_text())
     step = max(reference[CANDIDATE]["largest_step"].values())
-    return {"passives": passives.measure(), "pelgrom": mismatch.fit(mismatch.measure()),
+    samples = mismatch.load()
+    pelgrom = {key: samples["fit"][key] for key in ("a_vt", "a_beta")}
+    return {"passives": passives.measure(), "pelgrom": pelgrom,
+            "reference_sigma": samples["reference"]["sigma"],
             "reference": reference, "step": step}
 
 
 def _search(job):
-    measured, noise_current, starts = job
-    return optimise.search(context(noise_current, measured), starts)
+    measured, noise_current, starts, *changes = job
+    ctx = context(noise_current, measured)
+    if changes:
+        ctx = dataclasses.replace(ctx, **changes[0])
+    return optimise.search(ctx, starts)
+
+
+def lever_jobs(measured):
+    """One search job per lever and start; the last lever set holds every change."""
+    jobs = []
+    for name, change in LEVERS + (("all together", {}),):
+        settings = dict(FIRST) if name != "all together" else {}
+        settings.update(change)
+        for start in LEVER_STARTS:
+            jobs.append((name, settings, (measured, None, (optimise.STARTS[start],), settings)))
+    return jobs
+
+
+def lever_rows(measured, jobs, ends):
+    """The best end of each lever's starts at ss_hot and ff_hot, on the grid."""
+    rows = {}
+    cap_unit = measured["passives"]["tt"]["c_unit"]
+    for (name, settings, _), (end, _) in zip(jobs, ends):
+        if name in rows and rows[name]["cost"] <= end["cost"]:
+            continue
+        ctx = dataclasses.replace(context(measured=measured), **settings)
+        total, detail = optimise.cost(ctx, end["values"], detail=True, grid=cap_unit)
+        if isinstance(detail, str):
+            rows[name] = {"cost": end["cost"], "error": detail}
+            continue
+        table = detail["table"]
+        rows[name] = {"cost": end["cost"], "grid_cost": total, "penalty": detail["penalty"],
+                      "idd_high_ma": detail["idd_high"] * 1e3,
+                      **{f"{key}_{corner}": float(table[corner][key])
+                         for corner in ("ss_hot", "ff_hot")
+                         for key in ("nf_max_db", "s11_max_db")}}
+    return rows
 
 
 def candidate_rows(measured, sizes):
@@ -111,6 +168,7 @@ def corner_rows(table):
         point = entry["point"]
         out = {"ids_ma": entry["ids"] * 1e3, "idd_ma": entry["idd"] * 1e3,
                "iout_ua": entry["iout"] * 1e6, "vout": point.vout, "vx": point.vx,
+               "vcas": point.vcas, "vddi": point.vddi,
                "sink_v": entry["sink"],
                "margin_m1": point.margins["m1"], "margin_m2": point.margins["m2"],
                "margin_m3": point.margins["m3"]}
@@ -124,11 +182,22 @@ def corner_rows(table):
     return rows
 
 
-def sizes_row(sizes):
+def sizes_row(sizes, units):
     return {"wf1": sizes.wf1, "nf1": sizes.nf1, "l1": sizes.l1, "wf2": sizes.wf2,
             "nf2": sizes.nf2, "l2": sizes.l2, "wf3": sizes.wf3, "nf3": sizes.nf3,
-            "l3": sizes.l3, "ratio": sizes.ratio, "rf_ohm": sizes.rf,
-            "cc_pf": sizes.cc * 1e12, "kcas": sizes.kcas, "cshunt_pf": sizes.cshunt * 1e12}
+            "l3": sizes.l3, "ratio": sizes.ratio, "nin": round(sizes.nin), "rf_ohm": sizes.rf,
+            "cc_pf": sizes.cc * 1e12, "vdrop": sizes.vdrop, "cshunt_pf": sizes.cshunt * 1e12,
+            "units": units}
+
+
+def held_ratios(ctx, sizes, itarget):
+    """ff_hot over ss_hot branch current with the code held, for this input and a diode one."""
+    rows = {}
+    for name, matched in (("matched", True), ("diode", False)):
+        table = optimise.evaluate(dataclasses.replace(ctx, matched=matched), sizes, itarget,
+                                  names=(), bias_only=("ss_hot", "ff_hot"))
+        rows[name] = table["ff_hot"]["ids"] / table["ss_hot"]["ids"]
+    return rows
 
 
 def main():
@@ -136,19 +205,23 @@ def main():
     ctx = context(measured=measured)
     cap_unit = measured["passives"]["tt"]["c_unit"]
 
-    # one process per start, then one per swept current from the two best ends
+    # one process per start, then one per swept current from the best end,
+    # and the lever table's searches
     with ProcessPoolExecutor(WORKERS) as pool:
         starts = [(measured, None, (s,)) for s in optimise.STARTS]
         ends = [best for best, _ in pool.map(_search, starts)]
         best = optimise.worst({i: e["cost"] for i, e in enumerate(ends)}, "min")[0]
         chosen = ends[best]["values"]
         jobs = [(measured, current, (chosen,)) for current in SWEEP]
-        swept = list(pool.map(_search, jobs))
+        levers = lever_jobs(measured)
+        swept_and_levers = list(pool.map(_search, jobs + [job for _, _, job in levers]))
+    swept, lever_ends = swept_and_levers[:len(jobs)], swept_and_levers[len(jobs):]
 
     sizes = optimise.sizes_of(chosen, cap_unit)
+    units = optimise.units_of(chosen, grid=True)
     itarget = chosen["itarget"]
     table = optimise.evaluate(ctx, sizes, itarget)
-    spent, figures = optimise.penalty(ctx, table, sizes)
+    spent, figures = optimise.penalty(ctx, table, sizes, units)
     stretch = {}
     for name in STRETCH_CORNERS:
         try:
@@ -173,12 +246,14 @@ def main():
             "idd_high_ma": detail["idd_high"] * 1e3, "ratio": detail["ratio"],
             "s11_high_db": detail["s11_high"], "s21_low_db": detail["s21_low"]}
 
+    room = figures["trim_room"]
     result = {
         "candidate": CANDIDATE,
         "bits": measured["reference"][CANDIDATE]["bits"],
         "step": measured["step"],
         "itarget_ma": itarget * 1e3,
         "pelgrom": measured["pelgrom"],
+        "reference_sigma": ctx.reference_sigma,
         "passives": {k: {"r_factor": v["r_factor"], "c_factor": v["c_factor"]}
                      for k, v in measured["passives"].items()},
         "resistor": {"r_head": measured["passives"]["tt"]["r_head"],
@@ -186,20 +261,24 @@ def main():
                      "width": passives.RES_WIDTH, "cap_unit_pf": cap_unit * 1e12,
                      "cap_side": passives.CAP_SIDE},
         "variables": chosen,
-        "sizes": sizes_row(sizes),
+        "sizes": sizes_row(sizes, units),
         "budget": {"nf_ss_hot_db": figures["nf_noise"], "nf_worst_db": figures["nf_worst"][1],
                    "nf_worst_corner": figures["nf_worst"][0],
                    "idd_high_ma": figures["idd_high"] * 1e3,
                    "idd_high_corner": figures["idd_high_corner"], "ratio": figures["ratio"],
                    "sink_v": figures["sink"], "sink_corner": figures["sink_corner"],
                    "mirror_sigma": figures["sigma"], "s21_low_db": figures["s21_low"],
-                   "s11_high_db": figures["s11_high"], "penalty": spent},
+                   "s11_high_db": figures["s11_high"], "penalty": spent,
+                   "room_needed": figures["room_needed"],
+                   "room": {process: list(spare) for process, spare in room.items()}},
+        "held_ratio": held_ratios(ctx, sizes, itarget),
         "starts": {str(i): {"cost": e["cost"], "iterations": e["iterations"],
                             "evaluations": e["evaluations"], "runs": e["runs"]}
                    for i, e in enumerate(ends)},
         "predicted": {**corner_rows(table), **stretch},
         "halved_input": halved,
         "sweep": sweep,
+        "levers": lever_rows(measured, levers, lever_ends),
         "candidates": candidate_rows(measured, sizes),
     }
     text = records.dumps(result, [

@@ -7,6 +7,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import feed  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 RESULT = ROOT / "sizing" / "result.toml"
 SWITCH = ROOT / "sizing" / "switch_results.toml"
@@ -16,6 +19,8 @@ RES_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 PARAMS = ROOT / "design" / "lna_params.tcl"
 RES_MIN_LENGTH = 1.0
 DUMMIES = 2
+DROP_UNITS = 9
+REPLICA_NARROWEST = 0.42
 
 
 class ParamsError(Exception):
@@ -29,6 +34,34 @@ def feedback_resistor(ohms, resistor):
         if length >= RES_MIN_LENGTH:
             return units, round(length, 2)
     raise ParamsError(f"no res_high_po array gives {ohms:g} ohm")
+
+
+def drop_string(ohms, resistor, units=DROP_UNITS):
+    """Equal 1.41 um res_high_po units in series, whose sum is ohms."""
+    length = (ohms / units - resistor["r_head"]) / resistor["r_per_um"]
+    if length < RES_MIN_LENGTH:
+        raise ParamsError(f"{units} units cannot give {ohms:g} ohm at {RES_MIN_LENGTH} um "
+                          f"or more each")
+    return round(length, 2)
+
+
+def replicas(result):
+    """Fingers of the RFOUT and VCAS replicas at M1's and M2's current
+    densities, and the drop, from one copy of the reference's output unit."""
+    s, tt = result["sizes"], result["predicted"]["tt"]
+    try:
+        share = feed.ratio_at(feed.load(), "tt", tt["vddi"] - tt["vcas"])
+    except feed.FeedError as error:
+        raise ParamsError(str(error)) from None
+    unit = tt["iout_ua"] * 1e-6 / s["units"] * share
+    density = unit / (tt["ids_ma"] * 1e-3)
+    widths = {"m1_w": round(s["nf1"] * s["wf1"] * density, 2),
+              "m2_w": round(s["nf2"] * s["wf2"] * density, 2)}
+    for key, width in widths.items():
+        if width < REPLICA_NARROWEST:
+            raise ParamsError(f"replica {key} of {width:g} um is narrower than "
+                              f"{REPLICA_NARROWEST} um")
+    return widths, s["vdrop"] / unit
 
 
 def capacitor_array(cc_pf, unit_pf):
@@ -157,6 +190,7 @@ def params_text(result, switch):
     if nf_ref * s["ratio"] != s["nf3"]:
         raise ParamsError(f"M3's {s['nf3']} fingers are not {s['ratio']} times a whole number")
     side = resistor["cap_side"]
+    widths, drop_ohm = replicas(result)
     entries = [
         ("m1", f"device nfet_01v8_lvt w {s['wf1']:g} l {s['l1']:g} nf {s['nf1']} dummies {DUMMIES}"),
         ("m2", f"device nfet_01v8_lvt w {s['wf2']:g} l {s['l2']:g} nf {s['nf2']} dummies {DUMMIES}"),
@@ -166,9 +200,12 @@ def params_text(result, switch):
                f"dummies 1 body VSS"),
         ("cc", f"w {side:g} l {side:g} rows {rows} columns {columns}"),
     ] + shunt_entry(s, resistor) + [
-        ("vcas", f"fraction {s['kcas']:.4f}"),
+        ("replica", f"m1_w {widths['m1_w']:g} m1_l {s['l1']:g} "
+                    f"m2_w {widths['m2_w']:g} m2_l {s['l2']:g}"),
+        ("drop", f"w {resistor['width']:g} l {drop_string(drop_ohm, resistor):g} "
+                 f"units {DROP_UNITS}"),
         ("trim", f"reference {result['candidate']} bits {result['bits']} "
-                 f"target_ma {result['itarget_ma']:.4f}"),
+                 f"target_ma {result['itarget_ma']:.4f} units {s['units']}"),
     ] + switch_entries(switch) + \
         [("bias_path", bias_entry({"w": s["wf3"], "l": s["l3"]}))]
     width = max(len(name) for name, _ in entries)
