@@ -5,13 +5,14 @@
 # sizing/switch_results.toml; do not edit.
 
 set lna_params {
-    m1        {device nfet_01v8_lvt w 4 l 0.18 nf 136 dummies 2}
-    m2        {device nfet_01v8_lvt w 4 l 0.15 nf 106 dummies 2}
-    load      {device pfet_01v8_lvt w 2.02 l 0.63 nf 6 ratio 41 dummies 2}
-    rf        {w 1.41 l 1.07 units 2 connect parallel dummies 1 body VSS}
+    m1        {device nfet_01v8_lvt w 4 l 0.15 nf 212 dummies 2}
+    m2        {device nfet_01v8_lvt w 4 l 0.15 nf 42 dummies 2}
+    load      {device pfet_01v8_lvt w 2.12 l 0.35 nf 2 ratio 37 dummies 2}
+    rf        {w 1.41 l 2.62 units 2 connect parallel dummies 1 body VSS}
     cc        {w 29 l 29 rows 6 columns 4}
-    vcas      {fraction 0.7493}
-    trim      {reference cgm bits 6 target_ma 2.1240}
+    replica   {m1_w 3.82 m1_l 0.15 m2_w 0.76 m2_l 0.15 vcas_w 1.5}
+    drop      {w 1.41 l 5.25 units 8}
+    trim      {reference cgm bits 6 target_ma 2.1603 units 6}
     header    {device pfet_01v8_hvt w 27.09 l 0.15 nf 134 dummies 1 well VDD}
     inv1_n    {device nfet_01v8 w 1 l 0.15 nf 2 dummies 0}
     inv1_p    {device pfet_01v8_hvt w 2 l 0.15 nf 2 dummies 0 well VDD}
@@ -88,21 +89,23 @@ set lna_params {
         {ref_s0d {ref_t1 TRIM0 VSS VSS} nfet_01v8 {w 5 l 0.15}}
         {ref_d {ref_od ref_vo VSS VSS} nfet_01v8_lvt {w 16 l 1}}
         {ref_qd {ref_vo ref_vlc ref_od VSS} nfet_01v8_lvt {w 12 l 0.5}}
-        {ref_o1 {ref_o ref_vo VSS VSS} nfet_01v8_lvt {w 16 l 1}}
-        {ref_o2 {ref_o ref_vo VSS VSS} nfet_01v8_lvt {w 16 l 1}}
-        {ref_o3 {ref_o ref_vo VSS VSS} nfet_01v8_lvt {w 16 l 1}}
-        {ref_o4 {ref_o ref_vo VSS VSS} nfet_01v8_lvt {w 16 l 1}}
-        {ref_o5 {ref_o ref_vo VSS VSS} nfet_01v8_lvt {w 16 l 1}}
-        {ref_q1 {mg ref_vlc ref_o VSS} nfet_01v8_lvt {w 16 l 0.5}}
-        {ref_q2 {mg ref_vlc ref_o VSS} nfet_01v8_lvt {w 16 l 0.5}}
-        {ref_q3 {mg ref_vlc ref_o VSS} nfet_01v8_lvt {w 16 l 0.5}}
-        {ref_q4 {mg ref_vlc ref_o VSS} nfet_01v8_lvt {w 16 l 0.5}}
-        {ref_q5 {mg ref_vlc ref_o VSS} nfet_01v8_lvt {w 16 l 0.5}}
         {ref_u1 {ref_x VSS VDDI VDDI} pfet_01v8_lvt {w 0.42 l 8}}
         {ref_u2 {ref_x ref_vn VSS VSS} nfet_01v8_lvt {w 16 l 0.15}}
         {ref_u3 {ref_vp ref_x VSS VSS} nfet_01v8 {w 2 l 0.5}}
         {ref_u4 {ref_vpc ref_x VSS VSS} nfet_01v8 {w 2 l 0.5}}
         {ref_u5 {VDDI ref_x} cap_mim_m3_1 {w 6 l 6}}
+        {ref_o1 {ref_o ref_vo VSS VSS} nfet_01v8_lvt {w 16 l 1}}
+        {ref_o2 {ref_o ref_vo VSS VSS} nfet_01v8_lvt {w 16 l 1}}
+        {ref_o3 {ref_o ref_vo VSS VSS} nfet_01v8_lvt {w 16 l 1}}
+        {ref_o4 {ref_o ref_vo VSS VSS} nfet_01v8_lvt {w 16 l 1}}
+        {ref_o5 {ref_o ref_vo VSS VSS} nfet_01v8_lvt {w 16 l 1}}
+        {ref_o6 {ref_o ref_vo VSS VSS} nfet_01v8_lvt {w 16 l 1}}
+        {ref_q1 {md ref_vlc ref_o VSS} nfet_01v8_lvt {w 16 l 0.5}}
+        {ref_q2 {md ref_vlc ref_o VSS} nfet_01v8_lvt {w 16 l 0.5}}
+        {ref_q3 {md ref_vlc ref_o VSS} nfet_01v8_lvt {w 16 l 0.5}}
+        {ref_q4 {md ref_vlc ref_o VSS} nfet_01v8_lvt {w 16 l 0.5}}
+        {ref_q5 {md ref_vlc ref_o VSS} nfet_01v8_lvt {w 16 l 0.5}}
+        {ref_q6 {md ref_vlc ref_o VSS} nfet_01v8_lvt {w 16 l 0.5}}
         {ref_pf0_0 {ref_pfa0 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
         {ref_pf0_1 {ref_pfa0 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
         {ref_pf0_2 {ref_pfa0 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
@@ -470,12 +473,42 @@ set lna_params {
         {ref_psp1 {ref_pq ref_pn ref_pg VDDI} pfet_01v8_lvt {w 4 l 0.35}}
         {ref_psg0 {ref_pq ref_pn VSS VSS} nfet_01v8_lvt {w 4 l 0.15}}
         {ref_psg1 {ref_pq ref_pn VSS VSS} nfet_01v8_lvt {w 4 l 0.15}}
-        {mi0 {mg mg VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mi1 {mg mg VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mi2 {mg mg VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mi3 {mg mg VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mi4 {mg mg VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mi5 {mg mg VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {ref_rfs0 {ref_rfa ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_rfs1 {ref_rfa ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_rfs2 {ref_rfa ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_rfs3 {ref_rfa ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_rfc0 {rrep ref_vpc ref_rfa VDDI} pfet_01v8_lvt {w 8 l 0.5}}
+        {ref_rfc1 {rrep ref_vpc ref_rfa VDDI} pfet_01v8_lvt {w 8 l 0.5}}
+        {ref_vf0_0 {vrep ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_vf0_1 {vrep ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_vf0_2 {vrep ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_vf0_3 {vrep ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_vf1_0 {vrep ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_vf1_1 {vrep ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_vf1_2 {vrep ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_vf1_3 {vrep ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
+        {ref_vp0 {ref_vpa ref_vp VDDI VDDI} pfet_01v8_lvt {w 24 l 0.75}}
+        {ref_vp1 {ref_vpa ref_vp VDDI VDDI} pfet_01v8_lvt {w 24 l 0.75}}
+        {ref_vp2 {ref_vpa ref_vp VDDI VDDI} pfet_01v8_lvt {w 24 l 0.75}}
+        {ref_vp3 {ref_vpa ref_vp VDDI VDDI} pfet_01v8_lvt {w 24 l 0.75}}
+        {ref_vp4 {ref_vpa ref_vp VDDI VDDI} pfet_01v8_lvt {w 24 l 0.75}}
+        {ref_vp5 {ref_vpa ref_vp VDDI VDDI} pfet_01v8_lvt {w 24 l 0.75}}
+        {ref_vp6 {ref_vpa ref_vp VDDI VDDI} pfet_01v8_lvt {w 24 l 0.75}}
+        {ref_vp7 {ref_vpa ref_vp VDDI VDDI} pfet_01v8_lvt {w 24 l 0.75}}
+        {ref_vps0 {vpre ref_pn ref_vpa VDDI} pfet_01v8_lvt {w 5 l 0.35}}
+        {ref_vps1 {vpre ref_pn ref_vpa VDDI} pfet_01v8_lvt {w 5 l 0.35}}
+        {ref_vps2 {vpre ref_pn ref_vpa VDDI} pfet_01v8_lvt {w 5 l 0.35}}
+        {ref_vps3 {vpre ref_pn ref_vpa VDDI} pfet_01v8_lvt {w 5 l 0.35}}
+        {ref_tq {otail ref_vlc ref_ots VSS} nfet_01v8_lvt {w 16 l 0.5}}
+        {ref_tu {ref_ots ref_vo VSS VSS} nfet_01v8_lvt {w 16 l 1}}
+        {mi0 {md mg VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
+        {mi1 {md mg VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
+        {rr2_0 {rrep VCAS rrx VSS} nfet_01v8_lvt {w 0.76 l 0.15}}
+        {rr1_0 {rrx rrep VSS VSS} nfet_01v8_lvt {w 3.82 l 0.15}}
+        {oa0 {oa md otail VSS} nfet_01v8_lvt {w 4 l 0.5}}
+        {ob0 {mg rrep otail VSS} nfet_01v8_lvt {w 4 l 0.5}}
+        {ola0 {oa oa VDDI VDDI} pfet_01v8_lvt {w 2 l 0.5}}
+        {olb0 {mg oa VDDI VDDI} pfet_01v8_lvt {w 2 l 0.5}}
         {rb0 {mg rb1 VSS} res_high_po_0p35 {l 40}}
         {rb1 {rb1 rb2 VSS} res_high_po_0p35 {l 40}}
         {rb2 {rb2 rb3 VSS} res_high_po_0p35 {l 40}}
@@ -497,98 +530,66 @@ set lna_params {
         {sbp0 {mg pre_n PBIAS VDDI} pfet_01v8_lvt {w 5 l 0.35}}
         {sbp1 {mg pre_n PBIAS VDDI} pfet_01v8_lvt {w 5 l 0.35}}
         {sbd0 {PBIAS pre_n PBIAS VSS} nfet_01v8_lvt {w 5 l 0.15}}
-        {mr0 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr1 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr2 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr3 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr4 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr5 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr6 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr7 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr8 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr9 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr10 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr11 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr12 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr13 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr14 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr15 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr16 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr17 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr18 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr19 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr20 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr21 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr22 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr23 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr24 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr25 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr26 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr27 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr28 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr29 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr30 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr31 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr32 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr33 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr34 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr35 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr36 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr37 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr38 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr39 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr40 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr41 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr42 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr43 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr44 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr45 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr46 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr47 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr48 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr49 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr50 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr51 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr52 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr53 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr54 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr55 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr56 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr57 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr58 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
-        {mr59 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.02 l 0.63}}
+        {mr0 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
+        {mr1 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
+        {mr2 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
+        {mr3 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
+        {mr4 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
+        {mr5 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
+        {mr6 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
+        {mr7 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
+        {mr8 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
+        {mr9 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
+        {mr10 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
+        {mr11 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
+        {mr12 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
+        {mr13 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
+        {mr14 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
+        {mr15 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
+        {mr16 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
+        {mr17 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
+        {mr18 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
+        {mr19 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
         {srn0 {rep PRE mg VSS} nfet_01v8_lvt {w 5 l 0.15}}
         {srn1 {rep PRE mg VSS} nfet_01v8_lvt {w 5 l 0.15}}
         {srn2 {rep PRE mg VSS} nfet_01v8_lvt {w 5 l 0.15}}
         {srn3 {rep PRE mg VSS} nfet_01v8_lvt {w 5 l 0.15}}
         {srp0 {rep pre_n mg VDDI} pfet_01v8 {w 5 l 0.15}}
         {srp1 {rep pre_n mg VDDI} pfet_01v8 {w 5 l 0.15}}
-        {rvt0 {VDDI VCAS VSS} res_high_po_1p41 {l 36}}
-        {rvb0 {VCAS rvb1 VSS} res_high_po_1p41 {l 36}}
-        {rvb1 {rvb1 rvb2 VSS} res_high_po_1p41 {l 36}}
-        {rvb2 {rvb2 VSS VSS} res_high_po_1p41 {l 36}}
+        {vr0 {vrep vrep vdr VSS} nfet_01v8_lvt {w 1.5 l 0.15}}
+        {rd0 {vdr rd1 VSS} res_high_po_1p41 {l 5.25}}
+        {rd1 {rd1 rd2 VSS} res_high_po_1p41 {l 5.25}}
+        {rd2 {rd2 rd3 VSS} res_high_po_1p41 {l 5.25}}
+        {rd3 {rd3 rd4 VSS} res_high_po_1p41 {l 5.25}}
+        {rd4 {rd4 rd5 VSS} res_high_po_1p41 {l 5.25}}
+        {rd5 {rd5 rd6 VSS} res_high_po_1p41 {l 5.25}}
+        {rd6 {rd6 rd7 VSS} res_high_po_1p41 {l 5.25}}
+        {rd7 {rd7 VSS VSS} res_high_po_1p41 {l 5.25}}
+        {rvf0 {vrep rvf1 VSS} res_high_po_0p35 {l 40}}
+        {rvf1 {rvf1 rvf2 VSS} res_high_po_0p35 {l 40}}
+        {rvf2 {rvf2 rvf3 VSS} res_high_po_0p35 {l 40}}
+        {rvf3 {rvf3 rvf4 VSS} res_high_po_0p35 {l 40}}
+        {rvf4 {rvf4 rvf5 VSS} res_high_po_0p35 {l 40}}
+        {rvf5 {rvf5 rvf6 VSS} res_high_po_0p35 {l 40}}
+        {rvf6 {rvf6 rvf7 VSS} res_high_po_0p35 {l 40}}
+        {rvf7 {rvf7 rvf8 VSS} res_high_po_0p35 {l 40}}
+        {rvf8 {rvf8 rvf9 VSS} res_high_po_0p35 {l 40}}
+        {rvf9 {rvf9 rvf10 VSS} res_high_po_0p35 {l 40}}
+        {rvf10 {rvf10 rvf11 VSS} res_high_po_0p35 {l 40}}
+        {rvf11 {rvf11 rvf12 VSS} res_high_po_0p35 {l 40}}
+        {rvf12 {rvf12 VCAS VSS} res_high_po_0p35 {l 40}}
         {cv0 {VCAS VSS} cap_mim_m3_1 {w 29 l 29}}
         {cv1 {VCAS VSS} cap_mim_m3_1 {w 29 l 29}}
-        {cv2 {VCAS VSS} cap_mim_m3_1 {w 29 l 29}}
-        {rpt0 {VDDI ptap VSS} res_high_po_5p73 {l 29.5}}
-        {rpb0 {ptap rpb1 VSS} res_high_po_5p73 {l 29.5}}
-        {rpb1 {rpb1 rpb2 VSS} res_high_po_5p73 {l 29.5}}
-        {rpb2 {rpb2 pvb VSS} res_high_po_5p73 {l 29.5}}
-        {spb0 {pvb pre_d VSS VSS} nfet_01v8 {w 5 l 0.15}}
-        {spb1 {pvb pre_d VSS VSS} nfet_01v8 {w 5 l 0.15}}
-        {spb2 {pvb pre_d VSS VSS} nfet_01v8 {w 5 l 0.15}}
-        {spb3 {pvb pre_d VSS VSS} nfet_01v8 {w 5 l 0.15}}
-        {spv0 {VCAS pre_n ptap VDDI} pfet_01v8_lvt {w 5 l 0.8}}
-        {spv1 {VCAS pre_n ptap VDDI} pfet_01v8_lvt {w 5 l 0.8}}
-        {spv2 {VCAS pre_n ptap VDDI} pfet_01v8_lvt {w 5 l 0.8}}
-        {spv3 {VCAS pre_n ptap VDDI} pfet_01v8_lvt {w 5 l 0.8}}
-        {spv4 {VCAS pre_n ptap VDDI} pfet_01v8_lvt {w 5 l 0.8}}
-        {spv5 {VCAS pre_n ptap VDDI} pfet_01v8_lvt {w 5 l 0.8}}
-        {spv6 {VCAS pre_n ptap VDDI} pfet_01v8_lvt {w 5 l 0.8}}
-        {spv7 {VCAS pre_n ptap VDDI} pfet_01v8_lvt {w 5 l 0.8}}
-        {spv8 {VCAS pre_n ptap VDDI} pfet_01v8_lvt {w 5 l 0.8}}
-        {spv9 {VCAS pre_n ptap VDDI} pfet_01v8_lvt {w 5 l 0.8}}
-        {spv10 {VCAS pre_n ptap VDDI} pfet_01v8_lvt {w 5 l 0.8}}
-        {spv11 {VCAS pre_n ptap VDDI} pfet_01v8_lvt {w 5 l 0.8}}
+        {vq0 {vpre vpre vqd VSS} nfet_01v8_lvt {w 1.5 l 0.15}}
+        {vq1 {vpre vpre vqd VSS} nfet_01v8_lvt {w 1.5 l 0.15}}
+        {vq2 {vpre vpre vqd VSS} nfet_01v8_lvt {w 1.5 l 0.15}}
+        {vq3 {vpre vpre vqd VSS} nfet_01v8_lvt {w 1.5 l 0.15}}
+        {rq0 {vqd rq1 VSS} res_high_po_1p41 {l 5.25}}
+        {rq1 {rq1 VSS VSS} res_high_po_1p41 {l 5.25}}
+        {sjn0 {vpre PRE vrep VSS} nfet_01v8_lvt {w 5 l 0.15}}
+        {sjp0 {vpre pre_n vrep VDDI} pfet_01v8_lvt {w 5 l 0.35}}
+        {sfn0 {vrep PRE VCAS VSS} nfet_01v8_lvt {w 5 l 0.15}}
+        {sfp0 {vrep pre_n VCAS VDDI} pfet_01v8_lvt {w 5 l 0.35}}
+        {sfp1 {vrep pre_n VCAS VDDI} pfet_01v8_lvt {w 5 l 0.35}}
     }
 }

@@ -87,16 +87,18 @@ AMPLIFIER = {
     "load": {"device": "pfet_01v8_lvt", "w": 2.0, "l": 0.5},
 }
 
-# VCAS replica: a finger of M2's unit fed by one copy of the reference's
-# pfet units, on a res_high_po drop, filtered to VCAS by the same units as
-# RB into a MIM bypass. While PRE is high the filter is shorted and a
-# replica of nine times the current on a ninth of the drop charges VCAS.
+# VCAS replica: a finger at M2's density fed by two copies of the
+# reference's pfet units, on a res_high_po drop, filtered to VCAS by the
+# same units as RB into a MIM bypass. While PRE is high the filter is
+# shorted and a replica of four times the current on a quarter of the drop
+# charges VCAS. Its feed is drawn as wide fingers of the units' length,
+# each as wide as one copy's four units together.
 VCAS_FILTER    = {"w": 0.35, "l": 40.0, "units": 13}
 VCAS_CAP       = {"side": 29.0, "units": 2}
-DROP           = {"w": 1.41, "most_l": 40.0}
-VCAS_PRE       = 9
+VCAS_FEEDS     = 2
+VCAS_PRE       = 4
 VCAS_SWITCHES = {
-    "pre_feed": {"device": "pfet_01v8_lvt", "w": 5.0, "l": 0.15, "fingers": 4},
+    "pre_feed": {"device": "pfet_01v8_lvt", "w": 5.0, "l": 0.35, "fingers": 4},
     "join_n":   {"device": "nfet_01v8_lvt", "w": 5.0, "l": 0.15, "fingers": 1},
     "join_p":   {"device": "pfet_01v8_lvt", "w": 5.0, "l": 0.35, "fingers": 1},
     "filter_n": {"device": "nfet_01v8_lvt", "w": 5.0, "l": 0.15, "fingers": 1},
@@ -166,7 +168,7 @@ def read_params(path=PARAMS):
     needed = {"m1": ("w", "l", "nf"), "m2": ("w", "l", "nf"),
               "load": ("device", "w", "l", "nf", "ratio"),
               "rf": ("w", "l", "units"), "cc": ("w", "l", "rows", "columns"),
-              "replica": ("m1_w", "m1_l", "m2_w", "m2_l"),
+              "replica": ("m1_w", "m1_l", "m2_w", "m2_l", "vcas_w"),
               "drop": ("w", "l", "units"), "trim": ("reference", "bits", "target_ma", "units")}
     for name, keys in needed.items():
         if name not in entries:
@@ -176,7 +178,7 @@ def read_params(path=PARAMS):
             raise BiasError(f"entry {name} of {path} has no {', '.join(missing)}")
     if entries["load"]["device"] != "pfet_01v8_lvt":
         raise BiasError(f"load device {entries['load']['device']} is not pfet_01v8_lvt")
-    for key in ("m1_w", "m2_w"):
+    for key in ("m1_w", "m2_w", "vcas_w"):
         if not entries["replica"][key] >= NARROWEST:
             raise BiasError(f"replica {key} {entries['replica'][key]} um is below "
                             f"{NARROWEST} um")
@@ -261,7 +263,7 @@ def reference_copy(text, source=CGM, units=None):
     start-up by hundreds of nanoseconds, so the replica's current comes from
     a mirror of its own (see STAGE). RREP and VREP each source one copy of
     the cascoded pfet branch that feeds the output diode, VPRE sources
-    VCAS_PRE uncascoded copies of its units while PRE is high, and OTAIL
+    VCAS_PRE times VREP's current from wide units while PRE is high, and OTAIL
     sinks one output unit.
     """
     ports, body = reference_block(text)
@@ -310,16 +312,19 @@ def reference_copy(text, source=CGM, units=None):
     for i, (_, _, gate, _, well, model, size) in enumerate(stage["feeds"]):
         lines.append(f"xrfc{i} RREP {gate} rfa {well} {model} {size}")
 
-    # VCAS sits within about 0.15 V of VDDI at ss and -20 C, which leaves
-    # no room for a cascode, so this feed is the units alone.
+    # VCAS sits within about 0.15 V of VDDI at ss, which leaves no room for
+    # a cascode, so these feeds are the units alone.
     lines += ["", "* VCAS replica feed"]
-    for i, (_, _, gate, node, well, model, size) in enumerate(stage["supplies"]):
-        lines.append(f"xvfs{i} VREP {gate} {node} {well} {model} {size}")
+    for copy in range(VCAS_FEEDS):
+        for i, (_, _, gate, node, well, model, size) in enumerate(stage["supplies"]):
+            lines.append(f"xvf{copy}_{i} VREP {gate} {node} {well} {model} {size}")
 
     lines += ["", "* VCAS pre-charge feed, on while PRE is high"]
-    for copy in range(VCAS_PRE):
-        for i, (_, _, gate, node, well, model, size) in enumerate(stage["supplies"]):
-            lines.append(f"xvp{copy}_{i} vpa {gate} {node} {well} {model} {size}")
+    (_, _, gate, node, well, model, size), = stage["supplies"][:1]
+    wide = re.sub(r"\bw=([\d.]+)", lambda m: f"w={float(m.group(1)) * len(stage['supplies']):g}",
+                  size)
+    for copy in range(VCAS_PRE * VCAS_FEEDS):
+        lines.append(f"xvp{copy} vpa {gate} {node} {well} {model} {wide}")
     lines += finger_lines("vps", VCAS_SWITCHES["pre_feed"], "VPRE", "pn", "vpa", "VDDI")
 
     (_, _, qgate, _, qbulk, qmodel, qsize), = stage["cascodes"][:1]
@@ -372,6 +377,7 @@ def bias_subckt(params, trims, name="lna_bias_path", precharge=True):
     pre_replica = dict(mirror, fingers=REPLICA_FACTOR * load["nf"])
     m1r = {"device": "nfet_01v8_lvt", "w": replica["m1_w"], "l": replica["m1_l"], "fingers": 1}
     m2r = {"device": "nfet_01v8_lvt", "w": replica["m2_w"], "l": replica["m2_l"], "fingers": 1}
+    m2v = {"device": "nfet_01v8_lvt", "w": replica["vcas_w"], "l": replica["m2_l"], "fingers": 1}
     unit = {"w": drop["w"], "l": drop["l"]}
     pins = " ".join(trims)
     lines = [f".subckt {name} VDDI VSS PBIAS VCAS PRE {pins}"]
@@ -421,8 +427,8 @@ def bias_subckt(params, trims, name="lna_bias_path", precharge=True):
         lines += finger_lines("srn", SWITCHES["rep_n"], "rep", "PRE", "mg", "VSS")
         lines += finger_lines("srp", SWITCHES["rep_p"], "rep", "pre_n", "mg", "VDDI")
 
-    lines += ["", "* VCAS replica, a finger of M2's unit on the drop"]
-    lines += finger_lines("vr", m2r, "vrep", "vrep", "vdr", "VSS")
+    lines += ["", "* VCAS replica, a finger at M2's density on the drop"]
+    lines += finger_lines("vr", m2v, "vrep", "vrep", "vdr", "VSS")
     lines += string_lines("rd", drop["units"], "vdr", "VSS", unit)
 
     lines += ["", "* VCAS filter and bypass"]
@@ -430,8 +436,8 @@ def bias_subckt(params, trims, name="lna_bias_path", precharge=True):
     lines += cap_lines("cv", VCAS_CAP["units"], "VCAS", "VSS", VCAS_CAP["side"])
 
     if precharge:
-        lines += ["", "* VCAS pre-charge replica on a ninth of the drop"]
-        lines += finger_lines("vq", dict(m2r, fingers=VCAS_PRE), "vpre", "vpre", "vqd", "VSS")
+        lines += ["", "* VCAS pre-charge replica on a quarter of the drop"]
+        lines += finger_lines("vq", dict(m2v, fingers=VCAS_PRE), "vpre", "vpre", "vqd", "VSS")
         lines += string_lines("rq", drop["units"] // VCAS_PRE, "vqd", "VSS", unit)
         lines += finger_lines("sjn", VCAS_SWITCHES["join_n"], "vpre", "PRE", "vrep", "VSS")
         lines += finger_lines("sjp", VCAS_SWITCHES["join_p"], "vpre", "pre_n", "vrep", "VDDI")

@@ -41,6 +41,7 @@ class Sizes:
     vdrop: float
     cshunt: float = 0.0
     kcas: float = 0.0
+    units: float = 5.0
 
     def halved_input(self):
         return replace(self, nf1=max(1, self.nf1 // 2))

@@ -40,8 +40,12 @@ L2           = 0.15
 # replica and the VCAS replica, each drawn from the reference's own units.
 AMPLIFIER      = 10e-6
 RFOUT_REPLICA  = 10e-6
-VCAS_REPLICA   = 10e-6
+VCAS_REPLICA   = 20e-6
 DIVIDER        = 20e-6
+
+# The VCAS replica is fed by two copies of the reference's output unit, so
+# that its finger is wide enough to share M2's threshold.
+VCAS_FEEDS     = 2
 
 # One sigma of the trimmed current's drift from 27 C and 1.20 V to a hot
 # corner: a third of the 1.2 % that a 3 sigma mirror sample drifted in the
@@ -161,10 +165,12 @@ def sizes_of(values, cap_unit=None, min_input=1):
         l1, l3 = round(l1, 2), round(l3, 2)
         nf1 = max(4, 4 * round(nf1 / 4))
         nf2 = max(2, 2 * round(nf2 / 2))
+        # M3's count is kept and the whole ratio follows it, so that M3's
+        # density, and with it its headroom, stays where the search left it
         nin = max(min_input, round(nf3 / ratio))
-        ratio = max(2, round(ratio))
+        ratio = max(2, round(nf3 / nin))
         if nin * ratio % 2:
-            ratio += 1 if ratio < values["ratio"] else -1
+            ratio += 1 if ratio < nf3 / nin else -1
         nf3 = nin * ratio
         cc = max(2, 2 * round(cc / cap_unit / 2)) * cap_unit
         cshunt = round(cshunt / cap_unit) * cap_unit
@@ -173,9 +179,12 @@ def sizes_of(values, cap_unit=None, min_input=1):
                       cshunt=cshunt, kcas=values["kcas"])
 
 
-def units_of(values, grid=False):
-    """Output units of the reference, whole on the drawing grid."""
-    return max(1, round(values["units"])) if grid else values["units"]
+def units_of(values, sizes=None):
+    """Output units of the reference; given the grid's sizes, whole, and
+    scaled with the ratio so that the trim lands where the search left it."""
+    if sizes is None:
+        return values["units"]
+    return max(1, round(values["units"] * values["ratio"] / sizes.ratio))
 
 
 # ---------------------------------------------------------------- design context
@@ -251,13 +260,18 @@ def drain_voltage(ctx, sizes, name, vdd, ids, iout, iout_tt):
     return replica_drain(ctx, sizes, name, vdd, ids, iout, iout_tt)
 
 
-def replica_gate(ctx, sizes, name, current):
-    """Gate voltage of the diode-connected VCAS replica, from M2's rows
-    scaled to the replica's current (the replica is M2's density at tt)."""
+def replica_width(sizes, share_tt):
+    """The VCAS replica's finger, at M2's density at tt, um."""
+    return sizes.nf2 * sizes.wf2 * VCAS_FEEDS * share_tt / (sizes.ratio * sizes.units)
+
+
+def replica_gate(ctx, sizes, name, width, current):
+    """Gate voltage of the diode-connected VCAS replica, one finger of width
+    um at M2's length."""
     vgs = 0.6
     try:
         for _ in range(3):
-            vgs = ctx.model.op(core.NFET, name, sizes.wf2, sizes.l2, sizes.nf2, current,
+            vgs = ctx.model.op(core.NFET, name, width, sizes.l2, 1, current,
                                min(max(vgs, core.VDS_LOW), ctx.model.vds_range(core.NFET)[1]))["vgs"]
     except ValueError as error:
         raise core.BiasError(f"{name}: {error}") from None
@@ -289,16 +303,22 @@ def replica_drain(ctx, sizes, name, vdd, ids, iout, iout_tt):
     """
     if ctx.feed is None:
         return drop(ctx, sizes, name, iout, iout_tt)
-    ids_tt = sizes.ratio * iout_tt
     tt_vdd = ctx.corners["tt"]["vdd"]
-    gate_tt = replica_gate(ctx, sizes, "tt", ids_tt)
-    share_tt = feed_ratio(ctx, "tt", sizes.vdrop * (1 + core.BODY) + gate_tt, tt_vdd)
+    unit_tt = VCAS_FEEDS * iout_tt / sizes.units
+    # the replica's width follows the feed's share at tt, found in a few steps
+    share_tt = 1.0
+    for _ in range(4):
+        width = replica_width(sizes, share_tt)
+        gate_tt = replica_gate(ctx, sizes, "tt", width, unit_tt * share_tt)
+        share_tt = feed_ratio(ctx, "tt", sizes.vdrop * (1 + core.BODY) + gate_tt, tt_vdd)
+    width = replica_width(sizes, share_tt)
     r_factor = ctx.passives[name]["r_factor"] / ctx.passives["tt"]["r_factor"]
     share = share_tt
     for _ in range(8):
         scale = iout / iout_tt * share / share_tt
         drop_c = sizes.vdrop * scale * r_factor
-        vcas = drop_c * (1 + core.BODY) + replica_gate(ctx, sizes, name, ids_tt * scale)
+        vcas = drop_c * (1 + core.BODY) + replica_gate(ctx, sizes, name, width,
+                                                       unit_tt * share_tt * scale)
         share_new = feed_ratio(ctx, name, vcas, vdd)
         if abs(share_new - share) < 1e-9:
             break
@@ -314,7 +334,7 @@ def replica_drain(ctx, sizes, name, vdd, ids, iout, iout_tt):
             vx_new = (vcas - m2["vgs"]) / (1 + core.BODY)
             if abs(vx_new - vx) < 1e-10:
                 return vx_new
-            vx = 0.5 * (vx + vx_new)
+            vx = vx_new
     except ValueError as error:
         raise core.BiasError(f"{name}: {error}") from None
     raise core.BiasError(f"M1's drain did not settle at {name}")
@@ -501,7 +521,9 @@ def penalty(ctx, table, sizes, units):
 
 def cost(ctx, values, detail=False, grid=None):
     sizes = sizes_of(values, grid, ctx.min_input)
-    units = ctx.study_units if ctx.fixed_reference else units_of(values, grid is not None)
+    units = ctx.study_units if ctx.fixed_reference \
+        else units_of(values, sizes if grid is not None else None)
+    sizes = replace(sizes, units=units)
     itarget = values["itarget"]
     try:
         if ctx.noise_current is not None:

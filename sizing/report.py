@@ -86,12 +86,13 @@ def sizes(result):
          f"{s['nf2'] * s['wf2']:.0f}"],
         ["M3", "pfet_01v8_lvt", f"{s['nf3']} x {s['wf3']:g}", f"{s['l3']:g}",
          f"{s['nf3'] * s['wf3']:.0f}"],
-        ["mirror input", "pfet_01v8_lvt", f"{round(s['nf3'] / s['ratio'])} x {s['wf3']:g}",
-         f"{s['l3']:g}", f"{s['nf3'] / s['ratio'] * s['wf3']:.0f}"],
+        ["mirror input", "pfet_01v8_lvt", f"{s['nin']} x {s['wf3']:g}",
+         f"{s['l3']:g}", f"{s['nin'] * s['wf3']:.0f}"],
         ["RF", "res_high_po", f"{s['rf_ohm']:.0f} ohm at tt", "", ""],
         ["Cc", "cap_mim_m3_1", f"{s['cc_pf']:.2f} pF at tt", "", ""],
         ["shunt at M1's gate", "cap_mim_m3_1", f"{s.get('cshunt_pf', 0.0):.2f} pF at tt", "", ""],
-        ["VCAS", "divider", f"{s['kcas']:.3f} of VDDI", "", ""],
+        ["VCAS replica", "drop", f"M1's drain at {s['vdrop'] * 1e3:.0f} mV at tt", "", ""],
+        ["reference output", "units", f"{s['units']} of about 10 uA", "", ""],
         ["trim target", "", f"{result['itarget_ma']:.3f} mA at 27 C, 1.20 V", "", ""],
     ]
     return table(["Device", "Kind", "Fingers x um, or value", "L, um", "W, um"], rows)
@@ -102,16 +103,16 @@ def corners(result):
     for name in SPEC + STRETCH:
         p = result["predicted"][name]
         if "error" in p:
-            rows.append([name, p["error"]] + [""] * 9)
+            rows.append([name, p["error"]] + [""] * 10)
             continue
         rows.append([name, number(p["ids_ma"]), number(p["idd_ma"]), number(p["s11_max_db"], 1),
                      number(p["s21_min_db"], 1), number(p["nf_max_db"]), number(p["vout"], 3),
-                     number(p["vx"], 3),
+                     number(p["vx"], 3), number(p["vcas"], 3),
                      " / ".join(number(p[f"margin_m{i}"] * 1e3, 0) for i in (1, 2, 3)),
                      number(p["sink_v"], 3)])
     return table(["Corner", "Branch, mA", "Supply, mA", "S11 max, dB", "S21 min, dB",
-                  "NF max, dB", "RFOUT, V", "cascode node, V",
-                  "headroom past Vdsat + 50 mV, M1 / M2 / M3, mV", "mirror input drain, V"],
+                  "NF max, dB", "RFOUT, V", "cascode node, V", "VCAS, V",
+                  "headroom past Vdsat + 50 mV, M1 / M2 / M3, mV", "mirror gate, V"],
                  rows)
 
 
@@ -124,7 +125,8 @@ def budgets(result):
          verdict(b["nf_ss_hot_db"] <= 4.5)],
         ["worst NF of the four corners", "5 dB or less (the row)",
          f"{number(b['nf_worst_db'])} at {b['nf_worst_corner']}", verdict(b["nf_worst_db"] <= 5)],
-        ["supply current at the highest corner, half a step high", "2.45 mA or less",
+        ["supply current at the highest corner, half a step and 2 sigma of drift high",
+         "2.45 mA or less",
          f"{number(b['idd_high_ma'], 3)} at {b['idd_high_corner']}",
          verdict(b["idd_high_ma"] <= 2.45)],
         ["S21 at the lowest corner", "14 dB or more", number(b["s21_low_db"], 1),
@@ -133,13 +135,21 @@ def budgets(result):
          verdict(b["s11_high_db"] <= -12)],
         ["S11 at the highest corner", "-10 dB or less (the row)", number(b["s11_high_db"], 1),
          verdict(b["s11_high_db"] <= -10)],
-        ["ff_hot over ss_hot branch current, code held", "1.05 or less", number(b["ratio"], 3),
-         verdict(b["ratio"] <= 1.05)],
-        ["mirror current mismatch, one sigma before the trim", "2 % or less",
-         number(b["mirror_sigma"] * 100, 2), verdict(b["mirror_sigma"] <= 0.02)],
-        ["mirror input drain, lowest corner", "0.25 V or more",
+        ["ff_hot over ss_hot branch current, code held, a step apart", "1.05 or less",
+         number(b["ratio"], 3), verdict(b["ratio"] <= 1.05)],
+        ["mirror current mismatch, one sigma before the trim", "4 % or less",
+         number(b["mirror_sigma"] * 100, 2), verdict(b["mirror_sigma"] <= 0.04)],
+        ["mirror gate (amplifier output), lowest corner", "0.25 V or more",
          f"{number(b['sink_v'], 3)} at {b['sink_corner']}", verdict(b["sink_v"] >= 0.25)],
+        ["VCAS below VDDI (replica feed), lowest corner", "0.15 V or more",
+         f"{number(b['vcas_room_v'], 3)} at {b['vcas_room_corner']}",
+         verdict(b["vcas_room_v"] >= 0.15)],
     ]
+    for process, (below, above) in b["room"].items():
+        rows.append([f"trim room at {process}, below / above",
+                     f"{b['room_needed'] * 100:.1f} % or more (3 sigma and a step)",
+                     f"{below * 100:.1f} / {above * 100:.1f} %",
+                     verdict(min(below, above) >= b["room_needed"])])
     return table(["Budget", "Target", "Predicted", "Verdict"], rows)
 
 
@@ -217,9 +227,32 @@ def room(estimate):
 
 
 def headroom(estimate):
-    rows = [[name, *(number(entry[device], 1) for device in ("m1", "m2", "m3"))]
+    rows = [[name, *(number(entry[device], 1) for device in ("m1", "m2", "m3")),
+             *(number(estimate["headroom_high_mv"][name][device], 1)
+               for device in ("m1", "m2", "m3"))]
             for name, entry in estimate["headroom_mv"].items()]
-    return table(["Corner", "M1, mV", "M2, mV", "M3, mV"], rows)
+    return table(["Corner", "M1, mV", "M2, mV", "M3, mV", "M1 high, mV", "M2 high, mV",
+                  "M3 high, mV"], rows)
+
+
+def levers(result):
+    rows = []
+    for name, entry in result["levers"].items():
+        if "error" in entry:
+            rows.append([name, entry["error"]] + [""] * 5)
+            continue
+        rows.append([name, number(entry["nf_max_db_ss_hot"]), number(entry["nf_max_db_ff_hot"]),
+                     number(entry["s11_max_db_ss_hot"], 1), number(entry["s11_max_db_ff_hot"], 1),
+                     number(entry["idd_high_ma"], 3),
+                     "yes" if entry["penalty"] < 1e-3 else f"no ({entry['penalty']:.2g})"])
+    return table(["Change from the first attempt", "NF ss_hot, dB", "NF ff_hot, dB",
+                  "S11 ss_hot, dB", "S11 ff_hot, dB", "Highest supply, mA",
+                  "Every budget held"], rows)
+
+
+def held(result):
+    rows = [[name, number(value, 3)] for name, value in result["held_ratio"].items()]
+    return table(["Mirror input", "ff_hot over ss_hot branch current, code held"], rows)
 
 
 def junction_value(row, term, volt):
@@ -271,6 +304,7 @@ def main():
     for title, lines in (("fit", residuals()), ("candidates", candidates(result, reference)),
                          ("sizes", sizes(result)), ("corners", corners(result)),
                          ("budgets", budgets(result)), ("sweep", sweep(result)),
+                         ("levers", levers(result)), ("held", held(result)),
                          ("check", check(check_data)), ("halved", halved(result)),
                          ("junction_form", junction_form(junction)),
                          ("junction_corners", junction_corners(junction)),

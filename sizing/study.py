@@ -218,7 +218,8 @@ def main():
     swept, lever_ends = swept_and_levers[:len(jobs)], swept_and_levers[len(jobs):]
 
     sizes = optimise.sizes_of(chosen, cap_unit)
-    units = optimise.units_of(chosen, grid=True)
+    units = optimise.units_of(chosen, sizes)
+    sizes = dataclasses.replace(sizes, units=units)
     itarget = chosen["itarget"]
     table = optimise.evaluate(ctx, sizes, itarget)
     spent, figures = optimise.penalty(ctx, table, sizes, units)
@@ -270,6 +271,8 @@ def main():
                    "mirror_sigma": figures["sigma"], "s21_low_db": figures["s21_low"],
                    "s11_high_db": figures["s11_high"], "penalty": spent,
                    "room_needed": figures["room_needed"],
+                   "vcas_room_v": figures["vcas_room"],
+                   "vcas_room_corner": figures["vcas_room_corner"],
                    "room": {process: list(spare) for process, spare in room.items()}},
         "held_ratio": held_ratios(ctx, sizes, itarget),
         "starts": {str(i): {"cost": e["cost"], "iterations": e["iterations"],

@@ -19,7 +19,8 @@ RES_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 PARAMS = ROOT / "design" / "lna_params.tcl"
 RES_MIN_LENGTH = 1.0
 DUMMIES = 2
-DROP_UNITS = 9
+DROP_UNITS = 8
+VCAS_FEEDS = 2
 REPLICA_NARROWEST = 0.42
 
 
@@ -53,15 +54,16 @@ def replicas(result):
         share = feed.ratio_at(feed.load(), "tt", tt["vddi"] - tt["vcas"])
     except feed.FeedError as error:
         raise ParamsError(str(error)) from None
-    unit = tt["iout_ua"] * 1e-6 / s["units"] * share
+    unit = tt["iout_ua"] * 1e-6 / s["units"]
     density = unit / (tt["ids_ma"] * 1e-3)
     widths = {"m1_w": round(s["nf1"] * s["wf1"] * density, 2),
-              "m2_w": round(s["nf2"] * s["wf2"] * density, 2)}
+              "m2_w": round(s["nf2"] * s["wf2"] * density, 2),
+              "vcas_w": round(s["nf2"] * s["wf2"] * density * VCAS_FEEDS * share, 2)}
     for key, width in widths.items():
         if width < REPLICA_NARROWEST:
             raise ParamsError(f"replica {key} of {width:g} um is narrower than "
                               f"{REPLICA_NARROWEST} um")
-    return widths, s["vdrop"] / unit
+    return widths, s["vdrop"] / (unit * VCAS_FEEDS * share)
 
 
 def capacitor_array(cc_pf, unit_pf):
@@ -201,7 +203,7 @@ def params_text(result, switch):
         ("cc", f"w {side:g} l {side:g} rows {rows} columns {columns}"),
     ] + shunt_entry(s, resistor) + [
         ("replica", f"m1_w {widths['m1_w']:g} m1_l {s['l1']:g} "
-                    f"m2_w {widths['m2_w']:g} m2_l {s['l2']:g}"),
+                    f"m2_w {widths['m2_w']:g} m2_l {s['l2']:g} vcas_w {widths['vcas_w']:g}"),
         ("drop", f"w {resistor['width']:g} l {drop_string(drop_ohm, resistor):g} "
                  f"units {DROP_UNITS}"),
         ("trim", f"reference {result['candidate']} bits {result['bits']} "

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -11,7 +12,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "sizing"))
 import bias  # noqa: E402
-from bias import (BiasError, corner_frequency, divider_split, error_at, judge,  # noqa: E402
+from bias import (BiasError, corner_frequency, error_at, judge,  # noqa: E402
                   output_stage, parse_prints, read_params, read_waveform, reference_block,
                   reference_copy, settle_time, step, value_at, worst_error)
 
@@ -41,8 +42,9 @@ set lna_params {
     load {device pfet_01v8_lvt w 4 l 1 nf 4 ratio 47 dummies 2}
     rf   {w 1.41 l 2.66 units 2 connect parallel dummies 1 body VSS}
     cc   {w 29 l 29 rows 6 columns 4}
-    vcas {fraction 0.8484}
-    trim {reference cgm bits 2 target_ma 2.1455}
+    replica {m1_w 3.9 m1_l 0.15 m2_w 0.51 m2_l 0.15 vcas_w 1.02}
+    drop {w 1.41 l 10.9 units 8}
+    trim {reference cgm bits 2 target_ma 2.1455 units 6}
 }
 """
 
@@ -253,13 +255,14 @@ def test_parameter_file_is_read(tmp_path):
     path = tmp_path / "lna_params.tcl"
     path.write_text(PARAMS)
     params = read_params(path)
-    assert params["load"]["nf"] == 4 and params["vcas"]["fraction"] == 0.8484
+    assert params["load"]["nf"] == 4 and params["replica"]["m2_w"] == 0.51
+    assert params["drop"]["units"] == 8 and params["trim"]["units"] == 6
 
 
 def test_parameter_file_without_an_entry_fails(tmp_path):
     path = tmp_path / "lna_params.tcl"
-    path.write_text(PARAMS.replace("    vcas {fraction 0.8484}\n", ""))
-    with pytest.raises(BiasError, match="no entry vcas"):
+    path.write_text(PARAMS.replace("    drop {w 1.41 l 10.9 units 8}\n", ""))
+    with pytest.raises(BiasError, match="no entry drop"):
         read_params(path)
 
 
@@ -275,26 +278,25 @@ def test_missing_parameter_file_fails(tmp_path):
         read_params(tmp_path / "none.tcl")
 
 
-def test_divider_takes_the_fewest_units():
-    assert divider_split(0.8557) == (1, 6)
-    assert divider_split(0.8484, tolerance=5e-4) == (5, 28)
+@pytest.mark.parametrize("entry, old, new, message", [
+    ("replica", "m2_w 0.51", "m2_w 0.41", "below 0.42"),
+    ("drop", "units 8", "units 10", "multiple of 4"),
+    ("replica", "vcas_w 1.02", "vcas_w 0.41", "below 0.42"),
+    ("trim", "units 6", "units 0", "one or more"),
+])
+def test_parameter_just_past_its_limit_fails(tmp_path, entry, old, new, message):
+    path = tmp_path / "params.tcl"
+    line = next(line for line in PARAMS.splitlines() if line.strip().startswith(entry + " "))
+    path.write_text(PARAMS.replace(line, line.replace(old, new)))
+    with pytest.raises(BiasError, match=message):
+        read_params(path)
 
 
-def test_divider_just_past_its_tolerance_fails():
-    assert divider_split(0.8557, tolerance=1.45e-3) == (1, 6)
-    with pytest.raises(BiasError, match="no divider"):
-        divider_split(0.8557, tolerance=1.44e-3)
-
-
-@pytest.mark.parametrize("fraction", [0.0, 1.0, -0.2, math.nan, True])
-def test_divider_rejects_a_fraction_outside(fraction):
-    with pytest.raises(BiasError):
-        divider_split(fraction)
-
-
-def test_divider_that_needs_too_many_units_fails():
-    with pytest.raises(BiasError, match="no divider"):
-        divider_split(0.8484, most=20, tolerance=5e-4)
+def test_parameter_at_its_limit_is_read(tmp_path):
+    path = tmp_path / "params.tcl"
+    path.write_text(PARAMS.replace("m2_w 0.51", "m2_w 0.42").replace("units 8}", "units 12}"))
+    params = read_params(path)
+    assert params["replica"]["m2_w"] == 0.42 and params["drop"]["units"] == 12
 
 
 # ---------------------------------------------------------------- reference copy
@@ -306,13 +308,30 @@ def test_output_stage_is_found():
     assert [d[0] for d in stage["supplies"]] == ["xp1", "xp2"]
 
 
-def test_copy_keeps_the_reference_and_adds_two_ports():
+def test_copy_keeps_the_reference_and_adds_its_ports():
     text, trims = reference_copy(REFERENCE, "cgm.spice")
     assert trims == ["TRIM0", "TRIM1"]
-    assert ".subckt ref_cgm_pre VDDI VSS IOUT TRIM0 TRIM1 PRE IREP" in text
+    assert ".subckt ref_cgm_pre VDDI VSS IOUT TRIM0 TRIM1 PRE IREP RREP VREP VPRE OTAIL" in text
     for line in REFERENCE.splitlines()[1:-1]:
         assert line in text
     assert text.count(" IREP pq pms ") == bias.STAGE["outputs"]
+    assert text.count("xrfs") == 2 and text.count("xrfc") == 1
+    assert text.count(" VREP vp VDDI ") == 2 * bias.VCAS_FEEDS
+    assert text.count(" vpa vp VDDI ") == bias.VCAS_PRE * bias.VCAS_FEEDS
+    assert " vpa vp VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75" in text
+
+
+@pytest.mark.parametrize("units", [1, 3, 7])
+def test_copy_repeats_the_output_units(units):
+    text, _ = reference_copy(REFERENCE, "cgm.spice", units)
+    assert len(re.findall(r"^xo\d+ o vo VSS VSS ", text, re.M)) == units
+    assert len(re.findall(r"^xq\d+ IOUT vlc o VSS ", text, re.M)) == units
+
+
+@pytest.mark.parametrize("units", [0, -1, 2.5, True])
+def test_copy_refuses_output_units_that_are_not_whole(units):
+    with pytest.raises(BiasError, match="output units"):
+        reference_copy(REFERENCE, "cgm.spice", units)
 
 
 @pytest.mark.parametrize("old, new, message", [

@@ -138,8 +138,9 @@ def test_metal3_coefficients_are_the_first_style_of_the_kit():
 # ---------------------------------------------------------------- node capacitance
 def test_node_caps_add_the_route_allowances_and_the_plate():
     sizes = core.Sizes(wf1=4, nf1=100, l1=0.15, wf2=4, nf2=20, l2=0.15, wf3=4, nf3=80,
-                       l3=0.66, ratio=40, rf=500, cc=24 * 1.7e-12, kcas=0.85)
-    point = core.Bias(ids=2e-3, vddi=1.18, vout=0.6, vx=0.3, m1={}, m2={}, m3={}, margins={})
+                       l3=0.66, ratio=40, rf=500, cc=24 * 1.7e-12, vdrop=0.2)
+    point = core.Bias(ids=2e-3, vddi=1.18, vout=0.6, vx=0.3, vcas=0.9, m1={}, m2={}, m3={},
+                      margins={})
     caps = layout_caps.node_caps(sizes, "tt", point, 1.7e-12)
     shares = caps.shares
     assert caps.out == pytest.approx(shares["out_junction"] + shares["out_wiring"] + 40e-15)
@@ -159,21 +160,44 @@ def fake_context(trim_range):
                             pelgrom={}, cap_unit=1.7e-12, trim_range=trim_range)
 
 
+def constant_output(ctx, sizes, name, target):
+    return 0, 0, 50e-6, None
+
+
 @pytest.mark.parametrize("low, high", [(40e-6, 60e-6), (45e-6, 52e-6)])
 def test_trim_room_is_the_spare_current_on_each_side(monkeypatch, low, high):
-    monkeypatch.setattr(optimise, "branch_current", lambda ctx, sizes, name, target: (0, 0, 50e-6))
+    monkeypatch.setattr(optimise, "branch_current", constant_output)
     room = optimise.trim_room(fake_context({p: (low, high) for p in ("tt", "ss", "ff")}),
-                              None, 2e-3)
+                              None, 2e-3, 5)
     for spare in room.values():
         assert spare == pytest.approx((1 - low / 50e-6, high / 50e-6 - 1))
 
 
-def test_trim_room_just_under_six_percent_is_penalised(monkeypatch):
-    monkeypatch.setattr(optimise, "branch_current", lambda ctx, sizes, name, target: (0, 0, 50e-6))
-    edge = 50e-6 * (1 - optimise.TRIM_ROOM)
-    inside = optimise.trim_room(fake_context({p: (edge * 0.999, 60e-6) for p in ("tt", "ss", "ff")}),
-                                None, 2e-3)
-    outside = optimise.trim_room(fake_context({p: (edge * 1.001, 60e-6) for p in ("tt", "ss", "ff")}),
-                                 None, 2e-3)
-    assert all(s[0] > optimise.TRIM_ROOM for s in inside.values())
-    assert all(s[0] < optimise.TRIM_ROOM for s in outside.values())
+def test_trim_range_scales_with_the_output_units(monkeypatch):
+    monkeypatch.setattr(optimise, "branch_current", constant_output)
+    room = optimise.trim_room(fake_context({p: (40e-6, 60e-6) for p in ("tt", "ss", "ff")}),
+                              None, 2e-3, 6)
+    for spare in room.values():
+        assert spare == pytest.approx((1 - 48e-6 / 50e-6, 72e-6 / 50e-6 - 1))
+
+
+def test_room_needed_is_three_sigma_of_both_and_a_step():
+    ctx = fake_context({})
+    ctx.step, ctx.reference_sigma = 0.0125, 0.04
+    assert optimise.room_needed(ctx, 0.03) == pytest.approx(3 * 0.05 + 0.0125)
+    ctx.room_rule = "fixed"
+    assert optimise.room_needed(ctx, 0.03) == pytest.approx(0.06 + 0.0125)
+
+
+def test_trim_room_just_short_of_the_need_is_penalised(monkeypatch):
+    monkeypatch.setattr(optimise, "branch_current", constant_output)
+    ctx = fake_context({})
+    ctx.step, ctx.reference_sigma = 0.0125, 0.04
+    need = optimise.room_needed(ctx, 0.03)
+    edge = 50e-6 * (1 - need)
+    ctx.trim_range = {p: (edge * 0.999, 80e-6) for p in ("tt", "ss", "ff")}
+    inside = optimise.trim_room(ctx, None, 2e-3, 5)
+    ctx.trim_range = {p: (edge * 1.001, 80e-6) for p in ("tt", "ss", "ff")}
+    outside = optimise.trim_room(ctx, None, 2e-3, 5)
+    assert all(s[0] > need for s in inside.values())
+    assert all(s[0] < need for s in outside.values())

@@ -2,6 +2,7 @@
 # test_sizing.py : penalties, worst picks and records of the sizing study
 # ------------------------------------------------------------------------
 
+import dataclasses
 import math
 import sys
 import tomllib
@@ -63,7 +64,7 @@ def fake_table(idd, sink):
     """A table with the keys that summary reads, one entry per corner."""
     table = {}
     for name in optimise.SPEC_CORNERS + optimise.BIAS_CORNERS:
-        point = core.Bias(ids=2e-3, vddi=1.18, vout=0.6, vx=0.3, m1={}, m2={}, m3={},
+        point = core.Bias(ids=2e-3, vddi=1.18, vout=0.6, vx=0.3, vcas=0.9, m1={}, m2={}, m3={},
                           margins={"m1": 0.02, "m2": 0.02, "m3": 0.02})
         table[name] = {"ids": 2e-3, "idd": idd.get(name, 2.0e-3), "sink": sink.get(name, 0.6),
                        "gm_id_ref": 6.0, "nf_max_db": 4.0, "s21_min_db": 20.0,
@@ -76,13 +77,27 @@ def test_summary_picks_the_highest_current_and_lowest_sink(order):
     ctx = optimise.Context(model=None, corners={}, passives={}, reference={}, step=0.0,
                            pelgrom={"a_vt": 0.01, "a_beta": 0.0}, cap_unit=1.7e-12)
     sizes = core.Sizes(wf1=4, nf1=100, l1=0.15, wf2=4, nf2=50, l2=0.15, wf3=4, nf3=80,
-                       l3=1.0, ratio=40, rf=800, cc=20e-12, kcas=0.85)
+                       l3=1.0, ratio=40, rf=800, cc=20e-12, vdrop=0.2)
     idd = {order[0]: 2.30e-3, order[1]: 2.20e-3}
     sink = {order[0]: 0.40, "ss_cold": 0.30}
     figures = optimise.summary(ctx, fake_table(idd, sink), sizes)
     assert figures["idd_high_corner"] == order[0]
-    assert figures["idd_high"] == pytest.approx(2.30e-3)
+    assert figures["idd_high"] == pytest.approx(2.30e-3 * (1 + 2 * optimise.DRIFT_SIGMA))
     assert figures["sink_corner"] == "ss_cold"
+
+
+@pytest.mark.parametrize("order", [("ss_hot", "ss_cold"), ("ss_cold", "ss_hot")])
+def test_summary_picks_the_least_vcas_room(order):
+    ctx = optimise.Context(model=None, corners={}, passives={}, reference={}, step=0.0,
+                           pelgrom={"a_vt": 0.01, "a_beta": 0.0}, cap_unit=1.7e-12)
+    sizes = core.Sizes(wf1=4, nf1=100, l1=0.15, wf2=4, nf2=50, l2=0.15, wf3=4, nf3=80,
+                       l3=1.0, ratio=40, rf=800, cc=20e-12, vdrop=0.2)
+    table = fake_table({}, {})
+    for name, vcas in zip(order, (1.00, 0.98)):
+        table[name]["point"] = dataclasses.replace(table[name]["point"], vcas=vcas)
+    figures = optimise.summary(ctx, table, sizes)
+    assert figures["vcas_room_corner"] == order[0]
+    assert figures["vcas_room"] == pytest.approx(0.18)
 
 
 # ---------------------------------------------------------------- model against ngspice
@@ -101,7 +116,7 @@ def test_compare_flags_gm_just_past_its_tolerance_in_both_senses():
 
 def test_harness_refuses_output_without_tables():
     sizes = core.Sizes(wf1=4, nf1=2, l1=0.15, wf2=4, nf2=2, l2=0.15, wf3=4, nf3=4,
-                       l3=1.0, ratio=2, rf=800, cc=20e-12, kcas=0.85)
+                       l3=1.0, ratio=2, rf=800, cc=20e-12, vdrop=0.2)
     with pytest.raises(harness.HarnessError):
         harness.parse("temp_op = 27\nv(out) = 0.6\n", sizes)
     with pytest.raises(harness.HarnessError):
@@ -150,10 +165,10 @@ def test_response_of_a_passive_network_matches_the_hand_calculation():
     """
     dead = {"gm": 0.0, "gds": 1e-3, "cgg": 0.0, "cgd": 0.0, "gamma": 1.0}
     load = {"gm": 0.0, "gds": 2e-3, "cgg": 0.0, "cgd": 0.0, "gamma": 1.0}
-    point = core.Bias(ids=0, vddi=1.2, vout=0.6, vx=0.3, m1=dead, m2=dict(dead, gds=0.0),
+    point = core.Bias(ids=0, vddi=1.2, vout=0.6, vx=0.3, vcas=0.9, m1=dead, m2=dict(dead, gds=0.0),
                       m3=load, margins={})
     sizes = core.Sizes(wf1=4, nf1=2, l1=0.15, wf2=4, nf2=2, l2=0.15, wf3=4, nf3=4, l3=1.0,
-                       ratio=2, rf=100.0, cc=10e-12, kcas=0.85)
+                       ratio=2, rf=100.0, cc=10e-12, vdrop=0.2)
     passives = {"r_factor": 1.0, "c_factor": 1.0}
     freq = 0.5e9
     cout = 150e-15
@@ -177,10 +192,10 @@ def test_layout_capacitance_lands_on_the_nodes_the_hand_calculation_puts_it():
     """
     dead = {"gm": 0.0, "gds": 1e-3, "cgg": 0.0, "cgd": 0.0, "gamma": 1.0}
     load = {"gm": 0.0, "gds": 2e-3, "cgg": 0.0, "cgd": 0.0, "gamma": 1.0}
-    point = core.Bias(ids=0, vddi=1.2, vout=0.6, vx=0.3, m1=dead, m2=dict(dead, gds=0.0),
+    point = core.Bias(ids=0, vddi=1.2, vout=0.6, vx=0.3, vcas=0.9, m1=dead, m2=dict(dead, gds=0.0),
                       m3=load, margins={})
     sizes = core.Sizes(wf1=4, nf1=2, l1=0.15, wf2=4, nf2=2, l2=0.15, wf3=4, nf3=4, l3=1.0,
-                       ratio=2, rf=100.0, cc=10e-12, kcas=0.85, cshunt=2e-12)
+                       ratio=2, rf=100.0, cc=10e-12, vdrop=0.2, cshunt=2e-12)
     passives = {"r_factor": 1.0, "c_factor": 1.1}
     caps = layout_caps.NodeCaps(rfin=300e-15, gate=60e-15, x=0.0, out=100e-15, shares={})
     freq = 0.5e9
