@@ -7,7 +7,6 @@ import hashlib
 import math
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from fractions import Fraction
@@ -18,6 +17,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from corners import ROOT, all_corners, header  # noqa: E402
 import spice_io  # noqa: E402
+from spice_io import toml_value  # noqa: E402
 from trim import TrimError, search  # noqa: E402
 
 BUILD     = ROOT / "build" / "bias"
@@ -493,22 +493,11 @@ def search_deck(corner, params, netlist):
 
 # ---------------------------------------------------------------- measurements
 def _finite(name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) \
-            or not math.isfinite(value):
-        raise BiasError(f"{name} {value!r} is not a finite number")
-    return float(value)
+    return spice_io.finite(name, value, BiasError)
 
 
 def _waveform(times, wave):
-    times = np.asarray(times, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if times.ndim != 1 or times.shape != wave.shape or len(times) < 2:
-        raise BiasError("waveform is empty or its columns differ in length")
-    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(wave)):
-        raise BiasError("waveform holds non-finite values")
-    if not np.all(np.diff(times) > 0):
-        raise BiasError("waveform times are not increasing")
-    return times, wave
+    return spice_io.checked_waveform(times, wave, BiasError)
 
 
 def value_at(times, wave, time):
@@ -527,24 +516,7 @@ def error_at(times, wave, final, time):
 
 def settle_time(times, wave, final, tolerance, start=0.0, stop=None):
     """Time from start after which wave stays within tolerance of final up to stop, or None."""
-    times, wave = _waveform(times, wave)
-    final, start = _finite("final value", final), _finite("start time", start)
-    stop = times[-1] if stop is None else _finite("stop time", stop)
-    tolerance = _finite("tolerance", tolerance)
-    if tolerance <= 0:
-        raise BiasError(f"tolerance {tolerance:g} is not positive")
-    window = np.nonzero((times >= start) & (times <= stop))[0]
-    if len(window) == 0:
-        raise BiasError(f"waveform holds no sample from {start:g} to {stop:g}")
-    outside = window[np.abs(wave[window] - final) > tolerance]
-    if len(outside) == 0:
-        return 0.0
-    last = outside[-1]
-    if last == window[-1]:
-        return None
-    edge = final + tolerance if wave[last] > final else final - tolerance
-    fraction = (edge - wave[last]) / (wave[last + 1] - wave[last])
-    return float(times[last] + fraction * (times[last + 1] - times[last]) - start)
+    return spice_io.settle_time(times, wave, final, tolerance, BiasError, start, stop)
 
 
 def worst_error(times, wave, final, start, stop):
@@ -592,46 +564,11 @@ def parse_prints(text, names):
 
 def read_waveform(path, names):
     """Columns of a wrdata file with vector names, as name -> array."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise BiasError(f"cannot read waveform {path}: {error}") from None
-    if not lines:
-        raise BiasError(f"waveform {path} is empty")
-    columns = lines[0].split()
-    missing = [name for name in names if name not in columns]
-    if missing:
-        raise BiasError(f"waveform {path} has no column {', '.join(missing)}")
-    try:
-        data = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        raise BiasError(f"garbled waveform {path}: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != len(columns):
-        raise BiasError(f"waveform {path} has no data or a ragged row")
-    waves = {name: data[:, columns.index(name)] for name in names}
-    for name in names:
-        _waveform(waves[columns[0]], waves[name])
-    return waves
+    return spice_io.read_waveform(path, names, BiasError)
 
 
 # ---------------------------------------------------------------- runs
 OP_NAMES = ["temp_op", "pbias_final", "vcas_final", "im3_final", "isup_final", "rfout_final"]
-
-
-def simulate(folder, name, text, names):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    (folder / f"{name}.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BiasError(f"ngspice failed on {folder / name}.sp (exit {result.returncode})")
-    return parse_prints(result.stdout, names)
-
-
-def check_temp(values, key, corner, where):
-    if abs(values[key] - corner["temp"]) > 0.01:
-        raise BiasError(f"{where} ran at {values[key]} C instead of {corner['temp']} C")
 
 
 def measure_enable(values, waves, gains):
@@ -671,17 +608,18 @@ def measure_enable(values, waves, gains):
 def run_corner(name, corner, params, code, netlists):
     folder = BUILD / name
     text = deck(corner, params, code, [netlists["path"]], "enable")
-    values = simulate(folder, "enable", text,
-                      OP_NAMES + ["pbias_held", "im3_held", "temp_tran"])
-    check_temp(values, "temp_op", corner, f"{name} enable op")
-    check_temp(values, "temp_tran", corner, f"{name} enable transient")
+    values = spice_io.simulate(folder, "enable", text,
+                               OP_NAMES + ["pbias_held", "im3_held", "temp_tran"], BiasError)
+    spice_io.check_temp(values["temp_op"], corner["temp"], f"{name} enable op", BiasError)
+    spice_io.check_temp(values["temp_tran"], corner["temp"], f"{name} enable transient",
+                        BiasError)
     waves = read_waveform(folder / "tran.txt", ["time", "pbias", "vcas", "im3", "isup"])
     gains = read_waveform(folder / "ac.txt", ["frequency", "gain"])
     figures = measure_enable(values, waves, gains)
 
     text = deck(corner, params, code, [netlists["cgm"], netlists["bare"]], "bare")
-    bare = simulate(folder, "bare", text, OP_NAMES)
-    check_temp(bare, "temp_op", corner, f"{name} bare op")
+    bare = spice_io.simulate(folder, "bare", text, OP_NAMES, BiasError)
+    spice_io.check_temp(bare["temp_op"], corner["temp"], f"{name} bare op", BiasError)
     figures["leak_mv"] = (values["pbias_final"] - bare["pbias_final"]) * 1e3
     figures["leak_vcas_mv"] = (values["vcas_final"] - bare["vcas_final"]) * 1e3
     figures["code"] = code
@@ -693,10 +631,10 @@ def run_search(process, corner, params, netlists):
     bits = params["trim"]["bits"]
     codes = list(range(2 ** bits))
     names = [f"im3_code{code}" for code in codes] + ["temp_search"]
-    values = simulate(BUILD / "search" / process, "search",
-                      search_deck(corner, params, [netlists["path"]]), names)
-    if abs(values["temp_search"] - SEARCH_TEMP) > 0.01:
-        raise BiasError(f"code search of {process} ran at {values['temp_search']} C")
+    values = spice_io.simulate(BUILD / "search" / process, "search",
+                               search_deck(corner, params, [netlists["path"]]), names, BiasError)
+    spice_io.check_temp(values["temp_search"], SEARCH_TEMP, f"code search of {process}",
+                        BiasError)
     target = params["trim"]["target_ma"] * 1e-3
     try:
         code, at_end = search(lambda code: values[f"im3_code{code}"], codes, target)
@@ -739,18 +677,6 @@ def judge(results):
 
 
 # ---------------------------------------------------------------- output
-def toml_value(value):
-    if value is None:
-        return '"never"'
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, int):
-        return str(value)
-    if isinstance(value, float):
-        return f"{value:.5g}"
-    return f'"{value}"'
-
-
 FIGURES = (
     ("code",          "trim code held for the corner's process"),
     ("pbias_final_v", "PBIAS final value with PRE low, V"),

@@ -6,7 +6,6 @@ import argparse
 import math
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -95,13 +94,7 @@ def parse_prints(text, names):
 
 
 def _checked_wave(times, current):
-    times = np.asarray(times, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if times.ndim != 1 or times.shape != current.shape or len(times) < 2:
-        raise StudyError("waveform is empty or its columns differ in length")
-    if not np.all(np.isfinite(current)) or not np.all(np.diff(times) > 0):
-        raise StudyError("waveform holds non-finite values or unordered times")
-    return times, current
+    return spice_io.checked_waveform(times, current, StudyError)
 
 
 def _checked_final(final):
@@ -266,15 +259,9 @@ def deck(candidate, corner, temp, vddi, logic, code, transient=False, slow=False
 
 def simulate(folder, text, wave=False):
     """Run one deck in its own folder and return its figures."""
-    folder.mkdir(parents=True, exist_ok=True)
     (folder / "wave.txt").unlink(missing_ok=True)
-    (folder / "run.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise StudyError(f"ngspice failed in {folder} (exit {result.returncode})")
-    values = parse_prints(result.stdout, ["iout_ua", "iref_ua", "iout_v", "temp_c"])
+    values = spice_io.simulate(folder, "run", text, ["iout_ua", "iref_ua", "iout_v", "temp_c"],
+                               StudyError)
     if wave:
         values["wave"] = read_waveform(folder / "wave.txt")
     return values
@@ -307,8 +294,7 @@ class Runner:
     @staticmethod
     def _checked(folder, text, temp, wave):
         values = simulate(folder, text, wave)
-        if abs(values["temp_c"] - temp) > 0.01:
-            raise StudyError(f"{folder} ran at {values['temp_c']} C instead of {temp} C")
+        spice_io.check_temp(values["temp_c"], temp, str(folder), StudyError)
         return values
 
 
@@ -439,19 +425,7 @@ def study(candidate, runner, corners):
 
 # ---------------------------------------------------------------- output
 def toml_value(value):
-    if value is None:
-        return '"not settled"'
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, int):
-        return str(value)
-    if isinstance(value, float):
-        return f"{value:.5g}"
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    if isinstance(value, dict):
-        return "{ " + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + " }"
-    return f'"{value}"'
+    return spice_io.toml_value(value, missing="not settled")
 
 
 def quoted(key):

@@ -6,7 +6,6 @@ import argparse
 import math
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from corners import ROOT, all_corners, header  # noqa: E402
 import layout_caps  # noqa: E402
 import spice_io  # noqa: E402
+from spice_io import toml_value  # noqa: E402
 
 BUILD   = ROOT / "build" / "switch"
 RESULTS = ROOT / "sizing" / "switch_results.toml"
@@ -118,21 +118,11 @@ def check_sizes(header_size, chain, limits):
 
 # ---------------------------------------------------------------- measurements
 def _waveform(times, wave):
-    times = np.asarray(times, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if times.ndim != 1 or times.shape != wave.shape or len(times) < 2:
-        raise SwitchError("waveform is empty or its columns differ in length")
-    if not np.all(np.isfinite(wave)) or not np.all(np.isfinite(times)):
-        raise SwitchError("waveform holds non-finite values")
-    if not np.all(np.diff(times) > 0):
-        raise SwitchError("waveform times are not increasing")
-    return times, wave
+    return spice_io.checked_waveform(times, wave, SwitchError)
 
 
 def _finite(name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SwitchError(f"{name} {value!r} is not a finite number")
-    return float(value)
+    return spice_io.finite(name, value, SwitchError)
 
 
 def crossing(times, wave, level, direction, after=0.0):
@@ -173,23 +163,10 @@ def edge_delay(times, source, target, low, high, source_direction, target_direct
 
 def settle_time(times, wave, final, start, band=SETTLE_BAND):
     """Time from start until wave stays within band of final, or None."""
-    times, wave = _waveform(times, wave)
-    final, start = _finite("final value", final), _finite("start time", start)
+    final = _finite("final value", final)
     if final == 0:
         raise SwitchError("final value is zero, so a relative band has no width")
-    tolerance = band * abs(final)
-    window = np.nonzero(times >= start)[0]
-    if len(window) == 0:
-        raise SwitchError(f"waveform ends before {start}")
-    outside = window[np.abs(wave[window] - final) > tolerance]
-    if len(outside) == 0:
-        return 0.0
-    last = outside[-1]
-    if last == len(times) - 1:
-        return None
-    edge = final + tolerance if wave[last] > final else final - tolerance
-    fraction = (edge - wave[last]) / (wave[last + 1] - wave[last])
-    return float(times[last] + fraction * (times[last + 1] - times[last]) - start)
+    return spice_io.settle_time(times, wave, final, band * abs(final), SwitchError, start)
 
 
 def charge(times, current, start, stop):
@@ -218,27 +195,7 @@ def parse_prints(text, names):
 
 def read_waveform(path, names):
     """Columns of a wrdata file with vector names, as name -> array."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise SwitchError(f"cannot read waveform {path}: {error}") from None
-    if not lines:
-        raise SwitchError(f"waveform {path} is empty")
-    columns = lines[0].split()
-    missing = [name for name in names if name not in columns]
-    if missing:
-        raise SwitchError(f"waveform {path} has no column {', '.join(missing)}")
-    try:
-        data = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        raise SwitchError(f"garbled waveform {path}: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != len(columns):
-        raise SwitchError(f"waveform {path} has no data or a ragged row")
-    waves = {name: data[:, columns.index(name)] for name in names}
-    _waveform(waves["time"], waves["time"])
-    for name in names:
-        _waveform(waves["time"], waves[name])
-    return waves
+    return spice_io.read_waveform(path, names, SwitchError)
 
 
 # ---------------------------------------------------------------- decks
@@ -395,35 +352,21 @@ def off_deck(corner):
 
 
 # ---------------------------------------------------------------- runs
-def simulate(folder, name, text, names):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    (folder / f"{name}.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SwitchError(f"ngspice failed on {folder / name}.sp (exit {result.returncode})")
-    return parse_prints(result.stdout, names)
-
-
-def check_temp(values, key, corner, where):
-    if abs(values[key] - corner["temp"]) > 0.01:
-        raise SwitchError(f"{where} ran at {values[key]} C instead of {corner['temp']} C")
-
-
 def run_static(name, corner):
-    values = simulate(BUILD / name, "static", static_deck(corner),
-                      ["temp_op", "drop_mv", "idd_chain_on_ua", "cgate_on_pf", "cgate_off_pf"])
-    check_temp(values, "temp_op", corner, f"{name} static")
+    values = spice_io.simulate(BUILD / name, "static", static_deck(corner),
+                               ["temp_op", "drop_mv", "idd_chain_on_ua", "cgate_on_pf",
+                                "cgate_off_pf"], SwitchError)
+    spice_io.check_temp(values["temp_op"], corner["temp"], f"{name} static", SwitchError)
     return values
 
 
 def run_enable(name, corner):
     folder = BUILD / name
-    values = simulate(folder, "enable", enable_deck(corner),
-                      ["temp_op", "vddi_final", "temp_tran", "inrush_ma"])
-    check_temp(values, "temp_op", corner, f"{name} enable op")
-    check_temp(values, "temp_tran", corner, f"{name} enable transient")
+    values = spice_io.simulate(folder, "enable", enable_deck(corner),
+                               ["temp_op", "vddi_final", "temp_tran", "inrush_ma"], SwitchError)
+    spice_io.check_temp(values["temp_op"], corner["temp"], f"{name} enable op", SwitchError)
+    spice_io.check_temp(values["temp_tran"], corner["temp"], f"{name} enable transient",
+                        SwitchError)
     waves = read_waveform(folder / "enable.txt", ["time", "v(pwr_n)", "v(gate)", "v(vddi)", "i(vgm)"])
     vdd = corner["vdd"]
     times = waves["time"]
@@ -450,10 +393,10 @@ def run_enable(name, corner):
 
 
 def run_off(name, corner):
-    values = simulate(BUILD / name, "off", off_deck(corner),
-                      ["temp_tran", "idd_off_ua", "idd_header_ua", "idd_chain_ua",
-                       "vddi_off_v"])
-    check_temp(values, "temp_tran", corner, f"{name} off")
+    values = spice_io.simulate(BUILD / name, "off", off_deck(corner),
+                               ["temp_tran", "idd_off_ua", "idd_header_ua", "idd_chain_ua",
+                                "vddi_off_v"], SwitchError)
+    spice_io.check_temp(values["temp_tran"], corner["temp"], f"{name} off", SwitchError)
     return values
 
 
@@ -486,18 +429,6 @@ def judge(results):
 
 
 # ---------------------------------------------------------------- output
-def toml_value(value):
-    if value is None:
-        return '"never"'
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, int):
-        return str(value)
-    if isinstance(value, float):
-        return f"{value:.5g}"
-    return f'"{value}"'
-
-
 FIGURES = (
     ("drop_mv",         "header drop at 2.5 mA, mV"),
     ("cgate_pf",        "gate capacitance, larger of on and off, pF (AC at 1 MHz)"),
