@@ -353,9 +353,8 @@ def off_deck(corner):
 
 # ---------------------------------------------------------------- runs
 def run_static(name, corner):
-    values = spice_io.simulate(BUILD / name, "static", static_deck(corner),
-                               ["temp_op", "drop_mv", "idd_chain_on_ua", "cgate_on_pf",
-                                "cgate_off_pf"], SwitchError)
+    names = ["temp_op", "drop_mv", "idd_chain_on_ua", "cgate_on_pf", "cgate_off_pf"]
+    values = spice_io.simulate(BUILD / name, "static", static_deck(corner), names, SwitchError)
     spice_io.check_temp(values["temp_op"], corner["temp"], f"{name} static", SwitchError)
     return values
 
@@ -393,9 +392,8 @@ def run_enable(name, corner):
 
 
 def run_off(name, corner):
-    values = spice_io.simulate(BUILD / name, "off", off_deck(corner),
-                               ["temp_tran", "idd_off_ua", "idd_header_ua", "idd_chain_ua",
-                                "vddi_off_v"], SwitchError)
+    names = ["temp_tran", "idd_off_ua", "idd_header_ua", "idd_chain_ua", "vddi_off_v"]
+    values = spice_io.simulate(BUILD / name, "off", off_deck(corner), names, SwitchError)
     spice_io.check_temp(values["temp_tran"], corner["temp"], f"{name} off", SwitchError)
     return values
 
