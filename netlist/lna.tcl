@@ -190,9 +190,11 @@ foreach offset 0 1
     reset
     option temp=27
     op
-    let miss = abs(-i(vsup) * 1e3 - \$target_ma)
+    let reading = -i(vsup) * 1e3
+    let miss = abs(reading - \$target_ma)
     if miss < \$best_error
       set best_error = \"\$&miss\"
+      set best_reading = \"\$&reading\"
       set best = \$candidate
       let search_temp = v(lna_temp)
       set search_temp = \"\$&search_temp\"
@@ -205,8 +207,9 @@ if (trim_code = 0) | (trim_code = $last)
   let trim_at_end = 1
 end
 let trim_miss = \$best_error / \$target_ma
+let trim_error = (\$best_reading - \$target_ma) / \$target_ma
 let trim_search_temp = \$search_temp
-print trim_code trim_at_end trim_miss trim_search_temp
+print trim_code trim_at_end trim_miss trim_error trim_search_temp
 if trim_miss > 0.1
   echo trim search failed: the nearest code reads more than 10 % from the target
   quit 1

@@ -24,6 +24,11 @@ IDD_MAX      = 2.45e-3
 SIGMA_MAX    = 0.04
 SINK_MIN     = 0.25
 VCAS_ROOM    = 0.15
+
+# The model's |Vdsat| of M3 reads 14 to 25 mV below the schematic's .op in
+# strong inversion at tt and ss (sizing/opcheck.py on the first netlist of
+# this sizing), so M3's headroom is held that much further from its edge.
+M3_VDSAT_ERROR = 0.025
 WEIGHT       = 200.0
 INFEASIBLE   = 1e6
 
@@ -494,6 +499,7 @@ def penalty(ctx, table, sizes, units):
     for name in SPEC_CORNERS + BIAS_CORNERS:
         for point in (table[name]["point"], table[name]["point_high"]):
             total += sum(squared_cutoff(-m / 0.01) for m in point.margins.values())
+            total += squared_cutoff((M3_VDSAT_ERROR - point.margins["m3"]) / 0.01)
     # The held-code ratio is reported against its budget but not penalised:
     # its purpose, the nf row at ss_hot with the current budget at ff_hot,
     # is held by the objective and the current penalty themselves.
