@@ -46,12 +46,20 @@ def scaled_netlist(text, scale):
     return "\n".join(out) + "\n", wanted / count - 1
 
 
-def deck(corner, netlist, trim):
+def block_ports(text):
+    match = re.search(r"^\.subckt\s+lna\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise RoomError("the netlist has no subcircuit lna")
+    return match.group(1).split()
+
+
+def deck(corner, netlist, trim, ports):
+    pins = [{"VSS": "0", "BOOST": "PRE"}.get(port, port) for port in ports]
     return "\n".join([
         "* trim room : code search with the mirror ratio moved",
         corners.header(corner).rstrip(),
         f".include {netlist}",
-        "xdut VDD 0 RFIN RFOUT PWR_N PRE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 lna",
+        f"xdut {' '.join(pins)} lna",
         "vsup VDD   0 dc {vdd}",
         "vpwr PWR_N 0 dc 0",
         "vpre PRE   0 dc 0",
@@ -60,6 +68,14 @@ def deck(corner, netlist, trim):
         f".include {trim}",
         ".end",
     ]) + "\n"
+
+
+def last_code(trim=ROOT / "netlist/lna_trim.inc"):
+    """Highest code of the block's trim, from the ports its include drives."""
+    bits = len(re.findall(r"^vtrim\d+ ", Path(trim).read_text(), re.M))
+    if bits == 0:
+        raise RoomError(f"{trim} drives no trim port")
+    return 2 ** bits - 1
 
 
 def readings(text):
@@ -90,7 +106,8 @@ def run(corner_name, scale, work, netlist=ROOT / "netlist/lna.spice",
         raise RoomError(f"cannot read {netlist}: {error.strerror}") from None
     scaled, change = scaled_netlist(text, scale)
     (work / "lna.spice").write_text(scaled)
-    (work / "run.sp").write_text(deck(table[corner_name], work / "lna.spice", Path(trim).resolve()))
+    (work / "run.sp").write_text(deck(table[corner_name], work / "lna.spice", Path(trim).resolve(),
+                                      block_ports(text)))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
     (work / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:

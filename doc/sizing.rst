@@ -46,8 +46,18 @@ chapter 4 of the dissertation abstract (figure 3a): the 50 ohm source, the
 coupling capacitor Cc, M1, the cascode M2 with its gate at AC ground, the
 load M3 as a mirror output with its gate at AC ground (the bias filter),
 RF from RFOUT to M1's gate, and 200 fF on RFOUT. RF carries no DC current,
-so RFOUT sits at Vgs of M1. VCAS is a fixed fraction of VDDI, and VDDI lies
-20 mV below VDD (the header's drop).
+so RFOUT sits at Vgs of M1, and VDDI lies 20 mV below VDD (the header's
+drop).
+
+VCAS comes from a replica of M2 (section 1.3), so M1's drain sits near the
+replica's drop at every corner instead of following the supply. The model
+solves the replica as drawn: its current is two copies of the reference's
+output unit, less what its uncascoded feed loses at VCAS's headroom (the
+feed law of ``sizing/feed.py``, measured on the reference at every
+corner), its finger is one nfet_01v8_lvt finger at M2's length and at
+M2's current density at tt, and its drop follows that current and the
+corner's resistor factor. M1's drain is then VCAS less M2's own Vgs and
+body effect at the branch current.
 
 The small-signal model is a nodal analysis of four nodes (RFIN, M1's gate,
 the cascode node and RFOUT). It gives Zin, S11, S21 = 2 V(RFOUT)/V(source)
@@ -98,21 +108,40 @@ block gives its own.
 1.3 Currents and the trim
 -------------------------
 
-The branch current is set by the reference, the load mirror's ratio and
-M3's drain voltage. With a trim, the code is searched once per process at
-27 C and 1.20 V to put the supply current at the target, and held. The
-study therefore predicts each corner's reference output from its ratio to
-the current at the search point of its process, which ngspice gives for
-the reference itself (``sizing/reference.py``). M3's current then moves by
-its output conductance times the difference of its source-drain voltage
-(VDDI less RFOUT) and the mirror input's Vsg. The supply current adds the
-mirror input's current, the reference's own current and 20 uA for the
-VCAS divider.
+The branch current is set by the reference and the load mirror's ratio.
+With a trim, the code is searched once per process at 27 C and 1.20 V to
+put the supply current at the target, and held. The study therefore
+predicts each corner's reference output from its ratio to the current at
+the search point of its process, which ngspice gives for the reference
+itself (``sizing/reference.py``).
+
+The mirror input is whole fingers of M3's unit. A five-transistor
+amplifier holds its drain at a replica of RFOUT (one finger each of M2
+and M1 at their current densities, with M1's gate on its own drain as RF
+puts it, fed by one copy of the reference's output unit) and drives the
+mirror's gate, and the reference sinks its output at the input's drain.
+The input therefore sees M3's source-drain voltage at every corner, and
+the model takes the mirror's factor as one. With a diode-connected input,
+kept in the model for comparison, M3's current moves by its output
+conductance times the difference of its source-drain voltage and the
+input's Vsg. The amplifier is the equivalent of the series device of the
+plan: a series pfet would need its drain below its gate at ff_hot, where
+M3's source-drain voltage exceeds its Vsg, and the sink at the mirror's
+gate at ss with -20 C.
+
+The supply current adds the mirror input's current, the reference's own
+current, the amplifier's tail (10 uA), the RFOUT replica's feed (10 uA)
+and the VCAS replica's feed (20 uA), the last three scaled as the
+reference's output. The reference's output is a whole number of its
+10 uA output units, and the trim's range scales with them.
 
 The code is searched on the supply current, so the load mirror's mismatch
 at the search point is trimmed out with the reference's. The highest
-corner's current is taken half a trim step high, and the held-code ratio
-of ff_hot over ss_hot a whole step worse. The mirror's one-sigma mismatch
+corner's current is taken half a trim step and two sigma of the trimmed
+current's drift high (one sigma of 0.4 %, a third of the 1.2 % that the
+review's probe found for a 3 sigma mirror sample, until the hot-corner
+samples of section 9 give their own), and the held-code ratio of ff_hot
+over ss_hot a whole step worse. The mirror's one-sigma mismatch
 before the trim is estimated by Pelgrom's law from kit mismatch samples of
 pfet_01v8_lvt pairs (``sizing/mismatch.py``). The pairs reach from weak
 inversion to 150 uA per finger, and the samples, the fit and the sigma of
@@ -133,21 +162,28 @@ layout-aware estimate of section 1.2:
 * |S11| at or below -12 dB at every corner and frequency of the band, so
   RFOUT's whole capacitance is part of the match;
 * S21 at or above 14 dB at every corner;
-* the supply current at the highest binding corner at or below 2.45 mA;
+* the supply current at the highest binding corner, half a step and two
+  sigma of drift high, at or below 2.45 mA;
 * |Vds| at least |Vdsat| plus 50 mV for M1, M2 and M3 at every corner, at
-  ss with -20 C and at tt, ss and ff with 85 C;
-* M1's and M2's headroom at ff_hot within 10 mV of each other, so that
-  VCAS shares the margin between them;
-* the mirror's one-sigma mismatch at or below 2 %;
-* the mirror input's drain, where the reference sinks its current, at or
-  above 0.25 V at every corner;
-* the reference's output at the search point between 45 and 55 uA, the
-  range its trim is built for;
-* at each process's search point, at least 6 % of the reference's output
-  to spare below and above within the trim's range, plus one trim step,
-  so that a search that needs 6 % more or less current still lands inside
-  the end codes;
-* at least two mirror input fingers.
+  ss with -20 C and at tt, ss and ff with 85 C, both at the branch current
+  and at the highest trimmed current (a sample at the top of its half
+  step with 3 sigma of drift); M3 is held 25 mV further, because the
+  model's |Vdsat| of M3 reads 14 to 25 mV below the schematic's .op in
+  strong inversion (section 8);
+* the mirror's one-sigma mismatch at or below 4 %;
+* the mirror's gate, the amplifier's output, at or above 0.25 V at every
+  corner;
+* VCAS at least 0.15 V below VDDI at every corner, where the replica's
+  feed keeps about 85 % of its current;
+* at each process's search point, 3 sigma of mirror and reference
+  together plus one trim step to spare below and above within the trim's
+  range;
+* at least one mirror input finger.
+
+With the divider VCAS of the lever table (section 4.7), M1's and M2's
+headroom at ff_hot must also lie within 10 mV of each other; the replica
+holds M1's drain on its drop at every corner, and the headroom penalties
+hold both devices.
 
 The held-code ratio of ff_hot over ss_hot branch current is reported
 against its budget of 1.05 but carries no penalty. Its purpose, the nf
@@ -156,11 +192,14 @@ objective and the current penalty themselves.
 
 The variables are M1's width, finger width and length, M2's width, M3's
 width, finger width and length, the mirror ratio, RF, Cc, a MIM shunt from
-M1's gate to VSS, VCAS over VDDI and the trim target. Each is mapped onto
+M1's gate to VSS, M1's drain voltage at tt (the replica's drop), the trim
+target and the reference's output units (and VCAS over VDDI for the
+divider of the lever table). Each is mapped onto
 its range by a logistic function, so the search is unconstrained. The
 search is BFGS from SciPy, the quasi-Newton successor of the
 Fletcher-Powell method that the dissertation abstract names, started from
-five fixed points. BFGS's line search stops early where the squared
+five fixed points: the plan's probe region first, the first attempt's
+end point second. BFGS's line search stops early where the squared
 cutoffs bend, so each run is started again from its end with a fresh
 Hessian until it gains less than a millionth of the cost, four times at
 most. While it searches, a stack that leaves a device below the fit's
@@ -168,8 +207,10 @@ most. While it searches, a stack that leaves a device below the fit's
 the chosen point is evaluated again with that case an error. The cascode
 node is solved to 1e-10 V, because a looser solve made the cost noisy on
 the scale of BFGS's finite differences. The best end point is put on the
-drawing grid (even finger counts, a whole mirror ratio, an even number of
-29 um MIM units, the shunt in whole units) and evaluated again.
+drawing grid and evaluated again: even finger counts, M3's count kept and
+a whole ratio over whole input fingers, the reference's units scaled with
+the ratio and made whole, an even number of 29 um MIM units and the shunt
+in whole units.
 ``make sizing`` runs the whole study, and ``sizing/write_params.py``
 types the chosen point into ``design/lna_params.tcl``.
 

@@ -219,6 +219,7 @@ class Context:
     fixed_reference: bool = False
     vcas: str = "replica"        # or "divider"
     feed: dict = None            # corner -> VCAS replica feed ratios (sizing/feed.py)
+    s11_max_db: float = S11_MAX_DB
 
 
 def held_from(ctx, name):
@@ -493,7 +494,7 @@ def penalty(ctx, table, sizes, units):
     figures = summary(ctx, table, sizes)
     total = 0.0
     for name in SPEC_CORNERS:
-        total += match_penalty(table[name]["response"].s11_db)
+        total += match_penalty(table[name]["response"].s11_db, ctx.s11_max_db)
         total += squared_cutoff((S21_MIN_DB - table[name]["s21_min_db"]) / 3.0)
     total += squared_cutoff((figures["idd_high"] - IDD_MAX) / 0.1e-3)
     for name in SPEC_CORNERS + BIAS_CORNERS:

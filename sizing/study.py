@@ -2,7 +2,9 @@
 # study.py : runs the sizing study and records the chosen point
 # ------------------------------------------------------------------------
 
+import argparse
 import dataclasses
+import json
 import sys
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
@@ -19,6 +21,7 @@ import records
 
 ROOT = Path(__file__).resolve().parent.parent
 RESULT = ROOT / "sizing" / "result.toml"
+SEARCH = ROOT / "build" / "sizing" / "search.json"
 REFERENCE = ROOT / "sizing" / "reference_results.toml"
 CANDIDATE = "cgm"
 SWEEP = (1.6e-3, 1.8e-3, 2.0e-3, 2.2e-3, 2.4e-3)
@@ -89,11 +92,16 @@ def _search(job):
     return optimise.search(ctx, starts)
 
 
+# Not a lever of the plan: every change, with the match penalty at the
+# s11 row instead of the -12 dB design target, to show what the target costs.
+TARGET_PROBE = ("all together, S11 penalty at the row's -10 dB", {"s11_max_db": -10.0})
+
+
 def lever_jobs(measured):
-    """One search job per lever and start; the last lever set holds every change."""
+    """One search job per lever and start; the last two hold every change."""
     jobs = []
-    for name, change in LEVERS + (("all together", {}),):
-        settings = dict(FIRST) if name != "all together" else {}
+    for name, change in LEVERS + (("all together", {}), TARGET_PROBE):
+        settings = dict(FIRST) if name not in ("all together", TARGET_PROBE[0]) else {}
         settings.update(change)
         for start in LEVER_STARTS:
             jobs.append((name, settings, (measured, None, (optimise.STARTS[start],), settings)))
@@ -194,28 +202,41 @@ def held_ratios(ctx, sizes, itarget):
     """ff_hot over ss_hot branch current with the code held, for this input and a diode one."""
     rows = {}
     for name, matched in (("matched", True), ("diode", False)):
-        table = optimise.evaluate(dataclasses.replace(ctx, matched=matched), sizes, itarget,
-                                  names=(), bias_only=("ss_hot", "ff_hot"))
+        # the diode input moves the currents, and with them VCAS's headroom,
+        # past the feed table at ss_hot; its edge is read there
+        table = optimise.evaluate(dataclasses.replace(ctx, matched=matched, strict=matched),
+                                  sizes, itarget, names=(), bias_only=("ss_hot", "ff_hot"))
         rows[name] = table["ff_hot"]["ids"] / table["ss_hot"]["ids"]
     return rows
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Sizing study of the LNA core.")
+    parser.add_argument("--reuse", action="store_true",
+                        help="take the searches' ends from the last run's build/sizing/search.json")
+    args = parser.parse_args(argv)
     measured = measure()
     ctx = context(measured=measured)
     cap_unit = measured["passives"]["tt"]["c_unit"]
+    levers = lever_jobs(measured)
 
     # one process per start, then one per swept current from the best end,
     # and the lever table's searches
-    with ProcessPoolExecutor(WORKERS) as pool:
-        starts = [(measured, None, (s,)) for s in optimise.STARTS]
-        ends = [best for best, _ in pool.map(_search, starts)]
-        best = optimise.worst({i: e["cost"] for i, e in enumerate(ends)}, "min")[0]
-        chosen = ends[best]["values"]
-        jobs = [(measured, current, (chosen,)) for current in SWEEP]
-        levers = lever_jobs(measured)
-        swept_and_levers = list(pool.map(_search, jobs + [job for _, _, job in levers]))
-    swept, lever_ends = swept_and_levers[:len(jobs)], swept_and_levers[len(jobs):]
+    if args.reuse:
+        saved = json.loads(SEARCH.read_text())
+        ends, swept, lever_ends = saved["ends"], saved["swept"], saved["levers"]
+    else:
+        with ProcessPoolExecutor(WORKERS) as pool:
+            starts = [(measured, None, (s,)) for s in optimise.STARTS]
+            ends = [best for best, _ in pool.map(_search, starts)]
+            best = optimise.worst({i: e["cost"] for i, e in enumerate(ends)}, "min")[0]
+            jobs = [(measured, current, (ends[best]["values"],)) for current in SWEEP]
+            found = list(pool.map(_search, jobs + [job for _, _, job in levers]))
+        swept, lever_ends = found[:len(jobs)], found[len(jobs):]
+        SEARCH.parent.mkdir(parents=True, exist_ok=True)
+        SEARCH.write_text(json.dumps({"ends": ends, "swept": swept, "levers": lever_ends}))
+    best = optimise.worst({i: e["cost"] for i, e in enumerate(ends)}, "min")[0]
+    chosen = ends[best]["values"]
 
     sizes = optimise.sizes_of(chosen, cap_unit)
     units = optimise.units_of(chosen, sizes)

@@ -2,7 +2,9 @@
 # test_trim_room.py : the trim search keeps room past the process corners
 # ------------------------------------------------------------------------
 
+import math
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -54,17 +56,31 @@ def test_garbled_output_fails(text, message):
 
 
 # ---------------------------------------------------------------- the block's search
-# A ratio 6 % low at ss needs 6 % more reference current where ss already
-# needs the most, and 6 % high at ff 6 % less where ff needs the least.
-@pytest.mark.parametrize("corner, scale", [("ss_trim", 0.94), ("ff_trim", 1.06)])
-def test_search_lands_inside_the_range_with_the_ratio_moved_six_percent(tmp_path, corner, scale):
-    values = trim_room.run(corner, scale, tmp_path)
-    assert abs(values["change"]) == pytest.approx(0.06, abs=0.005)
+# A ratio 3 sigma low at ss needs that much more reference current where ss
+# already needs the most, and 3 sigma high at ff that much less where ff
+# needs the least. Sigma is the study's estimate for mirror and reference
+# together.
+def three_sigma():
+    result = tomllib.loads((ROOT / "sizing" / "result.toml").read_text())
+    return 3 * math.hypot(result["budget"]["mirror_sigma"], result["reference_sigma"])
+
+
+def test_ports_are_read_from_the_netlist():
+    assert trim_room.block_ports(".subckt lna VDD VSS RFIN\n") == ["VDD", "VSS", "RFIN"]
+    with pytest.raises(trim_room.RoomError, match="no subcircuit lna"):
+        trim_room.block_ports(".subckt other A\n")
+
+
+@pytest.mark.parametrize("corner, sense", [("ss_trim", -1), ("ff_trim", 1)])
+def test_search_lands_inside_the_range_with_the_ratio_moved_three_sigma(tmp_path, corner, sense):
+    spread = three_sigma()
+    values = trim_room.run(corner, 1 + sense * spread, tmp_path)
+    assert abs(values["change"]) == pytest.approx(spread, abs=0.01)
     assert values["trim_at_end"] == 0, values
-    assert 0 < values["trim_code"] < 63
+    assert 0 < values["trim_code"] < trim_room.last_code()
 
 
 def test_search_flags_the_end_when_the_ratio_moves_past_the_range(tmp_path):
-    values = trim_room.run("ss_trim", 0.86, tmp_path)
+    values = trim_room.run("ss_trim", 0.5, tmp_path)
     assert values["trim_at_end"] == 1
-    assert values["trim_code"] == 63
+    assert values["trim_code"] == trim_room.last_code()

@@ -44,7 +44,13 @@ committed records and `design/lna_params.tcl`. `benches/enable_long.py`,
 write the tables of `doc/enable.rst`; the first three run ngspice for tens
 of minutes and are not part of CI. `benches/trim_room.py CORNER SCALE` runs the
 block's trim search with M3's fingers scaled, which `tests/test_trim_room.py`
-uses at ss and ff. `sizing/switch.py` and `sizing/bias.py` size the power
+uses at ss and ff. `sizing/feed.py` measures the VCAS replica's feed
+against its headroom at every corner (`sizing/feed_results.toml`),
+`sizing/opcheck.py` sets the schematic's operating point beside the
+study's model (`sizing/opcheck.toml`), and `sizing/hot_mismatch.py` runs
+the sparam, noise and supply benches with 20 mismatch samples at ss_hot
+and ff_hot through `signoff sim` (`sizing/hot_mismatch.toml`); each runs
+ngspice for minutes and none is part of CI. `sizing/switch.py` and `sizing/bias.py` size the power
 switch and the bias path from `design/lna_params.tcl`; after a sizing run
 `sizing/bias.py` and then `sizing/write_params.py` are run again, because the
 bias path takes the mirror input's size from the load. CI runs `.ci/run`, which installs the packages,
