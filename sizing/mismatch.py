@@ -53,9 +53,9 @@ PAIRS = (
 STRONG_PER_FINGER = 60e-6
 MISS_LIMIT        = 0.15
 
-# Reference output, tt at the trim search point
+# Reference output, tt at the trim search point, mid code
 REFERENCE_CORNER = "tt"
-REFERENCE_CODE   = 32
+REFERENCE_CODE   = 2 ** (reference.CANDIDATES[reference.CHOSEN]["bits"] - 1)
 
 
 class MismatchError(Exception):
@@ -247,7 +247,8 @@ def reference_sigma(folder=None, parallel=PARALLEL, seeds=SEEDS, code=REFERENCE_
 
     with ThreadPoolExecutor(max_workers=parallel) as pool:
         currents = list(pool.map(one, seeds))
-    return {"candidate": reference.CHOSEN, "corner": REFERENCE_CORNER, "temp": temp,
+    return {"candidate": reference.CHOSEN, "netlist": reference.netlist_digest(reference.CHOSEN),
+            "corner": REFERENCE_CORNER, "temp": temp,
             "vddi": vddi, "code": code, "seeds": list(seeds),
             "mean": statistics.mean(currents), "sigma": relative_sigma(currents)}
 
@@ -286,7 +287,8 @@ def write(table, coefficients, bias, path=RESULTS):
              "# a_vt_drawn is the A_VT of the threshold splits the seeds drew, and",
              "# sensitivity the current sigma over gm_id times the threshold sigma.",
              "# The reference is run at one held code, its sigma that of the output",
-             "# current over the seeds.",
+             "# current over the seeds. netlist is the start of the sha256 of its",
+             "# netlist without comments.",
              "",
              f"seeds = {toml_value(list(SEEDS))}",
              "",

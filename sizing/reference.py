@@ -3,11 +3,13 @@
 # ------------------------------------------------------------------------
 
 import argparse
+import hashlib
 import math
 import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -21,10 +23,11 @@ from trim import TrimError, search  # noqa: E402
 NETLISTS = ROOT / "sizing" / "reference"
 BUILD = ROOT / "build" / "reference"
 RESULTS = ROOT / "sizing" / "reference_results.toml"
+MISMATCH = ROOT / "sizing" / "mismatch_results.toml"
 
 # ---------------------------------------------------------------- setup
 CANDIDATES = {
-    "cgm":   {"file": "cgm.spice",   "subckt": "ref_cgm",   "bits": 6,
+    "cgm":   {"file": "cgm.spice",   "subckt": "ref_cgm",   "bits": 7,
               "kind": "constant-gm"},
     "rdef":  {"file": "rdef.spice",  "subckt": "ref_rdef",  "bits": 7,
               "kind": "resistor-defined"},
@@ -66,26 +69,74 @@ MIRROR_LENGTH  = 1.0
 
 # Corner of each process at which its code is searched
 SEARCH_FROM = {"tt": "tt", "ss": "ss_trim", "ff": "ff_trim"}
-ROOM_OF = ("ss", "ff")
+ROOM_OF = ("tt", "ss", "ff")
+
+# Trim room rule. Each way from the held code the trim must still reach
+# ROOM_SIGMAS sigma of the load mirror and the reference together, plus
+# one step. The reference's sigma is read from sizing/mismatch_results.toml.
+SIGMA_MIRROR = 0.035
+ROOM_SIGMAS  = 3
+STEP_LIMIT   = 0.015
 
 BINDING = ("tt", "ss_hot", "ff_cold", "ff_hot")
 
+
+class StudyError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- limits
+def netlist_digest(candidate=CHOSEN):
+    """First 16 hex digits of the sha256 of a candidate's netlist, comments left out."""
+    path = NETLISTS / CANDIDATES[candidate]["file"]
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise StudyError(f"cannot read {path}: {error}") from None
+    devices = "\n".join(line.rstrip() for line in lines if line.strip() and not line.startswith("*"))
+    return hashlib.sha256(devices.encode()).hexdigest()[:16]
+
+
+def committed_sigma(path=MISMATCH):
+    """The chosen reference's own output sigma as last written by sizing/mismatch.py."""
+    try:
+        entry = tomllib.loads(Path(path).read_text())["reference"]
+        sigma, candidate, netlist = entry["sigma"], entry["candidate"], entry["netlist"]
+    except (OSError, UnicodeDecodeError) as error:
+        raise StudyError(f"cannot read {path}: {error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise StudyError(f"{path} is garbled ({error})") from None
+    except (KeyError, TypeError) as error:
+        raise StudyError(f"{path} holds no reference {error}") from None
+    if candidate != CHOSEN or netlist != netlist_digest(CHOSEN):
+        raise StudyError(f"{path} holds the sigma of another reference netlist; "
+                         "rerun sizing/mismatch.py")
+    if isinstance(sigma, bool) or not isinstance(sigma, (int, float)) \
+            or not math.isfinite(sigma) or not 0 < sigma < 1:
+        raise StudyError(f"{path} holds reference sigma {sigma!r}")
+    return float(sigma)
+
+
+def room_needed(sigma_ref=None):
+    """Fraction of the held current the trim must reach below and above it."""
+    if sigma_ref is None:
+        sigma_ref = committed_sigma()
+    return ROOM_SIGMAS * math.hypot(SIGMA_MIRROR, sigma_ref) + STEP_LIMIT
+
+
 # Design limits of the chosen candidate. The start-up limit keeps 5 ns of
-# the 50 ns budget as margin.
+# the 50 ns budget as margin. The trim room limit is a rule and is worked
+# out when the checks run.
 LIMITS = {
     "startup_ns":        ("max", 45.0),
     "startup_end_error": ("max", SETTLE_BAND),
     "ratio_hot":         ("max", 1.025),
     "supply_change":     ("max", 0.02),
-    "largest_step":      ("max", 0.015),
-    "trim_room":         ("min", 0.10),
+    "largest_step":      ("max", STEP_LIMIT),
+    "trim_room":         ("min", room_needed),
     "sweep_spread":      ("max", 0.01),
     "supply_current_ua": ("max", 45.0),
 }
-
-
-class StudyError(Exception):
-    pass
 
 
 # ---------------------------------------------------------------- parsing
@@ -195,6 +246,8 @@ def checks(result, limits=LIMITS):
         raise StudyError(f"a figure to check is garbled: {error}") from None
     table = {}
     for name, (sense, limit) in limits.items():
+        if callable(limit):
+            limit = limit()
         value = figures[name]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
             raise StudyError(f"check {name} has no number but {value!r}")
@@ -329,6 +382,8 @@ def study(candidate, runner, corners):
     bits = spec["bits"]
     codes = list(range(2 ** bits))
     result = {"kind": spec["kind"], "bits": bits}
+    if candidate == CHOSEN:
+        result["sigma_ref"] = committed_sigma()
 
     # untrimmed, every corner
     untrimmed = {name: runner.op(candidate, f"untrimmed/{name}", corner, *in_block(corner), None)
@@ -433,7 +488,8 @@ def study(candidate, runner, corners):
     result["startup_end_worst"] = worst
 
     if candidate == CHOSEN:
-        result["checks"] = checks(result)
+        limits = dict(LIMITS, trim_room=("min", room_needed(result["sigma_ref"])))
+        result["checks"] = checks(result, limits)
     return result
 
 
@@ -458,7 +514,7 @@ def quoted(key):
     return key if re.fullmatch(r"[A-Za-z0-9_-]+", key) else f'"{key}"'
 
 
-SCALARS = ("kind", "bits", "ratio_hot", "ratio_85", "ratio_binding", "ratio_hot_untrimmed",
+SCALARS = ("kind", "bits", "sigma_ref", "ratio_hot", "ratio_85", "ratio_binding", "ratio_hot_untrimmed",
            "supply_change", "startup_end_error", "startup_end_worst")
 TABLES = ("untrimmed_ua", "held_ua", "iout_v", "supply_current_ua", "supply_ua",
           "largest_step", "range_ua", "room", "sweep_spread", "sweep_ua", "checks")
@@ -543,6 +599,9 @@ def print_table(results, corners):
         for name, times in result.get("slow_startup_ns", {}).items():
             print(f"  {SLOW_RAMP_NS:g} ns ramp at {name}: " + ", ".join(
                 f"code {label} within 2 % at {show(time, width=1)} ns" for label, time in times.items()))
+        if "sigma_ref" in result:
+            print(f"  own output sigma {result['sigma_ref']:.2%}, trim room needed "
+                  f"{room_needed(result['sigma_ref']):.1%} each way")
         print(f"  start-up end against DC: worst {result['startup_end_error']:.3%} "
               f"({result['startup_end_worst']})")
         for name, entry in result.get("checks", {}).items():
@@ -556,6 +615,8 @@ def main(argv=None):
                         help="candidates to run (all when none is given)")
     parser.add_argument("--no-write", action="store_true",
                         help="print the table without rewriting the results file")
+    parser.add_argument("--parallel", type=int, default=PARALLEL,
+                        help=f"ngspice runs at once (default {PARALLEL})")
     parser.add_argument("--mirror-fingers", type=int, default=MIRROR_FINGERS,
                         help=f"4 um fingers of the mirror input stand-in (the block has {MIRROR_FINGERS}); "
                              "other counts run in their own build folder and write no results")
@@ -565,6 +626,8 @@ def main(argv=None):
         parser.error(f"unknown candidate {', '.join(unknown)}")
     if args.mirror_fingers < 1:
         parser.error("--mirror-fingers must be 1 or more")
+    if args.parallel < 1:
+        parser.error("--parallel must be 1 or more")
     if args.mirror_fingers != MIRROR_FINGERS and not args.no_write:
         parser.error("a stand-in other than the block's mirror input needs --no-write")
     if shutil.which("ngspice") is None:
@@ -572,7 +635,7 @@ def main(argv=None):
 
     corners = all_corners()
     build = BUILD if args.mirror_fingers == MIRROR_FINGERS else BUILD / f"mirror{args.mirror_fingers}"
-    runner = Runner(fingers=args.mirror_fingers, build=build)
+    runner = Runner(parallel=args.parallel, fingers=args.mirror_fingers, build=build)
     try:
         results = {name: study(name, runner, corners) for name in args.candidates}
     finally:

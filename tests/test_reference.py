@@ -121,7 +121,78 @@ def test_trim_room_rejects_garbled_readings():
         trim_room([45.0, 55.0], 0.0)
 
 
+# ---------------------------------------------------------------- trim room rule
+def test_room_needed_by_hand():
+    # 3 sigma of 3.5 % and 4 % together is 15.94 %, plus a 1.5 % step
+    assert reference.room_needed(0.04) == pytest.approx(3 * math.hypot(0.035, 0.04) + 0.015)
+    assert reference.room_needed(0.04) == pytest.approx(0.17445, abs=1e-5)
+    assert reference.room_needed(0.0) == pytest.approx(0.12)
+
+
+def mismatch_file(tmp_path, **changes):
+    entry = {"candidate": '"cgm"', "netlist": f'"{reference.netlist_digest()}"',
+             "code": "32", "sigma": "0.031"}
+    entry.update(changes)
+    path = tmp_path / "mismatch.toml"
+    path.write_text("[reference]\n" + "".join(f"{key} = {value}\n" for key, value in entry.items()))
+    return path
+
+
+def test_netlist_digest_skips_comments(tmp_path, monkeypatch):
+    monkeypatch.setattr(reference, "NETLISTS", tmp_path)
+    path = tmp_path / "cgm.spice"
+    path.write_text("* first\nxp1 a vp VDDI VDDI pfet w=1 l=1\n")
+    first = reference.netlist_digest("cgm")
+    path.write_text("* second\n\nxp1 a vp VDDI VDDI pfet w=1 l=1\n")
+    assert reference.netlist_digest("cgm") == first
+    path.write_text("* first\nxp1 a vp VDDI VDDI pfet w=2 l=1\n")
+    assert reference.netlist_digest("cgm") != first
+    path.unlink()
+    with pytest.raises(StudyError, match="cannot read"):
+        reference.netlist_digest("cgm")
+
+
+def test_committed_sigma_is_read(tmp_path):
+    assert reference.committed_sigma(mismatch_file(tmp_path)) == 0.031
+
+
+def test_committed_file_belongs_to_the_netlist():
+    sigma = reference.committed_sigma()
+    assert 0 < sigma < 1
+    assert reference.room_needed() == reference.room_needed(sigma)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"netlist": '"0123456789abcdef"'}, "another reference netlist"),
+    ({"candidate": '"rdef"'}, "another reference netlist"),
+    ({"sigma": '"0.031"'}, "reference sigma"),
+    ({"sigma": "0.0"}, "reference sigma"),
+    ({"sigma": "nan"}, "reference sigma"),
+    ({"sigma": "1.5"}, "reference sigma"),
+])
+def test_committed_sigma_refuses_a_wrong_entry(tmp_path, changes, message):
+    with pytest.raises(StudyError, match=message):
+        reference.committed_sigma(mismatch_file(tmp_path, **changes))
+
+
+def test_committed_sigma_refuses_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(StudyError, match="cannot read"):
+        reference.committed_sigma(tmp_path / "absent.toml")
+    path = mismatch_file(tmp_path)
+    path.write_text(path.read_text().replace("sigma = 0.031", "sigma = "))
+    with pytest.raises(StudyError, match="garbled"):
+        reference.committed_sigma(path)
+    path.write_text("[reference]\ncandidate = \"cgm\"\n")
+    with pytest.raises(StudyError, match="holds no reference"):
+        reference.committed_sigma(path)
+
+
 # ---------------------------------------------------------------- design checks
+SIGMA = 0.03
+ROOM = reference.room_needed(SIGMA)
+LIMITS = dict(reference.LIMITS, trim_room=("min", ROOM))
+
+
 def passing_result():
     return {"startup_ns": {"tt": {"0": 30.0, "max": 31.0, "held": 32.0},
                            "ss_cold": {"0": 40.0, "max": 41.0, "held": 42.0}},
@@ -129,16 +200,17 @@ def passing_result():
             "ratio_hot": 1.02,
             "supply_change": 0.01,
             "largest_step": {"tt": 0.012, "ss": 0.013, "ff": 0.011},
-            "room": {"tt": [0.01, 0.01], "ss": [0.3, 0.12], "ff": [0.12, 0.5]},
+            "room": {"tt": [0.25, 0.25], "ss": [0.4, 0.16], "ff": [0.16, 0.6]},
             "sweep_spread": {"tt": 0.006, "ss_cold": 0.007},
             "supply_current_ua": {"tt": 36.0, "ff_85": 42.0}}
 
 
-def failing(result):
-    return [name for name, entry in checks(result).items() if not entry["pass"]]
+def failing(result, limits=LIMITS):
+    return [name for name, entry in checks(result, limits).items() if not entry["pass"]]
 
 
 def test_passing_result_passes_every_check():
+    assert ROOM == pytest.approx(0.15329, abs=1e-5)
     assert failing(passing_result()) == []
 
 
@@ -148,8 +220,9 @@ def test_passing_result_passes_every_check():
     (("ratio_hot",), 1.0251, "ratio_hot"),
     (("supply_change",), -0.0201, "supply_change"),
     (("largest_step", "ff"), 0.0151, "largest_step"),
-    (("room", "ff"), [0.0999, 0.5], "trim_room"),
-    (("room", "ss"), [0.5, 0.0999], "trim_room"),
+    (("room", "ff"), [ROOM - 1e-4, 0.5], "trim_room"),
+    (("room", "ss"), [0.5, ROOM - 1e-4], "trim_room"),
+    (("room", "tt"), [ROOM - 1e-4, 0.3], "trim_room"),
     (("sweep_spread", "tt"), 0.0101, "sweep_spread"),
     (("supply_current_ua", "tt"), 45.01, "supply_current_ua"),
 ])
@@ -166,7 +239,7 @@ def test_values_at_the_limits_pass():
     result = passing_result()
     result["startup_ns"]["tt"]["0"] = 45.0
     result["ratio_hot"] = 1.025
-    result["room"]["ss"] = [0.10, 0.10]
+    result["room"]["ss"] = [ROOM, ROOM]
     assert failing(result) == []
 
 
@@ -175,28 +248,48 @@ def test_worst_corner_is_found_in_either_order():
         result = passing_result()
         result["startup_ns"]["tt"]["0"] = first
         result["startup_ns"]["ss_cold"]["0"] = second
-        assert checks(result)["startup_ns"]["value"] == 46.0
+        assert checks(result, LIMITS)["startup_ns"]["value"] == 46.0
+
+
+def test_least_room_is_found_in_either_order():
+    for first, second in (([0.17, 0.3], [0.3, 0.18]), ([0.3, 0.18], [0.17, 0.3])):
+        result = passing_result()
+        result["room"]["ss"] = [0.4, 0.3]
+        result["room"]["tt"], result["room"]["ff"] = first, second
+        assert checks(result, LIMITS)["trim_room"]["value"] == 0.17
+
+
+def test_rule_limit_is_worked_out_when_checked():
+    limits = dict(LIMITS, trim_room=("min", lambda: 0.2))
+    entry = checks(passing_result(), limits)["trim_room"]
+    assert entry == {"value": 0.16, "limit": 0.2, "pass": False}
+    entry = checks(passing_result())["trim_room"]
+    assert entry["limit"] == pytest.approx(reference.room_needed(reference.committed_sigma()))
 
 
 def test_unsettled_start_up_fails():
     result = passing_result()
     result["startup_ns"]["tt"]["max"] = None
-    assert checks(result)["startup_ns"]["pass"] is False
+    assert checks(result, LIMITS)["startup_ns"]["pass"] is False
 
 
 def test_missing_or_garbled_figure_raises():
     result = passing_result()
     del result["sweep_spread"]
     with pytest.raises(StudyError, match="no sweep_spread"):
-        checks(result)
+        checks(result, LIMITS)
+    result = passing_result()
+    del result["room"]["tt"]
+    with pytest.raises(StudyError, match="no tt"):
+        checks(result, LIMITS)
     result = passing_result()
     result["ratio_hot"] = "1.02"
     with pytest.raises(StudyError, match="ratio_hot"):
-        checks(result)
+        checks(result, LIMITS)
     result = passing_result()
     result["largest_step"] = {}
     with pytest.raises(StudyError, match="garbled"):
-        checks(result)
+        checks(result, LIMITS)
 
 
 # ---------------------------------------------------------------- ngspice output
@@ -254,7 +347,8 @@ def test_deck_drives_each_trim_bit_and_prints_its_temperature():
     assert "vtrim0 TRIM0 0 dc 1.14" in text
     assert "vtrim1 TRIM1 0 dc 0" in text
     assert "vtrim2 TRIM2 0 dc 1.14" in text
-    assert "TRIM5 ref_cgm" in text
+    assert "vtrim6 TRIM6 0 dc 0" in text
+    assert "TRIM6 ref_cgm" in text
     assert "v=temper" in text and ".temp 70.0" in text
     assert "set num_threads=1" in text
 
