@@ -527,16 +527,21 @@ def penalty(ctx, table, sizes, units):
 
 
 def cost(ctx, values, detail=False, grid=None):
-    sizes = sizes_of(values, grid, ctx.min_input)
-    units = ctx.study_units if ctx.fixed_reference \
-        else units_of(values, sizes if grid is not None else None)
-    sizes = replace(sizes, units=units)
-    itarget = values["itarget"]
+    if grid is not None:
+        sizes = grid_sizes(ctx, values, grid)
+    else:
+        sizes = sizes_of(values, None, ctx.min_input)
+        units = ctx.study_units if ctx.fixed_reference else units_of(values)
+        sizes = replace(sizes, units=units)
+    return sizes_cost(ctx, sizes, values["itarget"], detail)
+
+
+def sizes_cost(ctx, sizes, itarget, detail=False):
     try:
         if ctx.noise_current is not None:
             itarget = itarget_for(ctx, sizes, ctx.noise_current)
         table = evaluate(ctx, sizes, itarget)
-        spent, figures = penalty(ctx, table, sizes, units)
+        spent, figures = penalty(ctx, table, sizes, sizes.units)
     except (core.BiasError, layout_caps.LayoutError) as error:
         return (INFEASIBLE, str(error)) if detail else INFEASIBLE
     # ss_hot is the noise corner of the plan, but ff_hot, with its low RF,
@@ -548,6 +553,35 @@ def cost(ctx, values, detail=False, grid=None):
         return total, {"factor": factor, "penalty": spent, "itarget": itarget,
                        "table": table, **figures}
     return total
+
+
+def grid_sizes(ctx, values, cap_unit):
+    """The drawing grid's sizes nearest the search's end, by cost.
+
+    The mirror's input fingers, its whole ratio and the reference's whole
+    output units are coarse steps of the trim's centre and of M3's density,
+    so the neighbouring choices of the three are each evaluated and the
+    cheapest is kept."""
+    base = sizes_of(values, cap_unit, ctx.min_input)
+    nf3 = values["w3"] / values["wf3"]
+    nin0 = max(ctx.min_input, round(nf3 / values["ratio"]))
+    best = None
+    for nin in range(max(ctx.min_input, nin0 - 1), nin0 + 2):
+        centre = round(nf3 / nin)
+        for ratio in range(max(2, centre - 2), centre + 3):
+            if nin * ratio % 2:
+                continue
+            if ctx.fixed_reference:
+                choices = (ctx.study_units,)
+            else:
+                middle = max(1, round(values["units"] * values["ratio"] / ratio))
+                choices = range(max(1, middle - 1), middle + 2)
+            for units in choices:
+                sizes = replace(base, nf3=nin * ratio, ratio=ratio, units=units)
+                total = sizes_cost(ctx, sizes, values["itarget"])
+                if best is None or total < best[0]:
+                    best = (total, sizes)
+    return best[1]
 
 
 def itarget_for(ctx, sizes, ids_noise):

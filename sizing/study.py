@@ -97,14 +97,17 @@ def _search(job):
 TARGET_PROBE = ("all together, S11 penalty at the row's -10 dB", {"s11_max_db": -10.0})
 
 
-def lever_jobs(measured):
-    """One search job per lever and start; the last two hold every change."""
+def lever_jobs(measured, chosen):
+    """One search job per lever and start; the last two hold every change.
+
+    Each starts from the first attempt's end point, the plan's probe region
+    and the chosen point."""
     jobs = []
     for name, change in LEVERS + (("all together", {}), TARGET_PROBE):
         settings = dict(FIRST) if name not in ("all together", TARGET_PROBE[0]) else {}
         settings.update(change)
-        for start in LEVER_STARTS:
-            jobs.append((name, settings, (measured, None, (optimise.STARTS[start],), settings)))
+        for start in [optimise.STARTS[k] for k in LEVER_STARTS] + [chosen]:
+            jobs.append((name, settings, (measured, None, (start,), settings)))
     return jobs
 
 
@@ -218,29 +221,30 @@ def main(argv=None):
     measured = measure()
     ctx = context(measured=measured)
     cap_unit = measured["passives"]["tt"]["c_unit"]
-    levers = lever_jobs(measured)
 
     # one process per start, then one per swept current from the best end,
     # and the lever table's searches
     if args.reuse:
         saved = json.loads(SEARCH.read_text())
         ends, swept, lever_ends = saved["ends"], saved["swept"], saved["levers"]
+        best = optimise.worst({i: e["cost"] for i, e in enumerate(ends)}, "min")[0]
+        chosen = ends[best]["values"]
+        levers = lever_jobs(measured, chosen)
     else:
         with ProcessPoolExecutor(WORKERS) as pool:
             starts = [(measured, None, (s,)) for s in optimise.STARTS]
             ends = [best for best, _ in pool.map(_search, starts)]
             best = optimise.worst({i: e["cost"] for i, e in enumerate(ends)}, "min")[0]
-            jobs = [(measured, current, (ends[best]["values"],)) for current in SWEEP]
+            chosen = ends[best]["values"]
+            levers = lever_jobs(measured, chosen)
+            jobs = [(measured, current, (chosen,)) for current in SWEEP]
             found = list(pool.map(_search, jobs + [job for _, _, job in levers]))
         swept, lever_ends = found[:len(jobs)], found[len(jobs):]
         SEARCH.parent.mkdir(parents=True, exist_ok=True)
         SEARCH.write_text(json.dumps({"ends": ends, "swept": swept, "levers": lever_ends}))
-    best = optimise.worst({i: e["cost"] for i, e in enumerate(ends)}, "min")[0]
-    chosen = ends[best]["values"]
 
-    sizes = optimise.sizes_of(chosen, cap_unit)
-    units = optimise.units_of(chosen, sizes)
-    sizes = dataclasses.replace(sizes, units=units)
+    sizes = optimise.grid_sizes(ctx, chosen, cap_unit)
+    units = sizes.units
     itarget = chosen["itarget"]
     table = optimise.evaluate(ctx, sizes, itarget)
     spent, figures = optimise.penalty(ctx, table, sizes, units)
