@@ -5,7 +5,7 @@
 * sequencer, with EN 0.1 ns before and 0.1 ns after a clock edge, from
 * VDDI at 0 V. benches/enable_post.py measures the envelope.
 
-xdut VDD 0 RFIN RFOUT PWR_N PRE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 lna
+xdut VDD 0 RFIN RFOUT PWR_N PRE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 lna
 
 .param release=0 en_at=59.875n
 .param tone=6.325m

@@ -5,7 +5,7 @@
 * the input-referred noise, and the standard source's is put in. T_sim is
 * the temperature that the operating point printed.
 
-xdut VDD 0 RFIN RFOUT PWR_N PRE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 lna
+xdut VDD 0 RFIN RFOUT PWR_N PRE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 lna
 
 vsup VDD   0 dc {vdd}
 vpwr PWR_N 0 dc 0

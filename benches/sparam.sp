@@ -4,7 +4,7 @@
 * S11 comes from the voltage at RFIN behind the 50 ohm source. The trim
 * code is searched at 27 C and 1.20 V by the include, then held.
 
-xdut VDD 0 RFIN RFOUT PWR_N PRE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 lna
+xdut VDD 0 RFIN RFOUT PWR_N PRE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 lna
 
 vsup VDD   0 dc {vdd}
 vpwr PWR_N 0 dc 0

@@ -4,7 +4,7 @@
 * PWR_N high for 1 us from VDDI at 0 V, RFIN at 0 V; the current and VDDI
 * are read over the last 100 ns.
 
-xdut VDD 0 RFIN RFOUT PWR_N PRE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 lna
+xdut VDD 0 RFIN RFOUT PWR_N PRE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 lna
 
 .param pwr_n=0
 vsup VDD   0 dc {vdd}

@@ -408,10 +408,22 @@ it starts within 42 ns at every corner and code against 116 ns, and its
 current rises with temperature at both hot corners alike, which the held
 code does not mind. Its own held-code ratio of ff_hot over ss_hot is
 1.020.
-The trim is 6 bits, so the block gains the port TRIM[5:0]
-(``TRIM0`` to ``TRIM5`` in the netlist), one bit more than the plan's
-estimate of 5 because the res_high_po corners and the switches' on
-resistance need a range of about 1.6.
+The reference's own output current has a one-sigma mismatch of 7.4 %
+before the trim (200 fixed seeds of the kit's mismatch models at tt and
+code 64, ``sizing/mismatch.py``, recorded in
+``sizing/mismatch_results.toml``), far above the 1 % that the plan's room
+estimate assumed. Most of it comes from the lvt pfet mirror of the core,
+which cannot grow without slowing the start-up past its 45 ns design limit;
+the nfet core and the output mirror are standard-threshold devices, which
+match better at the same area. The trim must then hold, at every process's
+search point, 3 sigma of mirror and reference together plus one step to
+either side, about 26 % each way, so it is 7 bits: 139 ohm steps from
+30.5 kohm at code 0 to 12.8 kohm at code 127, each step 1.32 % of current
+or less, and the block's port is TRIM[6:0] (``TRIM0`` to ``TRIM6`` in the
+netlist). The reference's own held-code ratio of ff_hot over ss_hot is
+1.021 and its worst start-up 41.9 ns (``sizing/reference_results.toml``
+from the run of ``sizing/reference.py`` on the merged commit of the
+reference change).
 
 4. Chosen point
 ===============

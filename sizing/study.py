@@ -26,7 +26,7 @@ REFERENCE = ROOT / "sizing" / "reference_results.toml"
 CANDIDATE = "cgm"
 SWEEP = (1.6e-3, 1.8e-3, 2.0e-3, 2.2e-3, 2.4e-3)
 STRETCH_CORNERS = ("tt_85", "ss_85", "ff_85")
-WORKERS = 6
+WORKERS = 8
 
 # The lever table: the first layout-aware attempt's choices, then each
 # change of the second attempt alone, then all of them together.

@@ -83,7 +83,7 @@ The block `lna` has the ports below, in this order.
 | RFIN, RFOUT | RF input (50 ohm, AC-coupled inside) and output |
 | PWR_N | power switch, low to turn the block on |
 | PRE | bias pre-charge, high for the pre-charge pulse |
-| TRIM0 to TRIM5 | reference trim code TRIM[5:0], static, searched once at 27 C and 1.20 V |
+| TRIM0 to TRIM6 | reference trim code TRIM[6:0], static, searched once at 27 C and 1.20 V |
 
 The sequencer `sequencer` (rtl/sequencer.v) has the ports below.
 
