@@ -29,8 +29,8 @@ ven   EN    0 pwl(0 0 {en_at} 0 {en_at + 50p} 1.2)
 vhigh FORCE_HIGH 0 pwl(0 1.2 0.2n 1.2 0.25n 0)
 vlow  FORCE_LOW  0 pwl(0 1.2 0.4n 1.2 0.45n 0)
 ain   [RST_N EN FORCE_HIGH FORCE_LOW] [drst_n den dforce_high dforce_low] tobits
-aseq  [dclk drst_n den dforce_high dforce_low] [dpwr_n dpre dready] sequencer
-aout  [dpwr_n dpre dready] [seq_pwr_n seq_pre seq_ready] tolevels
+aseq  [dclk drst_n den dforce_high dforce_low] [dpwr_n dpre dboost dready] sequencer
+aout  [dpwr_n dpre dboost dready] [seq_pwr_n seq_pre seq_boost seq_ready] tolevels
 .model clock     d_osc(cntl_array=[-1 1] freq_array=[50e6 50e6] duty_cycle=0.5
 +                      init_phase=180 rise_delay=1p fall_delay=1p)
 .model tobits    adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
@@ -39,9 +39,11 @@ aout  [dpwr_n dpre dready] [seq_pwr_n seq_pre seq_ready] tolevels
 
 * The sequencer's logic is supplied from VDD. Its outputs are forced high,
 * then low, in the first half nanosecond (benches/sequencer_cosim.v), so
-* the block sees them only from 1 ns on.
+* the block sees them only from 1 ns on. BOOST drives no port of the
+* block and is only written out.
 bpwr  PWR_N 0 v = {release} * (time < 1n ? {vdd} : v(seq_pwr_n))
 bpre  PRE   0 v = {release} * (time < 1n ? 0 : v(seq_pre))
+bboost BOOST 0 v = {release} * (time < 1n ? 0 : v(seq_boost))
 bredy READY 0 v = time < 1n ? 0 : v(seq_ready)
 .ic v(xdut.VDDI)=0
 
@@ -75,7 +77,7 @@ foreach phase before after
   reset
   tran 10p 1.07u 0 100p
   meas tran temp_tran_c avg v(lna_temp) from=0 to=1.07u
-  wrdata enable_{$phase}.txt v(EN) v(RFOUT) v(READY) v(PRE) v(xdut.PBIAS) v(xdut.VDDI) v(xdut.xbias.ref_s)
+  wrdata enable_{$phase}.txt v(EN) v(RFOUT) v(READY) v(PRE) v(BOOST) v(xdut.PBIAS) v(xdut.VDDI) v(xdut.xbias.ref_s)
 end
 .endc
 .end

@@ -24,6 +24,7 @@ COLUMNS = {
     "out":   "v(rfout)",
     "ready": "v(ready)",
     "pre":   "v(pre)",
+    "boost": "v(boost)",
     "pbias": "v(xdut.pbias)",
     "vddi":  "v(xdut.vddi)",
     "ref":   "v(xdut.xbias.ref_s)",
@@ -255,11 +256,23 @@ def measure_phase(columns, settled_v, bias_final, ref_final):
     else:
         figures["ref_start_ns"] = max(0.0, (t_ref - t_en) * 1e9)
 
+    figures["pre_width_ns"] = 0.0 if pre_fall is None else (pre_fall - pre_rise) * 1e9
+
+    boost_rise = crossing(times, columns["boost"], LOGIC_MID, rising=True, after=t_en - period)
+    boost_fall = None if boost_rise is None else crossing(times, columns["boost"], LOGIC_MID,
+                                                          rising=False, after=boost_rise)
+    if boost_rise is None:
+        figures["boost_ns"] = 0.0
+        notes.append("BOOST did not pulse")
+    elif boost_fall is None:
+        figures["boost_ns"] = (times[-1] - boost_rise) * 1e9
+        notes.append("BOOST still high at the end of the waveform")
+    else:
+        figures["boost_ns"] = (boost_fall - boost_rise) * 1e9
+
     if pre_fall is None:
-        figures["pre_width_ns"] = 0.0
         notes.append("PRE did not pulse, so no residue at its end")
     else:
-        figures["pre_width_ns"] = (pre_fall - pre_rise) * 1e9
         # CB and M3's source sit on VDDI, which rises by the replica's
         # drop in the header when PRE falls, so the filter node is judged
         # against VDDI.
@@ -301,6 +314,7 @@ def summary(phases):
     lines.append(("t_ready_ns", t_ready))
     lines.append(("ready_margin_ns", t_ready - t_on))
     lines.append(("ref_start_ns", max(figures["ref_start_ns"] for figures in every)))
+    lines.append(("boost_ns", max(figures["boost_ns"] for figures in every)))
     residues = [figures["pre_residue_mv"] for figures in every if "pre_residue_mv" in figures]
     if len(residues) == len(every):
         lines.append(("pre_residue_mv", max(abs(value) for value in residues)))

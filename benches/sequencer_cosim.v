@@ -12,11 +12,13 @@ module sequencer_cosim (
     input  wire FORCE_LOW,
     output wire PWR_N,
     output wire PRE,
+    output wire BOOST,
     output wire READY
 );
 
     wire pwr_n;
     wire pre;
+    wire boost;
     wire ready;
 
     sequencer core (
@@ -25,6 +27,7 @@ module sequencer_cosim (
         .EN    (EN),
         .PWR_N (pwr_n),
         .PRE   (pre),
+        .BOOST (boost),
         .READY (ready)
     );
 
@@ -34,6 +37,7 @@ module sequencer_cosim (
     // the memory holds a value that was really sent.
     assign PWR_N = FORCE_HIGH | (~FORCE_LOW & pwr_n);
     assign PRE   = FORCE_HIGH | (~FORCE_LOW & pre);
+    assign BOOST = FORCE_HIGH | (~FORCE_LOW & boost);
     assign READY = FORCE_HIGH | (~FORCE_LOW & ready);
 
 endmodule

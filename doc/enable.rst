@@ -7,8 +7,9 @@ Enable sequencer and enable time
 
 The sequencer (``rtl/sequencer.v``) turns the block on from the wake-up
 timer's EN. It drives the header through PWR_N at once, holds the bias
-pre-charge PRE for a counted number of clock edges, and raises READY when
-the gain is there. Its ports are listed in the table below.
+pre-charge PRE for a counted number of clock edges, with BOOST over its
+first part, and raises READY when the gain is there. Its ports are listed
+in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +23,8 @@ the gain is there. Its ports are listed in the table below.
      - 50 MHz clock of the receiver's timing domain
    * - RST_N
      - input
-     - asynchronous reset, active low; holds PWR_N high and PRE and
-       READY low
+     - asynchronous reset, active low; holds PWR_N high and PRE, BOOST
+       and READY low
    * - EN
      - input
      - enable, asynchronous to CLK
@@ -34,17 +35,25 @@ the gain is there. Its ports are listed in the table below.
      - output
      - high from the rising edge of EN to the N_PRE-th clock edge after
        the first edge that sees EN high
+   * - BOOST
+     - output
+     - first phase of the pre-charge, high from the rising edge of EN to
+       the N_BOOST-th clock edge after the first edge that sees EN high,
+       never after PRE falls
    * - READY
      - output
      - high from the N_READY-th clock edge after the first edge that sees
        EN high
 
-The parameters are N_PRE = 5 and N_READY = 16, so PRE lasts 100 to 120 ns
-and READY rises 320 to 340 ns after EN, depending on where EN falls in the
-clock period. A falling EN, or RST_N going low, raises PWR_N and clears
-PRE and READY at once. An EN pulse shorter than the pre-charge therefore
-ends the pre-charge with it, and the next enable starts from a cleared
-count.
+The parameters are N_PRE = 5, N_BOOST = 3 and N_READY = 16, so PRE lasts
+100 to 120 ns, BOOST 60 to 80 ns, and READY rises 320 to 340 ns after EN,
+depending on where EN falls in the clock period. A falling EN, or RST_N
+going low, raises PWR_N and clears PRE, BOOST and READY at once. An EN
+pulse shorter than the pre-charge therefore ends the pre-charge with it,
+and the next enable starts from a cleared count. BOOST is gated with PRE,
+so it cannot outlast it. N_BOOST must lie from 1 to N_PRE - 1, and any
+other value stops elaboration with an error in both Icarus Verilog and
+Verilator.
 
 EN clears the counter through the flops' asynchronous reset, and the
 outputs are gated with EN and RST_N as well, so that they are defined
@@ -59,19 +68,24 @@ lints it without warnings.
 
 ``rtl/tb/sequencer_tb.v`` runs under Icarus Verilog and exits non-zero on
 any mismatch. It checks the outputs just before and just after each
-expected edge for EN 0.1 ns before and 0.1 ns after a clock edge, an enable
-repeated after a disable, a 5 ns pulse and a pulse of N_PRE - 2 periods,
-reset held over N_READY edges with EN high, reset applied during PRE and
-during READY, and the number of PRE pulses. ``tests/test_sequencer.py``
-runs it with the default parameters and with N_PRE = 3 and N_READY = 7,
-and applies the stuck_precharge patch to a copy to show that the bench
-fails on it. ``rtl/tb/sequencer_start_tb.v`` starts the sequencer with EN
-low and RST_N high and no edge of either, lets four clock edges pass, then
-raises EN half a period before an edge, and checks that PRE rises at once,
-ends N_PRE edges after the first edge that sees EN, and that READY stays
-low until its count. The same test runs it with both parameter sets and
-on the stuck_precharge patch. ``make rtltest`` runs the default case of
-both testbenches.
+expected edge for EN 0.1 ns before and 0.1 ns after a clock edge, an
+enable repeated after a disable, EN pulses of 5 ns and of N_BOOST,
+N_PRE - 2 and N_PRE periods, reset held over N_READY edges with EN high,
+reset applied during PRE and during READY, and the number of PRE and BOOST
+pulses. In each enable it also checks that BOOST lasted N_BOOST to
+N_BOOST + 1 periods (60 to 80 ns) and fell no later than PRE.
+``tests/test_sequencer.py`` runs it with the default parameters and with
+N_PRE = 3 and N_READY = 7 at N_BOOST = 2 and 1, and applies the
+stuck_precharge patch to a copy to show that the bench fails on it. The
+same test elaborates the sequencer with N_BOOST of 0, 5 and 6, which
+Icarus Verilog and Verilator must refuse, and of 1 and 4, which they must
+accept. ``rtl/tb/sequencer_start_tb.v`` starts the sequencer with EN low
+and RST_N high and no edge of either, lets four clock edges pass, then
+raises EN half a period before an edge, and checks that PRE and BOOST rise
+at once and end N_PRE and N_BOOST edges after the first edge that sees EN,
+and that READY stays low until its count. The same test runs it with the
+same parameter sets and on the stuck_precharge patch. ``make rtltest`` runs the
+default case of both testbenches.
 
 2. Enable bench
 ===============
@@ -86,7 +100,8 @@ d_cosim from the Verilator library that ``make cosim`` builds, with a
 source through an adc_bridge stopped the transient at one of its edges
 (timestep too small), so the clock stays in the digital domain. The
 sequencer's outputs switch between 0 and the corner's VDD, because its
-logic is supplied from the same rail.
+logic is supplied from the same rail. BOOST drives no port of the block
+and is only written to the waveform files beside PRE.
 
 The library holds the sequencer inside ``benches/sequencer_cosim.v``,
 which adds two bench inputs that force every output high and then low in
@@ -139,12 +154,14 @@ The script prints the figures in the table below.
    * - ref_start_ns
      - last time before PRE falls at which the reference's resistor node
        lies more than 2 % from its final value, the later phase
+   * - boost_ns
+     - BOOST's width, the longer phase (0 when BOOST did not pulse)
    * - pre_residue_mv
      - the filter node's distance from its final value when PRE falls,
        taken against VDDI, the larger phase (stretch row
        precharge_target, 3 mV)
    * - \*_before_\*, \*_after_\*
-     - each phase's own figures, with PRE's width
+     - each phase's own figures, with PRE's and BOOST's widths
 
 The reference's resistor node is judged only up to the end of PRE: the
 replica's removal moves the reference by about 3 % for some 15 ns, which
@@ -159,8 +176,10 @@ header. Taken against ground, the node read 3.1 mV low at tt when PRE fell
 exponential envelope settling at the hand-calculated 2.219 time constants,
 a DC ramp that must not read as amplitude, levels of 0.98 dB and 1.02 dB,
 two phases with unequal times in both orders, an envelope that never
-settles, a late excursion, and missing, empty, garbled, short or sparse
-waveform files and run logs, which must fail.
+settles, a late excursion, BOOST widths of 60.1 and 79.9 ns in both
+orders, a BOOST that never pulses or never falls, and missing, empty,
+garbled, short or sparse waveform files and run logs or a waveform
+without the BOOST column, which must fail.
 
 2.3 Time step
 -------------
@@ -206,13 +225,15 @@ tt and outside CI, with the mean envelope over the last microsecond of a
 3.3 Stuck pre-charge
 --------------------
 
-The stuck_precharge fault (``tests/faults/stuck_precharge.patch``) holds PRE
-low in the sequencer, and its entry rebuilds the d_cosim library with
-``make cosim``. Without the replica the filter node settles through RB CB
-alone. In the sign-off run of section 3.1 the fault was caught by
-t_enable/schematic with t_on_ns of 1000 ns at all four corners. In an
-earlier run of the tt deck with the patched library, the envelope was
-still 22.9 dB below its settled value at the end of the window.
+The stuck_precharge fault (``tests/faults/stuck_precharge.patch``) holds
+PRE and BOOST low in the sequencer, and its entry rebuilds the d_cosim
+library with ``make cosim``. Without the replica the filter node settles
+through RB CB alone. The runs of this section were made before BOOST was
+added, when the patch held PRE alone. In the sign-off run of section 3.1
+the fault was caught by t_enable/schematic with t_on_ns of 1000 ns at all
+four corners. In an earlier run of the tt deck with the patched library,
+the envelope was still 22.9 dB below its settled value at the end of the
+window.
 
 4. Changes made from the bench
 ==============================

@@ -80,7 +80,7 @@ def bridge(tmp_path_factory):
 
 
 EDGES = [f"{what}_{phase}" for phase in ("before", "after")
-         for what in ("pwr_n_off", "pre_high", "ready_high")]
+         for what in ("pwr_n_off", "pre_high", "boost_high", "ready_high")]
 
 
 # ---------------------------------------------------------------- reset

@@ -22,7 +22,7 @@ SETTLED  = 30e-3
 PBIAS    = 0.48
 VDDI     = 1.18
 REF      = 0.09
-HEADER   = "time v(EN) v(RFOUT) v(READY) v(PRE) v(xdut.PBIAS) v(xdut.VDDI) v(xdut.xbias.ref_s)"
+HEADER   = "time v(EN) v(RFOUT) v(READY) v(PRE) v(BOOST) v(xdut.PBIAS) v(xdut.VDDI) v(xdut.xbias.ref_s)"
 
 
 def run_log(settled_mv=SETTLED * 1e3, pbias=PBIAS, ref=REF, vddi=VDDI):
@@ -30,14 +30,18 @@ def run_log(settled_mv=SETTLED * 1e3, pbias=PBIAS, ref=REF, vddi=VDDI):
             f"pbias_final_v = {pbias:.7e}\nvddi_final_v = {vddi:.7e}\nref_final_v = {ref:.7e}\n")
 
 
-def waveform(amplitude, en_at=EN_AT, end=None, ready_at=None, pre=(None, None),
+def pulse_high(edges, after):
+    rise, fall = edges
+    return rise is not None and after >= rise and (fall is None or after < fall)
+
+
+def waveform(amplitude, en_at=EN_AT, end=None, ready_at=None, pre=(None, None), boost=(None, None),
              pbias=lambda t: PBIAS, ref=lambda t: REF, offset=lambda t: 0.6,
              vddi=lambda t: VDDI):
     """Rows of a bench waveform; amplitude(t) is the tone amplitude t after EN."""
     end = end if end is not None else en_at + 1000e-9 + 5e-9
     rows = [HEADER]
     count = int(round(end / STEP))
-    pre_rise, pre_fall = pre
     for index in range(count + 1):
         t = index * STEP
         after = t - en_at
@@ -45,9 +49,10 @@ def waveform(amplitude, en_at=EN_AT, end=None, ready_at=None, pre=(None, None),
         tone = amplitude(after) if after >= 0 else 0.0
         out = offset(t) + tone * math.sin(2 * math.pi * enable_post.TONE_HZ * t + 0.3)
         ready = 1.2 if ready_at is not None and after >= ready_at else 0.0
-        pre_high = pre_rise is not None and after >= pre_rise and (pre_fall is None or after < pre_fall)
+        pre_high = pulse_high(pre, after)
+        boost_high = pulse_high(boost, after)
         rows.append(f"{t:.9e} {en:.4f} {out:.9e} {ready:.4f} {1.2 if pre_high else 0.0:.4f} "
-                    f"{pbias(after):.9e} {vddi(after):.9e} {ref(after):.9e}")
+                    f"{1.2 if boost_high else 0.0:.4f} {pbias(after):.9e} {vddi(after):.9e} {ref(after):.9e}")
     return "\n".join(rows) + "\n"
 
 
@@ -139,8 +144,10 @@ def test_last_excursion_counts_not_the_first_entry(tmp_path):
 def test_ready_reference_and_precharge(tmp_path):
     ref = lambda t: REF * (1.5 if t < 30e-9 else 1.0)
     pbias = lambda t: PBIAS + (2e-3 if t < 150e-9 else 0.0)
-    before = waveform(exponential(40e-9), ready_at=320e-9, pre=(0.0, 100e-9), ref=ref, pbias=pbias)
-    after = waveform(exponential(40e-9), ready_at=340e-9, pre=(0.0, 120e-9), ref=ref, pbias=pbias)
+    before = waveform(exponential(40e-9), ready_at=320e-9, pre=(0.0, 100e-9), boost=(0.0, 60e-9),
+                      ref=ref, pbias=pbias)
+    after = waveform(exponential(40e-9), ready_at=340e-9, pre=(0.0, 120e-9), boost=(0.0, 80e-9),
+                     ref=ref, pbias=pbias)
     figures, notes = figures_of(write_run(tmp_path, before, after))
     step_ns = STEP * 1e9
     assert figures["t_ready_before_ns"] == pytest.approx(320, abs=step_ns)
@@ -149,6 +156,8 @@ def test_ready_reference_and_precharge(tmp_path):
     assert figures["ready_margin_ns"] == pytest.approx(320 - figures["t_on_ns"], abs=step_ns)
     assert figures["pre_width_before_ns"] == pytest.approx(100, abs=step_ns)
     assert figures["pre_width_after_ns"] == pytest.approx(120, abs=step_ns)
+    assert figures["boost_before_ns"] == pytest.approx(60, abs=step_ns)
+    assert figures["boost_after_ns"] == pytest.approx(80, abs=step_ns)
     assert figures["pre_residue_mv"] == pytest.approx(2.0, abs=1e-6)
     assert figures["ref_start_ns"] == pytest.approx(30, abs=step_ns)
     assert notes == []
@@ -201,12 +210,47 @@ def test_reference_kick_after_pre_is_not_start_up(tmp_path):
     assert figures["ref_start_ns"] == pytest.approx(110, abs=STEP * 1e9)
 
 
+@pytest.mark.parametrize("swap", [False, True])
+def test_longer_boost_wins_in_both_orders(tmp_path, swap):
+    one = waveform(exponential(40e-9), pre=(0.0, 100.1e-9), boost=(0.0, 60.1e-9))
+    two = waveform(exponential(40e-9), pre=(0.0, 119.9e-9), boost=(0.0, 79.9e-9))
+    before, after = (two, one) if swap else (one, two)
+    longer, shorter = ("before", "after") if swap else ("after", "before")
+    figures, _ = figures_of(write_run(tmp_path, before, after))
+    step_ns = STEP * 1e9
+    assert figures["boost_ns"] == pytest.approx(79.9, abs=step_ns)
+    assert figures[f"boost_{longer}_ns"] == pytest.approx(79.9, abs=step_ns)
+    assert figures[f"boost_{shorter}_ns"] == pytest.approx(60.1, abs=step_ns)
+
+
+def test_boost_is_printed_beside_pre(tmp_path):
+    wave = waveform(exponential(40e-9), ready_at=320e-9, pre=(0.0, 100e-9), boost=(0.0, 60e-9))
+    write_run(tmp_path, wave, wave)
+    completed = subprocess.run([sys.executable, str(ROOT / "benches/enable_post.py"), str(tmp_path)],
+                               capture_output=True, text=True)
+    assert completed.returncode == 0, completed.stderr
+    names = [line.split(" = ")[0] for line in completed.stdout.splitlines() if " = " in line]
+    assert names.index("boost_before_ns") == names.index("pre_width_before_ns") + 1
+    assert "boost_ns" in names
+
+
+def test_boost_still_high_runs_to_the_end_and_is_noted(tmp_path):
+    wave = waveform(exponential(40e-9), pre=(0.0, 100e-9), boost=(0.0, None))
+    figures, notes = figures_of(write_run(tmp_path, wave, wave))
+    end_ns = (EN_AT + 1005e-9) * 1e9
+    assert figures["boost_ns"] == pytest.approx(end_ns - EN_AT * 1e9, abs=2 * STEP * 1e9)
+    assert any("BOOST still high" in note for note in notes)
+
+
 def test_stuck_precharge_gives_no_residue(tmp_path):
     wave = waveform(exponential(40e-9), ready_at=320e-9)
     figures, notes = figures_of(write_run(tmp_path, wave, wave))
     assert figures["pre_width_before_ns"] == 0.0
+    assert figures["boost_before_ns"] == 0.0
+    assert figures["boost_ns"] == 0.0
     assert "pre_residue_mv" not in figures
     assert any("PRE did not pulse" in note for note in notes)
+    assert any("BOOST did not pulse" in note for note in notes)
 
 
 def test_ready_never_rising_is_noted(tmp_path):
@@ -222,7 +266,7 @@ def good(tmp_path):
 
 
 @pytest.mark.parametrize("case", ["missing", "empty", "garbled", "short_row", "no_column",
-                                  "short_window", "sparse", "backwards", "nan"])
+                                  "no_boost_column", "short_window", "sparse", "backwards", "nan"])
 def test_bad_waveform_fails(tmp_path, case):
     wave = good(tmp_path)
     lines = wave.splitlines()
@@ -238,6 +282,10 @@ def test_bad_waveform_fails(tmp_path, case):
         wave = "\n".join(lines)
     elif case == "no_column":
         lines[0] = lines[0].replace("v(READY)", "v(READY_N)")
+        wave = "\n".join(lines)
+    elif case == "no_boost_column":
+        lines = [" ".join(fields[:5] + fields[6:]) for fields in (line.split() for line in lines)]
+        assert "v(BOOST)" not in lines[0]
         wave = "\n".join(lines)
     elif case == "short_window":
         wave = waveform(exponential(40e-9), end=EN_AT + 900e-9)

@@ -88,6 +88,9 @@ The sequencer `sequencer` (rtl/sequencer.v) has the ports below.
 | EN | enable, asynchronous to CLK |
 | PWR_N | low while EN is high and RST_N is high, without waiting for CLK |
 | PRE | high from EN's rise to the N_PRE-th (5th) clock edge after the first edge that sees EN |
+| BOOST | high from EN's rise to the N_BOOST-th (3rd) such edge, never after PRE falls |
 | READY | high from the N_READY-th (16th) such edge |
 
-A falling EN, or RST_N going low, ends PRE and READY at once.
+A falling EN, or RST_N going low, ends PRE, BOOST and READY at once.
+BOOST, the first phase of the pre-charge, is not a port of the block, so
+the enable bench only records it and prints its width.
