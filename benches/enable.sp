@@ -5,7 +5,7 @@
 * sequencer, with EN 0.1 ns before and 0.1 ns after a clock edge, from
 * VDDI at 0 V. benches/enable_post.py measures the envelope.
 
-xdut VDD 0 RFIN RFOUT PWR_N PRE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 lna
+xdut VDD 0 RFIN RFOUT PWR_N PRE BOOST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 lna
 
 .param release=0 en_at=59.875n
 .param tone=6.325m
@@ -39,11 +39,10 @@ aout  [dpwr_n dpre dboost dready] [seq_pwr_n seq_pre seq_boost seq_ready] toleve
 
 * The sequencer's logic is supplied from VDD. Its outputs are forced high,
 * then low, in the first half nanosecond (benches/sequencer_cosim.v), so
-* the block sees them only from 1 ns on. BOOST drives no port of the
-* block and is only written out.
+* the block sees them only from 1 ns on.
 bpwr  PWR_N 0 v = {release} * (time < 1n ? {vdd} : v(seq_pwr_n))
 bpre  PRE   0 v = {release} * (time < 1n ? 0 : v(seq_pre))
-bboost BOOST 0 v = {release} * (time < 1n ? 0 : v(seq_boost))
+bbst  BOOST 0 v = {release} * (time < 1n ? 0 : v(seq_boost))
 bredy READY 0 v = time < 1n ? 0 : v(seq_ready)
 .ic v(xdut.VDDI)=0
 
@@ -58,9 +57,10 @@ option numdgt=7
 op
 let temp_c = v(lna_temp)
 let pbias_final_v = v(xdut.PBIAS)
+let vcas_final_v = v(xdut.VCAS)
 let vddi_final_v = v(xdut.VDDI)
 let ref_final_v = v(xdut.xbias.ref_s)
-print temp_c pbias_final_v vddi_final_v ref_final_v
+print temp_c pbias_final_v vcas_final_v vddi_final_v ref_final_v
 ac lin 1 0.7e9 0.7e9
 let settled_mv = mag(v(RFOUT)) * 1e3
 print settled_mv
@@ -77,7 +77,7 @@ foreach phase before after
   reset
   tran 10p 1.07u 0 100p
   meas tran temp_tran_c avg v(lna_temp) from=0 to=1.07u
-  wrdata enable_{$phase}.txt v(EN) v(RFOUT) v(READY) v(PRE) v(BOOST) v(xdut.PBIAS) v(xdut.VDDI) v(xdut.xbias.ref_s)
+  wrdata enable_{$phase}.txt v(EN) v(RFOUT) v(READY) v(PRE) v(BOOST) v(xdut.PBIAS) v(xdut.VDDI) v(xdut.xbias.ref_s) v(xdut.VCAS)
 end
 .endc
 .end

@@ -28,6 +28,7 @@ COLUMNS = {
     "pbias": "v(xdut.pbias)",
     "vddi":  "v(xdut.vddi)",
     "ref":   "v(xdut.xbias.ref_s)",
+    "vcas":  "v(xdut.vcas)",
 }
 
 
@@ -216,7 +217,7 @@ def envelope_after_en(columns, window_ns=WINDOW_NS):
     return t_en, envelope(times, columns["out"], t_en, period, count)
 
 
-def measure_phase(columns, settled_v, bias_final, ref_final):
+def measure_phase(columns, settled_v, bias_final, ref_final, vcas_final):
     times = columns["time"]
     period = 1 / TONE_HZ
     t_en, amplitudes = envelope_after_en(columns)
@@ -278,6 +279,8 @@ def measure_phase(columns, settled_v, bias_final, ref_final):
         # against VDDI.
         bias = value_at(times, columns["vddi"], pre_fall) - value_at(times, columns["pbias"], pre_fall)
         figures["pre_residue_mv"] = (bias_final - bias) * 1e3
+        figures["vcas_residue_mv"] = (value_at(times, columns["vcas"], pre_fall)
+                                      - vcas_final) * 1e3
     return figures, notes
 
 
@@ -287,13 +290,15 @@ def measure(folder):
     if not log.is_file():
         raise PostError("run.log is missing")
     printed = read_prints(log.read_text(errors="replace"),
-                          ("settled_mv", "pbias_final_v", "vddi_final_v", "ref_final_v"))
+                          ("settled_mv", "pbias_final_v", "vddi_final_v", "ref_final_v",
+                           "vcas_final_v"))
     settled_v = printed["settled_mv"] * 1e-3
     bias_final = printed["vddi_final_v"] - printed["pbias_final_v"]
     phases = {}
     for phase in PHASES:
         columns = read_waveform(folder / f"enable_{phase}.txt")
-        phases[phase] = measure_phase(columns, settled_v, bias_final, printed["ref_final_v"])
+        phases[phase] = measure_phase(columns, settled_v, bias_final, printed["ref_final_v"],
+                                      printed["vcas_final_v"])
     return phases
 
 
@@ -315,9 +320,10 @@ def summary(phases):
     lines.append(("ready_margin_ns", t_ready - t_on))
     lines.append(("ref_start_ns", max(figures["ref_start_ns"] for figures in every)))
     lines.append(("boost_ns", max(figures["boost_ns"] for figures in every)))
-    residues = [figures["pre_residue_mv"] for figures in every if "pre_residue_mv" in figures]
-    if len(residues) == len(every):
-        lines.append(("pre_residue_mv", max(abs(value) for value in residues)))
+    for key in ("pre_residue_mv", "vcas_residue_mv"):
+        residues = [figures[key] for figures in every if key in figures]
+        if len(residues) == len(every):
+            lines.append((key, max(abs(value) for value in residues)))
     return lines, notes
 
 

@@ -5,11 +5,12 @@
 * the input-referred noise, and the standard source's is put in. T_sim is
 * the temperature that the operating point printed.
 
-xdut VDD 0 RFIN RFOUT PWR_N PRE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 lna
+xdut VDD 0 RFIN RFOUT PWR_N PRE BOOST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 lna
 
 vsup VDD   0 dc {vdd}
 vpwr PWR_N 0 dc 0
 vpre PRE   0 dc 0
+vbst BOOST 0 dc 0
 vs   src   0 dc 0 ac 1
 rs   src   RFIN 50
 cl   RFOUT 0 200f
@@ -29,5 +30,10 @@ let nf_db = 10 * log10(f)
 let nf_max_db = vecmax(nf_db)
 let nf_min_db = vecmin(nf_db)
 print nf_max_db nf_min_db
+* output noise at 100 kHz, where the mirror's and VCAS's filters act
+noise v(RFOUT) vs lin 1 1e5 1e5
+setplot previous
+let out_noise_100k_nv = onoise_spectrum[0] * 1e9
+print out_noise_100k_nv
 .endc
 .end

@@ -4,11 +4,12 @@
 * S11 comes from the voltage at RFIN behind the 50 ohm source. The trim
 * code is searched at 27 C and 1.20 V by the include, then held.
 
-xdut VDD 0 RFIN RFOUT PWR_N PRE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 lna
+xdut VDD 0 RFIN RFOUT PWR_N PRE BOOST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 lna
 
 vsup VDD   0 dc {vdd}
 vpwr PWR_N 0 dc 0
 vpre PRE   0 dc 0
+vbst BOOST 0 dc 0
 vs   src   0 dc 0 ac 1
 rs   src   RFIN 50
 cl   RFOUT 0 200f

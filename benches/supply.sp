@@ -4,12 +4,13 @@
 * PWR_N high for 1 us from VDDI at 0 V, RFIN at 0 V; the current and VDDI
 * are read over the last 100 ns.
 
-xdut VDD 0 RFIN RFOUT PWR_N PRE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 lna
+xdut VDD 0 RFIN RFOUT PWR_N PRE BOOST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 lna
 
 .param pwr_n=0
 vsup VDD   0 dc {vdd}
 vpwr PWR_N 0 dc {pwr_n}
 vpre PRE   0 dc 0
+vbst BOOST 0 dc 0
 rs   RFIN  0 50
 cl   RFOUT 0 200f
 .ic v(xdut.VDDI)=0

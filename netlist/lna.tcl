@@ -89,7 +89,7 @@ proc switch_lines {} {
 set trim [trim_ports]
 set parts [list \
     lna_core   {VDDI VSS RFIN RFOUT PBIAS VCAS}                 [core_lines] \
-    lna_bias   [concat {VDDI VSS PBIAS VCAS PRE} $trim]         [bias_lines] \
+    lna_bias   [concat {VDDI VSS PBIAS VCAS PRE BOOST} $trim]   [bias_lines] \
     lna_switch {VDD VDDI VSS PWR_N}                          [switch_lines]]
 
 set file [open [file join $out lna.spice] w]
@@ -107,16 +107,16 @@ foreach {name ports lines} $parts {
     puts $file ".ends $name"
 }
 puts $file ""
-puts $file ".subckt lna [join [concat {VDD VSS RFIN RFOUT PWR_N PRE} $trim]]"
+puts $file ".subckt lna [join [concat {VDD VSS RFIN RFOUT PWR_N PRE BOOST} $trim]]"
 puts $file "Xcore VDDI VSS RFIN RFOUT PBIAS VCAS lna_core"
-puts $file "Xbias [join [concat {VDDI VSS PBIAS VCAS PRE} $trim]] lna_bias"
+puts $file "Xbias [join [concat {VDDI VSS PBIAS VCAS PRE BOOST} $trim]] lna_bias"
 puts $file "Xswitch VDD VDDI VSS PWR_N lna_switch"
 puts $file ".ends lna"
 close $file
 
 # ---------------------------------------------------------------- trim search
 # Included by every bench. It needs the bench's supply source vsup on node
-# VDD, with PWR_N and PRE held low. The code is searched at 27 C and
+# VDD, with PWR_N, PRE and BOOST held low. The code is searched at 27 C and
 # 1.20 V, then held while the corner's supply and temperature come back.
 # The search is successive approximation, from the top bit down, on a
 # current that rises with the code; the code it ends on and the one above

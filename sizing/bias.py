@@ -90,8 +90,8 @@ AMPLIFIER = {
 # VCAS replica: a finger at M2's density fed by two copies of the
 # reference's pfet units, on a res_high_po drop, filtered to VCAS by the
 # same units as RB into a MIM bypass. While PRE is high the filter is
-# shorted and a replica of four times the current on a quarter of the drop
-# charges VCAS. Its feed is drawn as wide fingers of the units' length,
+# shorted, and while BOOST is high a replica of four times the current on a
+# quarter of the drop charges VCAS. Its feed is drawn as wide fingers of the units' length,
 # each as wide as one copy's four units together.
 VCAS_FILTER    = {"w": 0.35, "l": 40.0, "units": 13}
 VCAS_CAP       = {"side": 29.0, "units": 2}
@@ -110,6 +110,7 @@ NARROWEST = 0.42
 HEADER_DROP   = 0.02
 RAMP_NS       = 10.0
 PRE_NS        = 100.0
+BOOST_NS      = 60.0
 EDGE_PS       = 100.0
 STOP_NS       = 300.0
 STEP_PS       = 50.0
@@ -258,12 +259,13 @@ def output_stage(body):
 def reference_copy(text, source=CGM, units=None):
     """ref_cgm_pre: ref_cgm with the pre-charge current IREP and the copies the bias path uses.
 
-    IREP sinks ten times IOUT while PRE is high. Ten more output units like
+    IREP sinks ten times IOUT while the copy's PRE port is high (BOOST in the
+    bias path). Ten more output units like
     the reference's own would load its output diode tenfold and delay its
     start-up by hundreds of nanoseconds, so the replica's current comes from
     a mirror of its own (see STAGE). RREP and VREP each source one copy of
     the cascoded pfet branch that feeds the output diode, VPRE sources
-    VCAS_PRE times VREP's current from wide units while PRE is high, and OTAIL
+    VCAS_PRE times VREP's current from wide units while that port is high, and OTAIL
     sinks one output unit.
     """
     ports, body = reference_block(text)
@@ -319,7 +321,7 @@ def reference_copy(text, source=CGM, units=None):
         for i, (_, _, gate, node, well, model, size) in enumerate(stage["supplies"]):
             lines.append(f"xvf{copy}_{i} VREP {gate} {node} {well} {model} {size}")
 
-    lines += ["", "* VCAS pre-charge feed, on while PRE is high"]
+    lines += ["", "* VCAS pre-charge feed, on while the PRE port is high"]
     (_, _, gate, node, well, model, size), = stage["supplies"][:1]
     wide = re.sub(r"\bw=([\d.]+)", lambda m: f"w={float(m.group(1)) * len(stage['supplies']):g}",
                   size)
@@ -380,11 +382,11 @@ def bias_subckt(params, trims, name="lna_bias_path", precharge=True):
     m2v = {"device": "nfet_01v8_lvt", "w": replica["vcas_w"], "l": replica["m2_l"], "fingers": 1}
     unit = {"w": drop["w"], "l": drop["l"]}
     pins = " ".join(trims)
-    lines = [f".subckt {name} VDDI VSS PBIAS VCAS PRE {pins}"]
+    lines = [f".subckt {name} VDDI VSS PBIAS VCAS PRE BOOST {pins}"]
 
     lines += ["", "* reference"]
     if precharge:
-        lines.append(f"xref VDDI VSS md {pins} pre_d rep rrep vrep vpre otail ref_cgm_pre")
+        lines.append(f"xref VDDI VSS md {pins} boost_d rep rrep vrep vpre otail ref_cgm_pre")
     else:
         lines.append(f"xref VDDI VSS md {pins} VSS nirep rrep vrep nvpre otail ref_cgm_pre")
 
@@ -417,6 +419,16 @@ def bias_subckt(params, trims, name="lna_bias_path", precharge=True):
         lines += finger_lines("i2n", SWITCHES["inv2_n"], "pre_d", "pre_n", "VSS", "VSS")
         lines += finger_lines("i2p", SWITCHES["inv2_p"], "pre_d", "pre_n", "VDDI", "VDDI")
 
+        # The replicas drive the filter node and VCAS while BOOST is high.
+        # The switches across RB and the VCAS filter stay closed until PRE
+        # falls, so the mirror input and the 1x VCAS replica set the final
+        # values and the replicas' mismatch does not stay on the nodes.
+        lines += ["", "* BOOST_N and BOOST_D on VDDI"]
+        lines += finger_lines("b1n", SWITCHES["inv1_n"], "boost_n", "BOOST", "VSS", "VSS")
+        lines += finger_lines("b1p", SWITCHES["inv1_p"], "boost_n", "BOOST", "VDDI", "VDDI")
+        lines += finger_lines("b2n", SWITCHES["inv2_n"], "boost_d", "boost_n", "VSS", "VSS")
+        lines += finger_lines("b2p", SWITCHES["inv2_p"], "boost_d", "boost_n", "VDDI", "VDDI")
+
         lines += ["", "* switch across RB"]
         lines += finger_lines("sbn", SWITCHES["rb_n"], "mg", "PRE", "PBIAS", "VSS")
         lines += finger_lines("sbp", SWITCHES["rb_p"], "mg", "pre_n", "PBIAS", "VDDI")
@@ -424,8 +436,8 @@ def bias_subckt(params, trims, name="lna_bias_path", precharge=True):
 
         lines += ["", "* replica"]
         lines += finger_lines("mr", pre_replica, "rep", "rep", "VDDI", "VDDI")
-        lines += finger_lines("srn", SWITCHES["rep_n"], "rep", "PRE", "mg", "VSS")
-        lines += finger_lines("srp", SWITCHES["rep_p"], "rep", "pre_n", "mg", "VDDI")
+        lines += finger_lines("srn", SWITCHES["rep_n"], "rep", "BOOST", "mg", "VSS")
+        lines += finger_lines("srp", SWITCHES["rep_p"], "rep", "boost_n", "mg", "VDDI")
 
     lines += ["", "* VCAS replica, a finger at M2's density on the drop"]
     lines += finger_lines("vr", m2v, "vrep", "vrep", "vdr", "VSS")
@@ -439,8 +451,8 @@ def bias_subckt(params, trims, name="lna_bias_path", precharge=True):
         lines += ["", "* VCAS pre-charge replica on a quarter of the drop"]
         lines += finger_lines("vq", dict(m2v, fingers=VCAS_PRE), "vpre", "vpre", "vqd", "VSS")
         lines += string_lines("rq", drop["units"] // VCAS_PRE, "vqd", "VSS", unit)
-        lines += finger_lines("sjn", VCAS_SWITCHES["join_n"], "vpre", "PRE", "vrep", "VSS")
-        lines += finger_lines("sjp", VCAS_SWITCHES["join_p"], "vpre", "pre_n", "vrep", "VDDI")
+        lines += finger_lines("sjn", VCAS_SWITCHES["join_n"], "vpre", "BOOST", "vrep", "VSS")
+        lines += finger_lines("sjp", VCAS_SWITCHES["join_p"], "vpre", "boost_n", "vrep", "VDDI")
 
         lines += ["", "* switch across the VCAS filter"]
         lines += finger_lines("sfn", VCAS_SWITCHES["filter_n"], "vrep", "PRE", "VCAS", "VSS")
@@ -526,11 +538,13 @@ def deck(corner, params, code, netlist, kind="enable"):
               f"vsup VDDI 0 dc {vddi:g} pwl(0 0 {RAMP_NS:g}n {vddi:g})",
               f"vpre PRE 0 dc 0 pwl(0 {vdd:g} {PRE_NS:g}n {vdd:g} "
               f"{PRE_NS + EDGE_PS / 1e3:g}n 0)",
+              f"vboost BOOST 0 dc 0 pwl(0 {vdd:g} {BOOST_NS:g}n {vdd:g} "
+              f"{BOOST_NS + EDGE_PS / 1e3:g}n 0)",
               "btemp tsense 0 v=temper"]
     probe = probe_bit(code, bits) if kind == "enable" else None
     lines += trim_lines(code, bits, vdd, probe)
     pins = " ".join(f"TRIM{bit}" for bit in range(bits))
-    lines += [f"xbias VDDI 0 PBIAS VCAS PRE {pins} {subckt}", ""]
+    lines += [f"xbias VDDI 0 PBIAS VCAS PRE BOOST {pins} {subckt}", ""]
     lines += core_lines(params)
     lines += ["", ".control", "set num_threads=1", "op",
               "let temp_op = v(tsense)",
@@ -566,10 +580,11 @@ def search_deck(corner, params, netlist):
              header(corner, temp=SEARCH_TEMP, vdd=SEARCH_VDD).rstrip()]
     lines += [f".include {path}" for path in netlist]
     lines += ["", f"vsup VDDI 0 dc {SEARCH_VDD - HEADER_DROP:g}", "vpre PRE 0 dc 0",
+              "vboost BOOST 0 dc 0",
               "btemp tsense 0 v=temper"]
     lines += trim_lines(0, bits, SEARCH_VDD)
     pins = " ".join(f"TRIM{bit}" for bit in range(bits))
-    lines += [f"xbias VDDI 0 PBIAS VCAS PRE {pins} lna_bias_path", ""]
+    lines += [f"xbias VDDI 0 PBIAS VCAS PRE BOOST {pins} lna_bias_path", ""]
     lines += core_lines(params)
     lines += ["", ".control", "set num_threads=1"]
     for code in range(2 ** bits):

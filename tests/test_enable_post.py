@@ -22,12 +22,15 @@ SETTLED  = 30e-3
 PBIAS    = 0.48
 VDDI     = 1.18
 REF      = 0.09
-HEADER   = "time v(EN) v(RFOUT) v(READY) v(PRE) v(BOOST) v(xdut.PBIAS) v(xdut.VDDI) v(xdut.xbias.ref_s)"
+VCAS     = 0.93
+HEADER   = ("time v(EN) v(RFOUT) v(READY) v(PRE) v(BOOST) v(xdut.PBIAS) v(xdut.VDDI) "
+            "v(xdut.xbias.ref_s) v(xdut.VCAS)")
 
 
-def run_log(settled_mv=SETTLED * 1e3, pbias=PBIAS, ref=REF, vddi=VDDI):
+def run_log(settled_mv=SETTLED * 1e3, pbias=PBIAS, ref=REF, vddi=VDDI, vcas=VCAS):
     return (f"trim_code = 4.6e+01\nsettled_mv = {settled_mv:.7e}\n"
-            f"pbias_final_v = {pbias:.7e}\nvddi_final_v = {vddi:.7e}\nref_final_v = {ref:.7e}\n")
+            f"pbias_final_v = {pbias:.7e}\nvddi_final_v = {vddi:.7e}\nref_final_v = {ref:.7e}\n"
+            f"vcas_final_v = {vcas:.7e}\n")
 
 
 def pulse_high(edges, after):
@@ -37,7 +40,7 @@ def pulse_high(edges, after):
 
 def waveform(amplitude, en_at=EN_AT, end=None, ready_at=None, pre=(None, None), boost=(None, None),
              pbias=lambda t: PBIAS, ref=lambda t: REF, offset=lambda t: 0.6,
-             vddi=lambda t: VDDI):
+             vddi=lambda t: VDDI, vcas=lambda t: VCAS):
     """Rows of a bench waveform; amplitude(t) is the tone amplitude t after EN."""
     end = end if end is not None else en_at + 1000e-9 + 5e-9
     rows = [HEADER]
@@ -52,7 +55,8 @@ def waveform(amplitude, en_at=EN_AT, end=None, ready_at=None, pre=(None, None), 
         pre_high = pulse_high(pre, after)
         boost_high = pulse_high(boost, after)
         rows.append(f"{t:.9e} {en:.4f} {out:.9e} {ready:.4f} {1.2 if pre_high else 0.0:.4f} "
-                    f"{1.2 if boost_high else 0.0:.4f} {pbias(after):.9e} {vddi(after):.9e} {ref(after):.9e}")
+                    f"{1.2 if boost_high else 0.0:.4f} {pbias(after):.9e} {vddi(after):.9e} "
+                    f"{ref(after):.9e} {vcas(after):.9e}")
     return "\n".join(rows) + "\n"
 
 
@@ -366,3 +370,30 @@ def test_long_run_analysis_against_hand_values(tmp_path):
     # against the AC amplitude the band is entered at 1 - exp(-t/tau) = 10^(-1.5/20)
     assert figures["t_on_ac_ns"] == pytest.approx(40 * math.log(1 / (1 - 10 ** (-1.5 / 20))), abs=1.5)
     assert figures["t_on_long_ns"] == pytest.approx(40 * math.log(1 / (1 - 10 ** (-1 / 20))), abs=1.5)
+
+
+# ---------------------------------------------------------------- VCAS residue
+@pytest.mark.parametrize("first, second", [(-2.0, 5.0), (5.0, -2.0)])
+def test_vcas_residue_is_the_larger_of_the_two_phases(tmp_path, first, second):
+    def run(shift):
+        return waveform(lambda t: SETTLED, pre=(0.0, 100e-9), boost=(0.0, 60e-9),
+                        vcas=lambda t: VCAS + shift * 1e-3 * (t < 150e-9))
+    figures, _ = figures_of(write_run(tmp_path / "run", run(first), run(second)))
+    assert figures["vcas_residue_before_mv"] == pytest.approx(first, abs=1e-6)
+    assert figures["vcas_residue_after_mv"] == pytest.approx(second, abs=1e-6)
+    assert figures["vcas_residue_mv"] == pytest.approx(5.0, abs=1e-6)
+
+
+def test_vcas_residue_by_hand(tmp_path):
+    # VCAS falls linearly by 10 mV over the 100 ns of PRE, and ends 1 mV low
+    wave = waveform(lambda t: SETTLED, pre=(0.0, 100e-9), boost=(0.0, 60e-9),
+                    vcas=lambda t: VCAS + 9e-3 - 1e-4 * min(max(t, 0.0), 100e-9) * 1e9)
+    figures, _ = figures_of(write_run(tmp_path / "run", wave, wave))
+    assert figures["vcas_residue_mv"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_log_without_the_vcas_final_value_fails(tmp_path):
+    log = run_log().replace("vcas_final_v", "vcas_other")
+    wave = waveform(lambda t: SETTLED, pre=(0.0, 100e-9))
+    with pytest.raises(enable_post.PostError, match="vcas_final_v"):
+        figures_of(write_run(tmp_path / "run", wave, wave, log=log))
