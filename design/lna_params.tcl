@@ -5,64 +5,69 @@
 # sizing/switch_results.toml; do not edit.
 
 set lna_params {
-    m1        {device nfet_01v8_lvt w 4 l 0.15 nf 212 dummies 2}
-    m2        {device nfet_01v8_lvt w 4 l 0.15 nf 42 dummies 2}
-    load      {device pfet_01v8_lvt w 2.12 l 0.35 nf 2 ratio 37 dummies 2}
-    rf        {w 1.41 l 2.62 units 2 connect parallel dummies 1 body VSS}
-    cc        {w 29 l 29 rows 6 columns 4}
-    replica   {m1_w 3.82 m1_l 0.15 m2_w 0.76 m2_l 0.15 vcas_w 1.5}
-    drop      {w 1.41 l 5.25 units 8}
-    trim      {reference cgm bits 6 target_ma 2.1603 units 6}
+    m1        {device nfet_01v8_lvt w 4 l 0.15 nf 216 dummies 2}
+    m2        {device nfet_01v8_lvt w 4 l 0.15 nf 48 dummies 2}
+    load      {device pfet_01v8_lvt w 3.19 l 0.39 nf 2 ratio 30 dummies 2}
+    rf        {w 1.41 l 2.54 units 2 connect parallel dummies 1 body VSS}
+    cc        {w 29 l 29 rows 5 columns 4}
+    replica   {m1_w 4.11 m1_l 0.15 m2_w 0.91 m2_l 0.15 vcas_w 1.89}
+    drop      {w 1.41 l 4.32 units 8}
+    trim      {reference cgm bits 7 target_ma 2.1614 units 7}
     header    {device pfet_01v8_hvt w 27.09 l 0.15 nf 134 dummies 1 well VDD}
     inv1_n    {device nfet_01v8 w 1 l 0.15 nf 2 dummies 0}
     inv1_p    {device pfet_01v8_hvt w 2 l 0.15 nf 2 dummies 0 well VDD}
     inv2_n    {device nfet_01v8 w 4 l 0.15 nf 2 dummies 0}
     inv2_p    {device pfet_01v8 w 4 l 0.15 nf 8 dummies 0 well VDD}
     bias_path {
-        {ref_p1a {ref_a1 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_p1b {ref_a1 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_p1c {ref_a1 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_p2a {ref_a2 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_p2b {ref_a2 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_p3a {ref_a3 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_p3b {ref_a3 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_p3c {ref_a3 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_p3d {ref_a3 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_p4a {ref_a4 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_p4b {ref_a4 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_p5a {ref_a5 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_p5b {ref_a5 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_c1 {ref_vn ref_vpc ref_a1 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
-        {ref_c2 {ref_vp ref_vpc ref_a2 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
-        {ref_c3a {ref_vo ref_vpc ref_a3 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
-        {ref_c3b {ref_vo ref_vpc ref_a3 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
-        {ref_c4 {ref_vnc ref_vpc ref_a4 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
-        {ref_c5 {ref_vlc ref_vpc ref_a5 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
+        {ref_p1a {ref_a1 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_p1b {ref_a1 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_p1c {ref_a1 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_p2a {ref_a2 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_p2b {ref_a2 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_p3a {ref_a3 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_p3b {ref_a3 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_p3c {ref_a3 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_p3d {ref_a3 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_p4a {ref_a4 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_p4b {ref_a4 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_p5a {ref_a5 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_p5b {ref_a5 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_c1 {ref_vn ref_vpc ref_a1 VDDI} pfet_01v8_lvt {w 5.5 l 0.5}}
+        {ref_c2 {ref_vp ref_vpc ref_a2 VDDI} pfet_01v8_lvt {w 5.5 l 0.5}}
+        {ref_c3a {ref_vo ref_vpc ref_a3 VDDI} pfet_01v8_lvt {w 5.5 l 0.5}}
+        {ref_c3b {ref_vo ref_vpc ref_a3 VDDI} pfet_01v8_lvt {w 5.5 l 0.5}}
+        {ref_c4 {ref_vnc ref_vpc ref_a4 VDDI} pfet_01v8_lvt {w 5.5 l 0.5}}
+        {ref_c5 {ref_vlc ref_vpc ref_a5 VDDI} pfet_01v8_lvt {w 5.5 l 0.5}}
         {ref_pb {ref_vpc ref_vpc VDDI VDDI} pfet_01v8_lvt {w 1 l 1}}
-        {ref_nb {ref_vpc ref_vn VSS VSS} nfet_01v8_lvt {w 4 l 1}}
+        {ref_nb {ref_vpc ref_vn VSS VSS} nfet_01v8 {w 4 l 1}}
         {ref_nc {ref_vnc ref_vnc VSS VSS} nfet_01v8_lvt {w 1 l 4}}
         {ref_lb {ref_vlc ref_vlc VSS VSS} nfet_01v8_lvt {w 1.3 l 2}}
-        {ref_n1 {ref_vn ref_vn VSS VSS} nfet_01v8_lvt {w 8 l 1}}
-        {ref_n2a {ref_d2 ref_vn ref_s VSS} nfet_01v8_lvt {w 8 l 1}}
-        {ref_n2b {ref_d2 ref_vn ref_s VSS} nfet_01v8_lvt {w 8 l 1}}
-        {ref_n2c {ref_d2 ref_vn ref_s VSS} nfet_01v8_lvt {w 8 l 1}}
-        {ref_n2d {ref_d2 ref_vn ref_s VSS} nfet_01v8_lvt {w 8 l 1}}
-        {ref_n2e {ref_d2 ref_vn ref_s VSS} nfet_01v8_lvt {w 8 l 1}}
-        {ref_n2f {ref_d2 ref_vn ref_s VSS} nfet_01v8_lvt {w 8 l 1}}
-        {ref_n2g {ref_d2 ref_vn ref_s VSS} nfet_01v8_lvt {w 8 l 1}}
-        {ref_n2h {ref_d2 ref_vn ref_s VSS} nfet_01v8_lvt {w 8 l 1}}
-        {ref_k2a {ref_vp ref_vnc ref_d2 VSS} nfet_01v8_lvt {w 10 l 0.5}}
-        {ref_k2b {ref_vp ref_vnc ref_d2 VSS} nfet_01v8_lvt {w 10 l 0.5}}
-        {ref_rf1 {ref_s ref_f1 VSS} res_high_po_1p41 {l 14.73}}
-        {ref_rf2 {ref_f1 ref_f2 VSS} res_high_po_1p41 {l 14.73}}
-        {ref_rf3 {ref_f2 ref_f3 VSS} res_high_po_1p41 {l 14.73}}
-        {ref_rf4 {ref_f3 ref_t6 VSS} res_high_po_1p41 {l 14.73}}
-        {ref_rt5 {ref_t6 ref_t5 VSS} res_high_po_1p41 {l 20.65}}
-        {ref_rt4 {ref_t5 ref_t4 VSS} res_high_po_1p41 {l 9.86}}
-        {ref_rt3 {ref_t4 ref_t3 VSS} res_high_po_1p41 {l 4.46}}
-        {ref_rt2 {ref_t3 ref_t2 VSS} res_high_po_1p41 {l 1.75}}
-        {ref_rt1 {ref_t2 ref_t1 VSS} res_high_po_5p73 {l 5.17}}
-        {ref_rt0 {ref_t1 VSS VSS} res_high_po_5p73 {l 2.33}}
+        {ref_n1 {ref_vn ref_vn VSS VSS} nfet_01v8 {w 8 l 1}}
+        {ref_n2a {ref_d2 ref_vn ref_s VSS} nfet_01v8 {w 8 l 1}}
+        {ref_n2b {ref_d2 ref_vn ref_s VSS} nfet_01v8 {w 8 l 1}}
+        {ref_n2c {ref_d2 ref_vn ref_s VSS} nfet_01v8 {w 8 l 1}}
+        {ref_n2d {ref_d2 ref_vn ref_s VSS} nfet_01v8 {w 8 l 1}}
+        {ref_n2e {ref_d2 ref_vn ref_s VSS} nfet_01v8 {w 8 l 1}}
+        {ref_n2f {ref_d2 ref_vn ref_s VSS} nfet_01v8 {w 8 l 1}}
+        {ref_n2g {ref_d2 ref_vn ref_s VSS} nfet_01v8 {w 8 l 1}}
+        {ref_n2h {ref_d2 ref_vn ref_s VSS} nfet_01v8 {w 8 l 1}}
+        {ref_k2a {ref_vp ref_vnc ref_d2 VSS} nfet_01v8_lvt {w 6.5 l 0.5}}
+        {ref_k2b {ref_vp ref_vnc ref_d2 VSS} nfet_01v8_lvt {w 6.5 l 0.5}}
+        {ref_rf1 {ref_s ref_f1 VSS} res_high_po_1p41 {l 12.33}}
+        {ref_rf2 {ref_f1 ref_f2 VSS} res_high_po_1p41 {l 12.33}}
+        {ref_rf3 {ref_f2 ref_f3 VSS} res_high_po_1p41 {l 12.33}}
+        {ref_rf4 {ref_f3 ref_t7 VSS} res_high_po_1p41 {l 12.33}}
+        {ref_rt6 {ref_t7 ref_t6 VSS} res_high_po_1p41 {l 37.74}}
+        {ref_rt5 {ref_t6 ref_t5 VSS} res_high_po_1p41 {l 18.40}}
+        {ref_rt4 {ref_t5 ref_t4 VSS} res_high_po_1p41 {l 8.74}}
+        {ref_rt3 {ref_t4 ref_t3 VSS} res_high_po_1p41 {l 3.90}}
+        {ref_rt2 {ref_t3 ref_t2 VSS} res_high_po_1p41 {l 1.47}}
+        {ref_rt1 {ref_t2 ref_t1 VSS} res_high_po_5p73 {l 4.59}}
+        {ref_rt0 {ref_t1 VSS VSS} res_high_po_5p73 {l 2.03}}
+        {ref_s6a {ref_t7 TRIM6 ref_t6 VSS} nfet_01v8 {w 5 l 0.15}}
+        {ref_s6b {ref_t7 TRIM6 ref_t6 VSS} nfet_01v8 {w 5 l 0.15}}
+        {ref_s6c {ref_t7 TRIM6 ref_t6 VSS} nfet_01v8 {w 5 l 0.15}}
+        {ref_s6d {ref_t7 TRIM6 ref_t6 VSS} nfet_01v8 {w 5 l 0.15}}
         {ref_s5a {ref_t6 TRIM5 ref_t5 VSS} nfet_01v8 {w 5 l 0.15}}
         {ref_s5b {ref_t6 TRIM5 ref_t5 VSS} nfet_01v8 {w 5 l 0.15}}
         {ref_s5c {ref_t6 TRIM5 ref_t5 VSS} nfet_01v8 {w 5 l 0.15}}
@@ -87,49 +92,51 @@ set lna_params {
         {ref_s0b {ref_t1 TRIM0 VSS VSS} nfet_01v8 {w 5 l 0.15}}
         {ref_s0c {ref_t1 TRIM0 VSS VSS} nfet_01v8 {w 5 l 0.15}}
         {ref_s0d {ref_t1 TRIM0 VSS VSS} nfet_01v8 {w 5 l 0.15}}
-        {ref_d {ref_od ref_vo VSS VSS} nfet_01v8_lvt {w 16 l 1}}
+        {ref_d {ref_od ref_vo VSS VSS} nfet_01v8 {w 16 l 1}}
         {ref_qd {ref_vo ref_vlc ref_od VSS} nfet_01v8_lvt {w 12 l 0.5}}
         {ref_u1 {ref_x VSS VDDI VDDI} pfet_01v8_lvt {w 0.42 l 8}}
-        {ref_u2 {ref_x ref_vn VSS VSS} nfet_01v8_lvt {w 16 l 0.15}}
-        {ref_u3 {ref_vp ref_x VSS VSS} nfet_01v8 {w 2 l 0.5}}
-        {ref_u4 {ref_vpc ref_x VSS VSS} nfet_01v8 {w 2 l 0.5}}
-        {ref_u5 {VDDI ref_x} cap_mim_m3_1 {w 6 l 6}}
-        {ref_o1 {ref_o ref_vo VSS VSS} nfet_01v8_lvt {w 16 l 1}}
-        {ref_o2 {ref_o ref_vo VSS VSS} nfet_01v8_lvt {w 16 l 1}}
-        {ref_o3 {ref_o ref_vo VSS VSS} nfet_01v8_lvt {w 16 l 1}}
-        {ref_o4 {ref_o ref_vo VSS VSS} nfet_01v8_lvt {w 16 l 1}}
-        {ref_o5 {ref_o ref_vo VSS VSS} nfet_01v8_lvt {w 16 l 1}}
-        {ref_o6 {ref_o ref_vo VSS VSS} nfet_01v8_lvt {w 16 l 1}}
+        {ref_u2 {ref_x ref_vn VSS VSS} nfet_01v8_lvt {w 11 l 0.15}}
+        {ref_u3 {ref_vp ref_x VSS VSS} nfet_01v8 {w 1.6 l 0.5}}
+        {ref_u4 {ref_vpc ref_x VSS VSS} nfet_01v8 {w 1.2 l 0.5}}
+        {ref_u5 {VDDI ref_x} cap_mim_m3_1 {w 7.5 l 7.5}}
+        {ref_o1 {ref_o ref_vo VSS VSS} nfet_01v8 {w 16 l 1}}
+        {ref_o2 {ref_o ref_vo VSS VSS} nfet_01v8 {w 16 l 1}}
+        {ref_o3 {ref_o ref_vo VSS VSS} nfet_01v8 {w 16 l 1}}
+        {ref_o4 {ref_o ref_vo VSS VSS} nfet_01v8 {w 16 l 1}}
+        {ref_o5 {ref_o ref_vo VSS VSS} nfet_01v8 {w 16 l 1}}
+        {ref_o6 {ref_o ref_vo VSS VSS} nfet_01v8 {w 16 l 1}}
+        {ref_o7 {ref_o ref_vo VSS VSS} nfet_01v8 {w 16 l 1}}
         {ref_q1 {md ref_vlc ref_o VSS} nfet_01v8_lvt {w 16 l 0.5}}
         {ref_q2 {md ref_vlc ref_o VSS} nfet_01v8_lvt {w 16 l 0.5}}
         {ref_q3 {md ref_vlc ref_o VSS} nfet_01v8_lvt {w 16 l 0.5}}
         {ref_q4 {md ref_vlc ref_o VSS} nfet_01v8_lvt {w 16 l 0.5}}
         {ref_q5 {md ref_vlc ref_o VSS} nfet_01v8_lvt {w 16 l 0.5}}
         {ref_q6 {md ref_vlc ref_o VSS} nfet_01v8_lvt {w 16 l 0.5}}
-        {ref_pf0_0 {ref_pfa0 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_pf0_1 {ref_pfa0 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_pf0_2 {ref_pfa0 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_pf0_3 {ref_pfa0 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_pc0_0 {ref_pg ref_pfg ref_pfa0 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
-        {ref_pc0_1 {ref_pg ref_pfg ref_pfa0 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
-        {ref_pf1_0 {ref_pfa1 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_pf1_1 {ref_pfa1 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_pf1_2 {ref_pfa1 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_pf1_3 {ref_pfa1 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_pc1_0 {ref_pg ref_pfg ref_pfa1 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
-        {ref_pc1_1 {ref_pg ref_pfg ref_pfa1 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
-        {ref_pf2_0 {ref_pfa2 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_pf2_1 {ref_pfa2 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_pf2_2 {ref_pfa2 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_pf2_3 {ref_pfa2 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_pc2_0 {ref_pg ref_pfg ref_pfa2 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
-        {ref_pc2_1 {ref_pg ref_pfg ref_pfa2 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
-        {ref_pf3_0 {ref_pfa3 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_pf3_1 {ref_pfa3 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_pf3_2 {ref_pfa3 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_pf3_3 {ref_pfa3 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_pc3_0 {ref_pg ref_pfg ref_pfa3 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
-        {ref_pc3_1 {ref_pg ref_pfg ref_pfa3 VDDI} pfet_01v8_lvt {w 8 l 0.5}}
+        {ref_q7 {md ref_vlc ref_o VSS} nfet_01v8_lvt {w 16 l 0.5}}
+        {ref_pf0_0 {ref_pfa0 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_pf0_1 {ref_pfa0 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_pf0_2 {ref_pfa0 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_pf0_3 {ref_pfa0 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_pc0_0 {ref_pg ref_pfg ref_pfa0 VDDI} pfet_01v8_lvt {w 5.5 l 0.5}}
+        {ref_pc0_1 {ref_pg ref_pfg ref_pfa0 VDDI} pfet_01v8_lvt {w 5.5 l 0.5}}
+        {ref_pf1_0 {ref_pfa1 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_pf1_1 {ref_pfa1 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_pf1_2 {ref_pfa1 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_pf1_3 {ref_pfa1 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_pc1_0 {ref_pg ref_pfg ref_pfa1 VDDI} pfet_01v8_lvt {w 5.5 l 0.5}}
+        {ref_pc1_1 {ref_pg ref_pfg ref_pfa1 VDDI} pfet_01v8_lvt {w 5.5 l 0.5}}
+        {ref_pf2_0 {ref_pfa2 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_pf2_1 {ref_pfa2 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_pf2_2 {ref_pfa2 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_pf2_3 {ref_pfa2 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_pc2_0 {ref_pg ref_pfg ref_pfa2 VDDI} pfet_01v8_lvt {w 5.5 l 0.5}}
+        {ref_pc2_1 {ref_pg ref_pfg ref_pfa2 VDDI} pfet_01v8_lvt {w 5.5 l 0.5}}
+        {ref_pf3_0 {ref_pfa3 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_pf3_1 {ref_pfa3 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_pf3_2 {ref_pfa3 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_pf3_3 {ref_pfa3 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_pc3_0 {ref_pg ref_pfg ref_pfa3 VDDI} pfet_01v8_lvt {w 5.5 l 0.5}}
+        {ref_pc3_1 {ref_pg ref_pfg ref_pfa3 VDDI} pfet_01v8_lvt {w 5.5 l 0.5}}
         {ref_pfn0 {ref_pfg pre_d ref_vpc VSS} nfet_01v8_lvt {w 4 l 0.15}}
         {ref_pfn1 {ref_pfg pre_d ref_vpc VSS} nfet_01v8_lvt {w 4 l 0.15}}
         {ref_pfp0 {ref_pfg ref_pn ref_vpc VDDI} pfet_01v8 {w 4 l 0.15}}
@@ -473,38 +480,38 @@ set lna_params {
         {ref_psp1 {ref_pq ref_pn ref_pg VDDI} pfet_01v8_lvt {w 4 l 0.35}}
         {ref_psg0 {ref_pq ref_pn VSS VSS} nfet_01v8_lvt {w 4 l 0.15}}
         {ref_psg1 {ref_pq ref_pn VSS VSS} nfet_01v8_lvt {w 4 l 0.15}}
-        {ref_rfs0 {ref_rfa ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_rfs1 {ref_rfa ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_rfs2 {ref_rfa ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_rfs3 {ref_rfa ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_rfc0 {rrep ref_vpc ref_rfa VDDI} pfet_01v8_lvt {w 8 l 0.5}}
-        {ref_rfc1 {rrep ref_vpc ref_rfa VDDI} pfet_01v8_lvt {w 8 l 0.5}}
-        {ref_vf0_0 {vrep ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_vf0_1 {vrep ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_vf0_2 {vrep ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_vf0_3 {vrep ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_vf1_0 {vrep ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_vf1_1 {vrep ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_vf1_2 {vrep ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_vf1_3 {vrep ref_vp VDDI VDDI} pfet_01v8_lvt {w 6 l 0.75}}
-        {ref_vp0 {ref_vpa ref_vp VDDI VDDI} pfet_01v8_lvt {w 24 l 0.75}}
-        {ref_vp1 {ref_vpa ref_vp VDDI VDDI} pfet_01v8_lvt {w 24 l 0.75}}
-        {ref_vp2 {ref_vpa ref_vp VDDI VDDI} pfet_01v8_lvt {w 24 l 0.75}}
-        {ref_vp3 {ref_vpa ref_vp VDDI VDDI} pfet_01v8_lvt {w 24 l 0.75}}
-        {ref_vp4 {ref_vpa ref_vp VDDI VDDI} pfet_01v8_lvt {w 24 l 0.75}}
-        {ref_vp5 {ref_vpa ref_vp VDDI VDDI} pfet_01v8_lvt {w 24 l 0.75}}
-        {ref_vp6 {ref_vpa ref_vp VDDI VDDI} pfet_01v8_lvt {w 24 l 0.75}}
-        {ref_vp7 {ref_vpa ref_vp VDDI VDDI} pfet_01v8_lvt {w 24 l 0.75}}
+        {ref_rfs0 {ref_rfa ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_rfs1 {ref_rfa ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_rfs2 {ref_rfa ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_rfs3 {ref_rfa ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_rfc0 {rrep ref_vpc ref_rfa VDDI} pfet_01v8_lvt {w 5.5 l 0.5}}
+        {ref_rfc1 {rrep ref_vpc ref_rfa VDDI} pfet_01v8_lvt {w 5.5 l 0.5}}
+        {ref_vf0_0 {vrep ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_vf0_1 {vrep ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_vf0_2 {vrep ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_vf0_3 {vrep ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_vf1_0 {vrep ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_vf1_1 {vrep ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_vf1_2 {vrep ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_vf1_3 {vrep ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
+        {ref_vp0 {ref_vpa ref_vp VDDI VDDI} pfet_01v8_lvt {w 26.4 l 0.82}}
+        {ref_vp1 {ref_vpa ref_vp VDDI VDDI} pfet_01v8_lvt {w 26.4 l 0.82}}
+        {ref_vp2 {ref_vpa ref_vp VDDI VDDI} pfet_01v8_lvt {w 26.4 l 0.82}}
+        {ref_vp3 {ref_vpa ref_vp VDDI VDDI} pfet_01v8_lvt {w 26.4 l 0.82}}
+        {ref_vp4 {ref_vpa ref_vp VDDI VDDI} pfet_01v8_lvt {w 26.4 l 0.82}}
+        {ref_vp5 {ref_vpa ref_vp VDDI VDDI} pfet_01v8_lvt {w 26.4 l 0.82}}
+        {ref_vp6 {ref_vpa ref_vp VDDI VDDI} pfet_01v8_lvt {w 26.4 l 0.82}}
+        {ref_vp7 {ref_vpa ref_vp VDDI VDDI} pfet_01v8_lvt {w 26.4 l 0.82}}
         {ref_vps0 {vpre ref_pn ref_vpa VDDI} pfet_01v8_lvt {w 5 l 0.35}}
         {ref_vps1 {vpre ref_pn ref_vpa VDDI} pfet_01v8_lvt {w 5 l 0.35}}
         {ref_vps2 {vpre ref_pn ref_vpa VDDI} pfet_01v8_lvt {w 5 l 0.35}}
         {ref_vps3 {vpre ref_pn ref_vpa VDDI} pfet_01v8_lvt {w 5 l 0.35}}
         {ref_tq {otail ref_vlc ref_ots VSS} nfet_01v8_lvt {w 16 l 0.5}}
-        {ref_tu {ref_ots ref_vo VSS VSS} nfet_01v8_lvt {w 16 l 1}}
-        {mi0 {md mg VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
-        {mi1 {md mg VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
-        {rr2_0 {rrep VCAS rrx VSS} nfet_01v8_lvt {w 0.76 l 0.15}}
-        {rr1_0 {rrx rrep VSS VSS} nfet_01v8_lvt {w 3.82 l 0.15}}
+        {ref_tu {ref_ots ref_vo VSS VSS} nfet_01v8 {w 16 l 1}}
+        {mi0 {md mg VDDI VDDI} pfet_01v8_lvt {w 3.19 l 0.39}}
+        {mi1 {md mg VDDI VDDI} pfet_01v8_lvt {w 3.19 l 0.39}}
+        {rr2_0 {rrep VCAS rrx VSS} nfet_01v8_lvt {w 0.91 l 0.15}}
+        {rr1_0 {rrx rrep VSS VSS} nfet_01v8_lvt {w 4.11 l 0.15}}
         {oa0 {oa md otail VSS} nfet_01v8_lvt {w 4 l 0.5}}
         {ob0 {mg rrep otail VSS} nfet_01v8_lvt {w 4 l 0.5}}
         {ola0 {oa oa VDDI VDDI} pfet_01v8_lvt {w 2 l 0.5}}
@@ -530,41 +537,41 @@ set lna_params {
         {sbp0 {mg pre_n PBIAS VDDI} pfet_01v8_lvt {w 5 l 0.35}}
         {sbp1 {mg pre_n PBIAS VDDI} pfet_01v8_lvt {w 5 l 0.35}}
         {sbd0 {PBIAS pre_n PBIAS VSS} nfet_01v8_lvt {w 5 l 0.15}}
-        {mr0 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
-        {mr1 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
-        {mr2 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
-        {mr3 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
-        {mr4 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
-        {mr5 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
-        {mr6 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
-        {mr7 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
-        {mr8 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
-        {mr9 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
-        {mr10 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
-        {mr11 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
-        {mr12 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
-        {mr13 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
-        {mr14 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
-        {mr15 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
-        {mr16 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
-        {mr17 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
-        {mr18 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
-        {mr19 {rep rep VDDI VDDI} pfet_01v8_lvt {w 2.12 l 0.35}}
+        {mr0 {rep rep VDDI VDDI} pfet_01v8_lvt {w 3.19 l 0.39}}
+        {mr1 {rep rep VDDI VDDI} pfet_01v8_lvt {w 3.19 l 0.39}}
+        {mr2 {rep rep VDDI VDDI} pfet_01v8_lvt {w 3.19 l 0.39}}
+        {mr3 {rep rep VDDI VDDI} pfet_01v8_lvt {w 3.19 l 0.39}}
+        {mr4 {rep rep VDDI VDDI} pfet_01v8_lvt {w 3.19 l 0.39}}
+        {mr5 {rep rep VDDI VDDI} pfet_01v8_lvt {w 3.19 l 0.39}}
+        {mr6 {rep rep VDDI VDDI} pfet_01v8_lvt {w 3.19 l 0.39}}
+        {mr7 {rep rep VDDI VDDI} pfet_01v8_lvt {w 3.19 l 0.39}}
+        {mr8 {rep rep VDDI VDDI} pfet_01v8_lvt {w 3.19 l 0.39}}
+        {mr9 {rep rep VDDI VDDI} pfet_01v8_lvt {w 3.19 l 0.39}}
+        {mr10 {rep rep VDDI VDDI} pfet_01v8_lvt {w 3.19 l 0.39}}
+        {mr11 {rep rep VDDI VDDI} pfet_01v8_lvt {w 3.19 l 0.39}}
+        {mr12 {rep rep VDDI VDDI} pfet_01v8_lvt {w 3.19 l 0.39}}
+        {mr13 {rep rep VDDI VDDI} pfet_01v8_lvt {w 3.19 l 0.39}}
+        {mr14 {rep rep VDDI VDDI} pfet_01v8_lvt {w 3.19 l 0.39}}
+        {mr15 {rep rep VDDI VDDI} pfet_01v8_lvt {w 3.19 l 0.39}}
+        {mr16 {rep rep VDDI VDDI} pfet_01v8_lvt {w 3.19 l 0.39}}
+        {mr17 {rep rep VDDI VDDI} pfet_01v8_lvt {w 3.19 l 0.39}}
+        {mr18 {rep rep VDDI VDDI} pfet_01v8_lvt {w 3.19 l 0.39}}
+        {mr19 {rep rep VDDI VDDI} pfet_01v8_lvt {w 3.19 l 0.39}}
         {srn0 {rep PRE mg VSS} nfet_01v8_lvt {w 5 l 0.15}}
         {srn1 {rep PRE mg VSS} nfet_01v8_lvt {w 5 l 0.15}}
         {srn2 {rep PRE mg VSS} nfet_01v8_lvt {w 5 l 0.15}}
         {srn3 {rep PRE mg VSS} nfet_01v8_lvt {w 5 l 0.15}}
         {srp0 {rep pre_n mg VDDI} pfet_01v8 {w 5 l 0.15}}
         {srp1 {rep pre_n mg VDDI} pfet_01v8 {w 5 l 0.15}}
-        {vr0 {vrep vrep vdr VSS} nfet_01v8_lvt {w 1.5 l 0.15}}
-        {rd0 {vdr rd1 VSS} res_high_po_1p41 {l 5.25}}
-        {rd1 {rd1 rd2 VSS} res_high_po_1p41 {l 5.25}}
-        {rd2 {rd2 rd3 VSS} res_high_po_1p41 {l 5.25}}
-        {rd3 {rd3 rd4 VSS} res_high_po_1p41 {l 5.25}}
-        {rd4 {rd4 rd5 VSS} res_high_po_1p41 {l 5.25}}
-        {rd5 {rd5 rd6 VSS} res_high_po_1p41 {l 5.25}}
-        {rd6 {rd6 rd7 VSS} res_high_po_1p41 {l 5.25}}
-        {rd7 {rd7 VSS VSS} res_high_po_1p41 {l 5.25}}
+        {vr0 {vrep vrep vdr VSS} nfet_01v8_lvt {w 1.89 l 0.15}}
+        {rd0 {vdr rd1 VSS} res_high_po_1p41 {l 4.32}}
+        {rd1 {rd1 rd2 VSS} res_high_po_1p41 {l 4.32}}
+        {rd2 {rd2 rd3 VSS} res_high_po_1p41 {l 4.32}}
+        {rd3 {rd3 rd4 VSS} res_high_po_1p41 {l 4.32}}
+        {rd4 {rd4 rd5 VSS} res_high_po_1p41 {l 4.32}}
+        {rd5 {rd5 rd6 VSS} res_high_po_1p41 {l 4.32}}
+        {rd6 {rd6 rd7 VSS} res_high_po_1p41 {l 4.32}}
+        {rd7 {rd7 VSS VSS} res_high_po_1p41 {l 4.32}}
         {rvf0 {vrep rvf1 VSS} res_high_po_0p35 {l 40}}
         {rvf1 {rvf1 rvf2 VSS} res_high_po_0p35 {l 40}}
         {rvf2 {rvf2 rvf3 VSS} res_high_po_0p35 {l 40}}
@@ -580,12 +587,12 @@ set lna_params {
         {rvf12 {rvf12 VCAS VSS} res_high_po_0p35 {l 40}}
         {cv0 {VCAS VSS} cap_mim_m3_1 {w 29 l 29}}
         {cv1 {VCAS VSS} cap_mim_m3_1 {w 29 l 29}}
-        {vq0 {vpre vpre vqd VSS} nfet_01v8_lvt {w 1.5 l 0.15}}
-        {vq1 {vpre vpre vqd VSS} nfet_01v8_lvt {w 1.5 l 0.15}}
-        {vq2 {vpre vpre vqd VSS} nfet_01v8_lvt {w 1.5 l 0.15}}
-        {vq3 {vpre vpre vqd VSS} nfet_01v8_lvt {w 1.5 l 0.15}}
-        {rq0 {vqd rq1 VSS} res_high_po_1p41 {l 5.25}}
-        {rq1 {rq1 VSS VSS} res_high_po_1p41 {l 5.25}}
+        {vq0 {vpre vpre vqd VSS} nfet_01v8_lvt {w 1.89 l 0.15}}
+        {vq1 {vpre vpre vqd VSS} nfet_01v8_lvt {w 1.89 l 0.15}}
+        {vq2 {vpre vpre vqd VSS} nfet_01v8_lvt {w 1.89 l 0.15}}
+        {vq3 {vpre vpre vqd VSS} nfet_01v8_lvt {w 1.89 l 0.15}}
+        {rq0 {vqd rq1 VSS} res_high_po_1p41 {l 4.32}}
+        {rq1 {rq1 VSS VSS} res_high_po_1p41 {l 4.32}}
         {sjn0 {vpre PRE vrep VSS} nfet_01v8_lvt {w 5 l 0.15}}
         {sjp0 {vpre pre_n vrep VDDI} pfet_01v8_lvt {w 5 l 0.35}}
         {sfn0 {vrep PRE VCAS VSS} nfet_01v8_lvt {w 5 l 0.15}}

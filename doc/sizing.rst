@@ -429,11 +429,13 @@ reference change).
 ===============
 
 All figures of this section come from the run of ``make sizing`` on the
-layout-aware model (``sizing/study.py``, ``sizing/check.py``,
-``sizing/estimate.py``) whose records are committed in ``sizing/``
-(``result.toml``, ``check.toml``, ``estimate.toml``). Starts 0, 1 and 2
-ended at costs of 10.98, 11.07 and 13.37, near one point; starts 3 and 4
-stopped at 216 and 5624, where BFGS found no way down after two runs.
+layout-aware model of the second attempt (``sizing/study.py``,
+``sizing/check.py``, ``sizing/estimate.py``) whose records are committed in
+``sizing/`` (``result.toml``, ``check.toml``, ``estimate.toml``), with the
+reference of section 3 and the mismatch fit of 200 seeds. Starts 0 to 3
+ended at costs of 3.89, 3.60, 3.47 and 3.44; start 4 lay outside the
+model's range at its first point (cost 1e6) and did not move. Start 3 was
+chosen.
 
 4.1 Sizes
 ---------
@@ -441,8 +443,10 @@ stopped at 216 and 5624, where BFGS found no way down after two runs.
 The sizes below are the best end point of the five starts, put on the
 drawing grid (``sizing/result.toml``, sections ``variables`` and
 ``sizes``); ``design/lna_params.tcl`` holds them in the library's terms.
-The search ended with a MIM shunt of 0.44 pF at M1's gate, which the grid
-of whole 29 um units (1.70 pF) rounds to none, so the block has no shunt.
+The search ended with no MIM shunt at M1's gate. M3 is 60 fingers of
+3.19 by 0.39 um, in strong inversion, and its input two of the same
+fingers, so the ratio is 30 and the reference's output about 70 uA from 7
+units.
 
 .. include:: sizing/sizes.rst
 
@@ -452,23 +456,25 @@ of whole 29 um units (1.70 pF) rounds to none, so the block has no shunt.
 The table below gives the model's predictions at the chosen point, at the
 four binding corners and at the three corners of the 85 C stretch rows,
 with every capacitance of section 1.2. Headroom is |Vds| less |Vdsat|
-less 50 mV.
+less 50 mV, and the mirror gate is the amplifier's output.
 
 .. include:: sizing/corners.rst
 
-Against the rows, S11 is -10.1 dB at ss_hot (row -10 dB, met by 0.1 dB)
-and NF is 6.64 dB at ss_hot and 6.52 dB at ff_hot (row 5 dB, **not met**
-by 1.6 dB). S21 is 13.8 dB or more (row 12 dB, met). Against the section 4
-targets of the architecture, S11 misses -12 dB at ss_hot, NF misses 4.5 dB
-at every corner, and S21 misses 14 dB at ff_cold and ff_hot by 0.2 dB.
+Against the rows, S11 is -11.7 dB at ss_hot (row -10 dB, met), S21 is
+17.5 dB or more (row 12 dB, met), and NF is 5.07 dB at ss_hot and
+5.42 dB at ff_hot (row 5 dB, **not met** by 0.07 and 0.42 dB). ff_hot is
+the noisiest corner, because it is also the highest-current corner: its
+branch current is held by the supply budget, and RF is at its low corner
+there. Against the section 4 targets, NF misses 4.5 dB at ss_hot and
+S11 misses -12 dB at ss_hot by 0.3 dB; S21 meets 14 dB.
 
 4.3 Capacitance by source
 -------------------------
 
 The table below splits the capacitance at each node of the core by source
-(``sizing/estimate.toml``), in fF. RFOUT carries 684 fF at tt and 715 fF
-at ss_hot, of which the junctions of M2 and M3 are 241 and 272 fF and the
-rows' wiring 203 fF.
+(``sizing/estimate.toml``), in fF. RFOUT carries 418 fF at tt and 431 fF
+at ss_hot, against 684 and 715 fF in the first attempt; the junctions of
+M2 and M3 are 99 and 112 fF and the rows' wiring 79 fF.
 
 .. include:: sizing/capacitance.rst
 
@@ -476,11 +482,13 @@ rows' wiring 203 fF.
 ------------
 
 The table below gives each device's headroom past |Vdsat| plus 50 mV at
-every corner and at 85 C (``sizing/estimate.toml``). M1 is the device on
-the edge: 0.0 mV at ss_hot, 4.6 mV at ss with -20 C, and -1.6 mV at ss
-and 85 C (**not met** by 1.6 mV). At ff_hot, M1 has 153 mV and M2 141 mV,
-so VCAS at 0.749 of VDDI shares the margin between them within the 10 mV
-of section 1.4 after the grid (12.7 mV).
+every corner and at 85 C (``sizing/estimate.toml``), at the branch
+current and, in the last three columns, at the highest trimmed current
+(a sample at the top of its half step with 3 sigma of drift). M3 is the
+device on the edge, at 34 mV at ss and 85 C and 30 mV at the highest
+trimmed current there, which the penalty of section 1.4 holds at 25 mV or
+more. The schematic's .op at every corner is set beside these in
+section 8.
 
 .. include:: sizing/headroom.rst
 
@@ -489,27 +497,61 @@ of section 1.4 after the grid (12.7 mV).
 
 The table below gives, for each process at its search point, the
 reference output to spare below and above the current that the search must
-find, within the trim's range, as a fraction and in steps of the largest
-step (1.27 %). Every process keeps more than 6 %: ss has 7.0 % (5.5
-steps) above and ff 11.8 % (9.2 steps) below.
+find, within the 7-bit trim's range, as a fraction and in steps of the
+largest step (1.32 %). The room needed is 3 sigma of the mirror (2.26 %)
+and the reference (7.37 %) together plus one step, 24.4 %. ff keeps
+28.5 % below and ss 37.7 % above.
 
 .. include:: sizing/room.rst
 
 ``tests/test_trim_room.py`` runs the block's own search
 (``netlist/lna_trim.inc``, ``benches/trim_room.py``) with M3's fingers
-scaled so that the mirror ratio moves 6.1 % down at ss and 6.1 % up at
-ff. The search landed at code 61 at ss and 7 at ff, without its
-end-of-range flag, against 56 and 14 unscaled; with the ratio 14 % down at
-ss it stops at 63 with the flag. These codes are from runs of the bench on
-the committed netlist on this machine, outside the sign-off.
+scaled so that the mirror ratio moves by that 3 sigma (23.1 %), down at
+ss and up at ff, and requires the search to land without its
+end-of-range flag; with the ratio halved at ss it must stop at the top
+code with the flag. The codes are in section 8.
 
 4.6 Budgets
 -----------
 
 The table below holds the chosen point against the budgets of the
-architecture's section 4, on the layout-aware estimate.
+architecture's section 4, on the layout-aware estimate. The supply
+current at ff_hot lies 0.05 uA above its 2.45 mA budget, where the search
+stopped; it is reported as missed.
 
 .. include:: sizing/budgets.rst
+
+The ff_hot over ss_hot branch current with the code held, from the same
+model at the chosen point, is given below for the block's input and for a
+diode-connected input of the same fingers.
+
+.. include:: sizing/held.rst
+
+4.7 Levers
+----------
+
+Each change of the second attempt was put alone on the first attempt's
+choices (the 2 % mirror budget with 6 % of trim room, an input of at least
+two fingers, the reference's output held at 45 to 55 uA from five units,
+the divider VCAS and a diode-connected input), and the search run again
+from the first attempt's end point, the plan's probe region and the
+chosen point, with every budget of section 1.4. The table below gives the
+best end of each, put on the grid. The last row is not a lever of the
+plan: it is every change with the match penalty at the s11 row's -10 dB
+instead of the -12 dB design target, to show what the target costs.
+
+.. include:: sizing/levers.rst
+
+The VCAS replica is the one change that moves the noise figure alone, by
+1.0 dB at ss_hot: the divider's VCAS, set by the supply, left M1 at its
+headroom edge at ss and forced a wide M2 onto RFOUT. Each mirror change
+alone gains little, because the diode input's held-code ratio (1.083 at
+the chosen point) still costs ss_hot its current, and the input at M3's
+source-drain voltage alone cannot remove the area that the 2 % budget
+puts on RFOUT. Together they give 5.07 dB at ss_hot. The -12 dB target
+of S11 costs 0.17 dB at ss_hot and 0.23 dB at ff_hot; with the match
+penalty at the row the point still misses the nf row at ff_hot
+(5.19 dB).
 
 5. Noise figure against branch current
 ======================================
@@ -517,8 +559,8 @@ architecture's section 4, on the layout-aware estimate.
 For the table below the branch current at ss_hot was fixed and every
 other variable searched again from the chosen point, with the same
 budgets. The highest corner's supply current follows from the fixed
-current; at 2.4 mA it breaks its budget, and the search then trades the
-other penalties against it.
+current; where it breaks its budget, the search trades the other
+penalties against it.
 
 .. include:: sizing/sweep.rst
 
@@ -528,46 +570,52 @@ other penalties against it.
 The table below gives the chosen point with M1's fingers halved at the same
 trim target, at every corner, and the rows of the specification (S21 of
 12 dB or more, S11 of -10 dB or less, NF of 5 dB or less) that each corner
-misses before and after. The nf row is already missed at every corner but
-ff_cold, so halving M1 breaks no row of the two that the halved_input fault
-may name (s21 or nf) that the full design meets; it breaks s11 at ss_hot
-(-8.9 dB) and nf at ff_cold (5.88 dB).
+misses before and after. Halving M1 raises NF by 0.24 to 0.30 dB and
+lowers S21 by 0.6 to 1.1 dB, but breaks no row that the full design meets:
+the nf row is already missed at ss_hot and ff_hot, and tt (4.87 dB) and
+ff_cold (4.47 dB) stay within it. The halved_input fault therefore names
+no row that it can break, and stays with its miss on
+``signoff/pending``.
 
 .. include:: sizing/halved.rst
 
 7. Findings
 ===========
 
-* **Attempt 1 of the out-of-reach record for the nf row.** No point of the
-  search meets NF of 5 dB or less at every corner on the layout-aware
-  estimate within the current budget. The best point gives 6.64 dB at
-  ss_hot with S11 of -10.1 dB there. S11 of -10 dB or less is met on the
-  estimate by 0.1 dB, and the -12 dB target is not.
-* What holds it is the load mirror. Its input is a few fingers of M3's own
-  size, and the reference's output is about 50 uA, so the ratio is about
-  41 and M3 has at least 82 fingers. The 2 % matching budget then sets the
-  input's area, and with it M3's: 246 fingers of 2.02 by 0.63 um. Their
-  drains and wiring put 445 to 475 fF on RFOUT, and the match at ss_hot
-  then needs RF of 262 ohm, whose noise and the gain it gives up cost the
-  noise figure. In the same model the probe's point of the architecture
-  (M3 of 28 fingers of 5 by 0.37 um at an ideal branch current) reads
-  NF 4.80 dB and S11 -9.5 dB at ss_hot, but its mirror would need about
-  150 uA from the reference.
-* The levers left for attempt 2 are a mirror input sized apart from M3's
-  fingers, a reference with about three times the output, a load cascode
-  that hides M3's drain from RFOUT, and a mirror input that sees M3's
-  source-drain voltage, which would bring the held-code ratio (1.077 here)
-  towards the reference's 1.02 and give ss_hot about 5 % more current.
-* The supply current at ff_hot with half a step is 2.453 mA against the
-  2.45 mA budget (**not met** by 3 uA), the held-code ratio 1.077 against
-  1.05 (**not met**), and the mirror's one-sigma mismatch 2.13 % against
-  2 % (**not met**), all after the drawing grid moved the point.
-* The model agrees with ngspice at the chosen point within the study's
-  tolerance (section 2.2, ``sizing/check.toml``), and at the step 3 sizes
-  it gives S11 within 0.37 dB at tt and 0.26 dB at ss_hot of the harness
-  with the same layout capacitance (section 2.2).
-* The EKV fit now reaches |Vds| of 0.9 V; with VCAS at 0.749 of VDDI, M2
-  sees up to 0.58 V at ss with -20 C, which lay outside the earlier fit.
+* **Attempt 2 of the out-of-reach record for the nf row.** The best point
+  of the second attempt gives NF of 5.07 dB at ss_hot and 5.42 dB at
+  ff_hot on the layout-aware estimate (the first attempt: 6.64 and
+  6.52 dB), with S11 of -11.7 dB at ss_hot and every other row met. The
+  schematic, without the wiring, routes and bottom plate, reads the
+  figures of section 8.
+* What holds it is the current at ff_hot. ff_hot is both the
+  highest-current corner and the noisiest: the supply budget of 2.45 mA,
+  with half a trim step and 2 sigma of drift, caps its branch current at
+  2.25 mA, and its M1 and RF (at the low resistor corner) put F - 1
+  near 2.4. The held-code ratio is 1.020 with the input at M3's
+  source-drain voltage, the reference's own, so no more current can be
+  moved from ff_hot to ss_hot by the mirror.
+* The levers left: a reference whose current falls with temperature at
+  the ff corners (the constant-gm reference rises 11.5 % from 27 to 70 C
+  at ff, which the held code cannot take out, so the trim target is set
+  for ff_hot's current); the -12 dB design target of S11 (0.23 dB at
+  ff_hot, section 4.7); and less of the bias path's own current (the
+  reference, the amplifier and the replicas draw 0.16 mA with the mirror
+  input at ff_hot, 7 % of the budget). Section 5 puts the step at about
+  0.3 dB of worst NF for 0.2 mA of branch current at ss_hot.
+* Met against the first attempt: the held-code ratio (1.020 against
+  1.05), the mirror's one-sigma mismatch (2.26 % against 4 %), S21
+  (17.5 dB against the 14 dB target), the headroom of every device at
+  every corner, at 85 C and at the highest trimmed current, and the trim
+  room at every process (24.4 % needed).
+* Not met: NF at ss_hot against 4.5 dB (5.07 dB), S11 against -12 dB
+  (-11.7 dB), and the supply current at ff_hot (2.45005 mA against
+  2.45 mA).
+* The model agrees with ngspice at the chosen point within 1.7 % on the
+  currents and gm and within 0.05 dB on NF (section 2.2,
+  ``sizing/check.toml``). At the step 3 sizes it gives S11 within 0.38 dB
+  at tt and 0.27 dB at ss_hot of the harness, and 0.56 dB at ff_hot, a
+  miss of the check's 0.5 dB that the study keeps.
 
 8. Schematic against the study
 ==============================
