@@ -137,12 +137,12 @@ set lna_params {
         {ref_pf3_3 {ref_pfa3 ref_vp VDDI VDDI} pfet_01v8_lvt {w 6.6 l 0.82}}
         {ref_pc3_0 {ref_pg ref_pfg ref_pfa3 VDDI} pfet_01v8_lvt {w 5.5 l 0.5}}
         {ref_pc3_1 {ref_pg ref_pfg ref_pfa3 VDDI} pfet_01v8_lvt {w 5.5 l 0.5}}
-        {ref_pfn0 {ref_pfg pre_d ref_vpc VSS} nfet_01v8_lvt {w 4 l 0.15}}
-        {ref_pfn1 {ref_pfg pre_d ref_vpc VSS} nfet_01v8_lvt {w 4 l 0.15}}
+        {ref_pfn0 {ref_pfg boost_d ref_vpc VSS} nfet_01v8_lvt {w 4 l 0.15}}
+        {ref_pfn1 {ref_pfg boost_d ref_vpc VSS} nfet_01v8_lvt {w 4 l 0.15}}
         {ref_pfp0 {ref_pfg ref_pn ref_vpc VDDI} pfet_01v8 {w 4 l 0.15}}
         {ref_pfp1 {ref_pfg ref_pn ref_vpc VDDI} pfet_01v8 {w 4 l 0.15}}
-        {ref_pfu0 {ref_pfg pre_d VDDI VDDI} pfet_01v8 {w 4 l 0.15}}
-        {ref_pfu1 {ref_pfg pre_d VDDI VDDI} pfet_01v8 {w 4 l 0.15}}
+        {ref_pfu0 {ref_pfg boost_d VDDI VDDI} pfet_01v8 {w 4 l 0.15}}
+        {ref_pfu1 {ref_pfg boost_d VDDI VDDI} pfet_01v8 {w 4 l 0.15}}
         {ref_pr0 {ref_pg ref_py VSS} res_high_po_0p69 {l 5}}
         {ref_pt0 {ref_py ref_pt1 VSS} res_high_po_0p69 {l 5}}
         {ref_pt1 {ref_pt1 ref_pc VSS} res_high_po_0p69 {l 5}}
@@ -472,10 +472,10 @@ set lna_params {
         {ref_pmu148 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
         {ref_pmu149 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
         {ref_pmu150 {ref_pms ref_py VSS VSS} nfet_01v8_lvt {w 4 l 0.25}}
-        {ref_pin0 {ref_pn pre_d VSS VSS} nfet_01v8 {w 1 l 0.15}}
-        {ref_pip0 {ref_pn pre_d VDDI VDDI} pfet_01v8 {w 2 l 0.15}}
-        {ref_psn0 {ref_pq pre_d ref_pg VSS} nfet_01v8_lvt {w 4 l 0.15}}
-        {ref_psn1 {ref_pq pre_d ref_pg VSS} nfet_01v8_lvt {w 4 l 0.15}}
+        {ref_pin0 {ref_pn boost_d VSS VSS} nfet_01v8 {w 1 l 0.15}}
+        {ref_pip0 {ref_pn boost_d VDDI VDDI} pfet_01v8 {w 2 l 0.15}}
+        {ref_psn0 {ref_pq boost_d ref_pg VSS} nfet_01v8_lvt {w 4 l 0.15}}
+        {ref_psn1 {ref_pq boost_d ref_pg VSS} nfet_01v8_lvt {w 4 l 0.15}}
         {ref_psp0 {ref_pq ref_pn ref_pg VDDI} pfet_01v8_lvt {w 4 l 0.35}}
         {ref_psp1 {ref_pq ref_pn ref_pg VDDI} pfet_01v8_lvt {w 4 l 0.35}}
         {ref_psg0 {ref_pq ref_pn VSS VSS} nfet_01v8_lvt {w 4 l 0.15}}
@@ -530,8 +530,10 @@ set lna_params {
         {cb1 {PBIAS VDDI} cap_mim_m3_1 {w 29 l 29}}
         {i1n0 {pre_n PRE VSS VSS} nfet_01v8 {w 1 l 0.15}}
         {i1p0 {pre_n PRE VDDI VDDI} pfet_01v8 {w 2 l 0.15}}
-        {i2n0 {pre_d pre_n VSS VSS} nfet_01v8 {w 1 l 0.15}}
-        {i2p0 {pre_d pre_n VDDI VDDI} pfet_01v8 {w 2 l 0.15}}
+        {b1n0 {boost_n BOOST VSS VSS} nfet_01v8 {w 1 l 0.15}}
+        {b1p0 {boost_n BOOST VDDI VDDI} pfet_01v8 {w 2 l 0.15}}
+        {b2n0 {boost_d boost_n VSS VSS} nfet_01v8 {w 1 l 0.15}}
+        {b2p0 {boost_d boost_n VDDI VDDI} pfet_01v8 {w 2 l 0.15}}
         {sbn0 {mg PRE PBIAS VSS} nfet_01v8_lvt {w 5 l 0.15}}
         {sbn1 {mg PRE PBIAS VSS} nfet_01v8_lvt {w 5 l 0.15}}
         {sbp0 {mg pre_n PBIAS VDDI} pfet_01v8_lvt {w 5 l 0.35}}
@@ -557,12 +559,12 @@ set lna_params {
         {mr17 {rep rep VDDI VDDI} pfet_01v8_lvt {w 3.19 l 0.39}}
         {mr18 {rep rep VDDI VDDI} pfet_01v8_lvt {w 3.19 l 0.39}}
         {mr19 {rep rep VDDI VDDI} pfet_01v8_lvt {w 3.19 l 0.39}}
-        {srn0 {rep PRE mg VSS} nfet_01v8_lvt {w 5 l 0.15}}
-        {srn1 {rep PRE mg VSS} nfet_01v8_lvt {w 5 l 0.15}}
-        {srn2 {rep PRE mg VSS} nfet_01v8_lvt {w 5 l 0.15}}
-        {srn3 {rep PRE mg VSS} nfet_01v8_lvt {w 5 l 0.15}}
-        {srp0 {rep pre_n mg VDDI} pfet_01v8 {w 5 l 0.15}}
-        {srp1 {rep pre_n mg VDDI} pfet_01v8 {w 5 l 0.15}}
+        {srn0 {rep BOOST mg VSS} nfet_01v8_lvt {w 5 l 0.15}}
+        {srn1 {rep BOOST mg VSS} nfet_01v8_lvt {w 5 l 0.15}}
+        {srn2 {rep BOOST mg VSS} nfet_01v8_lvt {w 5 l 0.15}}
+        {srn3 {rep BOOST mg VSS} nfet_01v8_lvt {w 5 l 0.15}}
+        {srp0 {rep boost_n mg VDDI} pfet_01v8 {w 5 l 0.15}}
+        {srp1 {rep boost_n mg VDDI} pfet_01v8 {w 5 l 0.15}}
         {vr0 {vrep vrep vdr VSS} nfet_01v8_lvt {w 1.89 l 0.15}}
         {rd0 {vdr rd1 VSS} res_high_po_1p41 {l 4.32}}
         {rd1 {rd1 rd2 VSS} res_high_po_1p41 {l 4.32}}
@@ -593,8 +595,8 @@ set lna_params {
         {vq3 {vpre vpre vqd VSS} nfet_01v8_lvt {w 1.89 l 0.15}}
         {rq0 {vqd rq1 VSS} res_high_po_1p41 {l 4.32}}
         {rq1 {rq1 VSS VSS} res_high_po_1p41 {l 4.32}}
-        {sjn0 {vpre PRE vrep VSS} nfet_01v8_lvt {w 5 l 0.15}}
-        {sjp0 {vpre pre_n vrep VDDI} pfet_01v8_lvt {w 5 l 0.35}}
+        {sjn0 {vpre BOOST vrep VSS} nfet_01v8_lvt {w 5 l 0.15}}
+        {sjp0 {vpre boost_n vrep VDDI} pfet_01v8_lvt {w 5 l 0.35}}
         {sfn0 {vrep PRE VCAS VSS} nfet_01v8_lvt {w 5 l 0.15}}
         {sfp0 {vrep pre_n VCAS VDDI} pfet_01v8_lvt {w 5 l 0.35}}
         {sfp1 {vrep pre_n VCAS VDDI} pfet_01v8_lvt {w 5 l 0.35}}

@@ -413,11 +413,9 @@ def bias_subckt(params, trims, name="lna_bias_path", precharge=True):
     lines += cap_lines("cb", CB["units"], "PBIAS", "VDDI", CB["side"])
 
     if precharge:
-        lines += ["", "* PRE_N and PRE_D on VDDI"]
+        lines += ["", "* PRE_N on VDDI"]
         lines += finger_lines("i1n", SWITCHES["inv1_n"], "pre_n", "PRE", "VSS", "VSS")
         lines += finger_lines("i1p", SWITCHES["inv1_p"], "pre_n", "PRE", "VDDI", "VDDI")
-        lines += finger_lines("i2n", SWITCHES["inv2_n"], "pre_d", "pre_n", "VSS", "VSS")
-        lines += finger_lines("i2p", SWITCHES["inv2_p"], "pre_d", "pre_n", "VDDI", "VDDI")
 
         # The replicas drive the filter node and VCAS while BOOST is high.
         # The switches across RB and the VCAS filter stay closed until PRE
