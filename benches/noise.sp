@@ -30,8 +30,9 @@ let nf_db = 10 * log10(f)
 let nf_max_db = vecmax(nf_db)
 let nf_min_db = vecmin(nf_db)
 print nf_max_db nf_min_db
-* output noise at 100 kHz, where the mirror's and VCAS's filters act
-noise v(RFOUT) vs lin 1 1e5 1e5
+* output noise at 100 kHz, where the mirror's and VCAS's filters act; a
+* run of one point writes no spectrum, so two are run and the first read
+noise v(RFOUT) vs lin 2 1e5 2e5
 setplot previous
 let out_noise_100k_nv = onoise_spectrum[0] * 1e9
 print out_noise_100k_nv

@@ -331,7 +331,95 @@ d_cosim, raised the four cases below.
        the cascode node with ngspice's .op at ff_hot (within 0.3 % and
        2.2 %). Not met: M1 at ss and 85 C is 1.6 mV short.
 
-5. Repairs
+5. Review of the second sizing attempt
+======================================
+
+After the first layout-aware sizing missed the nf row, one reviewer with
+no part in the plan reviewed the second attempt (the mirror budget against
+the trim, M3 and the mirror input free, VCAS from a replica of M2's
+finger) by hand and with short ngspice probes of one bias point. The
+findings, the fixes made to the plan and the runs that now cover them are
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A diode-connected mirror input runs at its own Vsg while M3 sees
+       VDDI less RFOUT, so the held-code ratio of ff_hot over ss_hot is
+       1.06 from the mirror alone.
+     - high
+     - The mirror input sees M3's source-drain voltage. It is built as a
+       five-transistor amplifier that holds the input's drain at a replica
+       of RFOUT and drives the mirror's gate (``sizing/bias.py``); a
+       passive series device cannot, because at ff_hot M3's source-drain
+       voltage exceeds its Vsg. The study computes the branch currents with
+       the code held.
+     - ``doc/sizing.rst``, section 4.6: held-code ratio 1.020 with the
+       block's input and 1.083 with a diode input at the same point
+       (``sizing/result.toml``); the supply and noise benches at ss_hot
+       and ff_hot with the held code in section 8.
+   * - S2
+     - The pre-charge replica and the mirror input are separate devices,
+       so the node that the replica leaves when PRE falls is off by tens of
+       millivolts and settles through RB CB.
+     - medium
+     - Two phases: the replica drives the node while BOOST is high, and the
+       switch across RB stays closed until PRE falls, so the mirror input
+       sets the final value. BOOST is a port of the block.
+     - ``doc/enable.rst``, section 5: the enable bench's residues per
+       corner from the sign-off run named there, and the own row
+       ``precharge`` of ``signoff/lna.toml``. Not run: the mismatch
+       samples at ss_hot and ss with -20 C (listed on
+       ``signoff/pending``).
+   * - S3
+     - The probe's point missed three design targets (NF of 4.5 dB at
+       ss_hot, S11 of -12 dB, 2.45 mA at ff_hot with half a step and
+       drift), and the core preview's 0.3 dB tolerance exceeds the margin
+       left to the nf row.
+     - medium
+     - The study reports each target with its figure; the trim target is
+       set so that the supply-current target holds.
+     - ``doc/sizing.rst``, sections 4.6 and 7: NF 5.07 dB at ss_hot and
+       5.42 dB at ff_hot, S11 -11.7 dB, supply 2.45005 mA at ff_hot, each
+       marked met or not. The core preview belongs to step 5b.
+   * - S4
+     - M3 had negative headroom at ss and 85 C and for a trimmed sample at
+       the top of its half step.
+     - medium
+     - The headroom penalty holds at every corner, at 85 C and at the
+       highest trimmed current, M3 25 mV further for the model's Vdsat
+       error.
+     - ``doc/sizing.rst``, section 4.4, and ``sizing/opcheck.toml`` (the
+       schematic's .op at every corner and at 85 C): M3 at 23 mV at ss and
+       85 C on the schematic, every device positive; the schematic lies
+       within 10 mV of the model at tt, ff_cold, tt_85 and ff_85 and up to
+       15 mV off at the ss corners.
+   * - S5
+     - The trim's room was sized for a 2 % mirror and a 1 % reference.
+     - medium
+     - The room is 3 sigma of mirror and reference together plus a step.
+       The reference's measured sigma is 7.4 %, so the trim is 7 bits.
+     - ``tests/test_trim_room.py``: the block's search with M3 scaled by
+       that 3 sigma (23.1 %) lands at code 121 of 127 at ss and 27 at ff
+       without its end flag, and flags the end 30 % down at ss.
+   * - S6
+     - VCAS reaches RFOUT through M1's output conductance below a few
+       megahertz, where RB CB does not filter.
+     - low
+     - VCAS is filtered by a resistor between its replica and its bypass,
+       shorted while PRE is high.
+     - The noise bench prints the output noise at 100 kHz
+       (``out_noise_100k_nv``) at every corner. Not run: the comparison
+       without the VCAS filter (listed on ``signoff/pending``).
+
+6. Repairs
 ==========
 
 Two faults were found in the landed project, one by a clean-clone CI run

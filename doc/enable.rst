@@ -370,3 +370,83 @@ because the forced pulse at the start moves the digital time steps.
 loaded, the one-flop case without the forcing loses its first edge, and
 the sequencer bridge case without it loses edges while the mended one
 keeps every edge.
+
+5. Pre-charge in two phases
+===========================
+
+The bias path pre-charges its two slow nodes in two phases. While BOOST is
+high, a replica of ten times the mirror input at ten times its current
+drives the filter node through the closed switch across RB, and a VCAS
+replica at four times the current on a quarter of the drop drives VCAS
+through the closed switch across the VCAS filter. BOOST then falls while
+PRE stays high: the replicas let go, and for the remaining 40 ns the
+mirror input (held at M3's source-drain voltage by its amplifier) and the
+VCAS replica itself settle the nodes through the same switches, so that
+the replicas' own error does not stay on the nodes when PRE falls. The
+enable bench prints, for each phase of EN, the filter node's distance
+from its final value (against VDDI) and VCAS's distance from its final
+value when PRE falls; the final values come from the operating point of
+the enabled block in the same run.
+
+The table below gives the figures of the schematic from the sign-off run
+of the merge of the pre-charge step on this machine
+(``build/signoff/lna/spec/enable``, the post script's output of each
+corner). Residues are in mV, before and after naming the phase of EN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t_on, ns
+     - BOOST, ns
+     - Filter node, before / after
+     - VCAS, before / after
+     - Reference start, ns
+   * - tt
+     - 41.4
+     - 79.9
+     - -3.6 / 8.9
+     - 30.7 / 13.4
+     - 82.7
+   * - ss_hot
+     - 62.9
+     - 79.9
+     - -17.5 / 3.3
+     - -16.9 / -5.9
+     - 83.6
+   * - ff_cold
+     - 42.9
+     - 79.9
+     - 0.7 / 9.8
+     - 31.8 / 9.5
+     - 82.2
+   * - ff_hot
+     - 40.0
+     - 79.9
+     - 1.6 / 14.3
+     - 31.5 / 9.7
+     - 98.8
+   * - ss at -20 C
+     - 68.6
+     - 79.9
+     - -20.5 / -0.3
+     - -23.9 / -4.5
+     - not within 2 % by the end of PRE
+
+The enable rows hold at every corner: t_on_ns is 68.6 ns at worst (ss at
+-20 C), where the single-phase pre-charge of the second sizing attempt's
+bias path gave 380 ns, because the replica's diode sat up to 80 mV away
+from the mirror input's own gate voltage and the node then settled
+through RB CB. The filter node still misses its 3 mV (row ``precharge``,
+on ``signoff/pending``): the reference, whose mirror gate now also feeds
+the RFOUT and VCAS replicas and the VCAS pre-charge, takes 82 to 99 ns to
+come within 2 % of its final current, so the mirror input is still
+moving when BOOST falls. A faster reference start-up, or feeds of the
+replicas that do not load its mirror gate, are the levers left. The
+mismatch samples of the residues at ss_hot and at ss with -20 C, with two
+phases and with BOOST held for the whole of PRE, have not been run, and
+neither has the noise at 100 kHz without the VCAS filter; the noise bench
+prints the output noise density at 100 kHz at every corner
+(``out_noise_100k_nv``, 33.8 to 41.1 nV per root hertz over the four
+corners in ``signoff sim signoff/lna.toml noise --schematic``).
+

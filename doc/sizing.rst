@@ -623,15 +623,19 @@ no row that it can break, and stays with its miss on
 The block's schematic (``netlist/lna.spice``, typed out by
 ``netlist/lna.tcl`` from ``design/lna_params.tcl``) holds the chosen core
 with the library's drain and source geometry on every finger, the
-constant-gm reference with its trim, the bias path of ``sizing/bias.py``
-and the power switch of ``sizing/switch.py``, all kit devices. It holds no
-wiring, route or bottom-plate capacitance, because the layout draws none of
-it as a device, so its benches read S11 and NF without those parts of the
-estimate. The table below sets the sparam, noise and supply benches on it
-beside the study's layout-aware estimate. The bench figures are the
-schematic items of ``signoff run signoff/lna.toml -v`` on commit 8ab7ee7 on
-this machine. The supply current is the whole
-block's, with the code held from its search at 27 C and 1.20 V.
+constant-gm reference with its 7-bit trim, the bias path of
+``sizing/bias.py`` (the mirror input with its amplifier and RFOUT replica,
+the VCAS replica with its drop, filter and bypass, the two-phase
+pre-charge) and the power switch of ``sizing/switch.py``, all kit devices.
+It holds no wiring, route or bottom-plate capacitance, because the layout
+draws none of it as a device, so its benches read S11 and NF without
+those parts of the estimate. The table below sets the sparam, noise and
+supply benches on it beside the study's layout-aware estimate. The bench
+figures are the schematic items of ``signoff run signoff/lna.toml -v`` on
+the merge of the pre-charge step on this machine, with the noise bench
+run again by ``signoff sim signoff/lna.toml noise --schematic`` after its
+100 kHz analysis was mended. The supply current is the whole block's,
+with the code held from its search at 27 C and 1.20 V.
 
 .. list-table::
    :header-rows: 1
@@ -643,40 +647,65 @@ block's, with the code held from its search at 27 C and 1.20 V.
      - S11 max, dB, bench / study
      - NF max, dB, bench / study
    * - tt
-     - 39
-     - 2.125 / 2.126
-     - 14.98 / 14.82
-     - -13.10 / -12.11
-     - 5.76 / 5.87
+     - 81
+     - 2.156 / 2.161
+     - 18.84 / 18.80
+     - -18.64 / -14.91
+     - 4.47 / 4.63
    * - ss_hot
-     - 56
-     - 2.292 / 2.297
-     - 15.16 / 14.81
-     - -12.69 / -10.11
-     - 6.32 / 6.64
+     - 98
+     - 2.370 / 2.358
+     - 19.25 / 18.97
+     - -15.33 / -11.73
+     - 4.87 / 5.07
    * - ff_cold
-     - 15
-     - 1.913 / 1.901
-     - 13.85 / 13.82
-     - -12.19 / -12.46
-     - 5.35 / 5.32
+     - 58
+     - 1.935 / 1.943
+     - 17.56 / 17.64
+     - -16.64 / -17.14
+     - 4.06 / 4.23
    * - ff_hot
-     - 15
-     - 2.435 / 2.438
-     - 13.87 / 13.88
-     - -13.19 / -13.41
-     - 6.64 / 6.52
+     - 58
+     - 2.416 / 2.415
+     - 17.47 / 17.49
+     - -19.11 / -17.38
+     - 5.24 / 5.42
 
-The supply currents agree within 0.6 %. S11 at ss_hot is 2.6 dB better on
-the schematic than on the estimate, and NF 0.3 dB better, which is what the
-wiring, routes and bottom plate of section 4.3 cost; at ff_hot, where RF is
-lowest, the bench reads NF 0.12 dB above the estimate. The nf row is
-**missed** on the schematic at every corner (5.35 to 6.64 dB), and the
-s21, s11, idd_on, idd_off, t_enable and mismatch rows are met. The codes
-lie 15 to 56 of 63, so the ss code has 7 codes to the top where the step 3
-schematic had 1. At 85 C the supply current reaches 2.545 mA at ff_cold,
-so the stretch row idd_on_85c is missed, and so is nf_85c (6.80 dB).
+The supply currents agree within 0.5 %. S11 at ss_hot is 3.6 dB better on
+the schematic than on the estimate, and NF 0.2 dB better, which is what
+the wiring, routes and bottom plate of section 4.3 cost. The nf row is
+**missed** on the schematic at ff_hot (5.24 dB) and met at the other
+corners; the s21, s11, idd_on, idd_off, t_enable, t_enable_cold and
+mismatch rows are met. The codes lie 58 to 98 of 127. At 85 C the supply
+current reaches 2.511 mA at ff_cold, so the stretch row idd_on_85c is
+missed, and so is nf_85c (5.39 dB).
 
-In the same run the halved_input fault could not name a row that it
-breaks: its nf row is missed without it (section 6), so the entry stays
-and the miss is on ``signoff/pending``.
+The schematic's operating point at every corner and at 85 C is set beside
+the model by ``sizing/opcheck.py`` (``sizing/opcheck.toml``, from the
+netlist of the chosen point). VCAS, M1's drain, RFOUT and each device's
+headroom lie within 10 mV of the model at tt, ff_cold, ff_hot (except M3,
+10.1 mV), tt_85 and ff_85. At the ss corners the schematic's VCAS lies
+11 to 12 mV above the model and M2's and M3's headroom 11 to 15 mV below
+it (**missed** against the 10 mV of the plan); every device keeps
+positive headroom on the schematic, M3 the least with 23 mV at ss and
+85 C.
+
+9. Mismatch at the hot corners
+==============================
+
+``sizing/hot_mismatch.py`` runs the sparam, noise and supply benches with
+20 mismatch samples at ss_hot and at ff_hot through ``signoff sim``, each
+sample searching its own code at 27 C and 1.20 V, and reports NF, S11 and
+the supply current per sample and the trimmed current's drift against
+the 2 % budget. It is not part of CI, because 120 more runs of benches
+would take the two-core CI run past its 55 minutes. It has not been run
+on this point yet, and the hot-corner figures are listed on
+``signoff/pending``. The 20 samples at tt of the sign-off run above read
+S21 of 18.72 dB or more and a supply current of 2.170 mA at most.
+
+10. CI time
+===========
+
+The whole CI run's time has not been measured on this netlist on either
+core count; it is listed on ``signoff/pending``. The netlist holds 1,095
+lines against 1,254 before this step.

@@ -38,11 +38,11 @@ def run(bench, corner, tmp_path, target_ma=2.0, params="", include=None):
     return out, values
 
 
-STEP_MA = 2.0 * 0.2 / 63
+STEP_MA = 2.0 * 0.2 / 127
 
 
 def current_ma(code, temp=27.0, dnl=0.0):
-    return 2.0 * (0.9 + 0.2 * code / 63) + 10e-3 * (temp - 27) + (dnl * STEP_MA if code >= 32 else 0.0)
+    return 2.0 * (0.9 + 0.2 * code / 127) + 10e-3 * (temp - 27) + (dnl * STEP_MA if code >= 64 else 0.0)
 
 
 # ---------------------------------------------------------------- trim search
@@ -52,21 +52,21 @@ def test_search_runs_at_27_c_and_the_measurement_at_the_corner(tmp_path):
     assert v["trim_search_temp"] == pytest.approx(27)
     assert v["temp_c"] == pytest.approx(70)
     code = int(v["trim_code"])
-    assert abs(current_ma(code) - 2.0) <= 2.0 * 0.2 / 63 / 2 + 1e-9
+    assert abs(current_ma(code) - 2.0) <= STEP_MA / 2 + 1e-9
     # the code is held, so the hot die draws its 27 C current plus 0.43 mA
     assert v["idd_on_ma"] == pytest.approx(current_ma(code, 70), rel=1e-4)
 
 
 def test_target_just_past_the_highest_code_stops_at_the_end(tmp_path):
-    out, v = run("supply", "tt", tmp_path, target_ma=current_ma(63) * 1.005)
+    out, v = run("supply", "tt", tmp_path, target_ma=current_ma(127) * 1.005)
     assert out.returncode == 0, out.stdout[-2000:]
-    assert v["trim_code"] == 63
+    assert v["trim_code"] == 127
     assert v["trim_at_end"] == 1
 
 
 def test_target_just_inside_picks_an_inner_code(tmp_path):
-    out, v = run("supply", "tt", tmp_path, target_ma=current_ma(62))
-    assert v["trim_code"] == 62
+    out, v = run("supply", "tt", tmp_path, target_ma=current_ma(126))
+    assert v["trim_code"] == 126
     assert v["trim_at_end"] == 0
 
 
@@ -77,7 +77,7 @@ def test_search_keeps_the_nearer_of_two_codes(tmp_path, fraction, expected):
     assert v["trim_miss"] * current_ma(20) == pytest.approx(min(fraction, 1 - fraction) * STEP_MA, rel=0.05)
 
 
-@pytest.mark.parametrize("target_code", [31, 32])
+@pytest.mark.parametrize("target_code", [63, 64])
 def test_search_across_the_top_bit(tmp_path, target_code):
     out, v = run("supply", "tt", tmp_path, target_ma=current_ma(target_code))
     assert v["trim_code"] == target_code
@@ -91,16 +91,16 @@ def test_target_just_below_the_lowest_code_stops_at_zero(tmp_path):
 
 
 @pytest.mark.parametrize("dnl, target, allowed", [
-    # the current drops 10 steps at code 32: codes above it repeat lower currents
-    (-10.0, 26.0, 0.5),
-    # the current jumps 10 steps at code 32: the target lies in the gap
-    (10.0, 36.0, None),
+    # the current drops 10 steps at code 64: codes above it repeat lower currents
+    (-10.0, 58.0, 0.5),
+    # the current jumps 10 steps at code 64: the target lies in the gap
+    (10.0, 68.0, None),
 ])
 def test_search_with_a_step_at_the_top_bit(tmp_path, dnl, target, allowed):
     target_ma = current_ma(0) + target * STEP_MA
     out, v = run("supply", "tt", tmp_path, target_ma=target_ma, params=f".param fake_dnl={dnl}")
     assert out.returncode == 0, out.stdout[-2000:]
-    misses = [abs(current_ma(code, dnl=dnl) - target_ma) for code in range(64)]
+    misses = [abs(current_ma(code, dnl=dnl) - target_ma) for code in range(128)]
     chosen = abs(current_ma(int(v["trim_code"]), dnl=dnl) - target_ma)
     if allowed is not None:
         assert chosen <= allowed * STEP_MA + 1e-9
@@ -111,7 +111,7 @@ def test_search_with_a_step_at_the_top_bit(tmp_path, dnl, target, allowed):
 def test_search_costs_bits_plus_two_operating_points(tmp_path):
     out, v = run("supply", "tt", tmp_path)
     # one reset per trial, two for the candidates, one after the search, one in the bench
-    assert 0 < out.stdout.count("Reset re-loads circuit") <= 6 + 2 + 1 + 1
+    assert 0 < out.stdout.count("Reset re-loads circuit") <= 7 + 2 + 1 + 1
 
 
 def test_every_code_far_above_the_target_fails(tmp_path):

@@ -81,6 +81,6 @@ def test_search_lands_inside_the_range_with_the_ratio_moved_three_sigma(tmp_path
 
 
 def test_search_flags_the_end_when_the_ratio_moves_past_the_range(tmp_path):
-    values = trim_room.run("ss_trim", 0.5, tmp_path)
+    values = trim_room.run("ss_trim", 0.70, tmp_path)
     assert values["trim_at_end"] == 1
     assert values["trim_code"] == trim_room.last_code()

@@ -83,6 +83,7 @@ The block `lna` has the ports below, in this order.
 | RFIN, RFOUT | RF input (50 ohm, AC-coupled inside) and output |
 | PWR_N | power switch, low to turn the block on |
 | PRE | bias pre-charge, high for the pre-charge pulse |
+| BOOST | first phase of the pre-charge (replica drive), high only while PRE is high |
 | TRIM0 to TRIM6 | reference trim code TRIM[6:0], static, searched once at 27 C and 1.20 V |
 
 The sequencer `sequencer` (rtl/sequencer.v) has the ports below.
