@@ -9,8 +9,6 @@
 # without mismatch.
 
 import argparse
-import math
-import re
 import shutil
 import subprocess
 import sys
@@ -19,6 +17,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import corners  # noqa: E402
 import records  # noqa: E402
+import spice_io  # noqa: E402
 
 ROOT    = corners.ROOT
 CONFIG  = "signoff/lna.toml"
@@ -43,20 +42,10 @@ def read_log(path, names):
         text = Path(path).read_text()
     except OSError as error:
         raise SampleError(f"cannot read {path}: {error.strerror}") from None
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
-        if match and match.group(1) in names:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise SampleError(f"{path}: garbled {match.group(1)} {match.group(2)!r}") from None
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise SampleError(f"{path} has no {', '.join(missing)}")
-    if not all(math.isfinite(value) for value in values.values()):
-        raise SampleError(f"{path} has a value that is not finite")
-    return values
+    try:
+        return spice_io.parse_prints(text, names, SampleError)
+    except SampleError as error:
+        raise SampleError(f"{path}: {error}") from None
 
 
 def run_folders(folder, corner):

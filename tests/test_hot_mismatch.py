@@ -70,9 +70,9 @@ def test_log_is_read(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("trim_code = 20\n", "has no nf_max_db"),
+    ("trim_code = 20\n", "printed no nf_max_db"),
     ("trim_code = 20\nnf_max_db = soon\n", "garbled"),
-    ("trim_code = 20\nnf_max_db = nan\n", "not finite"),
+    ("trim_code = 20\nnf_max_db = nan\n", "non-finite"),
 ])
 def test_bad_log_fails(tmp_path, text, message):
     path = tmp_path / "run.log"
