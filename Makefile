@@ -47,12 +47,19 @@ build/cosim/sequencer_cosim.so: benches/sequencer_cosim.v rtl/sequencer.v
 sizing:
 	$(PYTHON) sizing/sweeps.py
 	$(PYTHON) sizing/fit_ekv.py
+	$(PYTHON) sizing/mismatch.py
 	$(PYTHON) sizing/reference.py
+	$(PYTHON) sizing/feed.py
 	$(PYTHON) sizing/fit_junction.py
 	$(PYTHON) sizing/study.py
 	$(PYTHON) sizing/check.py
 	$(PYTHON) sizing/estimate.py
 	$(PYTHON) sizing/write_params.py
+	$(PYTHON) sizing/bias.py --netlist-only
+	$(PYTHON) sizing/write_params.py
+	tclsh netlist/lna.tcl
+	$(PYTHON) sizing/opcheck.py
+	$(PYTHON) sizing/report.py
 
 # The wiring table of the transistor rows, extracted by Magic row by row
 # (tens of minutes) and committed. wiringcheck extracts rows between the

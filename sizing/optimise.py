@@ -57,9 +57,8 @@ VCAS_FEEDS     = 2
 # review's probe, until the hot-corner samples give their own.
 DRIFT_SIGMA  = 0.004
 
-# Reference's output stage: whole units of its output mirror, and the
-# relative sigma of its output before the trim.
-REFERENCE_UNIT  = 10e-6
+# Relative sigma of the reference's output before the trim, where the
+# study's measurement (sizing/mismatch_results.toml) is not given.
 REFERENCE_SIGMA = 0.01
 
 # ---------------------------------------------------------------- variables

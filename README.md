@@ -51,9 +51,10 @@ study's model (`sizing/opcheck.toml`), and `sizing/hot_mismatch.py` runs
 the sparam, noise and supply benches with 20 mismatch samples at ss_hot
 and ff_hot through `signoff sim` (`sizing/hot_mismatch.toml`); each runs
 ngspice for minutes and none is part of CI. `sizing/switch.py` and `sizing/bias.py` size the power
-switch and the bias path from `design/lna_params.tcl`; after a sizing run
-`sizing/bias.py` and then `sizing/write_params.py` are run again, because the
-bias path takes the mirror input's size from the load. CI runs `.ci/run`, which installs the packages,
+switch and the bias path from `design/lna_params.tcl`; `make sizing` runs
+`sizing/bias.py --netlist-only` and `sizing/write_params.py` a second time,
+because the bias path takes the mirror input, the replicas and the drop
+from the parameter file. CI runs `.ci/run`, which installs the packages,
 runs `make check` with an empty HOME and prints the open items.
 
 ## 2. Layout
