@@ -9,6 +9,7 @@
 # without mismatch.
 
 import argparse
+import re
 import shutil
 import subprocess
 import sys
@@ -42,6 +43,8 @@ def read_log(path, names):
         text = Path(path).read_text()
     except OSError as error:
         raise SampleError(f"cannot read {path}: {error.strerror}") from None
+    # a measure prints "name = value at= where"; the place is dropped
+    text = re.sub(r"^(\s*\w+\s*=\s*\S+)\s+at=.*$", r"\1", text, flags=re.M)
     try:
         return spice_io.parse_prints(text, names, SampleError)
     except SampleError as error:

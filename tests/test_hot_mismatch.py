@@ -98,3 +98,9 @@ def test_run_folders_without_samples_fail(tmp_path):
     (tmp_path / "ss_hot").mkdir()
     with pytest.raises(hot_mismatch.SampleError, match="no runs"):
         hot_mismatch.run_folders(tmp_path, "ss_hot")
+
+
+def test_measure_lines_are_read_without_their_place(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("s11_max_db          =  -1.533278e+01 at=  9.471138e+08\n")
+    assert hot_mismatch.read_log(path, ("s11_max_db",)) == {"s11_max_db": -15.33278}
