@@ -694,18 +694,70 @@ positive headroom on the schematic, M3 the least with 23 mV at ss and
 ==============================
 
 ``sizing/hot_mismatch.py`` runs the sparam, noise and supply benches with
-20 mismatch samples at ss_hot and at ff_hot through ``signoff sim``, each
-sample searching its own code at 27 C and 1.20 V, and reports NF, S11 and
-the supply current per sample and the trimmed current's drift against
-the 2 % budget. It is not part of CI, because 120 more runs of benches
-would take the two-core CI run past its 55 minutes. It has not been run
-on this point yet, and the hot-corner figures are listed on
-``signoff/pending``. The 20 samples at tt of the sign-off run above read
-S21 of 18.72 dB or more and a supply current of 2.170 mA at most.
+20 mismatch samples at ss_hot and at ff_hot through ``signoff sim``
+(``--samples 20``, seeds 1 to 20), each sample searching its own code at
+27 C and 1.20 V and holding it, and reports NF, S11 and the supply current
+per sample and the drift of the trimmed current against the 2 % budget
+(``sizing/hot_mismatch.toml``, from its run on this machine on the commit
+of the pre-charge step). It is not part of CI, because 120 more bench runs
+would take the two-core CI run past its 55 minutes. The table below gives
+the worst sample at each corner beside the run without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes
+     - NF max, dB
+     - S11 max, dB
+     - S21 min, dB
+     - Supply max, mA
+     - Drift, one sigma / largest
+   * - ss_hot, nominal
+     - 98
+     - 4.87
+     - -15.33
+     - 19.25
+     - 2.370
+     -
+   * - ss_hot, 20 samples
+     - 74 to 112
+     - 4.91
+     - -15.00
+     - 19.14
+     - 2.407
+     - 0.69 / 1.48 %
+   * - ff_hot, nominal
+     - 58
+     - 5.24
+     - -19.11
+     - 17.47
+     - 2.416
+     -
+   * - ff_hot, 20 samples
+     - 27 to 75
+     - 5.32
+     - -18.47
+     - 17.33
+     - 2.442
+     - 0.80 / 1.83 %
+
+Every sample's trimmed current stays within the 2 % drift budget, and the
+search lands inside the range with codes spread by up to 48 steps, as the
+reference's 7.4 % sigma needs. The drift's one sigma of 0.69 and 0.80 %
+is about twice the 0.4 % that the study assumed (section 1.3), so the
+highest corner's current is taken 0.8 % too low by the study; the largest
+sample at ff_hot draws 2.442 mA, inside the 2.45 mA target and the 2.5 mA
+row. NF misses the row at ff_hot in every sample (5.16 to 5.32 dB), as it
+does without mismatch.
 
 10. CI time
 ===========
 
-The whole CI run's time has not been measured on this netlist on either
-core count; it is listed on ``signoff/pending``. The netlist holds 1,095
-lines against 1,254 before this step.
+The whole CI run (``.ci/run`` on a clean clone of commit 89107d4 on this
+machine, 8 cores, while the hot-corner mismatch run of section 9 shared the
+cores for part of it) took 20.2 minutes, against the 30-minute budget. The
+run pinned to two cores has not been measured on this netlist and is
+listed on ``signoff/pending``; the netlist holds 1,095 lines against
+1,254 before this step, and the clean clone of 7ac0a17 took 46.3 minutes
+pinned to two cores.

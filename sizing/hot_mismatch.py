@@ -101,7 +101,10 @@ def simulate(bench, corner, samples):
     command = ["signoff", "sim", CONFIG, bench, "--schematic", "--corner", corner,
                "--samples", str(samples)]
     out = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if out.returncode != 0:
+    # signoff sim exits 1 when a row it prints is missed; the runs are still
+    # read, and each log must then hold every figure
+    missed = out.returncode == 1 and "Not a sign-off." in out.stdout
+    if out.returncode != 0 and not missed:
         raise SampleError(f"{' '.join(command)} failed: {out.stderr.strip()[-400:]}")
     spec = ROOT / "build" / "signoff" / f"lna.sim.{bench}" / "spec"
     keep = KEEP / bench / corner
