@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "sizing"))
 
 import corners  # noqa: E402
+import opcheck  # noqa: E402
 
 M3_LINE = re.compile(r"^(Xm3_M)(\d+)( .*)$")
 PRINTED = ("trim_code", "trim_at_end", "trim_miss")
@@ -47,10 +48,10 @@ def scaled_netlist(text, scale):
 
 
 def block_ports(text):
-    match = re.search(r"^\.subckt\s+lna\s+(.*)$", text, re.M | re.I)
-    if not match:
-        raise RoomError("the netlist has no subcircuit lna")
-    return match.group(1).split()
+    try:
+        return opcheck.block_ports(text)
+    except opcheck.CheckError as error:
+        raise RoomError(str(error)) from None
 
 
 def deck(corner, netlist, trim, ports):

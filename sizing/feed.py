@@ -9,8 +9,6 @@
 # unit's (IOUT over the output units).
 
 import math
-import re
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -22,6 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bias  # noqa: E402
 import corners  # noqa: E402
 import records  # noqa: E402
+import spice_io  # noqa: E402
 
 ROOT      = corners.ROOT
 BUILD     = ROOT / "build" / "feed"
@@ -67,17 +66,10 @@ def deck(corner, code, body, ports, supplies, units):
 
 
 def run(name, corner, code, body, ports, supplies, units, folder=BUILD):
-    folder = Path(folder) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "feed.sp").write_text(deck(corner, code, body, ports, supplies, units))
-    out = subprocess.run(["ngspice", "-b", "feed.sp"], cwd=folder, capture_output=True,
-                         text=True)
     names = ["temp_op", "unit"] + [f"ratio{k}" for k in range(len(VSD))]
-    if out.returncode != 0:
-        raise FeedError(f"ngspice failed on {name}: {out.stderr.strip()[-300:]}")
-    values = bias.parse_prints(out.stdout, names)
-    if abs(values["temp_op"] - corner["temp"]) > 0.01:
-        raise FeedError(f"{name} ran at {values['temp_op']} C, not {corner['temp']} C")
+    values = spice_io.simulate(Path(folder) / name, "feed",
+                               deck(corner, code, body, ports, supplies, units), names, FeedError)
+    spice_io.check_temp(values["temp_op"], corner["temp"], name, FeedError)
     return [values[f"ratio{k}"] for k in range(len(VSD))]
 
 

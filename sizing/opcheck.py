@@ -7,7 +7,6 @@
 # The headroom past |Vdsat| plus 50 mV is then set beside the estimate.
 
 import re
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -70,15 +69,8 @@ def deck(corner, ports):
 
 
 def run(name, corner, ports, folder=BUILD):
-    folder = Path(folder) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "op.sp").write_text(deck(corner, ports))
-    out = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True)
-    if out.returncode != 0:
-        raise CheckError(f"ngspice failed at {name}: {out.stderr.strip()[-300:]}")
-    values = spice_io.parse_prints(out.stdout, NAMES, CheckError)
-    if abs(values["temp_c"] - corner["temp"]) > 0.01:
-        raise CheckError(f"{name} ran at {values['temp_c']} C, not {corner['temp']} C")
+    values = spice_io.simulate(Path(folder) / name, "op", deck(corner, ports), NAMES, CheckError)
+    spice_io.check_temp(values["temp_c"], corner["temp"], name, CheckError)
     return values
 
 
