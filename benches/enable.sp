@@ -1,20 +1,32 @@
 * enable : enable time of the wake-up LNA under its sequencer
 * ------------------------------------------------------------------------
 * The trim search and the AC run see the block forced on (PWR_N and PRE
-* low, release = 0). Each transient then hands PWR_N and PRE to the
-* sequencer, with EN 0.1 ns before and 0.1 ns after a clock edge, from
-* VDDI at 0 V. benches/enable_post.py measures the envelope.
+* low, release = 0). Each transient then hands PWR_N, PRE and BOOST to the
+* sequencer, with EN 0.1 ns before and 0.1 ns after a clock edge, from four
+* states: VDDI held at 0 V, the off block's own operating point, and the
+* settled block turned off 100 ns and 1 us before EN.
+* benches/enable_post.py measures the envelope.
 
 xdut VDD 0 RFIN RFOUT PWR_N PRE BOOST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 lna
 
-.param release=0 en_at=59.875n
+.param release=0 en_at=59.875n on_until=0 vddi_start=0
 .param tone=6.325m
 
 * supply and RF source, -40 dBm available from 50 ohm at 0.7 GHz
 vsup VDD   0 dc {vdd}
-vs   src   0 dc 0 ac {tone} sin(0 {tone} 0.7g)
+vs   src   0 dc 0 ac {tone} sin(0 {tone} 0.7g {en_at - 10n})
 rs   src   RFIN 50
 cl   RFOUT 0 200f
+
+* time step
+* The tone and a 450 MHz source on an RC of its own start 10 ns before EN.
+* The RC's truncation error then holds the step near 120 ps, nine samples
+* or more in every RF period, while the off time before EN runs at steps
+* of up to 1 ns. A largest step of 140 ps over the whole transient gave
+* the same figures at several times the cost.
+vstep step  0 dc 0 sin(0 1 450meg {en_at - 10n})
+rstep step  step_c 100
+cstep step_c 0 1p
 
 * sequencer, with a 50 MHz digital clock rising at k 20 ns
 * An analog clock through adc_bridge stopped the transient at one of its
@@ -39,12 +51,18 @@ aout  [dpwr_n dpre dboost dready] [seq_pwr_n seq_pre seq_boost seq_ready] toleve
 
 * The sequencer's logic is supplied from VDD. Its outputs are forced high,
 * then low, in the first half nanosecond (benches/sequencer_cosim.v), so
-* the block sees them only from 1 ns on.
-bpwr  PWR_N 0 v = {release} * (time < 1n ? {vdd} : v(seq_pwr_n))
+* the block sees them only from 1 ns on. A re-enable holds PWR_N low until
+* on_until, so that the transient starts from the settled block and the
+* sequencer, with EN still low, then turns it off.
+bpwr  PWR_N 0 v = {release} * (time < {on_until} ? 0 : (time < 1n ? {vdd} : v(seq_pwr_n)))
 bpre  PRE   0 v = {release} * (time < 1n ? 0 : v(seq_pre))
 bbst  BOOST 0 v = {release} * (time < 1n ? 0 : v(seq_boost))
 bredy READY 0 v = time < 1n ? 0 : v(seq_ready)
-.ic v(xdut.VDDI)=0
+
+* VDDI at the start of each transient. ngspice's op ignores .ic, so the
+* operating points below are the block's own, and each transient holds
+* VDDI at 0 V or at the value of its own starting operating point.
+.ic v(xdut.VDDI)={vddi_start}
 
 .include $ROOT/netlist/lna_trim.inc
 
@@ -61,23 +79,62 @@ let vcas_final_v = v(xdut.VCAS)
 let vddi_final_v = v(xdut.VDDI)
 let ref_final_v = v(xdut.xbias.ref_s)
 print temp_c pbias_final_v vcas_final_v vddi_final_v ref_final_v
+set vddi_on = "$&vddi_final_v"
 ac lin 1 0.7e9 0.7e9
 let settled_mv = mag(v(RFOUT)) * 1e3
 print settled_mv
 
-* EN crossing 0.1 ns before, then 0.1 ns after, the clock edge at 60 ns
+* off state: the block's operating point with PWR_N high
 alterparam release=1
-foreach phase before after
-  strcmp differ $phase before
+reset
+op
+let vddi_off_v = v(xdut.VDDI)
+print vddi_off_v
+set vddi_off = "$&vddi_off_v"
+
+* Each start is run with EN crossing 0.1 ns before, then 0.1 ns after, a
+* clock edge. The re-enables turn the block off at 1 ns, so that EN at the
+* edges at 100 ns and 1000 ns comes after 99 ns and 999 ns off.
+foreach start vddi0 offop off100n off1u
+  set on_until = 0
+  set edge = 60
+  strcmp differ $start vddi0
   if $differ = 0
-    alterparam en_at=59.875n
-  else
-    alterparam en_at=60.075n
+    set vddi_start = 0
   end
-  reset
-  tran 10p 1.07u 0 100p
-  meas tran temp_tran_c avg v(lna_temp) from=0 to=1.07u
-  wrdata enable_{$phase}.txt v(EN) v(RFOUT) v(READY) v(PRE) v(BOOST) v(xdut.PBIAS) v(xdut.VDDI) v(xdut.xbias.ref_s) v(xdut.VCAS)
+  strcmp differ $start offop
+  if $differ = 0
+    set vddi_start = $vddi_off
+  end
+  strcmp differ $start off100n
+  if $differ = 0
+    set vddi_start = $vddi_on
+    set on_until = 1n
+    set edge = 100
+  end
+  strcmp differ $start off1u
+  if $differ = 0
+    set vddi_start = $vddi_on
+    set on_until = 1n
+    set edge = 1000
+  end
+  foreach phase before after
+    strcmp differ $phase before
+    if $differ = 0
+      let en_at = ($edge - 0.125) * 1e-9
+    else
+      let en_at = ($edge + 0.075) * 1e-9
+    end
+    let stop = en_at + 410e-9
+    set stop_time = "$&stop"
+    alterparam en_at = $&en_at
+    alterparam on_until = $on_until
+    alterparam vddi_start = $vddi_start
+    reset
+    tran 10p $stop_time 0 1n
+    meas tran temp_tran_c avg v(lna_temp) from=0 to=$stop_time
+    wrdata enable_{$start}_{$phase}.txt v(EN) v(RFOUT) v(READY) v(PRE) v(BOOST) v(xdut.PBIAS) v(xdut.VDDI) v(xdut.xbias.ref_s) v(xdut.VCAS)
+  end
 end
 .endc
 .end

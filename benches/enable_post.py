@@ -11,11 +11,12 @@ import sys
 from pathlib import Path
 
 TONE_HZ    = 0.7e9
-WINDOW_NS  = 1000.0
+WINDOW_NS  = 400.0
 BAND_DB    = 1.0
 REF_BAND   = 0.02
 LOGIC_MID  = 0.6
 MIN_POINTS = 8
+STARTS     = ("vddi0", "offop", "off100n", "off1u")
 PHASES     = ("before", "after")
 
 COLUMNS = {
@@ -270,6 +271,7 @@ def measure_phase(columns, settled_v, bias_final, ref_final, vcas_final):
         notes.append("BOOST still high at the end of the waveform")
     else:
         figures["boost_ns"] = (boost_fall - boost_rise) * 1e9
+    figures["vddi_en_v"] = value_at(times, columns["vddi"], t_en)
 
     if pre_fall is None:
         notes.append("PRE did not pulse, so no residue at its end")
@@ -285,6 +287,7 @@ def measure_phase(columns, settled_v, bias_final, ref_final, vcas_final):
 
 
 def measure(folder):
+    """Figures of every start and phase, keyed by (start, phase)."""
     folder = Path(folder)
     log = folder / "run.log"
     if not log.is_file():
@@ -294,25 +297,31 @@ def measure(folder):
                            "vcas_final_v"))
     settled_v = printed["settled_mv"] * 1e-3
     bias_final = printed["vddi_final_v"] - printed["pbias_final_v"]
-    phases = {}
-    for phase in PHASES:
-        columns = read_waveform(folder / f"enable_{phase}.txt")
-        phases[phase] = measure_phase(columns, settled_v, bias_final, printed["ref_final_v"],
-                                      printed["vcas_final_v"])
-    return phases
+    runs = {}
+    for start in STARTS:
+        for phase in PHASES:
+            columns = read_waveform(folder / f"enable_{start}_{phase}.txt")
+            try:
+                runs[start, phase] = measure_phase(columns, settled_v, bias_final,
+                                                   printed["ref_final_v"], printed["vcas_final_v"])
+            except PostError as error:
+                raise PostError(f"{start} {phase}: {error}") from None
+    return runs
 
 
-def summary(phases):
-    """Figures to print: each phase's own, and the worst over both phases."""
+def summary(runs):
+    """Figures to print: each run's own, and the worst over every start and phase."""
     lines = []
     notes = []
-    for phase, (figures, phase_notes) in phases.items():
+    for (start, phase), (figures, run_notes) in runs.items():
         for name, value in figures.items():
             stem = name[:-3] if name.endswith(("_ns", "_mv", "_db")) else name
             unit = name[len(stem):]
-            lines.append((f"{stem}_{phase}{unit}", value))
-        notes += [f"phase {phase}: {note}" for note in phase_notes]
-    every = [figures for figures, _ in phases.values()]
+            if name.endswith("_v"):
+                stem, unit = name[:-2], "_v"
+            lines.append((f"{stem}_{start}_{phase}{unit}", value))
+        notes += [f"{start} {phase}: {note}" for note in run_notes]
+    every = [figures for figures, _ in runs.values()]
     t_on = max(figures["t_on_ns"] for figures in every)
     t_ready = min(figures["t_ready_ns"] for figures in every)
     lines.append(("t_on_ns", t_on))
@@ -320,6 +329,7 @@ def summary(phases):
     lines.append(("ready_margin_ns", t_ready - t_on))
     lines.append(("ref_start_ns", max(figures["ref_start_ns"] for figures in every)))
     lines.append(("boost_ns", max(figures["boost_ns"] for figures in every)))
+    lines.append(("vddi_en_v", max(figures["vddi_en_v"] for figures in every)))
     for key in ("pre_residue_mv", "vcas_residue_mv"):
         residues = [figures[key] for figures in every if key in figures]
         if len(residues) == len(every):

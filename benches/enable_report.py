@@ -19,10 +19,13 @@ import enable_post  # noqa: E402
 
 REPORT = ROOT / "doc/enable/corners.rst"
 
+RUNS = tuple((start, phase) for start in enable_post.STARTS for phase in enable_post.PHASES)
+
 RUN_FIGURES  = ("trim_code", "temp_c")
-POST_FIGURES = ("t_on_before_ns", "t_on_after_ns", "t_on_ns", "t_ready_ns", "ref_start_ns",
-                "pre_width_before_ns", "pre_width_after_ns")
-RESIDUES     = ("pre_residue_before_mv", "pre_residue_after_mv")
+POST_FIGURES = (("t_on_ns", "t_ready_ns", "ref_start_ns")
+                + tuple(f"t_on_{start}_{phase}_ns" for start, phase in RUNS)
+                + tuple(f"pre_width_{start}_{phase}_ns" for start, phase in RUNS))
+RESIDUES     = tuple(f"pre_residue_{start}_{phase}_mv" for start, phase in RUNS)
 
 
 class ReportError(Exception):
@@ -72,8 +75,30 @@ def worst(rows, name):
     return corner, figures[name]
 
 
-def residue_text(figures, name):
-    return f"{figures[name]:+.2f}" if name in figures else "none"
+def latest_run(figures):
+    """Start, phase and t_on of the run with the largest t_on."""
+    start, phase = max(RUNS, key=lambda run: figures[f"t_on_{run[0]}_{run[1]}_ns"])
+    return start, phase, figures[f"t_on_{start}_{phase}_ns"]
+
+
+def pre_widths(figures):
+    """Least and largest PRE width over every start and phase."""
+    widths = [figures[f"pre_width_{start}_{phase}_ns"] for start, phase in RUNS]
+    return min(widths), max(widths)
+
+
+def largest_residue(figures):
+    """The residue of largest magnitude, signed, or None if PRE never pulsed."""
+    residues = [figures[name] for name in RESIDUES if name in figures]
+    return max(residues, key=abs) if residues else None
+
+
+def residue_text(residue):
+    return "none" if residue is None else f"{residue:+.2f}"
+
+
+def corner_text(corner):
+    return corner.replace("_temp_", " at ")
 
 
 def render(rows, run):
@@ -84,38 +109,42 @@ def render(rows, run):
         "",
         ".. list-table::",
         "   :header-rows: 1",
-        "   :widths: 18 8 10 10 10 10 10 12 12",
+        "   :widths: 18 8 8 10 16 10 12 14 12",
         "",
         "   * - Run",
         "     - T (C)",
         "     - Code",
-        "     - t_on before (ns)",
-        "     - t_on after (ns)",
+        "     - t_on (ns)",
+        "     - t_on start, EN phase",
         "     - t_ready (ns)",
         "     - Reference start-up (ns)",
-        "     - PRE width before / after (ns)",
-        "     - Residue before / after (mV)",
+        "     - PRE width least / largest (ns)",
+        "     - Largest residue (mV)",
     ]
     for corner, figures in rows:
+        start, phase, t_on = latest_run(figures)
+        least, largest = pre_widths(figures)
         lines += [
-            f"   * - {corner.replace('_temp_', ' at ')}",
+            f"   * - {corner_text(corner)}",
             f"     - {figures['temp_c']:.0f}",
             f"     - {figures['trim_code']:.0f}",
-            f"     - {figures['t_on_before_ns']:.1f}",
-            f"     - {figures['t_on_after_ns']:.1f}",
+            f"     - {t_on:.1f}",
+            f"     - {start} {phase}",
             f"     - {figures['t_ready_ns']:.1f}",
             f"     - {figures['ref_start_ns']:.1f}",
-            f"     - {figures['pre_width_before_ns']:.1f} / {figures['pre_width_after_ns']:.1f}",
-            f"     - {residue_text(figures, 'pre_residue_before_mv')} / "
-            f"{residue_text(figures, 'pre_residue_after_mv')}",
+            f"     - {least:.1f} / {largest:.1f}",
+            f"     - {residue_text(largest_residue(figures))}",
         ]
+
     corner, value = worst(rows, "t_on_ns")
+    start, phase, _ = latest_run(dict(rows)[corner])
     ref_corner, ref_value = worst(rows, "ref_start_ns")
     lines += ["",
-              f"The latest t_on_ns is {value:.1f} ns, at {corner.replace('_temp_', ' at ')}. "
-              f"The slowest reference start-up is {ref_value:.1f} ns, at "
-              f"{ref_corner.replace('_temp_', ' at ')}. The code column is the enable bench's, "
-              f"equal at every run to the supply bench's at the same process corner."]
+              f"The latest t_on_ns is {value:.1f} ns, at {corner_text(corner)} from start "
+              f"{start} with EN {phase} the clock edge. The slowest reference start-up is "
+              f"{ref_value:.1f} ns, at {corner_text(ref_corner)}. The code column is the "
+              f"enable bench's, equal at every run to the supply bench's at the same process "
+              f"corner."]
     return "\n".join(lines) + "\n"
 
 
