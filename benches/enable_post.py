@@ -15,6 +15,7 @@ WINDOW_NS  = 400.0
 BAND_DB    = 1.0
 REF_BAND   = 0.02
 LOGIC_MID  = 0.6
+PRE_FALL_START = 0.9
 MIN_POINTS = 8
 STARTS     = ("vddi0", "offop", "off100n", "off1u")
 PHASES     = ("before", "after")
@@ -245,9 +246,13 @@ def measure_phase(columns, settled_v, bias_final, ref_final, vcas_final):
     pre_fall = None if pre_rise is None else crossing(times, columns["pre"], LOGIC_MID,
                                                       rising=False, after=pre_rise)
 
-    # The reference's start-up is judged up to the end of PRE: the replica's
-    # removal then moves it for a few nanoseconds, which t_on_ns already sees.
-    until = pre_fall if pre_fall is not None else times[-1]
+    # The reference's start-up is judged up to the start of PRE's fall: the
+    # edge couples into the start-up node and the replica's removal then
+    # moves the reference for a few nanoseconds, which t_on_ns already sees.
+    until = times[-1]
+    if pre_fall is not None:
+        level = PRE_FALL_START * max(columns["pre"])
+        until = crossing(times, columns["pre"], level, rising=False, after=pre_rise)
     inside = [index for index, t in enumerate(times) if t <= until]
     t_ref = band_entry([times[i] for i in inside], [columns["ref"][i] for i in inside],
                        ref_final, REF_BAND, t_en)

@@ -65,7 +65,7 @@ proc core_lines {} {
 
 # ---------------------------------------------------------------- bias
 # The reference, the mirror input, the filter, the pre-charge path and the
-# VCAS divider with its bypass and pre-charge, as the bias study drew them.
+# VCAS replica with its filter and pre-charge, as the bias study drew them.
 # No row is drawn for them yet, so each transistor, one finger, takes the
 # drain and source geometry of a one-finger library row drawn alone until
 # the bias layout draws it.
@@ -74,10 +74,12 @@ proc bias_lines {} {
 }
 
 # ---------------------------------------------------------------- power switch
-# PWR_N low turns the header on: two inverters put its gate HG low.
+# PWR_N low turns the header on: two inverters put its gate HG low. HG
+# high turns the discharge nfet on, which holds VDDI at 0 V while off.
 proc switch_lines {} {
     set lines {}
     lappend lines {*}[placed_lines hd pfet [param header] VDD {VDDI HG VDD}]
+    lappend lines {*}[placed_lines dis nfet [param discharge] VSS {VDDI HG VSS}]
     lappend lines {*}[placed_lines i1n nfet [param inv1_n] VSS {N1 PWR_N VSS}]
     lappend lines {*}[placed_lines i1p pfet [param inv1_p] VDD {N1 PWR_N VDD}]
     lappend lines {*}[placed_lines i2n nfet [param inv2_n] VSS {HG N1 VSS}]
@@ -89,7 +91,7 @@ proc switch_lines {} {
 set trim [trim_ports]
 set parts [list \
     lna_core   {VDDI VSS RFIN RFOUT PBIAS VCAS}                 [core_lines] \
-    lna_bias   [concat {VDDI VSS PBIAS VCAS PRE BOOST} $trim]   [bias_lines] \
+    lna_bias   [concat {VDDI VSS PBIAS VCAS PRE BOOST PWR_N} $trim] [bias_lines] \
     lna_switch {VDD VDDI VSS PWR_N}                          [switch_lines]]
 
 set file [open [file join $out lna.spice] w]
@@ -109,7 +111,7 @@ foreach {name ports lines} $parts {
 puts $file ""
 puts $file ".subckt lna [join [concat {VDD VSS RFIN RFOUT PWR_N PRE BOOST} $trim]]"
 puts $file "Xcore VDDI VSS RFIN RFOUT PBIAS VCAS lna_core"
-puts $file "Xbias [join [concat {VDDI VSS PBIAS VCAS PRE BOOST} $trim]] lna_bias"
+puts $file "Xbias [join [concat {VDDI VSS PBIAS VCAS PRE BOOST PWR_N} $trim]] lna_bias"
 puts $file "Xswitch VDD VDDI VSS PWR_N lna_switch"
 puts $file ".ends lna"
 close $file

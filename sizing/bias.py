@@ -34,16 +34,17 @@ CB = {"side": 29.0, "units": 2}
 
 # Replica current mirror. Copies of the pfet branch that feeds the
 # reference's output diode drive a self-biased low-voltage cascode mirror
-# of short units. The ratio is set 0.67 % above ten times IOUT (151 over 12
-# units from 4 copies, against 5 units of the reference) because the feed's
-# cascode sits higher than the reference's own and the mirror runs near its
-# compliance at ss, which leaves an exact copy up to 1.7 % short.
+# of minimum-length units, whose outputs number REPLICA_FACTOR times the
+# reference's output units over the copies, times the diode units (70 over
+# 4 from 4 copies for 7 output units). The units are short so that the
+# copies' 40 uA charge the mirror's gates within some 10 ns of the
+# reference's start-up; with 0.25 um units the mirror took 40 ns at ss and
+# -20 C, after BOOST had done most of its work.
 STAGE = {
     "copies":      4,
-    "diode":       12,
-    "outputs":     151,
-    "unit":        {"device": "nfet_01v8_lvt", "w": 4.0, "l": 0.25},
-    "cascode":     {"device": "nfet_01v8_lvt", "w": 4.0, "l": 0.3},
+    "diode":       4,
+    "unit":        {"device": "nfet_01v8_lvt", "w": 8.0, "l": 0.15},
+    "cascode":     {"device": "nfet_01v8_lvt", "w": 8.0, "l": 0.15},
     "bias":        {"w": 0.69, "l": 5.0, "units": 1},
     "drop":        {"w": 0.69, "l": 5.0, "units": 2},
     "gate_switch": {"device": "nfet_01v8_lvt", "w": 4.0, "l": 0.15, "fingers": 2},
@@ -79,6 +80,8 @@ SWITCHES = {
     "pre_b":    {"device": "nfet_01v8",     "w": 5.0, "l": 0.15, "fingers": 4},
 }
 
+STARTUP_RESET = {"device": "nfet_01v8", "w": 1.0, "l": 0.5}
+
 # Amplifier that holds the mirror input's drain at the RFOUT replica. Its
 # nfet pair takes the input's drain and the replica, and its output drives
 # the mirror's gate; the tail is one output unit of the reference.
@@ -91,14 +94,18 @@ AMPLIFIER = {
 # reference's pfet units, on a res_high_po drop, filtered to VCAS by the
 # same units as RB into a MIM bypass. While PRE is high the filter is
 # shorted, and while BOOST is high a replica of four times the current on a
-# quarter of the drop charges VCAS. Its feed is drawn as wide fingers of the units' length,
-# each as wide as one copy's four units together.
+# quarter of the drop charges VCAS. That replica is fed by mirror-input
+# fingers on the 10x replica's gate, so that it does not load the
+# reference's mirror gate, which doubled the reference's start-up when
+# eight wide reference units fed it. The feed sits 0.16 to 0.3 V below
+# VDDI and so runs in triode at ss; four fingers put VCAS within about
+# 60 mV of its final value at every corner when PRE falls.
 VCAS_FILTER    = {"w": 0.35, "l": 40.0, "units": 13}
 VCAS_CAP       = {"side": 29.0, "units": 2}
 VCAS_FEEDS     = 2
 VCAS_PRE       = 4
+VCAS_PRE_FEED  = {"fingers": 4}
 VCAS_SWITCHES = {
-    "pre_feed": {"device": "pfet_01v8_lvt", "w": 5.0, "l": 0.35, "fingers": 4},
     "join_n":   {"device": "nfet_01v8_lvt", "w": 5.0, "l": 0.15, "fingers": 1},
     "join_p":   {"device": "pfet_01v8_lvt", "w": 5.0, "l": 0.35, "fingers": 1},
     "filter_n": {"device": "nfet_01v8_lvt", "w": 5.0, "l": 0.15, "fingers": 1},
@@ -264,22 +271,34 @@ def reference_copy(text, source=CGM, units=None):
     the reference's own would load its output diode tenfold and delay its
     start-up by hundreds of nanoseconds, so the replica's current comes from
     a mirror of its own (see STAGE). RREP and VREP each source one copy of
-    the cascoded pfet branch that feeds the output diode, VPRE sources
-    VCAS_PRE times VREP's current from wide units while that port is high, and OTAIL
-    sinks one output unit.
+    the cascoded pfet branch that feeds the output diode, and OTAIL sinks
+    one output unit. KICK drives a second start-up capacitor like the one
+    on VDDI, and RESET high holds the start-up node at ground.
     """
     ports, body = reference_block(text)
     stage = output_stage(body)
     if units is not None:
         body = output_units(body, stage, units)
+    outputs = replica_outputs(len(stage["units"]) if units is None else units)
+    kick = startup_capacitor(body)
     digest = hashlib.sha256(text.encode()).hexdigest()[:16]
     relative = Path(source).resolve().relative_to(ROOT) if Path(source).is_absolute() else source
     _, _, _, ground, bulk, _, _ = stage["units"][0]
     lines = [f"* Copy of ref_cgm from {relative} (sha256 {digest})",
              "* with PRE, IREP and the bias path's copies added"
              + (f", and {units} output units." if units is not None else "."),
-             f".subckt ref_cgm_pre {' '.join(ports)} PRE IREP RREP VREP VPRE OTAIL"]
+             f".subckt ref_cgm_pre {' '.join(ports)} PRE IREP RREP VREP OTAIL KICK RESET"]
     lines += body
+
+    # The capacitor on VDDI kicks the start-up node only as far as VDDI
+    # steps, which is little after a short off time. KICK steps from 0 V to
+    # the full logic level at every enable, and RESET clears the node of
+    # the charge that VDDI's fall couples onto it while the block is off.
+    _, top, node, model, size = kick
+    lines += ["", "* start-up kick and reset"]
+    lines.append(f"xu5k KICK {node} {model} {size}")
+    lines.append(f"xu6 {node} RESET {ground} {bulk} sky130_fd_pr__{STARTUP_RESET['device']} "
+                 f"w={STARTUP_RESET['w']:g} l={STARTUP_RESET['l']:g} nf=1")
     lines += ["", "* pre-charge feed"]
     for copy in range(STAGE["copies"]):
         for i, (_, _, gate, node, well, model, size) in enumerate(stage["supplies"]):
@@ -295,7 +314,7 @@ def reference_copy(text, source=CGM, units=None):
     lines += ["", "* pre-charge mirror"]
     lines += string_lines("pr", STAGE["bias"]["units"], "pg", "py", STAGE["bias"], ground)
     lines += string_lines("pt", STAGE["drop"]["units"], "py", "pc", STAGE["drop"], ground)
-    diode, outputs = STAGE["diode"], STAGE["outputs"]
+    diode = STAGE["diode"]
     lines += finger_lines("pdq", dict(STAGE["cascode"], fingers=diode), "pc", "pg", "pz", bulk)
     lines += finger_lines("pdu", dict(STAGE["unit"], fingers=diode), "pz", "py", ground, bulk)
     lines += finger_lines("pmq", dict(STAGE["cascode"], fingers=outputs), "IREP", "pq", "pms", bulk)
@@ -321,14 +340,6 @@ def reference_copy(text, source=CGM, units=None):
         for i, (_, _, gate, node, well, model, size) in enumerate(stage["supplies"]):
             lines.append(f"xvf{copy}_{i} VREP {gate} {node} {well} {model} {size}")
 
-    lines += ["", "* VCAS pre-charge feed, on while the PRE port is high"]
-    (_, _, gate, node, well, model, size), = stage["supplies"][:1]
-    wide = re.sub(r"\bw=([\d.]+)", lambda m: f"w={float(m.group(1)) * len(stage['supplies']):g}",
-                  size)
-    for copy in range(VCAS_PRE * VCAS_FEEDS):
-        lines.append(f"xvp{copy} vpa {gate} {node} {well} {model} {wide}")
-    lines += finger_lines("vps", VCAS_SWITCHES["pre_feed"], "VPRE", "pn", "vpa", "VDDI")
-
     (_, _, qgate, _, qbulk, qmodel, qsize), = stage["cascodes"][:1]
     (_, _, ugate, _, ubulk, umodel, usize), = stage["units"][:1]
     lines += ["", "* amplifier tail"]
@@ -336,6 +347,26 @@ def reference_copy(text, source=CGM, units=None):
     lines.append(f"xtu ots {ugate} {ground} {ubulk} {umodel} {usize}")
     lines.append(".ends ref_cgm_pre")
     return "\n".join(lines), ports[3:]
+
+
+def replica_outputs(units):
+    """Output units of the replica mirror for a reference of `units` output units."""
+    outputs = REPLICA_FACTOR * units * STAGE["diode"] / STAGE["copies"]
+    if outputs != int(outputs):
+        raise BiasError(f"{REPLICA_FACTOR} times {units} output units is no whole number of "
+                        f"replica mirror units from {STAGE['copies']} copies into "
+                        f"{STAGE['diode']} diode units")
+    return int(outputs)
+
+
+def startup_capacitor(body):
+    """The reference's one start-up capacitor, from VDDI to the start-up node."""
+    caps = [line.split() for line in body
+            if "cap_mim_m3_1" in line and not line.lstrip().startswith("*")]
+    if len(caps) != 1 or caps[0][1] != "VDDI" or len(caps[0]) < 4:
+        raise BiasError("the reference has no single start-up capacitor from VDDI")
+    name, top, node, model, *size = caps[0]
+    return name, top, node, model, " ".join(size)
 
 
 def output_units(body, stage, units):
@@ -382,13 +413,13 @@ def bias_subckt(params, trims, name="lna_bias_path", precharge=True):
     m2v = {"device": "nfet_01v8_lvt", "w": replica["vcas_w"], "l": replica["m2_l"], "fingers": 1}
     unit = {"w": drop["w"], "l": drop["l"]}
     pins = " ".join(trims)
-    lines = [f".subckt {name} VDDI VSS PBIAS VCAS PRE BOOST {pins}"]
+    lines = [f".subckt {name} VDDI VSS PBIAS VCAS PRE BOOST PWR_N {pins}"]
 
     lines += ["", "* reference"]
     if precharge:
-        lines.append(f"xref VDDI VSS md {pins} boost_d rep rrep vrep vpre otail ref_cgm_pre")
+        lines.append(f"xref VDDI VSS md {pins} boost_d rep rrep vrep otail PRE PWR_N ref_cgm_pre")
     else:
-        lines.append(f"xref VDDI VSS md {pins} VSS nirep rrep vrep nvpre otail ref_cgm_pre")
+        lines.append(f"xref VDDI VSS md {pins} VSS nirep rrep vrep otail VSS VSS ref_cgm_pre")
 
     # The amplifier holds the input's drain md at the replica of RFOUT, so
     # the input sees M3's source-drain voltage and the reference sinks its
@@ -446,7 +477,9 @@ def bias_subckt(params, trims, name="lna_bias_path", precharge=True):
     lines += cap_lines("cv", VCAS_CAP["units"], "VCAS", "VSS", VCAS_CAP["side"])
 
     if precharge:
-        lines += ["", "* VCAS pre-charge replica on a quarter of the drop"]
+        lines += ["", "* VCAS pre-charge replica on a quarter of the drop, fed from the 10x replica"]
+        lines += finger_lines("vpf", dict(mirror, fingers=VCAS_PRE_FEED["fingers"]), "vpre", "rep",
+                              "VDDI", "VDDI")
         lines += finger_lines("vq", dict(m2v, fingers=VCAS_PRE), "vpre", "vpre", "vqd", "VSS")
         lines += string_lines("rq", drop["units"] // VCAS_PRE, "vqd", "VSS", unit)
         lines += finger_lines("sjn", VCAS_SWITCHES["join_n"], "vpre", "BOOST", "vrep", "VSS")
@@ -822,13 +855,14 @@ def sizes_table(params):
         ("vcas_filter", {"device": "res_high_po", **VCAS_FILTER}),
         ("vcas_cap", {"device": "cap_mim_m3_1", "w": VCAS_CAP["side"], "l": VCAS_CAP["side"],
                       "units": VCAS_CAP["units"]}),
-        ("vcas_pre", {"copies": VCAS_PRE}),
+        ("vcas_pre", {"copies": VCAS_PRE, "feed": dict(VCAS_PRE_FEED)}),
         ("amplifier_pair", dict(AMPLIFIER["pair"])),
         ("amplifier_load", dict(AMPLIFIER["load"])),
     ]
     rows += [(name, dict(size)) for name, size in SWITCHES.items()]
     rows += [(f"vcas_{name}", dict(size)) for name, size in VCAS_SWITCHES.items()]
-    rows.append(("stage", {key: STAGE[key] for key in ("copies", "diode", "outputs")}))
+    rows.append(("stage", {"copies": STAGE["copies"], "diode": STAGE["diode"],
+                           "outputs": replica_outputs(params["trim"]["units"])}))
     rows += [(f"stage_{key}", dict(value)) for key, value in STAGE.items()
              if isinstance(value, dict)]
     return rows

@@ -33,11 +33,16 @@ HEADER = {"device": "pfet_01v8_hvt", "w": 27.09, "l": 0.15, "fingers": 134, "dum
 # leakage never counts, and it is standard-threshold to raise the gate
 # within 10 ns at ss and -20 C. The devices that are off while the block
 # is off (inv1_p, inv2_n) are the low-leakage ones.
+# The discharge nfet shares the header's gate and pulls VDDI to 0 V while
+# the block is off. Left to its own leakage VDDI stays at 0.2 to 0.5 V for
+# microseconds, and the reference's start-up kick, which comes from VDDI's
+# step, is then too weak to start it before the pre-charge ends.
 CHAIN = {
-    "inv1_n": {"device": "nfet_01v8",     "w": 1.0, "l": 0.15, "fingers": 2, "dummies": 0},
-    "inv1_p": {"device": "pfet_01v8_hvt", "w": 2.0, "l": 0.15, "fingers": 2, "dummies": 0},
-    "inv2_n": {"device": "nfet_01v8",     "w": 4.0, "l": 0.15, "fingers": 2, "dummies": 0},
-    "inv2_p": {"device": "pfet_01v8",     "w": 4.0, "l": 0.15, "fingers": 8, "dummies": 0},
+    "inv1_n":    {"device": "nfet_01v8",     "w": 1.0, "l": 0.15, "fingers": 2, "dummies": 0},
+    "inv1_p":    {"device": "pfet_01v8_hvt", "w": 2.0, "l": 0.15, "fingers": 2, "dummies": 0},
+    "inv2_n":    {"device": "nfet_01v8",     "w": 4.0, "l": 0.15, "fingers": 2, "dummies": 0},
+    "inv2_p":    {"device": "pfet_01v8",     "w": 4.0, "l": 0.15, "fingers": 8, "dummies": 0},
+    "discharge": {"device": "nfet_01v8",     "w": 5.0, "l": 0.15, "fingers": 2, "dummies": 0},
 }
 
 # ---------------------------------------------------------------- conditions
@@ -262,6 +267,7 @@ def switch_lines(suffix="", gate=None):
         lines += finger_lines(f"i2n{suffix}", CHAIN["inv2_n"], f"drive{suffix}", f"nb{suffix}", "0", "0")
         lines += finger_lines(f"i2p{suffix}", CHAIN["inv2_p"], f"drive{suffix}", f"nb{suffix}",
                               chain, chain)
+        lines += finger_lines(f"dis{suffix}", CHAIN["discharge"], vddi, f"drive{suffix}", "0", "0")
         lines.append(f"vgm{suffix} drive{suffix} {own_gate} dc 0")
         gate = own_gate
     lines.append(f"vhdr{suffix} vdd src{suffix} dc 0")
@@ -501,7 +507,7 @@ def print_sizes():
     print(f"header  {size['device']}: {size['fingers']} x {size['w']:g} um, L {size['l']:g} um, "
           f"{size['dummies']} dummy per side")
     for name, size in CHAIN.items():
-        print(f"{name:7} {size['device']}: {size['fingers']} x {size['w']:g} um, L {size['l']:g} um")
+        print(f"{name:9} {size['device']}: {size['fingers']} x {size['w']:g} um, L {size['l']:g} um")
 
 
 def main(argv=None):

@@ -173,9 +173,9 @@ def shunt_entry(sizes, resistor):
 
 
 def switch_entries(switch):
-    """The header in its own n-well on VDD, and the driver's four devices."""
+    """The header in its own n-well on VDD, the driver's four devices and the discharge nfet."""
     entries = []
-    for name in ("header", "inv1_n", "inv1_p", "inv2_n", "inv2_p"):
+    for name in ("header", "inv1_n", "inv1_p", "inv2_n", "inv2_p", "discharge"):
         d = switch[name]
         well = " well VDD" if d["device"].startswith("pfet") else ""
         entries.append((name, f"device {d['device']} w {d['w']:g} l {d['l']:g} "

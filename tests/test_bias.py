@@ -32,6 +32,7 @@ xo1 o vo VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1
 xo2 o vo VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1
 xq1 IOUT vlc o VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1
 xq2 IOUT vlc o VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1
+xu5 VDDI x sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 .ends ref_cgm
 """
 
@@ -311,14 +312,31 @@ def test_output_stage_is_found():
 def test_copy_keeps_the_reference_and_adds_its_ports():
     text, trims = reference_copy(REFERENCE, "cgm.spice")
     assert trims == ["TRIM0", "TRIM1"]
-    assert ".subckt ref_cgm_pre VDDI VSS IOUT TRIM0 TRIM1 PRE IREP RREP VREP VPRE OTAIL" in text
+    assert ".subckt ref_cgm_pre VDDI VSS IOUT TRIM0 TRIM1 PRE IREP RREP VREP OTAIL KICK RESET" in text
     for line in REFERENCE.splitlines()[1:-1]:
         assert line in text
-    assert text.count(" IREP pq pms ") == bias.STAGE["outputs"]
     assert text.count("xrfs") == 2 and text.count("xrfc") == 1
     assert text.count(" VREP vp VDDI ") == 2 * bias.VCAS_FEEDS
-    assert text.count(" vpa vp VDDI ") == bias.VCAS_PRE * bias.VCAS_FEEDS
-    assert " vpa vp VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75" in text
+    assert "xu5k KICK x sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5" in text
+    assert "xu6 x RESET VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1" in text
+    assert "vpa" not in text and "VPRE" not in text
+
+
+# 10 times the output current, from 4 copies of the 10 uA feed into 4
+# diode units: 10 x 2 x 4 / 4 = 20 outputs for the 2 units of REFERENCE.
+@pytest.mark.parametrize("units, outputs", [(None, 20), (1, 10), (7, 70)])
+def test_replica_mirror_is_ten_times_the_output(units, outputs):
+    text, _ = reference_copy(REFERENCE, "cgm.spice", units)
+    diode = len(re.findall(r"^xpdu\d+ ", text, re.M))
+    assert diode == bias.STAGE["diode"]
+    assert text.count(" IREP pq pms ") == outputs
+    assert len(re.findall(r"^xpmu\d+ pms py VSS ", text, re.M)) == outputs
+
+
+def test_replica_mirror_that_is_no_whole_number_fails(monkeypatch):
+    monkeypatch.setitem(bias.STAGE, "copies", 3)
+    with pytest.raises(BiasError, match="no whole number"):
+        reference_copy(REFERENCE, "cgm.spice", 2)
 
 
 @pytest.mark.parametrize("units", [1, 3, 7])
@@ -338,12 +356,16 @@ def test_copy_refuses_output_units_that_are_not_whole(units):
     ("xo2 o vo VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16", "xo2 o vo VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8",
      "not all alike"),
     ("xq2 IOUT vlc o", "xq2 IOUT2 vlc o", "2 units below"),
-    ("w=16 l=0.5 nf=1\n.ends", "w=16 l=0.5 nf=1 m=2\n.ends", "one instance per finger"),
+    ("w=16 l=0.5 nf=1\nxu5", "w=16 l=0.5 nf=1 m=2\nxu5", "one instance per finger"),
     ("xd  od vo VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16", "xd  od vo VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8",
      "output diode"),
     ("xc1 vo vpc", "xc1 vx vpc", "no single cascoded pfet branch"),
     ("IOUT TRIM0 TRIM1", "IOUT TRIM1 TRIM0", "not TRIM0 upwards"),
     (".subckt ref_cgm ", ".subckt ref_other ", "no subcircuit ref_cgm"),
+    ("xu5 VDDI x", "xu5 VDD x", "no single start-up capacitor"),
+    ("xu5 VDDI x sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5\n",
+     "xu5 VDDI x sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5\nxu7 VDDI x sky130_fd_pr__cap_mim_m3_1 w=2 l=2\n",
+     "no single start-up capacitor"),
 ])
 def test_garbled_reference_fails(old, new, message):
     assert old in REFERENCE

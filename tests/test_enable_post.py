@@ -226,6 +226,35 @@ def test_reference_kick_after_pre_is_not_start_up(tmp_path):
     assert figures["ref_start_ns"] == pytest.approx(110, abs=STEP * 1e9)
 
 
+def falling_pre(wave, start, edge, glitch_at):
+    """`wave` with PRE falling linearly over `edge` from `start` after EN, and
+    the reference 3 % low in the sample nearest `glitch_at` after EN."""
+    lines = wave.splitlines()
+    header = lines[0].split()
+    pre, ref = header.index("v(PRE)"), header.index("v(xdut.xbias.ref_s)")
+    nearest = min(range(1, len(lines)), key=lambda i: abs(float(lines[i].split()[0]) - EN_AT
+                                                          - glitch_at))
+    for index in range(1, len(lines)):
+        fields = lines[index].split()
+        after = float(fields[0]) - EN_AT
+        if start <= after < start + edge:
+            fields[pre] = f"{1.2 * (1 - (after - start) / edge):.4f}"
+        if index == nearest:
+            fields[ref] = f"{REF * 0.97:.9e}"
+        lines[index] = " ".join(fields)
+    return "\n".join(lines) + "\n"
+
+
+# The edge of PRE couples into the start-up node; a dip once PRE has begun
+# to fall is no start-up, one just before is.
+@pytest.mark.parametrize("glitch_at, start_ns", [(100.25e-9, 0.0), (99.9e-9, 99.9)])
+def test_reference_is_judged_until_pre_starts_to_fall(tmp_path, glitch_at, start_ns):
+    wave = waveform(exponential(40e-9), ready_at=320e-9, pre=(0.0, 100.5e-9))
+    wave = falling_pre(wave, 100.1e-9, 0.4e-9, glitch_at)
+    figures, _ = figures_of(write_run(tmp_path, wave))
+    assert figures["ref_start_ns"] == pytest.approx(start_ns, abs=STEP * 1e9)
+
+
 @pytest.mark.parametrize("swap", [False, True])
 def test_longer_boost_wins_in_both_orders(tmp_path, swap):
     one = waveform(exponential(40e-9), pre=(0.0, 100.1e-9), boost=(0.0, 60.1e-9))
