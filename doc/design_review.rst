@@ -172,9 +172,12 @@ the plan.
        with high resistors and capacitors). The crossings study runs the
        enable bench at every crossing besides the shortest bench.
      - Row t_enable_cold on the schematic at -20 C at every corner, ss at
-       1.14 V with high resistors and capacitors among them: t_on_ns at
-       most 67.1 ns, at ss_hot at -20 C (the whole sign-off run of commit 7c8a9a2 on this machine). The
-       crossings study follows in step 7.
+       1.14 V with high resistors and capacitors among them, from VDDI at
+       0 V, from the off operating point and 99 ns and 999 ns after a
+       settled enable: t_on_ns at most 61.4 ns, at ss_hot at -20 C
+       (``signoff sim signoff/lna.toml enable --schematic`` on commit
+       a6d87a9, ``doc/enable.rst``, section 5.2). The crossings study
+       follows in step 7.
    * - S2
      - If a trim is added, a search at each corner gives a hot die a code
        of its own, which hides the over-current that the code chosen at
@@ -462,3 +465,9 @@ limit.
        ``tc_nfet_edge`` (27.18 by 100 um, two fingers and a dummy each
        side, about 401 um long) in the library sign-off, SIGNOFF PASS on
        commit e9bf381 and in CI.
+   * - F3
+     - After 99 or 999 ns off, VDDI began at 0.3 to 0.5 V and the gain
+       stayed over 1 dB low.
+     - VDDI discharged when off, start-up kicked from PRE, replica ratio
+       mended.
+     - Enable bench, four starts (``doc/enable.rst``, section 5).

@@ -122,20 +122,59 @@ The bench runs in three stages.
 2. The operating point and an AC run at 0.7 GHz with the block on and PRE
    low. They give the settled output amplitude and the final values of
    the filter node and of the reference.
-3. Two transients of 1.07 us, with EN crossing 0.1 ns before and then
-   0.1 ns after the clock edge at 60 ns, PWR_N and PRE released to the
-   sequencer, and VDDI starting at 0 V. The reference is supplied from
-   VDDI, so it starts up inside each transient.
+3. An operating point with PWR_N high, which gives the off block's own
+   VDDI (``vddi_off_v``).
+4. Eight transients, from four starting states, each with EN crossing
+   0.1 ns before and then 0.1 ns after a clock edge, and PWR_N, PRE and
+   BOOST released to the sequencer. Each runs to 410 ns after EN.
+
+The starting states are listed in the table below. A duty-cycled block
+is enabled from whatever its off time leaves, and VDDI at 0 V is reached
+only at the first power-up. ngspice's ``op`` ignores ``.ic``, so the
+operating points of stages 2 and 3 are the block's own, and each transient
+holds VDDI at its starting value through ``.ic`` while the initial
+operating point is solved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 60 26
+
+   * - Start
+     - State before EN
+     - EN at the clock edge of
+   * - vddi0
+     - block off, VDDI held at 0 V
+     - 60 ns
+   * - offop
+     - block off at its own operating point (stage 3)
+     - 60 ns
+   * - off100n
+     - block on and settled (the operating point of stage 2), turned off
+       by the sequencer at 1 ns, so 99 ns off
+     - 100 ns
+   * - off1u
+     - the same, 999 ns off
+     - 1000 ns
+
+The reference is supplied from VDDI, so it starts up inside each
+transient. A re-enable holds PWR_N low until 1 ns through the bench's own
+bridge, so that the transient starts from the settled block, and the
+sequencer, whose EN is still low, then turns the block off. The deck sets
+ngspice's KLU solver, which runs the transients about a third faster with
+the same figures to 0.01 mV; ngspice refuses KLU for noise analyses, so
+the other benches keep the default solver.
 
 2.2 Measurement
 ---------------
 
 ``benches/enable_post.py`` reads each transient's waveform. It fits an
-offset, a slope and the tone to every RF period from EN on, so that the
-output's DC settling does not read as amplitude. t_on is the end of the
-last period whose amplitude lies more than 1 dB from the AC amplitude, and
-t_on_ns is the later of the two phases. When the last period of the 1 us
-window is still outside, the phase gets 1000 ns and the run log says so.
+offset, a slope and the tone to every RF period of the 400 ns window from
+EN on, so that the output's DC settling does not read as amplitude. t_on
+is the end of the last period whose amplitude lies more than 1 dB from
+the AC amplitude, and t_on_ns is the latest over the four starts and two
+phases. When the last period of the window is still outside, the run gets
+400 ns and the run log says so. READY rises 320 to 340 ns after EN, inside
+the window.
 
 The script prints the figures in the table below.
 
@@ -146,26 +185,34 @@ The script prints the figures in the table below.
    * - Figure
      - Meaning
    * - t_on_ns
-     - the later phase's enable time (rows t_enable and t_enable_cold)
+     - the latest enable time of the eight runs (rows t_enable and
+       t_enable_cold)
    * - t_ready_ns
-     - READY's rise after EN, the earlier phase
+     - READY's earliest rise after EN
    * - ready_margin_ns
      - t_ready_ns minus t_on_ns (own row ready_after_gain, 0 or more)
    * - ref_start_ns
-     - last time before PRE falls at which the reference's resistor node
-       lies more than 2 % from its final value, the later phase
+     - the latest time before PRE starts to fall at which the
+       reference's resistor node lies more than 2 % from its final value
    * - boost_ns
-     - BOOST's width, the longer phase (0 when BOOST did not pulse)
+     - BOOST's longest width (0 when BOOST did not pulse)
+   * - vddi_en_v
+     - the highest VDDI when EN rises
    * - pre_residue_mv
-     - the filter node's distance from its final value when PRE falls,
-       taken against VDDI, the larger phase (stretch row
-       precharge_target, 3 mV)
-   * - \*_before_\*, \*_after_\*
-     - each phase's own figures, with PRE's and BOOST's widths
+     - the filter node's largest distance from its final value when PRE
+       falls, taken against VDDI (own row precharge, 3 mV)
+   * - vcas_residue_mv
+     - VCAS's largest distance from its final value when PRE falls
+       (stretch row vcas_precharge_target, 3 mV)
+   * - \*_START_PHASE_\*
+     - each run's own figures, with PRE's and BOOST's widths and its
+       VDDI at EN (for example ``t_on_off100n_before_ns``)
 
-The reference's resistor node is judged only up to the end of PRE: the
-replica's removal moves the reference by about 3 % for some 15 ns, which
-the envelope measure already sees. The filter node is judged against
+The reference's resistor node is judged only up to the start of PRE's
+fall: that edge couples into the reference's start-up node through the
+kick capacitor on PRE (section 5.1), which moves the reference by about
+2 % for a fraction of a nanosecond, and the replica's removal moves it by
+about 3 % for some 15 ns. The envelope measure sees both. The filter node is judged against
 VDDI, because CB and M3's source sit on VDDI, and VDDI lies a few
 millivolts lower during PRE while the replica's 0.5 mA passes through the
 header. Taken against ground, the node read 3.1 mV low at tt when PRE fell
@@ -175,20 +222,69 @@ header. Taken against ground, the node read 3.1 mV low at tt when PRE fell
 ``tests/test_enable_post.py`` checks the script on synthetic waveforms: an
 exponential envelope settling at the hand-calculated 2.219 time constants,
 a DC ramp that must not read as amplitude, levels of 0.98 dB and 1.02 dB,
-two phases with unequal times in both orders, an envelope that never
-settles, a late excursion, BOOST widths of 60.1 and 79.9 ns in both
-orders, a BOOST that never pulses or never falls, and missing, empty,
-garbled, short or sparse waveform files and run logs or a waveform
-without the BOOST column, which must fail.
+two phases and two starts with unequal times, READY, reference start-ups,
+residues and VDDI at EN in both orders, an envelope that never settles, a
+late excursion, a reference dip just before PRE starts to fall (counted)
+and during its fall (not counted), BOOST widths of 60.1 and 79.9 ns in
+both orders, a BOOST that never pulses or never falls, and missing,
+empty, garbled, short or sparse waveform files and run logs, a waveform
+without the BOOST column and a missing file of any one start, which must
+fail.
 
 2.3 Time step
 -------------
 
-The transient's largest step is 100 ps, 14 points per RF period. Three
-runs of the tt deck with the code held at 46 and EN after the clock edge,
-at largest steps of 20, 50 and 100 ps, gave the same t_on (60.0 ns) and a
-final amplitude of -0.061, -0.054 and -0.081 dB from the AC amplitude.
-One transient takes about 3.5 minutes at 100 ps on this machine.
+The tone starts 10 ns before EN, and so does a 450 MHz source on an RC
+of its own (100 ohm, 1 pF). From there on the RC's truncation error holds
+the step near 120 ps, at most 250 ps and nine samples or more in every
+RF period, while the off time before EN runs at steps of up to 1 ns, the
+transient's largest step. A 1 us off time at a largest step of 140 ps
+would cost as much as the rest of the deck.
+
+The table below compares the step control with a largest step of 140 ps
+over the whole transient, in two runs of the tt deck outside CI on the
+netlist of commit 7e3d82d, with the code held at 81 and EN before the
+clock edge. Each run took one core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Start, figure
+     - 140 ps
+     - RC-held step
+     - 140 ps, off1u
+     - RC-held step, off1u
+   * - t_on (ns)
+     - 41.43
+     - 41.43
+     - 400 (unsettled)
+     - 400 (unsettled)
+   * - amplitude at the end of the window (dB from AC)
+     - 0.107
+     - 0.074
+     - -9.04
+     - -8.91
+   * - filter node residue (mV)
+     - -3.57
+     - -3.63
+     - 311.5
+     - 312.0
+   * - VCAS residue (mV)
+     - 30.75
+     - 30.49
+     - -145.98
+     - -146.43
+   * - samples in an RF period, least
+     - 10
+     - 9
+     - 10
+     - 9
+
+The two transients took 208 s at 140 ps and 148 s with the RC-held step.
+In two earlier runs of all eight transients on the same netlist, largest
+steps of 100 and 140 ps gave the same t_on in every run, residues within
+0.5 mV and end amplitudes within 0.03 dB.
 
 3. Results
 ==========
@@ -197,21 +293,22 @@ One transient takes about 3.5 minutes at 100 ps on this machine.
 ----------------
 
 The table below gives each run of the enable bench in a whole sign-off
-run, with the code that the bench's search chose, each phase's t_on, the
-earlier READY, the later reference start-up, PRE's width in each phase
-and the filter node's residue against VDDI when PRE fell. It is written
-by ``benches/enable_report.py``, which also fails if a code differs from
-the supply bench's at the same process corner.
+run, with the code that the bench's search chose, the latest t_on of the
+eight transients with its start and phase of EN, the earliest READY, the
+latest reference start-up, PRE's least and largest width and the filter
+node's largest residue against VDDI when PRE fell. It is written by
+``benches/enable_report.py``, which also fails if a code differs from the
+supply bench's at the same process corner.
 
 .. include:: enable/corners.rst
 
-Every run meets t_enable and t_enable_cold with more than 230 ns to spare,
-the 200 ns design target with more than 130 ns, and the 3 mV pre-charge
-target. READY comes at least 264 ns after the gain. The reference's
+Every run meets t_enable and t_enable_cold from every start with more
+than 238 ns to spare and the 200 ns design target with more than 138 ns.
+READY comes at least 258 ns after the gain. The filter node misses the
+3 mV of row precharge, by up to 6.5 mV (section 5.2), and the reference's
 start-up, counted from EN through the header's turn-on, misses its 50 ns
-design target at ss_hot at -20 C by 2.3 ns, and the enable time there is
-still 68.6 ns. These runs are of the layout-aware schematic of step 5a,
-with the header in 134 fingers of 27.09 um.
+design target by 32 to 48 ns. These runs are of the layout-aware
+schematic of step 5a, with the header in 134 fingers of 27.09 um.
 
 3.2 Settled amplitude against a long transient
 ----------------------------------------------
@@ -228,12 +325,9 @@ tt and outside CI, with the mean envelope over the last microsecond of a
 The stuck_precharge fault (``tests/faults/stuck_precharge.patch``) holds
 PRE and BOOST low in the sequencer, and its entry rebuilds the d_cosim
 library with ``make cosim``. Without the replica the filter node settles
-through RB CB alone. The runs of this section were made before BOOST was
-added, when the patch held PRE alone. In the sign-off run of section 3.1
-the fault was caught by t_enable/schematic with t_on_ns of 1000 ns at all
-four corners. In an earlier run of the tt deck with the patched library,
-the envelope was still 22.9 dB below its settled value at the end of the
-window.
+through RB CB alone. In the sign-off run of section 3.1 the fault was
+caught by t_enable/schematic with t_on_ns of 400 ns, the window, at all
+four corners.
 
 4. Changes made from the bench
 ==============================
@@ -371,8 +465,34 @@ loaded, the one-flop case without the forcing loses its first edge, and
 the sequencer bridge case without it loses edges while the mended one
 keeps every edge.
 
-5. Pre-charge in two phases
-===========================
+5. Start-up and pre-charge
+==========================
+
+5.1 Start from any off state
+----------------------------
+
+The reference is supplied from VDDI and starts at every enable. Its
+start-up node is lifted by a capacitor from VDDI, so the kick is only as
+large as VDDI's step, and an off time leaves VDDI and the bias nodes
+wherever the block's leakage takes them. Three parts make the start the
+same from every state that an off time leaves.
+
+* The power switch holds VDDI at 0 V while the block is off. A discharge
+  nfet (two fingers of 5 by 0.15 um, nfet_01v8) shares the header's gate
+  HG. VDDI is at most 10 mV above 0 V 99 ns after the block is turned off at
+  every corner (``vddi_en_v`` of the off100n runs), and the off current is
+  unchanged (``sizing/switch_results.toml``).
+* A second start-up capacitor runs from PRE to the start-up node. PRE steps
+  from 0 V to the full logic level at every enable, whatever VDDI holds.
+* An nfet on PWR_N holds the start-up node at ground while the block is
+  off, so that the charge that VDDI's fall couples onto it is cleared.
+
+The parts are drawn in the bias path's copy of the reference
+(``sizing/bias.py``), with PWR_N a port of the bias part, and the
+discharge nfet in the power switch (``sizing/switch.py``).
+
+5.2 Pre-charge in two phases
+----------------------------
 
 The bias path pre-charges its two slow nodes in two phases. While BOOST is
 high, a replica of ten times the mirror input at ten times its current
@@ -382,71 +502,85 @@ through the closed switch across the VCAS filter. BOOST then falls while
 PRE stays high: the replicas let go, and for the remaining 40 ns the
 mirror input (held at M3's source-drain voltage by its amplifier) and the
 VCAS replica itself settle the nodes through the same switches, so that
-the replicas' own error does not stay on the nodes when PRE falls. The
-enable bench prints, for each phase of EN, the filter node's distance
-from its final value (against VDDI) and VCAS's distance from its final
-value when PRE falls; the final values come from the operating point of
-the enabled block in the same run.
+the replicas' own error does not stay on the nodes when PRE falls.
 
-The table below gives the figures of the schematic from the sign-off run
-of the merge of the pre-charge step on this machine
-(``build/signoff/lna/spec/enable``, the post script's output of each
-corner). Residues are in mV, before and after naming the phase of EN.
+The replica's current comes from a mirror of its own, fed by four copies
+of the reference's 10 uA branch into four diode units, with 70 output
+units, so ten times the seven output units of the reference. Its units
+are 8 by 0.15 um, so that the copies' 40 uA charge its gates within some
+10 ns of the reference's start-up. The VCAS replica's pre-charge current
+comes from four fingers of the mirror input's unit on the replica's gate,
+so that it does not load the reference's mirror gate. That feed sits 0.16
+to 0.3 V below VDDI and runs in triode at ss, so VCAS lands further from
+its final value there than at ff.
+
+The table below gives the figures of the schematic from
+``signoff sim signoff/lna.toml enable --schematic`` on commit a6d87a9
+(the post script's output of each corner), with the worst start and phase
+of EN of each. Residues are in mV, against the final values from the
+enabled block's operating point in the same run.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - t_on, ns
-     - BOOST, ns
-     - Filter node, before / after
-     - VCAS, before / after
+     - Filter node
+     - VCAS
      - Reference start, ns
    * - tt
-     - 41.4
-     - 79.9
-     - -3.6 / 8.9
-     - 30.7 / 13.4
-     - 82.7
+     - 31.4 (vddi0, before)
+     - 6.8 (off100n, after)
+     - 17.7 (off1u, before)
+     - 96.9
    * - ss_hot
-     - 62.9
-     - 79.9
-     - -17.5 / 3.3
-     - -16.9 / -5.9
-     - 83.6
+     - 50.0 (vddi0, before)
+     - 9.5 (off100n, after)
+     - -27.9 (offop, before)
+     - 97.9
    * - ff_cold
-     - 42.9
-     - 79.9
-     - 0.7 / 9.8
-     - 31.8 / 9.5
-     - 82.2
+     - 40.0 (vddi0, before)
+     - 4.0 (off100n, after)
+     - 26.7 (offop, before)
+     - 93.8
    * - ff_hot
-     - 40.0
-     - 79.9
-     - 1.6 / 14.3
-     - 31.5 / 9.7
-     - 98.8
+     - 45.7 (vddi0, before)
+     - 9.1 (off100n, after)
+     - 36.0 (vddi0, before)
+     - 98.3
+   * - tt at -20 C
+     - 31.4 (vddi0, before)
+     - 4.4 (off100n, after)
+     - 14.2 (off1u, before)
+     - 93.9
    * - ss at -20 C
-     - 68.6
-     - 79.9
-     - -20.5 / -0.3
-     - -23.9 / -4.5
-     - not within 2 % by the end of PRE
+     - 61.4 (offop, before)
+     - 5.1 (off100n, after)
+     - -60.1 (vddi0, before)
+     - 81.8
 
-The enable rows hold at every corner: t_on_ns is 68.6 ns at worst (ss at
--20 C), where the single-phase pre-charge of the second sizing attempt's
-bias path gave 380 ns, because the replica's diode sat up to 80 mV away
-from the mirror input's own gate voltage and the node then settled
-through RB CB. The filter node still misses its 3 mV (row ``precharge``,
-on ``signoff/pending``): the reference, whose mirror gate now also feeds
-the RFOUT and VCAS replicas and the VCAS pre-charge, takes 82 to 99 ns to
-come within 2 % of its final current, so the mirror input is still
-moving when BOOST falls. A faster reference start-up, or feeds of the
-replicas that do not load its mirror gate, are the levers left. The
-mismatch samples of the residues at ss_hot and at ss with -20 C, with two
-phases and with BOOST held for the whole of PRE, have not been run, and
-neither has the noise at 100 kHz without the VCAS filter; the noise bench
-prints the output noise density at 100 kHz at every corner
-(``out_noise_100k_nv``, 33.8 to 41.1 nV per root hertz over the four
-corners in ``signoff sim signoff/lna.toml noise --schematic``).
+The enable rows hold at every corner and start, 61.4 ns at worst (ss at
+-20 C), and READY comes at least 258 ns after the gain. The filter node
+still misses its 3 mV (row ``precharge``, on ``signoff/pending``). An
+operating point of the block with PRE and BOOST held high (a probe of this
+commit's netlist outside CI, code held) puts the filter node 4 to 35 mV
+from the enabled block's value, because the replica is a diode while the
+mirror input sees M3's source-drain voltage, and the amplifier's 10 uA
+tail slews CB and M3's gates too slowly to take all of it in the 40 ns
+after BOOST. The reference comes within 2 % of its final current 82 to
+98 ns after EN, later than its 50 ns design target; in the EN-after phase
+BOOST's fall at 80 ns moves it by more than 2 % for some 15 ns.
 
+5.3 Limits
+----------
+
+An off time shorter than about 10 ns at ss and -20 C leaves VDDI above
+0.4 V and the reference partly started, and the pre-charge then misses
+the filter node by more than 100 mV (a start-up probe outside CI with
+ideal PWR_N, PRE and BOOST edges). The enable bench runs no off time
+shorter than 99 ns. The mismatch samples of the residues at ss_hot and at
+ss with -20 C, with two phases and with BOOST held for the whole of PRE,
+have not been run, and neither has the noise at 100 kHz without the VCAS
+filter; the noise bench prints the output noise density at 100 kHz at
+every corner (``out_noise_100k_nv``, 33.8 to 41.1 nV per root hertz over
+the four corners in ``signoff sim signoff/lna.toml noise --schematic``).
