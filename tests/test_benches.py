@@ -174,3 +174,22 @@ def test_s_parameters_of_an_rc_load(tmp_path):
     assert v["s11_0p4_db"] == pytest.approx(figures(0.4e9)[1], abs=0.01)
     # the load makes S21 fall and S11 change with frequency, so the picks differ
     assert v["s21_0p4_db"] > v["s21_0p95_db"]
+
+
+# ---------------------------------------------------------------- loop kick
+@pytest.mark.parametrize("resistance, tau", [(50e3, 50e-9), (-100e3, -100e-9)])
+def test_loop_decay_of_a_first_order_node(tmp_path, resistance, tau):
+    """mg starts 1 mV high on 1 pF with R across it: v = 1 mV exp(-t / RC).
+
+    meas closes each window at the last time point inside it, up to one
+    100 ps step early, which moves the 4 ns swing by up to 2.5 %.
+    """
+    out, v = run("loop", "tt", tmp_path, params=f".param fake_loop_r={resistance:g}")
+    assert out.returncode == 0, out.stdout[-2000:]
+
+    def swing(start, stop):
+        ends = [math.exp(-t / tau) for t in (start, stop)]
+        return abs(ends[1] - ends[0])
+    assert v["mg_early_mv"] == pytest.approx(swing(0, 4e-9), rel=0.03)
+    assert v["mg_late_mv"] == pytest.approx(swing(200e-9, 300e-9), rel=0.01)
+    assert v["mg_decay"] == pytest.approx(swing(200e-9, 300e-9) / swing(0, 4e-9), rel=0.04)
