@@ -329,6 +329,8 @@ set lna_params {
         {ob0 {mg rrep otail VSS} nfet_01v8_lvt {w 4 l 0.5}}
         {ola0 {oa oa VDDI VDDI} pfet_01v8_lvt {w 2 l 0.5}}
         {olb0 {mg oa VDDI VDDI} pfet_01v8_lvt {w 2 l 0.5}}
+        {rz0 {mg mgz VSS} res_high_po_0p35 {l 4}}
+        {cc0 {mgz md} cap_mim_m3_1 {w 6 l 6}}
         {rb0 {mg rb1 VSS} res_high_po_0p35 {l 40}}
         {rb1 {rb1 rb2 VSS} res_high_po_0p35 {l 40}}
         {rb2 {rb2 rb3 VSS} res_high_po_0p35 {l 40}}

@@ -85,9 +85,20 @@ STARTUP_RESET = {"device": "nfet_01v8", "w": 1.0, "l": 0.5}
 # Amplifier that holds the mirror input's drain at the RFOUT replica. Its
 # nfet pair takes the input's drain and the replica, and its output drives
 # the mirror's gate; the tail is one output unit of the reference.
+# Once PRE opens the switch across RB, the mirror's gate mg and its drain
+# md are both high-impedance nodes and the loop has two poles below its
+# crossing, so it oscillated near 270 MHz at tt and ff. A Miller capacitor
+# of about 76 fF across the mirror input, from md to mg through a 4.9 kohm
+# resistor, splits the two poles (sizing/loop_margin.py). While PRE is
+# high the capacitor adds its Miller multiple to CB and slows the
+# pre-charge's second phase, so it is kept to the least that leaves some
+# 55 degrees of margin; 0.2 pF gave 70 degrees and 2.6 mV more residue on
+# the filter node at ff_hot.
 AMPLIFIER = {
-    "pair": {"device": "nfet_01v8_lvt", "w": 4.0, "l": 0.5},
-    "load": {"device": "pfet_01v8_lvt", "w": 2.0, "l": 0.5},
+    "pair":         {"device": "nfet_01v8_lvt", "w": 4.0, "l": 0.5},
+    "load":         {"device": "pfet_01v8_lvt", "w": 2.0, "l": 0.5},
+    "compensation": {"side": 6.0, "units": 1},
+    "zero":         {"w": 0.35, "l": 4.0, "units": 1},
 }
 
 # VCAS replica: a finger at M2's density fed by two copies of the
@@ -438,6 +449,9 @@ def bias_subckt(params, trims, name="lna_bias_path", precharge=True):
     lines += finger_lines("ob", pair, "mg", "rrep", "otail", "VSS")
     lines += finger_lines("ola", active, "oa", "oa", "VDDI", "VDDI")
     lines += finger_lines("olb", active, "mg", "oa", "VDDI", "VDDI")
+    lines += string_lines("rz", AMPLIFIER["zero"]["units"], "mg", "mgz", AMPLIFIER["zero"])
+    lines += cap_lines("cc", AMPLIFIER["compensation"]["units"], "mgz", "md",
+                       AMPLIFIER["compensation"]["side"])
 
     lines += ["", "* filter"]
     lines += string_lines("rb", RB["units"], "mg", "PBIAS", RB)
@@ -858,6 +872,8 @@ def sizes_table(params):
         ("vcas_pre", {"copies": VCAS_PRE, "feed": dict(VCAS_PRE_FEED)}),
         ("amplifier_pair", dict(AMPLIFIER["pair"])),
         ("amplifier_load", dict(AMPLIFIER["load"])),
+        ("amplifier_compensation", {"device": "cap_mim_m3_1", **AMPLIFIER["compensation"]}),
+        ("amplifier_zero", {"device": "res_high_po", **AMPLIFIER["zero"]}),
     ]
     rows += [(name, dict(size)) for name, size in SWITCHES.items()]
     rows += [(f"vcas_{name}", dict(size)) for name, size in VCAS_SWITCHES.items()]
