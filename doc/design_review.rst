@@ -471,3 +471,9 @@ limit.
      - VDDI discharged when off, start-up kicked from PRE, replica ratio
        mended.
      - Enable bench, four starts (``doc/enable.rst``, section 5).
+   * - F4
+     - After PRE, the mirror input's amplifier loop oscillated near
+       270 MHz at tt and ff (margin -7 to +3 degrees).
+     - A 76 fF Miller capacitor and 4.9 kohm zero resistor across the
+       mirror input.
+     - Row loop_decay (``doc/sizing.rst``, section 10).

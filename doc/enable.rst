@@ -305,9 +305,9 @@ supply bench's at the same process corner.
 Every run meets t_enable and t_enable_cold from every start with more
 than 238 ns to spare and the 200 ns design target with more than 138 ns.
 READY comes at least 258 ns after the gain. The filter node misses the
-3 mV of row precharge, by up to 6.5 mV (section 5.2), and the reference's
+3 mV of row precharge, by up to 7.3 mV (section 5.2), and the reference's
 start-up, counted from EN through the header's turn-on, misses its 50 ns
-design target by 32 to 48 ns. These runs are of the layout-aware
+design target by 32 to 49 ns. These runs are of the layout-aware
 schematic of step 5a, with the header in 134 fingers of 27.09 um.
 
 3.2 Settled amplitude against a long transient
@@ -514,11 +514,10 @@ so that it does not load the reference's mirror gate. That feed sits 0.16
 to 0.3 V below VDDI and runs in triode at ss, so VCAS lands further from
 its final value there than at ff.
 
-The table below gives the figures of the schematic from
-``signoff sim signoff/lna.toml enable --schematic`` on commit a6d87a9
-(the post script's output of each corner), with the worst start and phase
-of EN of each. Residues are in mV, against the final values from the
-enabled block's operating point in the same run.
+The table below gives the figures of the schematic from the whole
+sign-off run of section 3.1 (the post script's output of each corner),
+with the worst start and phase of EN of each. Residues are in mV, against
+the final values from the enabled block's operating point in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -529,47 +528,49 @@ enabled block's operating point in the same run.
      - VCAS
      - Reference start, ns
    * - tt
-     - 31.4 (vddi0, before)
-     - 6.8 (off100n, after)
+     - 35.7 (off100n, after)
+     - 7.4 (off100n, after)
      - 17.7 (off1u, before)
-     - 96.9
+     - 96.8
    * - ss_hot
      - 50.0 (vddi0, before)
-     - 9.5 (off100n, after)
-     - -27.9 (offop, before)
+     - 9.3 (off100n, after)
+     - -27.9 (vddi0, before)
      - 97.9
    * - ff_cold
      - 40.0 (vddi0, before)
-     - 4.0 (off100n, after)
+     - 4.5 (off100n, after)
      - 26.7 (offop, before)
-     - 93.8
+     - 93.7
    * - ff_hot
      - 45.7 (vddi0, before)
-     - 9.1 (off100n, after)
+     - 10.3 (off100n, after)
      - 36.0 (vddi0, before)
-     - 98.3
+     - 98.5
    * - tt at -20 C
      - 31.4 (vddi0, before)
-     - 4.4 (off100n, after)
+     - 5.0 (off100n, after)
      - 14.2 (off1u, before)
      - 93.9
    * - ss at -20 C
      - 61.4 (offop, before)
-     - 5.1 (off100n, after)
-     - -60.1 (vddi0, before)
+     - 4.5 (off100n, before)
+     - -60.0 (offop, before)
      - 81.8
 
 The enable rows hold at every corner and start, 61.4 ns at worst (ss at
 -20 C), and READY comes at least 258 ns after the gain. The filter node
 still misses its 3 mV (row ``precharge``, on ``signoff/pending``). An
-operating point of the block with PRE and BOOST held high (a probe of this
-commit's netlist outside CI, code held) puts the filter node 4 to 35 mV
-from the enabled block's value, because the replica is a diode while the
-mirror input sees M3's source-drain voltage, and the amplifier's 10 uA
-tail slews CB and M3's gates too slowly to take all of it in the 40 ns
-after BOOST. The reference comes within 2 % of its final current 82 to
-98 ns after EN, later than its 50 ns design target; in the EN-after phase
-BOOST's fall at 80 ns moves it by more than 2 % for some 15 ns.
+operating point of the block with PRE and BOOST held high (a probe of the
+netlist of commit a6d87a9 outside CI, code held) puts the filter node 4 to
+35 mV from the enabled block's value, because the replica is a diode while
+the mirror input sees M3's source-drain voltage, and the amplifier's 10 uA
+tail slews CB, M3's gates and the Miller multiple of the loop's
+compensation capacitor (``doc/sizing.rst``, section 10) too slowly to take
+all of it in the 40 ns after BOOST. The reference comes within 2 % of its
+final current 82 to 99 ns after EN, later than its 50 ns design target; in
+the EN-after phase BOOST's fall at 80 ns moves it by more than 2 % for
+some 15 ns.
 
 5.3 Limits
 ----------

@@ -751,7 +751,78 @@ sample at ff_hot draws 2.442 mA, inside the 2.45 mA target and the 2.5 mA
 row. NF misses the row at ff_hot in every sample (5.16 to 5.32 dB), as it
 does without mismatch.
 
-10. CI time
+10. Amplifier loop
+==================
+
+The amplifier that holds the mirror input's drain at the RFOUT replica
+(section 1.3) closes a loop through the input: mg, the amplifier's output
+and the input's gate, and md, the input's drain. While PRE is high the
+switch across RB puts CB on mg, which makes mg the loop's dominant pole.
+Once PRE falls both nodes are high-impedance, and two poles lie below the
+loop's crossing. A Miller capacitor across the input, from md to mg
+through a zero resistor, splits them: a 6 by 6 um cap_mim_m3_1 (76 fF at
+tt) and a res_high_po of 0.35 by 4 um (4.9 kohm at tt), in the bias part
+of ``sizing/bias.py``. While PRE is high the capacitor adds its Miller
+multiple to CB and slows the pre-charge's second phase, so it is the least
+that leaves about 55 degrees of margin; a 10 by 10 um capacitor with
+3 kohm gave 70 to 75 degrees and a filter-node residue of 12.1 mV at
+ff_hot (a whole sign-off run on this machine of that netlist, which was
+not committed) against 9.5 mV without compensation.
+
+``sizing/loop_margin.py`` cuts the loop at the amplifier's output (the
+drains of its nfet and pfet on mg), injects a voltage and then a current
+there, and computes the loop gain from both (Middlebrook's double
+injection), with the code held from the supply bench's search. Its test
+matches a two-pole loop of known gain to 0.2 degree. The table below gives
+its runs on this machine before the compensation (the netlist of commit
+0762529) and with it (the netlist of commit d8bb781).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Loop gain at DC
+     - Crossing, MHz, before / with
+     - Phase margin, degrees, before / with
+   * - tt
+     - 266
+     - 313.6 / 104.6
+     - -4.4 / 61.4
+   * - ss_hot
+     - 142
+     - 274.7 / 86.5
+     - 2.8 / 65.6
+   * - ff_cold
+     - 336
+     - 348.0 / 120.7
+     - -7.1 / 58.4
+   * - ff_hot
+     - 282
+     - 298.9 / 105.4
+     - -7.3 / 57.3
+   * - ss at -20 C
+     - 156
+     - 315.4 / 97.7
+     - 1.8 / 66.6
+   * - ss_hot at 1.26 V
+     - 272
+     - 294.6 / 94.1
+     - -4.1 / 64.3
+   * - tt, PRE high
+     - 268
+     - 22.3 / 18.5
+     - 70.2 / 64.5
+
+The loop bench (``benches/loop.sp``, own row loop_decay) starts the
+enabled block with mg 1 mV above its operating point and compares the
+swing of mg 200 to 300 ns later with its swing in the first 4 ns; the
+ratio must be 0.1 or less. Before the compensation it was 10.0 at tt,
+7.7 at ff_cold and 11.5 at ff_hot, with mg swinging 152 to 200 mV p-p,
+and 0.0008 at ss_hot (``signoff sim signoff/lna.toml loop --schematic`` on
+commit 0762529). With it the row holds at every corner, at 0.00035 to
+0.00067 (the whole sign-off run of commit d8bb781 on this machine).
+
+11. CI time
 ===========
 
 The whole CI run (``.ci/run`` on a clean clone of commit 89107d4 on this

@@ -49,8 +49,11 @@ against its headroom at every corner (`sizing/feed_results.toml`),
 `sizing/opcheck.py` sets the schematic's operating point beside the
 study's model (`sizing/opcheck.toml`), and `sizing/hot_mismatch.py` runs
 the sparam, noise and supply benches with 20 mismatch samples at ss_hot
-and ff_hot through `signoff sim` (`sizing/hot_mismatch.toml`); each runs
-ngspice for minutes and none is part of CI. `sizing/switch.py` and `sizing/bias.py` size the power
+and ff_hot through `signoff sim` (`sizing/hot_mismatch.toml`), and
+`sizing/loop_margin.py` gives the phase margin of the mirror input's
+amplifier loop at every corner from a voltage and a current injection at
+the amplifier's output; each runs ngspice for minutes and none is part of
+CI. `sizing/switch.py` and `sizing/bias.py` size the power
 switch and the bias path from `design/lna_params.tcl`; `make sizing` runs
 `sizing/bias.py --netlist-only` and `sizing/write_params.py` a second time,
 because the bias path takes the mirror input, the replicas and the drop
