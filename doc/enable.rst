@@ -100,8 +100,8 @@ d_cosim from the Verilator library that ``make cosim`` builds, with a
 source through an adc_bridge stopped the transient at one of its edges
 (timestep too small), so the clock stays in the digital domain. The
 sequencer's outputs switch between 0 and the corner's VDD, because its
-logic is supplied from the same rail. BOOST drives no port of the block
-and is only written to the waveform files beside PRE.
+logic is supplied from the same rail. The sequencer's PWR_N, PRE and
+BOOST drive the block's ports of the same names.
 
 The library holds the sequencer inside ``benches/sequencer_cosim.v``,
 which adds two bench inputs that force every output high and then low in

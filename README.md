@@ -103,5 +103,3 @@ The sequencer `sequencer` (rtl/sequencer.v) has the ports below.
 | READY | high from the N_READY-th (16th) such edge |
 
 A falling EN, or RST_N going low, ends PRE, BOOST and READY at once.
-BOOST, the first phase of the pre-charge, is not a port of the block, so
-the enable bench only records it and prints its width.
