@@ -4,7 +4,7 @@
 * low, release = 0). Each transient then hands PWR_N, PRE and BOOST to the
 * sequencer, with EN 0.1 ns before and 0.1 ns after a clock edge, from four
 * states: VDDI held at 0 V, the off block's own operating point, and the
-* settled block turned off 100 ns and 1 us before EN.
+* settled block turned off 99 ns and 999 ns before EN.
 * benches/enable_post.py measures the envelope.
 
 xdut VDD 0 RFIN RFOUT PWR_N PRE BOOST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 lna
@@ -23,7 +23,7 @@ cl   RFOUT 0 200f
 * The RC's truncation error then holds the step near 120 ps, nine samples
 * or more in every RF period, while the off time before EN runs at steps
 * of up to 1 ns. A largest step of 140 ps over the whole transient gave
-* the same figures at several times the cost.
+* the same figures, at more than twice the cost of a run with 999 ns off.
 vstep step  0 dc 0 sin(0 1 450meg {en_at - 10n})
 rstep step  step_c 100
 cstep step_c 0 1p

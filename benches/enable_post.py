@@ -320,11 +320,8 @@ def summary(runs):
     notes = []
     for (start, phase), (figures, run_notes) in runs.items():
         for name, value in figures.items():
-            stem = name[:-3] if name.endswith(("_ns", "_mv", "_db")) else name
-            unit = name[len(stem):]
-            if name.endswith("_v"):
-                stem, unit = name[:-2], "_v"
-            lines.append((f"{stem}_{start}_{phase}{unit}", value))
+            stem, unit = name.rsplit("_", 1)
+            lines.append((f"{stem}_{start}_{phase}_{unit}", value))
         notes += [f"{start} {phase}: {note}" for note in run_notes]
     every = [figures for figures, _ in runs.values()]
     t_on = max(figures["t_on_ns"] for figures in every)

@@ -38,8 +38,8 @@ CB = {"side": 29.0, "units": 2}
 # reference's output units over the copies, times the diode units (70 over
 # 4 from 4 copies for 7 output units). The units are short so that the
 # copies' 40 uA charge the mirror's gates within some 10 ns of the
-# reference's start-up; with 0.25 um units the mirror took 40 ns at ss and
-# -20 C, after BOOST had done most of its work.
+# reference's start-up; with 0.25 um units the mirror took some 40 ns at ss
+# and -20 C, most of BOOST.
 STAGE = {
     "copies":      4,
     "diode":       4,
@@ -115,7 +115,7 @@ VCAS_FILTER    = {"w": 0.35, "l": 40.0, "units": 13}
 VCAS_CAP       = {"side": 29.0, "units": 2}
 VCAS_FEEDS     = 2
 VCAS_PRE       = 4
-VCAS_PRE_FEED  = {"fingers": 4}
+VCAS_PRE_FEED  = 4
 VCAS_SWITCHES = {
     "join_n":   {"device": "nfet_01v8_lvt", "w": 5.0, "l": 0.15, "fingers": 1},
     "join_p":   {"device": "pfet_01v8_lvt", "w": 5.0, "l": 0.35, "fingers": 1},
@@ -305,7 +305,7 @@ def reference_copy(text, source=CGM, units=None):
     # steps, which is little after a short off time. KICK steps from 0 V to
     # the full logic level at every enable, and RESET clears the node of
     # the charge that VDDI's fall couples onto it while the block is off.
-    _, top, node, model, size = kick
+    _, _, node, model, size = kick
     lines += ["", "* start-up kick and reset"]
     lines.append(f"xu5k KICK {node} {model} {size}")
     lines.append(f"xu6 {node} RESET {ground} {bulk} sky130_fd_pr__{STARTUP_RESET['device']} "
@@ -492,8 +492,8 @@ def bias_subckt(params, trims, name="lna_bias_path", precharge=True):
 
     if precharge:
         lines += ["", "* VCAS pre-charge replica on a quarter of the drop, fed from the 10x replica"]
-        lines += finger_lines("vpf", dict(mirror, fingers=VCAS_PRE_FEED["fingers"]), "vpre", "rep",
-                              "VDDI", "VDDI")
+        lines += finger_lines("vpf", dict(mirror, fingers=VCAS_PRE_FEED), "vpre", "rep", "VDDI",
+                              "VDDI")
         lines += finger_lines("vq", dict(m2v, fingers=VCAS_PRE), "vpre", "vpre", "vqd", "VSS")
         lines += string_lines("rq", drop["units"] // VCAS_PRE, "vqd", "VSS", unit)
         lines += finger_lines("sjn", VCAS_SWITCHES["join_n"], "vpre", "BOOST", "vrep", "VSS")
@@ -869,7 +869,7 @@ def sizes_table(params):
         ("vcas_filter", {"device": "res_high_po", **VCAS_FILTER}),
         ("vcas_cap", {"device": "cap_mim_m3_1", "w": VCAS_CAP["side"], "l": VCAS_CAP["side"],
                       "units": VCAS_CAP["units"]}),
-        ("vcas_pre", {"copies": VCAS_PRE, "feed": dict(VCAS_PRE_FEED)}),
+        ("vcas_pre", {"copies": VCAS_PRE, "feed_fingers": VCAS_PRE_FEED}),
         ("amplifier_pair", dict(AMPLIFIER["pair"])),
         ("amplifier_load", dict(AMPLIFIER["load"])),
         ("amplifier_compensation", {"device": "cap_mim_m3_1", **AMPLIFIER["compensation"]}),
