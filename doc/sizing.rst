@@ -825,10 +825,13 @@ commit 0762529). With it the row holds at every corner, at 0.00035 to
 11. CI time
 ===========
 
-The whole CI run (``.ci/run`` on a clean clone of commit 89107d4 on this
-machine, 8 cores, while the hot-corner mismatch run of section 9 shared the
-cores for part of it) took 20.2 minutes, against the 30-minute budget. The
-run pinned to two cores has not been measured on this netlist and is
-listed on ``signoff/pending``; the netlist holds 1,095 lines against
-1,254 before this step, and the clean clone of 7ac0a17 took 46.3 minutes
-pinned to two cores.
+The whole CI run pinned to two cores (``taskset -c 0,1 bash .ci/run`` on a
+clean clone of commit efea7d7 on this machine, with nothing else on those
+two cores) took 45.7 minutes, against the 55-minute budget and the
+60-minute limit, and ended with 824 tests passed and none failed. The
+lna sign-off took 41.4 minutes of it: 26.2 for the rows (the enable
+bench's eight decks of eight transients each the largest part) and 15.2
+for the two faults, of which stuck_precharge runs the enable bench at the
+four corners. The netlist holds 915 lines. The run on 8 cores has not
+been timed on this netlist; the clean clone of 89107d4 took 20.2 minutes
+there.
