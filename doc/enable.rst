@@ -112,7 +112,7 @@ so it is low across the clock edges at 20 and 40 ns before EN rises at
 Verilated model takes the first value it evaluates as the previous one
 and sees no falling edge (design review L2, ``tests/test_cosim.py``).
 
-The bench runs in three stages.
+The bench runs in four stages.
 
 1. The trim search of ``netlist/lna_trim.inc`` at 27 C and 1.20 V, with
    PWR_N and PRE held low by the bench (the sequencer's outputs are
