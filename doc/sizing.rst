@@ -832,6 +832,5 @@ two cores) took 45.7 minutes, against the 55-minute budget and the
 lna sign-off took 41.4 minutes of it: 26.2 for the rows (the enable
 bench's eight decks of eight transients each the largest part) and 15.2
 for the two faults, of which stuck_precharge runs the enable bench at the
-four corners. The netlist holds 915 lines. The run on 8 cores has not
-been timed on this netlist; the clean clone of 89107d4 took 20.2 minutes
-there.
+four corners. The netlist holds 915 lines. On 8 cores a clean clone of
+commit 6a0c9be took 18.7 minutes, against the 30-minute budget.
