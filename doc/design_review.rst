@@ -425,9 +425,10 @@ listed in the table below.
 6. Repairs
 ==========
 
-Two faults were found in the landed project, one by a clean-clone CI run
-and one by a seeded random draw of library cells. Neither changed a
-limit.
+Five faults were found in the landed project: one by a clean-clone CI
+run, one by a seeded random draw of library cells and three by runs of
+the enable and the bias path reported with issues 28, 29 and 33. None
+changed a limit.
 
 .. list-table::
    :header-rows: 1
@@ -477,3 +478,9 @@ limit.
      - A 76 fF Miller capacitor and 4.9 kohm zero resistor across the
        mirror input.
      - Row loop_decay (``doc/sizing.rst``, section 10).
+   * - F5
+     - PRE rising 1 ns or more before PWR_N fell lost the start-up kick
+       at ss and -20 C.
+     - README section 3 states the order at the block's ports.
+     - The runs reported with issue 33; no project bench drives the two
+       apart.

@@ -90,6 +90,11 @@ The block `lna` has the ports below, in this order.
 | BOOST | first phase of the pre-charge (replica drive), high only while PRE is high |
 | TRIM0 to TRIM6 | reference trim code TRIM[6:0], static, searched once at 27 C and 1.20 V |
 
+PWR_N must fall no later than PRE rises at these ports. The reset on
+PWR_N holds the reference's start-up node while the block is off, so a
+PRE edge that comes first loses its start-up kick, and the enable then
+fails at ss and -20 C.
+
 The sequencer `sequencer` (rtl/sequencer.v) has the ports below.
 
 | Port | Use |
